@@ -1,0 +1,67 @@
+* bgr_ea
+.subckt bgr_ea vdda vss vbp vbpc vbn vbnc tail dp dn vg chop chopb
+
+* TAIL
+* two bias units, 2 uA into the pair in bgr_core
+xmt1 tc1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt2 tc2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtc1 tail vbpc tc1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtc2 tail vbpc tc2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* FOLDING SINKS
+* 2 uA a side, 1 uA of it folded; unit W/L at 5/20 for 200 um2 a side (offset)
+xmna1 dp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmna2 dp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmnb1 dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmnb2 dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* NMOS CASCODES
+* unit cascode at the 1 uA folded current
+xmnca ca vbnc dp vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmncb cb vbnc dn vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PMOS LOADS
+* low-voltage cascode mirror, gate node mg; 160 um2 each for offset
+xmpa pa mg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpb pb mg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpca ca vbpc pa vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpcb cb vbpc pb vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* BRANCH CHOPPER
+* The switches sit above the whole branch and carry no DC current, so each
+* branch, loads and sinks together, takes turns as mirror input and output.
+* chop low: branch a is the mirror input, b the output
+xsam ca chopb mg vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsamp ca chop mg vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbo cb chopb vg vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbop cb chop vg vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbm cb chop mg vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbmp cb chopb mg vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsao ca chop vg vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsaop ca chopb vg vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* COMPENSATION
+* returns to vdda, so vg follows the supply above the loop's pole
+xcc vg vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* START-UP
+* sense PMOS on vg carries nothing while the core is off; then x stays low
+* and the pull-down drags vg to about one threshold
+xmss x vg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsk x vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd vss x vg vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRE LOADS
+cw_vg vg vss 10f
+cw_tail tail vss 2f
+cw_tc1 tc1 vss 2f
+cw_tc2 tc2 vss 2f
+cw_dp dp vss 2f
+cw_dn dn vss 2f
+cw_ca ca vss 2f
+cw_cb cb vss 2f
+cw_pa pa vss 2f
+cw_pb pb vss 2f
+cw_mg mg vss 2f
+cw_x x vss 2f
+.ends bgr_ea
