@@ -10,10 +10,11 @@ xr4c vdda s3 sky130_fd_pr__res_generic_po w=1 l=6667
 
 * CURRENT SOURCES
 * own n-wells on the source nodes, so no body effect from the R4 drop
-* 8/4 keeps VSG near 1.2 V, and R4 divides their mismatch
-xm1 qe1 vg s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2 rb vg s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3 vref vg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 40/2 keeps VSG low, so vg stays above the amplifier's floor at 3.0 V and 105 C;
+* R4 divides their threshold mismatch
+xm1 qe1 vg s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2 rb vg s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm3 vref vg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * BIPOLARS
 * 8:1 emitter ratio, eight separate units for the common centroid

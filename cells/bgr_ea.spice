@@ -3,29 +3,32 @@
 
 * TAIL
 * two bias units, 2 uA into the pair in bgr_core
-xmt1 tc1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt2 tc2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt1 tc1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt2 tc2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmtc1 tail vbpc tc1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtc2 tail vbpc tc2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FOLDING SINKS
-* 2 uA a side, 1 uA of it folded; unit W/L at 5/20 for 200 um2 a side (offset)
-xmna1 dp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmna2 dp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmnb1 dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmnb2 dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* two bias units a side, 2 uA of which 1 uA folds; 200 um2 a side for offset
+xmna1 dp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmna2 dp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnb1 dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnb2 dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NMOS CASCODES
-* unit cascode at the 1 uA folded current
-xmnca ca vbnc dp vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmncb cb vbnc dn vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* long, so the NMOS side keeps 80 dB with the sinks at only 0.3 V
+xmnca ca vbnc dp vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmncb cb vbnc dn vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS LOADS
-* low-voltage cascode mirror, gate node mg; 160 um2 each for offset
-xmpa pa mg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpb pb mg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpca ca vbpc pa vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpcb cb vbpc pb vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low-voltage cascode mirror on gate node mg; 160 um2 each for offset, W/L 1.6 for a low saturation voltage
+xmpa pa mg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpb pb mg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Each cascode sits in its own n-well on its source. With the well on vdda, its
+* impact-ionisation current (about 1 % of the drain current at 1.3 V) flows
+* straight to the well and caps the gain near 50 dB at ss and -40 C.
+xmpca ca vbpc pa pa sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpcb cb vbpc pb pb sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BRANCH CHOPPER
 * The switches sit above the whole branch and carry no DC current, so each
