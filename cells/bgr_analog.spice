@@ -1,0 +1,41 @@
+* bgr_analog
+.subckt bgr_analog vdda vccd vss vref test tm sel_vref sel_vbe sel_vptat m6off chop
+
+* BIAS
+xbias vdda vss vbp vbpc vbn vbnc bgr_bias
+
+* CORE AND AMPLIFIER
+xcore vdda vss vg tail dp dn vref vbe vptat m6off_h m6off_hb chop_h chop_hb bgr_core
+xea vdda vss vbp vbpc vbn vbnc tail dp dn vg chop_h chop_hb bgr_ea
+
+* TEST PATH
+xmux vdda vss vref vbe vptat tap sel_vref_h sel_vref_hb sel_vbe_h sel_vbe_hb sel_vptat_h sel_vptat_hb bgr_mux
+xbuf vdda vss tap test tm_h tm_hb vbp vbpc vbn vbnc bgr_buf
+
+* LEVEL SHIFTERS
+xls_tm vdda vccd vss tm tm_h tm_hb bgr_ls
+xls_sel_vref vdda vccd vss sel_vref sel_vref_h sel_vref_hb bgr_ls
+xls_sel_vbe vdda vccd vss sel_vbe sel_vbe_h sel_vbe_hb bgr_ls
+xls_sel_vptat vdda vccd vss sel_vptat sel_vptat_h sel_vptat_hb bgr_ls
+xls_m6off vdda vccd vss m6off m6off_h m6off_hb bgr_ls
+xls_chop vdda vccd vss chop chop_h chop_hb bgr_ls
+
+* WIRE LOADS
+cw_vbp vbp vss 10f
+cw_vbpc vbpc vss 10f
+cw_vbn vbn vss 10f
+cw_vbnc vbnc vss 10f
+cw_tap tap vss 10f
+cw_tm_h tm_h vss 10f
+cw_tm_hb tm_hb vss 10f
+cw_sel_vref_h sel_vref_h vss 10f
+cw_sel_vref_hb sel_vref_hb vss 10f
+cw_sel_vbe_h sel_vbe_h vss 10f
+cw_sel_vbe_hb sel_vbe_hb vss 10f
+cw_sel_vptat_h sel_vptat_h vss 10f
+cw_sel_vptat_hb sel_vptat_hb vss 10f
+cw_m6off_h m6off_h vss 10f
+cw_m6off_hb m6off_hb vss 10f
+cw_chop_h chop_h vss 10f
+cw_chop_hb chop_hb vss 10f
+.ends bgr_analog
