@@ -1,0 +1,36 @@
+// Temperature sweep of the bgr model, -40 to 105 C in 5 C steps, at the supply given by +vdd.
+`timescale 1ns / 1ps
+
+module bgr_model_sweep;
+
+  real        vdda;
+  real        temp_c;
+  logic       tm;
+  logic [1:0] sel;
+  logic       m6off;
+  logic       chop;
+  real        vref;
+  real        test;
+  logic       test_driven;
+
+  bgr_model dut (
+    .vdda(vdda), .temp_c(temp_c), .tm(tm), .sel(sel), .m6off(m6off), .chop(chop),
+    .vref(vref), .test(test), .test_driven(test_driven)
+  );
+
+  initial begin
+    if (!$value$plusargs("vdd=%f", vdda)) $fatal(1, "no +vdd= given");
+    tm = 1'b0;
+    sel = 2'b00;
+    m6off = $test$plusargs("m6off");
+    chop = $test$plusargs("chop");
+    for (int step = 0; step <= 29; step++) begin
+      temp_c = -40.0 + 5.0 * step;
+      #1;
+      $display("point %0.1f %.9f %.9f %.9f %.6e %.6e %.6e", temp_c, vref, dut.vbe, dut.vptat,
+               dut.i_core, dut.i_out, dut.i6);
+    end
+    $finish;
+  end
+
+endmodule
