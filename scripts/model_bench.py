@@ -1,0 +1,679 @@
+#!/usr/bin/env python3
+"""Model bench of the bgr macro: block simulations at the corner, the SystemVerilog model in
+Icarus, and the model's error against the transistor VREF over temperature."""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_fit as fit  # noqa: E402
+
+TEMPS = fit.sweep_temperatures()
+BIPOLAR_CURRENTS = [0.1e-6 * 2 ** (k / 2) for k in range(13)]  # 0.1 to 6.4 uA, steps of sqrt 2
+RATIO_STEPS = 6  # eight times the current
+VBE_LOWEST_A = 1e-6
+SUPPLIES = [0.0, 0.1]  # steps above the corner's supply; the second gives the line term
+GATE_STEPS = [-0.02, 0.02]  # about the estimated gate voltage; the offset is linear over this
+# The source and amplifier decks are the slow ones, so they run every 10 C and their results
+# go into cubic fits over temperature.
+BLOCK_TEMPS = fit.sweep_temperatures(-40.0, 100.0, 10.0) + [105.0]
+SPICE_TIMEOUT_S = 600
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+# NETLIST
+
+class Instance:
+    def __init__(self, name, nodes, model, params):
+        self.name = name
+        self.nodes = nodes
+        self.model = model
+        self.params = params
+
+    def place(self, mapping, prefix):
+        nodes = [mapping.get(node, f"{prefix}_{node}") for node in self.nodes]
+        return " ".join([f"{self.name}_{prefix}"] + nodes + [self.model] + self.params)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise BenchError("netlist starts with a continuation line")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subckt(text, name):
+    """Kit-device instances (X lines) of one subcircuit, in lower case."""
+    inside = False
+    instances = []
+    for line in logical_lines(text):
+        tokens = line.lower().split()
+        if tokens[0] == ".subckt" and len(tokens) > 1 and tokens[1] == name:
+            inside = True
+            continue
+        if inside and tokens[0] == ".ends":
+            return instances
+        if inside and tokens[0].startswith("x"):
+            plain = [index for index, token in enumerate(tokens) if "=" not in token]
+            model_index = plain[-1]
+            if model_index < 2:
+                raise BenchError(f"{name}: cannot read instance line '{line}'")
+            instances.append(Instance(tokens[0], tokens[1:model_index], tokens[model_index],
+                                      tokens[model_index + 1:]))
+    raise BenchError(f"no subcircuit {name} in the netlist")
+
+
+def has_subckt(text, name):
+    return any(line.lower().split()[:2] == [".subckt", name] for line in logical_lines(text))
+
+
+class Core:
+    """The devices of bgr_core that the block decks need, found by their connections."""
+
+    def __init__(self, instances):
+        self.instances = instances
+        pmos = [device for device in instances if "pfet" in device.model]
+        pnps = [device for device in instances if "pnp" in device.model]
+        self.resistors = [device for device in instances if "res_" in device.model]
+        sources = [device for device in pmos if device.nodes[1] == "vg"]
+        emitters = {device.nodes[2] for device in pnps}
+        self.m3 = self.one([device for device in sources if device.nodes[0] == "vref"], "M3")
+        self.m1 = self.one([device for device in sources if device.nodes[0] in emitters
+                            and device is not self.m3], "M1")
+        self.m2 = self.one([device for device in sources if device not in (self.m1, self.m3)], "M2")
+        self.q_unit = self.one([device for device in pnps if device.nodes[2] == "vbe"], "Q3")
+        self.qe1 = self.m1.nodes[0]
+        self.rb = self.m2.nodes[0]
+        q2_emitters = emitters - {self.qe1, "vbe"}
+        if len(q2_emitters) != 1:
+            raise BenchError("cannot tell the emitter node of Q2")
+        self.qe2 = q2_emitters.pop()
+        if sum(device.nodes[2] == self.qe2 for device in pnps) != 8:
+            raise BenchError("Q2 is not eight units")
+        self.r1 = self.chain(self.rb, self.qe2, "R1")
+        self.r2 = self.chain("vref", "vptat", "R2")
+        self.r3 = self.chain("vptat", "vbe", "R3")
+        self.r4_core = self.chain("vdda", self.m1.nodes[2], "R4 of M1")
+        self.r4_out = self.chain("vdda", self.m3.nodes[2], "R4 of M3")
+        self.m6 = self.one([device for device in pmos if device.nodes[0] == "vptat"
+                            and device.nodes[1] == self.m3.nodes[2]], "M6")
+        m6_source = self.m6.nodes[2]
+        self.m6_switches = [device for device in instances
+                            if device is not self.m6 and m6_source in device.nodes[:3]]
+        if not self.m6_switches:
+            raise BenchError("M6 has no switch")
+        self.pair = [device for device in pmos if device.nodes[2] == "tail"]
+        if len(self.pair) != 2:
+            raise BenchError(f"{len(self.pair)} input devices on tail, expected two")
+        gates = {device.nodes[1] for device in self.pair}
+        self.chopper = [device for device in instances if device not in self.pair
+                        and ("fet" in device.model) and ({device.nodes[0], device.nodes[2]} & gates)]
+        if not self.chopper:
+            raise BenchError("no input chopper on the pair's gates")
+
+    @staticmethod
+    def one(found, label):
+        if len(found) != 1:
+            raise BenchError(f"found {len(found)} devices for {label}, expected one")
+        return found[0]
+
+    def chain(self, start, end, label):
+        """Resistor instances in series from start to end, through nodes that touch nothing else."""
+        touches = {}
+        for device in self.instances:
+            nodes = device.nodes[:2] if device in self.resistors else device.nodes
+            for node in nodes:
+                touches[node] = touches.get(node, 0) + 1
+        paths = []
+        for first in [device for device in self.resistors if start in device.nodes[:2]]:
+            path = [first]
+            node = first.nodes[1] if first.nodes[0] == start else first.nodes[0]
+            while node != end and touches.get(node) == 2 and len(path) < 500:
+                step = [device for device in self.resistors
+                        if device is not path[-1] and node in device.nodes[:2]]
+                if len(step) != 1:
+                    break
+                path.append(step[0])
+                node = step[0].nodes[1] if step[0].nodes[0] == node else step[0].nodes[0]
+            if node == end:
+                paths.append(path)
+        if len(paths) != 1:
+            raise BenchError(f"{label}: {len(paths)} resistor chains from {start} to {end}, expected one")
+        return paths[0]
+
+
+# RUNNING
+
+class Bench:
+    def __init__(self, development):
+        self.development = development
+        self.root = os.getcwd()
+        self.header = self.environment("SIGNOFF_HEADER")
+        self.netlist_path = self.environment("SIGNOFF_NETLIST")
+        self.folder = self.environment("SIGNOFF_DIR")
+        self.corner = self.environment("SIGNOFF_CORNER")
+        try:
+            self.vdd = float(self.environment("SIGNOFF_VDD"))
+        except ValueError:
+            raise BenchError("SIGNOFF_VDD is not a number")
+        for tool in ("ngspice", "iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise BenchError(f"{tool} not found")
+        try:
+            with open(self.netlist_path) as handle:
+                self.netlist = handle.read()
+        except OSError as error:
+            raise BenchError(f"{self.netlist_path}: {error.strerror}")
+        self.core = Core(read_subckt(self.netlist, "bgr_core"))
+        read_subckt(self.netlist, "bgr_ea")
+        with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{self.root}' )\n")
+        self.log = open(os.path.join(self.folder, "model_bench.log"), "w")
+
+    @staticmethod
+    def environment(name):
+        value = os.environ.get(name)
+        if not value:
+            raise BenchError(f"{name} is not set")
+        return value
+
+    def note(self, text):
+        self.log.write(text + "\n")
+        self.log.flush()
+
+    def spice(self, name, body, outputs):
+        path = os.path.join(self.folder, name + ".sp")
+        for output in outputs:
+            if os.path.exists(os.path.join(self.folder, output)):
+                os.remove(os.path.join(self.folder, output))
+        with open(path, "w") as handle:
+            handle.write(f"* bgr model bench: {name}\n.include {self.header}\n"
+                         f".include {self.netlist_path}\n{body}\n.end\n")
+        started = time.time()
+        try:
+            run = subprocess.run(["ngspice", "-b", path], cwd=self.folder, capture_output=True,
+                                 text=True, timeout=SPICE_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice timed out")
+        with open(path[:-3] + ".log", "w") as handle:
+            handle.write(run.stdout + run.stderr)
+        self.note(f"{name}: ngspice {time.time() - started:.1f} s")
+        if run.returncode != 0:
+            raise BenchError(f"{name}: ngspice exited {run.returncode}")
+        for line in (run.stdout + run.stderr).splitlines():
+            if line.lower().startswith("error") or "simulation interrupted" in line.lower():
+                raise BenchError(f"{name}: {line.strip()}")
+        return [os.path.join(self.folder, output) for output in outputs]
+
+    # BLOCK DECKS
+
+    def resistors(self):
+        core = self.core
+        lines = []
+        chains = {"r1": core.r1, "r2": core.r2, "r3": core.r3, "r4": core.r4_out}
+        ends = {"r1": (core.rb, core.qe2), "r2": ("vref", "vptat"), "r3": ("vptat", "vbe"),
+                "r4": ("vdda", core.m3.nodes[2])}
+        for label, chain in chains.items():
+            start, end = ends[label]
+            mapping = {start: f"{label}_top", end: "0", "vss": "0"}
+            lines.append(f"v{label} {label}_top 0 1")
+            lines += [device.place(mapping, label) for device in chain]
+        body = "\n".join(lines) + """
+.control
+set wr_singlescale
+set wr_vecnames
+dc temp -40 105 5
+wrdata resistors.txt i(vr1) i(vr2) i(vr3) i(vr4)
+.endc"""
+        path, = self.spice("resistors", body, ["resistors.txt"])
+        columns = ["temp-sweep"] + [f"i(v{label})" for label in chains]
+        table = fit.read_table(path, columns)
+        self.check_temps(table["temp-sweep"], "resistors")
+        fits = {}
+        for label in chains:
+            ohms = []
+            for current in table[f"i(v{label})"]:
+                if current >= 0:
+                    raise BenchError(f"resistors: {label} carries no current from its 1 V source")
+                ohms.append(-1.0 / current)
+            fits[label] = fit.fit_resistor(table["temp-sweep"], ohms)
+            self.note(f"{label}: {fits[label]}")
+        return fits
+
+    def bipolar(self):
+        unit = self.core.q_unit
+        lines = []
+        for index, current in enumerate(BIPOLAR_CURRENTS):
+            lines.append(f"ie{index} 0 e{index} {current:.6e}")
+            lines.append(unit.place({"vss": "0", "vbe": f"e{index}"}, f"q{index}"))
+        vectors = " ".join(f"v(e{index})" for index in range(len(BIPOLAR_CURRENTS)))
+        body = "\n".join(lines) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+dc temp -40 105 5
+wrdata bipolar.txt {vectors}
+.endc"""
+        path, = self.spice("bipolar", body, ["bipolar.txt"])
+        names = [f"v(e{index})" for index in range(len(BIPOLAR_CURRENTS))]
+        table = fit.read_table(path, ["temp-sweep"] + names)
+        self.check_temps(table["temp-sweep"], "bipolar")
+        temps, currents, volts = [], [], []
+        delta_temps, delta_currents, deltas = [], [], []
+        for index, (name, current) in enumerate(zip(names, BIPOLAR_CURRENTS)):
+            for row, (temp, volt) in enumerate(zip(table["temp-sweep"], table[name])):
+                # Q3 runs at the core current, so VBE is fitted from 1 uA up
+                if current >= VBE_LOWEST_A:
+                    temps.append(temp)
+                    currents.append(current)
+                    volts.append(volt)
+                if index >= RATIO_STEPS:
+                    delta_temps.append(temp)
+                    delta_currents.append(current)
+                    deltas.append(volt - table[names[index - RATIO_STEPS]][row])
+        vbe_fit = fit.fit_vbe(temps, currents, volts)
+        delta_fit = fit.fit_delta_vbe(delta_temps, delta_currents, deltas)
+        self.note(f"vbe: {vbe_fit}")
+        self.note(f"delta vbe: {delta_fit}")
+        return vbe_fit, delta_fit
+
+    def sources(self, estimate):
+        """M1 and M3 with their R4 copies, gate swept, drains held at VBE1 and VREF: one sweep
+        a temperature and supply, as (gate, I1, I3) lists."""
+        core = self.core
+        mapping = {"vdda": "vdda", "vg": "vg", "vss": "0", core.qe1: "d1", "vref": "d3"}
+        lines = [
+            f"vsup vdda 0 {self.vdd}",
+            "vgs vg 0 0",
+            "vd1 d1 0 0.7",
+            "vd3 d3 0 1.2",
+            core.m1.place(mapping, "m1"),
+            core.m3.place(mapping, "m3"),
+        ]
+        lines += [device.place(mapping, "m1") for device in core.r4_core]
+        lines += [device.place(mapping, "m3") for device in core.r4_out]
+        control = ["set wr_singlescale", "set wr_vecnames", "set appendwrite"]
+        for supply in SUPPLIES:
+            high = self.vdd + supply
+            control.append(f"alter vsup dc={high:.6f}")
+            for temp in BLOCK_TEMPS:
+                point = estimate[temp]
+                control += [f"option temp={temp:g}", f"alter vd1 dc={point['vbe1']:.6f}",
+                            f"alter vd3 dc={point['vref']:.6f}",
+                            f"dc vgs 0.3 {high - 0.3:.4f} 0.01",
+                            "wrdata sources.txt i(vd1) i(vd3)"]
+        body = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc"
+        path, = self.spice("sources", body, ["sources.txt"])
+        sweeps = self.sweeps(path, ["v-sweep", "i(vd1)", "i(vd3)"], len(SUPPLIES) * len(BLOCK_TEMPS))
+        result = {}
+        for index, sweep in enumerate(sweeps):
+            key = (SUPPLIES[index // len(BLOCK_TEMPS)], BLOCK_TEMPS[index % len(BLOCK_TEMPS)])
+            result[key] = (sweep["v-sweep"], [abs(value) for value in sweep["i(vd1)"]],
+                           [abs(value) for value in sweep["i(vd3)"]])
+        return result
+
+    @staticmethod
+    def gate_at(sweep, current, label):
+        gates, core_current, _ = sweep
+        try:
+            return fit.zero_crossing(gates, [value - current for value in core_current])
+        except fit.FitError as error:
+            raise BenchError(f"{label}: M1 never carries {current * 1e6:.3f} uA ({error})")
+
+    @staticmethod
+    def kappa_at(sweep, gate):
+        gates, core_current, out_current = sweep
+        return fit.interpolate(gates, out_current, gate) / fit.interpolate(gates, core_current, gate)
+
+    def bias_lines(self):
+        if self.development:
+            # bench-side bias for development only: ideal 1 uA into diode-connected unit devices
+            return [
+                "ibp vbp 0 1u",
+                "xbiasp vbp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8",
+                "vbpcs vdda pcs 0.3",
+                "ibpc vbpc 0 1u",
+                "xbiaspc vbpc vbpc pcs pcs sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2",
+                "ibn vdda vbn 1u",
+                "xbiasn vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20",
+                "vbncs ncs 0 0.3",
+                "ibnc vdda vbnc 1u",
+                "xbiasnc vbnc vbnc ncs ncs sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2",
+            ]
+        if not has_subckt(self.netlist, "bgr_bias"):
+            raise BenchError("bgr_bias is not in the netlist")
+        return ["xbias vdda 0 vbp vbpc vbn vbnc bgr_bias"]
+
+    def amplifier(self, points):
+        """Input offset of bgr_ea with the core's input pair and chopper, output held at vg:
+        one balance a point (supply step, chopper phase, temperature, input level, vg)."""
+        core = self.core
+        mapping = {"vss": "0", "tail": "tail", "dp": "dp", "dn": "dn", "chop": "chop",
+                   "chopb": "chopb", core.qe1: "inp", core.rb: "inn", "vdda": "vdda"}
+        lines = [f"vsup vdda 0 {self.vdd}"] + self.bias_lines() + [
+            "xea vdda 0 vbp vbpc vbn vbnc tail dp dn vg chop chopb bgr_ea",
+            "vcm inp 0 0.7",
+            "vdif inp inn 0",
+            "vvg vg 0 1.2",
+            "vchop chop 0 0",
+            f"vchopb chopb 0 {self.vdd}",
+        ]
+        lines += [device.place(mapping, "pair") for device in core.pair + core.chopper]
+        control = ["set wr_singlescale", "set wr_vecnames", "set appendwrite"]
+        state = None
+        for supply, phase, temp, level, gate in points:
+            if (supply, phase) != state:
+                high = f"{self.vdd + supply:.6f}"
+                control += [f"alter vsup dc={high}",
+                            f"alter vchop dc={high if phase else 0}",
+                            f"alter vchopb dc={0 if phase else high}"]
+                state = (supply, phase)
+            control += [f"option temp={temp:g}",
+                        f"alter vcm dc={level:.6f}",
+                        f"alter vvg dc={gate:.6f}",
+                        "dc vdif -0.02 0.02 0.004",
+                        "wrdata amplifier.txt i(vvg)"]
+        body = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc"
+        path, = self.spice("amplifier", body, ["amplifier.txt"])
+        sweeps = self.sweeps(path, ["v-sweep", "i(vvg)"], len(points))
+        offsets = []
+        for point, sweep in zip(points, sweeps):
+            try:
+                offsets.append(fit.zero_crossing(sweep["v-sweep"], sweep["i(vvg)"]))
+            except fit.FitError as error:
+                raise BenchError(f"amplifier at {point[2]:g} C: no balance within 20 mV ({error})")
+        return offsets
+
+    def correction(self, estimate):
+        """M6 with its switch and clamp, gate swept about the operating I R4 at each temperature."""
+        core = self.core
+        gate = core.m3.nodes[2]
+        mapping = {"vdda": "vdda", "vss": "0", gate: "g6", "vptat": "d6", "m6off": "off6",
+                   "m6offb": "vdda"}
+        lines = [f"vsup vdda 0 {self.vdd}", "vsg vdda g6 1", "vd6 d6 0 0.9", "voff off6 0 0"]
+        lines += [device.place(mapping, "m6") for device in [core.m6] + core.m6_switches]
+        control = ["set wr_singlescale", "set wr_vecnames", "set appendwrite"]
+        for temp in TEMPS:
+            centre = estimate[temp]["vsg6"]
+            control += [f"option temp={temp:g}", f"alter vd6 dc={estimate[temp]['vptat']:.6f}",
+                        f"dc vsg {centre - 0.15:.4f} {centre + 0.15:.4f} 0.005",
+                        "wrdata correction.txt i(vd6)"]
+        body = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc"
+        path, = self.spice("correction", body, ["correction.txt"])
+        sweeps = self.sweeps(path, ["v-sweep", "i(vd6)"], len(TEMPS))
+        temps, gates, currents = [], [], []
+        for temp, sweep in zip(TEMPS, sweeps):
+            for vsg, drain in zip(sweep["v-sweep"], sweep["i(vd6)"]):
+                temps.append(temp)
+                gates.append(vsg)
+                currents.append(drain)
+        result = fit.fit_knee(temps, gates, currents)
+        self.note(f"m6: {result}")
+        return result
+
+    @staticmethod
+    def sweeps(path, columns, count):
+        result = fit.read_sweeps(path, columns)
+        if len(result) != count:
+            raise BenchError(f"{os.path.basename(path)}: {len(result)} sweeps, expected {count}")
+        return result
+
+    def check_temps(self, temps, label):
+        if len(temps) != len(TEMPS) or any(abs(a - b) > 1e-6 for a, b in zip(temps, TEMPS)):
+            raise BenchError(f"{label}: temperature sweep is not -40 to 105 C in 5 C steps")
+
+    # OPERATING POINT
+
+    def estimate(self, resistors, bipolar, fits=None, temps=TEMPS):
+        """Bias points for the block decks, from the fits so far."""
+        vbe_fit, delta_fit = bipolar
+        result = {}
+        for temp in temps:
+            r1 = fit.resistor(resistors["r1"], temp)
+            if fits:
+                current = fit.core_current(delta_fit, r1, temp, fit.polynomial(fits["vos0"], temp))
+                kappa = fit.polynomial(fits["kappa"], temp)
+            else:
+                current = fit.core_current(delta_fit, r1, temp)
+                kappa = 1.0
+            out = kappa * current
+            vbe3 = fit.vbe(vbe_fit, temp, out)
+            r2, r3 = fit.resistor(resistors["r2"], temp), fit.resistor(resistors["r3"], temp)
+            result[temp] = {
+                "i_core": current,
+                "vbe1": fit.vbe(vbe_fit, temp, current),
+                "vref": vbe3 + out * (r2 + r3),
+                "vptat": vbe3 + out * r3,
+                "vsg6": out * fit.resistor(resistors["r4"], temp),
+            }
+        return result
+
+    def balance(self, resistors, bipolar):
+        """Core current where I R1 = VBE(I) - VBE(I/8) - offset, with the offset taken at the
+        gate voltage that this current needs, in each supply step and chopper phase."""
+        _, delta_fit = bipolar
+        estimate = self.estimate(resistors, bipolar, temps=BLOCK_TEMPS)
+        sweeps = self.sources(estimate)
+
+        # first offset at the gate voltage of the offset-free current
+        points = [(0.0, 0, temp, estimate[temp]["vbe1"],
+                   self.gate_at(sweeps[(0.0, temp)], estimate[temp]["i_core"], f"sources at {temp:g} C"))
+                  for temp in BLOCK_TEMPS]
+        first = dict(zip(BLOCK_TEMPS, self.amplifier(points)))
+        for temp in BLOCK_TEMPS:
+            r1 = fit.resistor(resistors["r1"], temp)
+            current = fit.core_current(delta_fit, r1, temp, first[temp])
+            estimate[temp]["i_core"] = current
+            estimate[temp]["vbe1"] = fit.vbe(bipolar[0], temp, current)
+        sweeps = self.sources(estimate)
+
+        # offset against gate voltage about the corrected current, then the joint solution
+        cases = [(supply, phase) for supply in SUPPLIES for phase in (0, 1)]
+        points = []
+        for supply, phase in cases:
+            for temp in BLOCK_TEMPS:
+                centre = self.gate_at(sweeps[(supply, temp)], estimate[temp]["i_core"],
+                                      f"sources at {temp:g} C")
+                points += [(supply, phase, temp, estimate[temp]["vbe1"], centre + step)
+                           for step in GATE_STEPS]
+        offsets = self.amplifier(points)
+        solution = {}
+        count = len(GATE_STEPS)
+        for index, (supply, phase, temp, _, _) in enumerate(points[::count]):
+            group = slice(index * count, (index + 1) * count)
+            solution[(supply, phase, temp)] = self.solve(
+                resistors, delta_fit, sweeps[(supply, temp)],
+                [point[4] for point in points[group]], offsets[group], temp)
+        return solution
+
+    def solve(self, resistors, delta_fit, sweep, gates, offsets, temp):
+        r1 = fit.resistor(resistors["r1"], temp)
+        (gate0, gate1), (offset0, offset1) = gates, offsets
+
+        def offset_at(gate):
+            return offset0 + (offset1 - offset0) * (gate - gate0) / (gate1 - gate0)
+
+        def mismatch(current):
+            gate = self.gate_at(sweep, current, f"balance at {temp:g} C")
+            return current * r1 - fit.delta_vbe(delta_fit, temp, current) + offset_at(gate)
+
+        centre = fit.core_current(delta_fit, r1, temp, 0.5 * (offset0 + offset1))
+        low, high = centre * 0.95, centre * 1.05
+        if mismatch(low) > 0 or mismatch(high) < 0:
+            raise BenchError(f"balance at {temp:g} C is not within 5 % of its estimate")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if mismatch(middle) > 0:
+                high = middle
+            else:
+                low = middle
+        current = 0.5 * (low + high)
+        gate = self.gate_at(sweep, current, f"balance at {temp:g} C")
+        margin = gate1 - gate0
+        if not gate0 - margin <= gate <= gate1 + margin:
+            raise BenchError(f"balance at {temp:g} C lies at vg {gate:.4f} V, far from the "
+                             f"sampled {gate0:.4f} to {gate1:.4f} V")
+        return {"i_core": current, "vg": gate, "offset": offset_at(gate),
+                "kappa": self.kappa_at(sweep, gate)}
+
+    def characterise(self, solution):
+        """Cubic fits over temperature of the offset and kappa, and their line terms."""
+        step = SUPPLIES[1]
+
+        def series(supply, phase, name):
+            return [solution[(supply, phase, temp)][name] for temp in BLOCK_TEMPS]
+
+        fits = {"kappa": fit.fit_polynomial(BLOCK_TEMPS, series(0.0, 0, "kappa")),
+                "vos0": fit.fit_polynomial(BLOCK_TEMPS, series(0.0, 0, "offset")),
+                "vos1": fit.fit_polynomial(BLOCK_TEMPS, series(0.0, 1, "offset"))}
+        line_vos = [(high - low) / step
+                    for high, low in zip(series(step, 0, "offset"), series(0.0, 0, "offset"))]
+        line_kappa = [(high / low - 1) / step
+                      for high, low in zip(series(step, 0, "kappa"), series(0.0, 0, "kappa"))]
+        fits["vos_line"] = sum(line_vos) / len(line_vos)
+        fits["kappa_line"] = sum(line_kappa) / len(line_kappa)
+        for name, values in (("vos0", series(0.0, 0, "offset")), ("vos1", series(0.0, 1, "offset")),
+                             ("kappa", series(0.0, 0, "kappa"))):
+            worst = max(abs(fit.polynomial(fits[name], temp) - value)
+                        for temp, value in zip(BLOCK_TEMPS, values))
+            self.note(f"{name}: " + " ".join(f"{value:.6g}" for value in values)
+                      + f" (cubic within {worst:.3g})")
+        self.note("vg: " + " ".join(f"{value:.5f}" for value in series(0.0, 0, "vg")))
+        self.note(f"line: offset {fits['vos_line']:.4g} V/V, kappa {fits['kappa_line']:.4g} /V")
+        return fits
+
+    # MODEL
+
+    def parameters(self, resistors, bipolar, knee, fits):
+        vbe_fit, delta_fit = bipolar
+        values = [("VDD_BLOCKS", self.vdd)]
+        for label in ("r1", "r2", "r3", "r4"):
+            name = label.upper()
+            values += [(f"{name}_OHM", resistors[label]["ohm"]), (f"{name}_TC1", resistors[label]["tc1"]),
+                       (f"{name}_TC2", resistors[label]["tc2"])]
+        values += [("VG0", vbe_fit["vg0"]), ("VBE0", vbe_fit["vbe0"]), ("ETA", vbe_fit["eta"]),
+                   ("N_IDEAL", vbe_fit["n"]), ("VBE_CURVATURE", vbe_fit["curvature"])]
+        values += [(f"DELTA_N{index}", value) for index, value in enumerate(delta_fit["n"])]
+        values += [
+                   ("M6_VTH", knee["vth"]), ("M6_KVT", knee["kvt"]), ("M6_ISPEC", knee["ispec"]),
+                   ("M6_EXPONENT", knee["exponent"]), ("M6_N", knee["n"])]
+        for name in ("kappa", "vos0", "vos1"):
+            values += [(f"{name.upper()}_{power}", value) for power, value in enumerate(fits[name])]
+        values += [("VOS_LINE", fits["vos_line"]), ("KAPPA_LINE", fits["kappa_line"])]
+        lines = [f"// Block-simulation parameters of the bgr model at corner {self.corner}.",
+                 "package bgr_params;"]
+        lines += [f"  localparam real {name} = {value:.12e};" for name, value in values]
+        lines.append("endpackage")
+        path = os.path.join(self.folder, "bgr_params.sv")
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        return path
+
+    def model(self, parameters, *flags):
+        binary = os.path.join(self.folder, "bgr_model_sweep.vvp")
+        sources = [parameters, os.path.join(self.root, "model", "bgr_model.sv"),
+                   os.path.join(self.root, "model", "bgr_model_sweep.sv")]
+        compile_run = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources,
+                                     capture_output=True, text=True, timeout=120)
+        if compile_run.returncode != 0:
+            raise BenchError("iverilog: " + (compile_run.stderr.strip() or "failed"))
+        run = subprocess.run(["vvp", "-n", binary, f"+vdd={self.vdd}"] + [f"+{flag}" for flag in flags],
+                             capture_output=True, text=True, timeout=120)
+        with open(os.path.join(self.folder, "model_" + ("_".join(flags) or "normal") + ".log"), "w") as handle:
+            handle.write(run.stdout + run.stderr)
+        if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
+            raise BenchError("vvp failed")
+        columns = ["temp", "vref", "vbe", "vptat", "i_core", "i_out", "i6"]
+        rows = fit.read_model_sweep(run.stdout, columns)
+        return [row["temp"] for row in rows], [row["vref"] for row in rows]
+
+    # TRANSISTORS
+
+    def transistors(self):
+        """VREF over temperature from the transistors: (m6 on, m6 off or None)."""
+        if self.development:
+            lines = [f"vdda_src vdda_in 0 {self.vdd}", "rdda vdda_in vdda 1"] + self.bias_lines() + [
+                "vm6 m6off 0 0", f"vm6b m6offb 0 {self.vdd}", "vch chop 0 0", f"vchb chopb 0 {self.vdd}",
+                "xcore vdda 0 vg tail dp dn vref vbe vptat m6off m6offb chop chopb bgr_core",
+                "xea vdda 0 vbp vbpc vbn vbnc tail dp dn vg chop chopb bgr_ea",
+                "cref vref 0 5p"]
+            body = "\n".join(lines) + """
+.control
+set wr_singlescale
+set wr_vecnames
+dc temp -40 105 5
+wrdata tc_m6on.txt v(vref)
+.endc"""
+            path, = self.spice("transistors", body, ["tc_m6on.txt"])
+            table = fit.read_table(path, ["temp-sweep", "v(vref)"])
+            self.check_temps(table["temp-sweep"], "transistors")
+            return table["v(vref)"], None
+        deck = os.path.join(self.root, "benches", "tc.sp")
+        try:
+            with open(deck) as handle:
+                text = handle.read()
+        except OSError:
+            raise BenchError("benches/tc.sp is missing")
+        if not has_subckt(self.netlist, "bgr_bias"):
+            raise BenchError("bgr_bias is not in the netlist")
+        # the tc bench's own deck, with its title line dropped
+        body = "\n".join(line for line in text.splitlines()[1:] if line.strip().lower() != ".end")
+        on, off = self.spice("transistors", body, ["tc_m6on.txt", "tc_m6off.txt"])
+        tables = [fit.read_table(path, ["temp-sweep", "v(vref)"]) for path in (on, off)]
+        for table in tables:
+            self.check_temps(table["temp-sweep"], "transistors")
+        return tables[0]["v(vref)"], tables[1]["v(vref)"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--development", action="store_true",
+                        help="bgr_core and bgr_ea alone with bench-side ideal bias currents")
+    args = parser.parse_args(argv)
+    try:
+        bench = Bench(args.development)
+        resistors = bench.resistors()
+        bipolar = bench.bipolar()
+        fits = bench.characterise(bench.balance(resistors, bipolar))
+        knee = bench.correction(bench.estimate(resistors, bipolar, fits))
+        parameters = bench.parameters(resistors, bipolar, knee, fits)
+        temps, model_on = bench.model(parameters)
+        transistor_on, transistor_off = bench.transistors()
+        error = fit.worst_error_mv(temps, model_on, TEMPS, transistor_on)
+        bench.note("T model transistor: " + " ".join(
+            f"{t:g}:{m:.6f}:{x:.6f}" for t, m, x in zip(TEMPS, model_on, transistor_on)))
+        figures = [("error_mv", error)]
+        if transistor_off is not None:
+            temps, model_off = bench.model(parameters, "m6off")
+            figures.append(("m6off_error_mv", fit.worst_error_mv(temps, model_off, TEMPS, transistor_off)))
+    except (BenchError, fit.FitError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
