@@ -21,11 +21,9 @@ module bgr_model
   localparam real I0_A = 2.0e-6;
 
   // INTERNAL NODES
-  real temp_k, thermal;
   real r1, r2, r3, r4;
   real offset;
   real i_core, i_out, i6;
-  real vsg6;
   real vbe, vptat;
 
   function automatic real resistor(input real ohm, input real tc1, input real tc2, input real t_c);
@@ -61,6 +59,14 @@ module bgr_model
               + DELTA_N4 * shift * shift + (DELTA_N5 + DELTA_N6 * shift) * $ln(scaled));
   endfunction
 
+  // I R1 = VBE(I) - VBE(I/8) - offset, by fixed point from VT ln 8 / R1
+  function automatic real core_current(input real t_c, input real r, input real vos);
+    real i;
+    i = BOLTZMANN_OVER_Q * (t_c + KELVIN) * $ln(8.0) / r;
+    repeat (12) i = (delta_vbe(t_c, i) - vos) / r;
+    return i;
+  endfunction
+
   // M6 drain current: square law above its threshold, exponential below
   function automatic real m6_current(input real t_c, input real vsg);
     real ratio, vth, slope, knee;
@@ -71,49 +77,40 @@ module bgr_model
     return M6_ISPEC * $pow(ratio, M6_EXPONENT) * knee * knee;
   endfunction
 
-  always @* begin
-    temp_k = temp_c + KELVIN;
-    thermal = BOLTZMANN_OVER_Q * temp_k;
+  // RESISTORS
+  assign r1 = resistor(R1_OHM, R1_TC1, R1_TC2, temp_c);
+  assign r2 = resistor(R2_OHM, R2_TC1, R2_TC2, temp_c);
+  assign r3 = resistor(R3_OHM, R3_TC1, R3_TC2, temp_c);
+  assign r4 = resistor(R4_OHM, R4_TC1, R4_TC2, temp_c);
 
-    // RESISTORS
-    r1 = resistor(R1_OHM, R1_TC1, R1_TC2, temp_c);
-    r2 = resistor(R2_OHM, R2_TC1, R2_TC2, temp_c);
-    r3 = resistor(R3_OHM, R3_TC1, R3_TC2, temp_c);
-    r4 = resistor(R4_OHM, R4_TC1, R4_TC2, temp_c);
+  // AMPLIFIER OFFSET
+  // Input-referred, as v(Q1 emitter) - v(top of R1) at balance, in each chopper phase.
+  assign offset = (chop ? cubic(VOS1_0, VOS1_1, VOS1_2, VOS1_3, temp_c)
+                        : cubic(VOS0_0, VOS0_1, VOS0_2, VOS0_3, temp_c))
+                  + VOS_LINE * (vdda - VDD_BLOCKS);
 
-    // AMPLIFIER OFFSET
-    // Input-referred, as v(Q1 emitter) - v(top of R1) at balance, in each chopper phase.
-    offset = chop ? cubic(VOS1_0, VOS1_1, VOS1_2, VOS1_3, temp_c)
-                  : cubic(VOS0_0, VOS0_1, VOS0_2, VOS0_3, temp_c);
-    offset = offset + VOS_LINE * (vdda - VDD_BLOCKS);
+  // PTAT CORE
+  assign i_core = core_current(temp_c, r1, offset);
 
-    // PTAT CORE
-    // I R1 = VBE(I) - VBE(I/8) - offset; the fixed point starts from VT ln 8 / R1.
-    i_core = thermal * $ln(8.0) / r1;
-    repeat (12) i_core = (delta_vbe(temp_c, i_core) - offset) / r1;
+  // OUTPUT BRANCH
+  // M3 sees VREF on its drain and M1 sees VBE, so their currents differ by kappa.
+  assign i_out = i_core * cubic(KAPPA_0, KAPPA_1, KAPPA_2, KAPPA_3, temp_c)
+                 * (1.0 + KAPPA_LINE * (vdda - VDD_BLOCKS));
 
-    // OUTPUT BRANCH
-    // M3 sees VREF on its drain and M1 sees VBE, so their currents differ by kappa.
-    i_out = i_core * cubic(KAPPA_0, KAPPA_1, KAPPA_2, KAPPA_3, temp_c)
-            * (1.0 + KAPPA_LINE * (vdda - VDD_BLOCKS));
+  // CURVATURE CORRECTION
+  // M6 sees I R4 across its gate and source; m6off opens its source.
+  assign i6 = m6off ? 0.0 : m6_current(temp_c, i_out * r4);
 
-    // CURVATURE CORRECTION
-    vsg6 = i_out * r4;
-    i6 = m6off ? 0.0 : m6_current(temp_c, vsg6);
+  // OUTPUT STRING
+  assign vbe = vbe_unit(temp_c, i_out + i6);
+  assign vptat = vbe + (i_out + i6) * r3;
+  assign vref = vbe + i_out * (r2 + r3) + i6 * r3;
 
-    // OUTPUT STRING
-    vbe = vbe_unit(temp_c, i_out + i6);
-    vptat = vbe + (i_out + i6) * r3;
-    vref = vbe + i_out * (r2 + r3) + i6 * r3;
-
-    // TEST PIN
-    test_driven = tm;
-    if (!tm) test = 0.0;
-    else case (sel)
-      2'b01:   test = vbe;
-      2'b10:   test = vptat;
-      default: test = vref;
-    endcase
-  end
+  // TEST PIN
+  assign test_driven = tm;
+  assign test = !tm            ? 0.0
+              : sel == 2'b01   ? vbe
+              : sel == 2'b10   ? vptat
+              :                  vref;
 
 endmodule

@@ -1,0 +1,41 @@
+// Drives the bgr model through its modes at 27 C and prints one line a mode.
+`timescale 1ns / 1ps
+
+module bgr_model_modes;
+
+  real        vdda = 3.3;
+  real        temp_c = 27.0;
+  logic       tm = 1'b0;
+  logic [1:0] sel = 2'b00;
+  logic       m6off = 1'b0;
+  logic       chop = 1'b0;
+  real        vref;
+  real        test;
+  logic       test_driven;
+
+  bgr_model dut (
+    .vdda(vdda), .temp_c(temp_c), .tm(tm), .sel(sel), .m6off(m6off), .chop(chop),
+    .vref(vref), .test(test), .test_driven(test_driven)
+  );
+
+  task automatic show(input string name);
+    #1 $display("mode %s %.12f %.12f %0d %.12e %.12e", name, vref, test, test_driven, dut.i_core, dut.i6);
+  endtask
+
+  initial begin
+    show("normal");
+    tm = 1'b1;
+    sel = 2'b00; show("sel_vref");
+    sel = 2'b01; show("sel_vbe");
+    sel = 2'b10; show("sel_vptat");
+    sel = 2'b11; show("sel_other");
+    tm = 1'b0; sel = 2'b00;
+    m6off = 1'b1; show("m6off");
+    m6off = 1'b0;
+    chop = 1'b1; show("chop");
+    chop = 1'b0;
+    vdda = 3.6; show("supply");
+    $finish;
+  end
+
+endmodule

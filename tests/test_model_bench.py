@@ -1,0 +1,85 @@
+import io
+import os
+import sys
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+from unittest import mock
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import model_bench as bench  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def core(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return bench.Core(bench.read_subckt(handle.read(), "bgr_core"))
+
+
+class DeviceFinder(unittest.TestCase):
+    def test_finds_the_core_devices(self):
+        found = core("core_small.spice")
+        self.assertEqual((found.m1.name, found.m2.name, found.m3.name), ("xm1", "xm2", "xm3"))
+        self.assertEqual((found.qe1, found.rb, found.qe2), ("qe1", "rb", "qe2"))
+        self.assertEqual([device.name for device in found.r1], ["xr1_1", "xr1_2"])
+        self.assertEqual([device.name for device in found.r2], ["xr2_1", "xr2_2", "xr2_3"])
+        self.assertEqual([device.name for device in found.r3], ["xr3_1", "xr3_2"])
+        self.assertEqual([device.name for device in found.r4_out], ["xr4c"])
+        self.assertEqual([device.name for device in found.r4_core], ["xr4a"])
+        self.assertEqual(found.m6.name, "xm6")
+        self.assertEqual(sorted(device.name for device in found.m6_switches), ["xm6clamp", "xm6sw"])
+        self.assertEqual(sorted(device.name for device in found.chopper), ["xsa1", "xsa2", "xsb1", "xsb2"])
+
+    def test_continuation_and_comment_are_read(self):
+        found = core("core_small.spice")
+        switch = [device for device in found.m6_switches if device.name == "xm6sw"][0]
+        self.assertIn("ps=8.58", switch.params)
+        clamp = [device for device in found.m6_switches if device.name == "xm6clamp"][0]
+        self.assertEqual(clamp.params, ["w=1", "l=0.5"])
+
+    def test_placed_line_renames_internal_nodes(self):
+        found = core("core_small.spice")
+        line = found.m1.place({"vg": "vg", "qe1": "d1"}, "m1")
+        self.assertEqual(line, "xm1_m1 d1 vg m1_s1 m1_s1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4")
+
+    def test_missing_device_fails(self):
+        with self.assertRaises(bench.BenchError):
+            core("core_no_m6.spice")
+
+    def test_missing_subcircuit_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.read_subckt(".subckt other a b\n.ends other\n", "bgr_core")
+
+
+class Command(unittest.TestCase):
+    def run_main(self, environment, argv=()):
+        stdout, stderr = io.StringIO(), io.StringIO()
+        with mock.patch.dict(os.environ, environment, clear=True), \
+                redirect_stdout(stdout), redirect_stderr(stderr):
+            code = bench.main(list(argv))
+        return code, stdout.getvalue(), stderr.getvalue()
+
+    def test_missing_environment_fails_without_figure(self):
+        code, out, err = self.run_main({"PATH": os.environ.get("PATH", "")})
+        self.assertEqual(code, 1)
+        self.assertNotIn("error_mv", out)
+        self.assertIn("SIGNOFF_HEADER", err)
+
+    def test_missing_netlist_fails_without_figure(self):
+        environment = {"PATH": os.environ.get("PATH", ""), "SIGNOFF_HEADER": "/nonexistent/header.spice",
+                       "SIGNOFF_NETLIST": "/nonexistent/cells.spice", "SIGNOFF_DIR": CASES,
+                       "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3"}
+        code, out, _ = self.run_main(environment)
+        self.assertEqual(code, 1)
+        self.assertEqual(out, "")
+
+    def test_garbled_supply_fails(self):
+        environment = {"PATH": os.environ.get("PATH", ""), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                       "SIGNOFF_DIR": CASES, "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3V"}
+        code, out, _ = self.run_main(environment)
+        self.assertEqual(code, 1)
+        self.assertEqual(out, "")
+
+
+if __name__ == "__main__":
+    unittest.main()
