@@ -9,11 +9,24 @@ xmtc1 tail vbpc tc1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd
 xmtc2 tail vbpc tc2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FOLDING SINKS
-* two bias units a side, 2 uA of which 1 uA folds; 200 um2 a side for offset
-xmna1 dp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmna2 dp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmnb1 dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmnb2 dn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* four strings of two bias units a side: 2 uA, of which 1 uA folds;
+* 800 um2 a side, because the sinks see nearly the pair's gm
+xmna1t dp vbn na1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmna1b na1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmna2t dp vbn na2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmna2b na2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmna3t dp vbn na3 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmna3b na3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmna4t dp vbn na4 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmna4b na4 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnb1t dn vbn nb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnb1b nb1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnb2t dn vbn nb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnb2b nb2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnb3t dn vbn nb3 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnb3b nb3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnb4t dn vbn nb4 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmnb4b nb4 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NMOS CASCODES
 * long, so the NMOS side keeps 80 dB with the sinks at only 0.3 V
@@ -21,9 +34,9 @@ xmnca ca vbnc dp vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.
 xmncb cb vbnc dn vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS LOADS
-* low-voltage cascode mirror on gate node mg; 160 um2 each for offset, W/L 1.6 for a low saturation voltage
-xmpa pa mg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpb pb mg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* low-voltage cascode mirror on gate node mg; 640 um2 each for offset, W/L 1.6 for a low saturation voltage
+xmpa pa mg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmpb pb mg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * Each cascode sits in its own n-well on its source. With the well on vdda, its
 * impact-ionisation current (about 1 % of the drain current at 1.3 V) flows
 * straight to the well and caps the gain near 50 dB at ss and -40 C.
@@ -67,4 +80,12 @@ cw_pa pa vss 2f
 cw_pb pb vss 2f
 cw_mg mg vss 2f
 cw_x x vss 2f
+cw_na1 na1 vss 2f
+cw_na2 na2 vss 2f
+cw_na3 na3 vss 2f
+cw_na4 na4 vss 2f
+cw_nb1 nb1 vss 2f
+cw_nb2 nb2 vss 2f
+cw_nb3 nb3 vss 2f
+cw_nb4 nb4 vss 2f
 .ends bgr_ea

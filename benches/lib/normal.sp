@@ -1,0 +1,29 @@
+* bgr in normal mode with its loads
+
+* SUPPLIES
+vdda_src vdda_in 0 {vdd}
+rdda vdda_in vdda 1
+vccd_src vccd_in 0 {vccd}
+rccd vccd_in vccd 1
+
+* CONTROLS
+.param m6on=0 chopon=0
+vtm tm_in 0 0
+rtm tm_in tm 1k
+vsr sr_in 0 0
+rsr sr_in sel_vref 1k
+vsb sb_in 0 0
+rsb sb_in sel_vbe 1k
+vsp sp_in 0 0
+rsp sp_in sel_vptat 1k
+vm6 m6_in 0 {m6on*vccd}
+rm6 m6_in m6off 1k
+vch ch_in 0 {chopon*vccd}
+rch ch_in chop 1k
+
+xdut vdda vccd 0 vref test tm sel_vref sel_vbe sel_vptat m6off chop bgr_analog
+
+* LOADS
+cref vref 0 5p
+cpin test 0 20p
+rpin test 0 10meg

@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+"""Figures of the bgr benches, computed from the tables that the decks write."""
+
+import argparse
+import cmath
+import math
+import os
+import sys
+
+VREF_VALID = (1.0, 1.4)
+
+
+class FigureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    # ngspice wrdata with wr_singlescale and wr_vecnames: one header line, then numbers
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise FigureError(f"{path}: {error.strerror}")
+    if len(lines) < 2:
+        raise FigureError(f"{path}: no data")
+    header = lines[0]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise FigureError(f"{path}: no column {', '.join(missing)}")
+    table = {name: [] for name in columns}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise FigureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise FigureError(f"{path}:{number}: not a number")
+        if any(math.isnan(value) or math.isinf(value) for value in values):
+            raise FigureError(f"{path}:{number}: nan or inf")
+        for name in columns:
+            table[name].append(values[header.index(name)])
+    return table
+
+
+def check_valid(name, values):
+    low, high = VREF_VALID
+    bad = [value for value in values if not low <= value <= high]
+    if bad:
+        raise FigureError(f"{name} leaves {low} to {high} V (e.g. {bad[0]:.4g} V)")
+
+
+def read_value(path):
+    try:
+        with open(path) as handle:
+            text = handle.read().split()
+    except OSError as error:
+        raise FigureError(f"{path}: {error.strerror}")
+    if len(text) != 1:
+        raise FigureError(f"{path}: expected one number")
+    try:
+        value = float(text[0])
+    except ValueError:
+        raise FigureError(f"{path}: not a number")
+    if math.isnan(value):
+        raise FigureError(f"{path}: nan")
+    return value
+
+
+# BOX-METHOD TC
+def box_tc_ppm(temps, vref, span=(-40.0, 105.0)):
+    if min(temps) > span[0] or max(temps) < span[1]:
+        raise FigureError(f"sweep covers {min(temps)} to {max(temps)} C, not {span[0]} to {span[1]} C")
+    check_valid("VREF", vref)
+    top, bottom = max(vref), min(vref)
+    return (top - bottom) / ((top + bottom) / 2) / (max(temps) - min(temps)) * 1e6
+
+
+# SETTLING
+def settle_us(times, vref, final, ramp_end, hold=20e-6, band=0.01):
+    check_valid("operating-point VREF", [final])
+    if times[-1] - ramp_end < hold:
+        raise FigureError("record ends before the hold time after the ramp")
+    last_out = None
+    for time, value in zip(times, vref):
+        if abs(value - final) > band * final:
+            last_out = time
+    if last_out is not None and last_out > times[-1] - hold:
+        raise FigureError(f"VREF does not hold within {band:.0%} of {final:.4f} V at the end of the record")
+    if last_out is None or last_out < ramp_end:
+        return 0.0
+    return (last_out - ramp_end) * 1e6
+
+
+# PSRR
+def psrr_db(freqs, real, imag, band=(0.1, 1000.0)):
+    if min(freqs) > band[0] * 1.001 or max(freqs) < band[1] * 0.999:
+        raise FigureError(f"sweep covers {min(freqs)} to {max(freqs)} Hz, not {band[0]} to {band[1]} Hz")
+    worst = None
+    for freq, re, im in zip(freqs, real, imag):
+        if band[0] * 0.999 <= freq <= band[1] * 1.001:
+            gain = abs(complex(re, im))
+            if gain == 0:
+                raise FigureError(f"zero supply gain at {freq} Hz")
+            value = -20 * math.log10(gain)
+            worst = value if worst is None else min(worst, value)
+    return worst
+
+
+# LOOP GAIN (Tian's double injection)
+def tian_loop_gain(v1, i1, v2, i2):
+    # run 1: voltage probe 1, current probe 0; run 2: voltage probe 0, current probe 1
+    # v is the voltage at the injection node x, i is ngspice's current through the probe,
+    # whose + node is x, so i flows from x into the driving side
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def phase_margin_deg(freqs, gains):
+    # T is the loop gain with the loop's own sign taken out, so T > 0 at DC
+    if abs(gains[0]) <= 1:
+        raise FigureError("loop gain is below 1 at the lowest frequency")
+    if gains[0].real <= 0:
+        raise FigureError("loop gain is not negative feedback at the lowest frequency")
+    phases = [math.degrees(cmath.phase(gains[0]))]
+    for gain in gains[1:]:
+        phase = math.degrees(cmath.phase(gain))
+        while phase - phases[-1] > 180:
+            phase -= 360
+        while phase - phases[-1] < -180:
+            phase += 360
+        phases.append(phase)
+    for index in range(1, len(freqs)):
+        low, high = abs(gains[index - 1]), abs(gains[index])
+        if high <= 1 < low:
+            share = math.log(low) / (math.log(low) - math.log(high))
+            return 180 + phases[index - 1] + share * (phases[index] - phases[index - 1])
+    raise FigureError("loop gain never falls below 1")
+
+
+def loop_pm(path):
+    names = ["frequency", "v1_re", "v1_im", "i1_re", "i1_im", "v2_re", "v2_im", "i2_re", "i2_im"]
+    table = read_table(path, names)
+    gains = []
+    for row in zip(*(table[name] for name in names[1:])):
+        v1, i1, v2, i2 = (complex(row[k], row[k + 1]) for k in range(0, 8, 2))
+        gains.append(tian_loop_gain(v1, i1, v2, i2))
+    return phase_margin_deg(table["frequency"], gains)
+
+
+def worst(values, lowest=True):
+    if not values:
+        raise FigureError("no values")
+    return min(values) if lowest else max(values)
+
+
+# BENCH POST-PROCESSING
+def in_run(name):
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def post(bench):
+    figures = []
+    if bench == "tc":
+        table = read_table(in_run("tc_m6on.txt"), ["temp-sweep", "v(vref)"])
+        figures.append(("tc_ppm", box_tc_ppm(table["temp-sweep"], table["v(vref)"])))
+        table = read_table(in_run("tc_m6off.txt"), ["temp-sweep", "v(vref)"])
+        figures.append(("tc_m6off_ppm", box_tc_ppm(table["temp-sweep"], table["v(vref)"])))
+    elif bench == "startup":
+        final = read_value(in_run("op_vref.txt"))
+        table = read_table(in_run("fast.txt"), ["time", "v(vref)"])
+        figures.append(("settle_us", settle_us(table["time"], table["v(vref)"], final, FAST_RAMP_END)))
+        table = read_table(in_run("slow.txt"), ["time", "v(vref)"])
+        figures.append(("slow_vref_v", table["v(vref)"][-1]))
+    elif bench == "psrr":
+        check_valid("operating-point VREF", [read_value(in_run("op_vref.txt"))])
+        table = read_table(in_run("psrr.txt"), ["frequency", "re_vref", "im_vref"])
+        figures.append(("psrr_db", psrr_db(table["frequency"], table["re_vref"], table["im_vref"])))
+    elif bench == "loop":
+        check_valid("operating-point VREF", [read_value(in_run("op_vref.txt"))])
+        figures.append(("pm_deg", worst([loop_pm(in_run(f"loop_chop{phase}.txt")) for phase in (0, 1)])))
+    elif bench == "mismatch":
+        vref = read_value(in_run("op_vref.txt"))
+        check_valid("operating-point VREF", [vref])
+        figures.append(("vref_v", vref))
+    elif bench == "noise":
+        check_valid("operating-point VREF", [read_value(in_run("op_vref.txt"))])
+        density = read_value(in_run("noise_1k.txt"))
+        if density <= 0:
+            raise FigureError("noise density is not positive")
+        figures.append(("vn_1k_uv", density * 1e6))
+    elif bench == "idd":
+        table = read_table(in_run("idd.txt"), ["time", "i(vdda_src)", "v(vref)"])
+        figures.append(("idd_ua", average_current(table, *IDD_WINDOW) * 1e6))
+    else:
+        raise FigureError(f"no bench {bench}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+FAST_RAMP_END = 11e-6
+IDD_WINDOW = (300e-6, 400e-6)
+
+
+def average_current(table, start, stop):
+    rows = [(t, -i, v) for t, i, v in zip(table["time"], table["i(vdda_src)"], table["v(vref)"]) if start <= t <= stop]
+    if len(rows) < 2:
+        raise FigureError("window holds fewer than two samples")
+    check_valid("VREF", [v for _, _, v in rows])
+    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(rows, rows[1:]))
+    return area / (rows[-1][0] - rows[0][0])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench")
+    args = parser.parse_args(argv)
+    try:
+        post(args.bench)
+    except FigureError as error:
+        print(f"figures: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
