@@ -183,10 +183,8 @@ def post(bench):
         figures.append(("vref_v", vref))
     elif bench == "noise":
         check_valid("operating-point VREF", [read_value(in_run("op_vref.txt"))])
-        density = read_value(in_run("noise_1k.txt"))
-        if density <= 0:
-            raise FigureError("noise density is not positive")
-        figures.append(("vn_1k_uv", density * 1e6))
+        table = read_table(in_run("noise.txt"), ["frequency", "onoise_spectrum"])
+        figures.append(("vn_1k_uv", density_at(table["frequency"], table["onoise_spectrum"], 1e3) * 1e6))
     elif bench == "idd":
         table = read_table(in_run("idd.txt"), ["time", "i(vdda_src)", "v(vref)"])
         figures.append(("idd_ua", average_current(table, *IDD_WINDOW) * 1e6))
@@ -194,6 +192,17 @@ def post(bench):
         raise FigureError(f"no bench {bench}")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+
+
+def density_at(freqs, density, target):
+    if any(value <= 0 for value in density):
+        raise FigureError("noise density is not positive")
+    for index in range(1, len(freqs)):
+        low, high = freqs[index - 1], freqs[index]
+        if low <= target <= high:
+            share = math.log(target / low) / math.log(high / low)
+            return math.exp(math.log(density[index - 1]) + share * math.log(density[index] / density[index - 1]))
+    raise FigureError(f"sweep does not reach {target} Hz")
 
 
 FAST_RAMP_END = 11e-6

@@ -127,6 +127,22 @@ class Loop(unittest.TestCase):
         self.assertEqual(figures.worst([55.0, 70.0]), 55.0)
 
 
+class Noise(unittest.TestCase):
+    def test_flicker_interpolation(self):
+        # 1/sqrt(f) density, 100 nV at 10 Hz: 10 nV at 1 kHz
+        freqs = [10 * 10 ** (k / 7) for k in range(20)]
+        density = [1e-7 * math.sqrt(10 / f) for f in freqs]
+        self.assertAlmostEqual(figures.density_at(freqs, density, 1e3), 1e-8, delta=1e-11)
+
+    def test_negative_density_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.density_at([100, 1e4], [1e-8, -1e-9], 1e3)
+
+    def test_short_sweep_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.density_at([10, 100], [1e-8, 1e-8], 1e3)
+
+
 def post(folder, bench):
     environment = dict(os.environ, SIGNOFF_DIR=folder)
     return subprocess.run([sys.executable, SCRIPT, bench], capture_output=True, text=True, env=environment)
