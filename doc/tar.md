@@ -1,0 +1,64 @@
+# Test-access register
+
+The test-access register (bgr_tar) is a 16-bit shift register with a 16-bit shadow register, written in SystemVerilog for sky130_fd_sc_hd and powered from vccd. The shift register takes serial data from the tester. The shadow register holds the word that sets the test mode, and its decoded outputs reach the analog blocks through six bgr_ls level shifters.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| sclk | input | shift clock, rising edge active |
+| sdi | input | serial data in |
+| sen | input | shift enable |
+| rst_n | input | asynchronous reset, active low |
+| sdo | output | bit 15 of the shift register |
+| tm | output | test mode |
+| sel_vref, sel_vbe, sel_vptat | output | one-hot select of the tapped node |
+| m6off | output | correction current off |
+| chop | output | chopper phase |
+
+## Register
+
+| Bits | Field | Meaning |
+|---|---|---|
+| 0 | tm | test mode, powers bgr_buf and enables bgr_mux |
+| 2:1 | sel | 00 vref, 01 vbe, 10 vptat, 11 vref |
+| 3 | m6off | correction current off |
+| 4 | chop | chopper phase |
+| 7:5 | reserved | stored, no effect |
+| 15:8 | trim | reserved for the later resistor trim, no effect yet |
+
+The outputs are decoded from the shadow register. While tm is 0 every output is at its normal level (sel_vref, sel_vbe, sel_vptat, m6off and chop all 0), whatever the other bits hold. While tm is 1 exactly one of the three selects is high.
+
+## Frames
+
+A frame is written MSB first, so bit 15 is shifted in first and bit 0 last.
+
+- While sen is high, each rising sclk shifts sdi into bit 0 and counts the bit. sdo shows bit 15 of the shift register.
+- A rising sclk with sen low ends the frame. It copies the shift register into the shadow register only if exactly 16 bits were shifted since the previous frame end (or reset), and it clears the count.
+- The count saturates above 16, so a long frame never wraps back to a valid length.
+
+Only the frame-end clock clears the count. Lowering sen without a clock does not, so one frame-end clock is needed before every new frame, including after an aborted one. Two examples follow from this rule:
+
+- 5 bits, sen lowered with no clock, then a full 16-bit frame: 21 bits are counted and the frame is dropped.
+- 8 bits, an unclocked sen pulse, then 8 more bits and a frame end: 16 bits are counted and the word is loaded.
+
+A tester should therefore give one sclk with sen low before the first frame of a test, which costs nothing and recovers from any earlier abort.
+
+## Reset
+
+rst_n clears the shift register, the shadow register and the count at once, without a clock, so the outputs return to normal mode. The flip-flops come back from a supply dip in a random state. The system's power-on and brown-out reset must therefore hold rst_n low whenever vccd is below 1.62 V. The level shifters give their normal-mode level while vccd is absent.
+
+## Verification
+
+The Icarus testbench (tests/tar/tb_bgr_tar.sv) runs directed cases and a seeded random sequence against a reference model of the register. It prints two figures: failures, the number of mismatches against the model and the expected outputs, and unknown_outputs, the number of X or Z output bits seen after a reset. `scripts/tar_bench.sh` builds it from source under build/tar and prints both figures, and it fails with no figure if Icarus is missing or the bench does not finish.
+
+| Case | Expected |
+|---|---|
+| every sel value, m6off, chop, all bits set | decoded as in the register table |
+| tm 0 with other bits set | every output normal |
+| frames of 15, 17, 32, 48, 272 and 300 bits | dropped |
+| 5 bits, abort with no clock, 16 bits | dropped |
+| 5 bits, abort, frame-end clock, 16 bits | loaded |
+| 8 bits, unclocked sen pulse, 8 bits | loaded |
+| 32-bit pattern on sdi | appears on sdo 15 clocks later |
+| reset in mid-frame and while clocked | everything cleared, no unknown output |
