@@ -20,7 +20,7 @@ module bgr_tar (
   localparam logic [4:0] OVER = 5'd17;
 
   logic [WIDTH-1:0] shift;
-  (* keep *) logic [WIDTH-1:0] shadow;  // reserved and trim bits are stored unused
+  logic [WIDTH-1:0] shadow;  // bits 15:5 are stored but not read yet
   logic [4:0] count;  // bits since the last frame end, held at OVER
 
   // SHIFT AND COUNT

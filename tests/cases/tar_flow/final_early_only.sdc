@@ -1,0 +1,4 @@
+current_design bgr_tar
+create_clock -name sclk -period 50.0000 [get_ports {sclk}]
+set_propagated_clock [get_clocks {sclk}]
+set_timing_derate -early 0.9500

@@ -62,3 +62,22 @@ The Icarus testbench (tests/tar/tb_bgr_tar.sv) runs directed cases and a seeded 
 | 8 bits, unclocked sen pulse, 8 bits | loaded |
 | 32-bit pattern on sdi | appears on sdo 15 clocks later |
 | reset in mid-frame and while clocked | everything cleared, no unknown output |
+
+## Implementation
+
+The register goes through the stock OpenROAD-flow-scripts flow for sky130hd (flow/tar), run by `scripts/tar_flow.py` in build/tar_flow/orfs. The clock is a 20 MHz sclk with 30 % of the period given to the tester on every input and output, and a 5 % early and late derate on cells and nets. The flow repairs and times two corners:
+
+| Corner | Library | Reason |
+|---|---|---|
+| slow | ss, -40 C, 1.60 V | slower than ss at 100 C in the kit's tables at this supply |
+| fast | ff, -40 C, 1.95 V | the kit's fastest library, which sets hold |
+
+The kit has no library at the 1.62 V and 1.98 V ends of vccd. Synthesis removes the shadow bits that nothing reads (5 to 15), so the routed block holds 26 flip-flops until the trim uses them. The script prints the worst setup and hold slack over both corners, from the routed layout with extracted parasitics, and the detailed-routing DRC and antenna violations. It fails with no figure if a tool or report is missing, a report line cannot be read, check_setup finds an unconstrained path, or the final SDC has lost the derate.
+
+| Figure | Value | Limit |
+|---|---|---|
+| setup_slack_ns | 30.36 | at least 0 |
+| hold_slack_ns | 0.103 | at least 0 |
+| route_violations | 0 | 0 |
+
+These figures come from one `signoff sim` run of the tar_flow bench on the routed layout, which took 79 s of wall time. The hold slack is the flow's repair margin (0.1 ns), reached with delay buffers on the inputs, because the tester's inputs may change right at the sclk edge.
