@@ -1,0 +1,27 @@
+* TEST-ACCESS REGISTER
+* vccd is a port for the netlist's sake. XSPICE bridges cannot follow a node, so their levels come from the corner's vccd parameter.
+.subckt tar_cosim vccd vss sclk sdi sen rst_n sdo tm sel_vref sel_vbe sel_vptat m6off chop
+ain [%vd(sclk vss) %vd(sdi vss) %vd(sen vss) %vd(rst_n vss)] [d_sclk d_sdi d_sen d_rst_n] tar_in
+aregister [d_sclk d_sdi d_sen d_rst_n] [d_sdo d_tm d_sel_vref d_sel_vbe d_sel_vptat d_m6off d_chop] tar_rtl
+aout [d_sdo d_tm d_sel_vref d_sel_vbe d_sel_vptat d_m6off d_chop]
++ [%vd(sdo vss) %vd(tm vss) %vd(sel_vref vss) %vd(sel_vbe vss) %vd(sel_vptat vss) %vd(m6off vss) %vd(chop vss)] tar_out
+
+* One threshold with no band between 0 and 1, because an unknown state on sclk would be a second clock edge in Verilog.
+.model tar_in adc_bridge(in_low={vccd/2} in_high={vccd/2} rise_delay=1n fall_delay=1n)
+
+* Built by make cosim from rtl/bgr_tar.sv and benches/lib/bgr_tar_cosim.sv
+.model tar_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/bgr_tar.vvp"])
+
+.model tar_out dac_bridge(out_low=0 out_high={vccd} out_undef={vccd/2} input_load=1f t_rise=1n t_fall=1n)
+.ends
+
+* CONTROL DRIVERS
+* The kit's buffer netlists are included at run time from the PDK.
+.subckt ctrl_drive vccd vss a1 a2 a3 a4 a5 a6 y1 y2 y3 y4 y5 y6
+xbuf1 a1 vss vss vccd vccd y1 sky130_fd_sc_hd__buf_2
+xbuf2 a2 vss vss vccd vccd y2 sky130_fd_sc_hd__buf_2
+xbuf3 a3 vss vss vccd vccd y3 sky130_fd_sc_hd__buf_2
+xbuf4 a4 vss vss vccd vccd y4 sky130_fd_sc_hd__buf_2
+xbuf5 a5 vss vss vccd vccd y5 sky130_fd_sc_hd__buf_2
+xbuf6 a6 vss vss vccd vccd y6 sky130_fd_sc_hd__buf_2
+.ends

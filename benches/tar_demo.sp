@@ -1,0 +1,78 @@
+Test-access register in d_cosim, written through PWL sources
+.include $ROOT/benches/lib/tar.sp
+.include $ROOT/benches/lib/tar_demo_frames.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLY
+vsupply vccd_source 0 {vccd}
+rsupply vccd_source vccd 1
+
+* REGISTER AND DRIVERS
+xtar vccd 0 sclk sdi sen rst_n sdo tm sel_vref sel_vbe sel_vptat m6off chop tar_cosim
+xdrive vccd 0 tm sel_vref sel_vbe sel_vptat m6off chop
++ y_tm y_sel_vref y_sel_vbe y_sel_vptat y_m6off y_chop ctrl_drive
+
+* LOADS
+* Each driver output carries about the input of one level shifter.
+cy_tm y_tm 0 5f
+cy_sel_vref y_sel_vref 0 5f
+cy_sel_vbe y_sel_vbe 0 5f
+cy_sel_vptat y_sel_vptat 0 5f
+cy_m6off y_m6off 0 5f
+cy_chop y_chop 0 5f
+csdo sdo 0 1p
+
+.control
+save v(vccd) v(sdo) v(y_tm) v(y_sel_vref) v(y_sel_vbe) v(y_sel_vptat) v(y_m6off) v(y_chop)
+tran 1n 10.5u
+
+* Samples after reset (a), after the first frame (b), after the dropped 15-bit frame (c) and after the last frame (d)
+meas tran supply find v(vccd) at=1.5u
+let low = 0.1 * supply
+let high = 0.9 * supply
+
+meas tran tm_a find v(y_tm) at=1.5u
+meas tran vref_a find v(y_sel_vref) at=1.5u
+meas tran vbe_a find v(y_sel_vbe) at=1.5u
+meas tran vptat_a find v(y_sel_vptat) at=1.5u
+meas tran m6off_a find v(y_m6off) at=1.5u
+meas tran chop_a find v(y_chop) at=1.5u
+meas tran sdo_a find v(sdo) at=1.5u
+
+meas tran tm_b find v(y_tm) at=4.5u
+meas tran vref_b find v(y_sel_vref) at=4.5u
+meas tran vbe_b find v(y_sel_vbe) at=4.5u
+meas tran vptat_b find v(y_sel_vptat) at=4.5u
+meas tran m6off_b find v(y_m6off) at=4.5u
+meas tran chop_b find v(y_chop) at=4.5u
+meas tran sdo_b find v(sdo) at=4.5u
+
+meas tran tm_c find v(y_tm) at=7.5u
+meas tran vref_c find v(y_sel_vref) at=7.5u
+meas tran vbe_c find v(y_sel_vbe) at=7.5u
+meas tran vptat_c find v(y_sel_vptat) at=7.5u
+meas tran m6off_c find v(y_m6off) at=7.5u
+meas tran chop_c find v(y_chop) at=7.5u
+meas tran sdo_c find v(sdo) at=7.5u
+
+meas tran tm_d find v(y_tm) at=10.4u
+meas tran vref_d find v(y_sel_vref) at=10.4u
+meas tran vbe_d find v(y_sel_vbe) at=10.4u
+meas tran vptat_d find v(y_sel_vptat) at=10.4u
+meas tran m6off_d find v(y_m6off) at=10.4u
+meas tran chop_d find v(y_chop) at=10.4u
+meas tran sdo_d find v(sdo) at=10.4u
+
+* EXPECTED LEVELS
+let miss_a = (tm_a gt low) + (vref_a gt low) + (vbe_a gt low) + (vptat_a gt low)
+let miss_a = miss_a + (m6off_a gt low) + (chop_a gt low) + (sdo_a gt low)
+let miss_b = (tm_b lt high) + (vref_b gt low) + (vbe_b lt high) + (vptat_b gt low)
+let miss_b = miss_b + (m6off_b gt low) + (chop_b lt high) + (sdo_b gt low)
+let miss_c = (tm_c lt high) + (vref_c gt low) + (vbe_c lt high) + (vptat_c gt low)
+let miss_c = miss_c + (m6off_c gt low) + (chop_c lt high) + (sdo_c lt high)
+let miss_d = (tm_d lt high) + (vref_d gt low) + (vbe_d gt low) + (vptat_d lt high)
+let miss_d = miss_d + (m6off_d lt high) + (chop_d gt low) + (sdo_d lt high)
+let failures = miss_a + miss_b + miss_c + miss_d
+echo "tar_demo_failures = $&failures"
+.endc
+.end

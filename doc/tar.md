@@ -50,7 +50,7 @@ rst_n clears the shift register, the shadow register and the count at once, with
 
 ## Verification
 
-The Icarus testbench (tests/tar/tb_bgr_tar.sv) runs directed cases and a seeded random sequence against a reference model of the register. It prints two figures: failures, the number of mismatches against the model and the expected outputs, and unknown_outputs, the number of X or Z output bits seen after a reset. `scripts/tar_bench.sh` builds it from source under build/tar and prints both figures, and it fails with no figure if Icarus is missing or the bench does not finish.
+The Icarus testbench (tests/tar/tb_bgr_tar.sv) runs directed cases and a seeded random sequence against a reference model of the register. It prints two figures: failures, the number of mismatches against the model and the expected outputs, and unknown_outputs, the number of X or Z output bits seen after a reset. `scripts/tar_bench.sh` builds it from source under build/tar and prints both figures, and it fails with no figure if Icarus is missing or the bench does not finish. The scripts that compute figures or write stimulus have their own tests (`python3 -m unittest tests.test_tar_flow tests.test_tar_frames`).
 
 | Case | Expected |
 |---|---|
@@ -81,3 +81,50 @@ The kit has no library at the 1.62 V and 1.98 V ends of vccd. Synthesis removes 
 | route_violations | 0 | 0 |
 
 These figures come from one `signoff sim` run of the tar_flow bench on the routed layout, which took 79 s of wall time. The hold slack is the flow's repair margin (0.1 ns), reached with delay buffers on the inputs, because the tester's inputs may change right at the sclk edge.
+
+## Co-simulation in ngspice
+
+The system benches run the RTL itself inside ngspice. The XSPICE model d_cosim loads an Icarus image of the register through ngspice's ivlng library (ivlng.so and ivlng.vpi in /usr/local/lib/ngspice), and bridges carry the signals between the analog and digital sides. benches/lib/tar.sp contains two subcircuits:
+
+| Subcircuit | Ports | Contents |
+|---|---|---|
+| tar_cosim | vccd vss sclk sdi sen rst_n sdo tm sel_vref sel_vbe sel_vptat m6off chop | input bridges, the register in d_cosim, output bridges |
+| ctrl_drive | vccd vss a1 a2 a3 a4 a5 a6 y1 y2 y3 y4 y5 y6 | six sky130_fd_sc_hd__buf_2 from the PDK, yN follows aN |
+
+A bench connects them as follows, with one bgr_ls on each yN:
+
+```
+.include $ROOT/benches/lib/tar.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+xtar vccd vss sclk sdi sen rst_n sdo tm sel_vref sel_vbe sel_vptat m6off chop tar_cosim
+xdrive vccd vss tm sel_vref sel_vbe sel_vptat m6off chop
++ tm_in sel_vref_in sel_vbe_in sel_vptat_in m6off_in chop_in ctrl_drive
+```
+
+The following is needed to run it:
+
+- `make -f mk/cosim.mk cosim` (or the same target through an include of mk/cosim.mk) must run first. It writes build/cosim/bgr_tar.vvp from rtl/bgr_tar.sv and benches/lib/bgr_tar_cosim.sv. signoff stops a bench whose image is missing with "sim_args: there is no file".
+- The deck is run by signoff, which replaces $ROOT with the project root and copies the image into the run folder. A deck run by hand needs $ROOT replaced by the project path.
+- The parameter vccd must be defined, which every corner does.
+- signoff supplies the kit's buffer netlists itself and drops the included copy.
+
+The input bridges switch at vccd/2 with no band between 0 and 1, because an unknown state on sclk would count as a second rising edge in Verilog. The output bridges swing from vss to the corner's vccd parameter with 1 ns edges, since an XSPICE bridge cannot follow a node. The kit buffers behind them then swing with the real vccd node. Before any edge the outputs read 0, and an unknown output would read vccd/2.
+
+Note that the ivlng shim drives every input to 0 before the register waits on its edges. A reset held low from time 0 was therefore missed, and the first frame after power-up was dropped because the count was unknown. The co-simulation top (bgr_tar_cosim) delays every input by one tick (1 ns) to turn that reset into an edge. rst_n must be low at time 0 or pulsed low before the first frame, which the power-on reset provides.
+
+### Frames as PWL sources
+
+`scripts/tar_frames.py` writes the PWL sources for sclk, sdi, sen and rst_n from a list of events, each behind a 1 kOhm source resistor with 1 ns edges and levels of 0 and {vccd}. An event is START:WORD[:BITS] for a frame (16 bits unless given) or START:reset for a two-period reset pulse. rst_n is low from time 0 until --reset (1 us by default). Every bit takes one sclk period (100 ns by default). sdi and sen move at the start of the period and sclk rises in its middle, so data is stable for half a period on either side of the edge. The frame-end clock follows the last bit with sen low. The parameter tar_frames_end gives the time when the last event is over. For example, `scripts/tar_frames.py --output FILE 2u:0x0013 5u:0x000d:15 8u:0x800d` wrote benches/lib/tar_demo_frames.sp.
+
+### Demonstration
+
+benches/tar_demo.sp writes three frames through these sources into tar_cosim and reads the decoded outputs at the kit buffers (5 fF each) and sdo (1 pF). It counts every output that is not within 10 % of its rail at four points:
+
+| Point | Time | Expected |
+|---|---|---|
+| after reset | 1.5 us | every output low |
+| after 0x0013 | 4.5 us | tm, sel_vbe and chop high, sdo low |
+| after a 15-bit 0x000d | 7.5 us | unchanged (frame dropped), sdo high |
+| after 0x800d | 10.4 us | tm, sel_vptat, m6off and sdo high |
+
+Its own [[bench]] entry has no row. `signoff sim signoff/bgr.toml tar_demo --corner CORNER` printed tar_demo_failures = 0 at tt, ss_cold and ff_hot, in about 4 s of wall time at each corner. These are transistor-level buffers around the RTL in d_cosim, not the level shifters.
