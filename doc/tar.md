@@ -50,7 +50,7 @@ rst_n clears the shift register, the shadow register and the count at once, with
 
 ## Verification
 
-The Icarus testbench (tests/tar/tb_bgr_tar.sv) runs directed cases and a seeded random sequence against a reference model of the register. It prints two figures: failures, the number of mismatches against the model and the expected outputs, and unknown_outputs, the number of X or Z output bits seen after a reset. `scripts/tar_bench.sh` builds it from source under build/tar and prints both figures, and it fails with no figure if Icarus is missing or the bench does not finish. The scripts that compute figures or write stimulus have their own tests (`python3 -m unittest tests.test_tar_flow tests.test_tar_frames`).
+The Icarus testbench (tests/tar/tb_bgr_tar.sv) runs directed cases and a seeded random sequence against a reference model of the register. It prints two figures: failures, the number of mismatches against the model and the expected outputs, and unknown_outputs, the number of X or Z output bits seen after a reset. `scripts/tar_bench.sh` builds it from source under build/tar and prints both figures, and it fails with no figure if Icarus is missing or the bench does not finish. The scripts that compute figures or write stimulus have their own tests (`python3 -m unittest tests.test_tar_flow tests.test_tar_frames`). `signoff sim signoff/bgr.toml tar --corner tt` printed failures = 0 and unknown_outputs = 0 from the RTL in about 1 s of wall time.
 
 | Case | Expected |
 |---|---|
@@ -80,7 +80,7 @@ The kit has no library at the 1.62 V and 1.98 V ends of vccd. Synthesis removes 
 | hold_slack_ns | 0.103 | at least 0 |
 | route_violations | 0 | 0 |
 
-These figures come from one `signoff sim` run of the tar_flow bench on the routed layout, which took 79 s of wall time. The hold slack is the flow's repair margin (0.1 ns), reached with delay buffers on the inputs, because the tester's inputs may change right at the sclk edge.
+These figures come from one `signoff sim` run of the tar_flow bench on the routed layout, which took between 64 and 79 s of wall time over two runs. The hold slack is the flow's repair margin (0.1 ns), reached with delay buffers on the inputs, because the tester's inputs may change right at the sclk edge.
 
 ## Co-simulation in ngspice
 
