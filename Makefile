@@ -3,11 +3,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build signoff check unit pending clean
+.PHONY: all build signoff check unit pending clean resistor-study
 
 all: build
 
-build:
+build: cosim
 
 # SIGN-OFF
 signoff: build
@@ -30,3 +30,9 @@ check: unit signoff
 
 clean:
 	rm -rf build
+
+# STUDIES
+resistor-study:
+	$(PYTHON) scripts/resistor_study.py
+
+include mk/cosim.mk

@@ -185,6 +185,13 @@ def post(bench):
         check_valid("operating-point VREF", [read_value(in_run("op_vref.txt"))])
         table = read_table(in_run("noise.txt"), ["frequency", "onoise_spectrum"])
         figures.append(("vn_1k_uv", density_at(table["frequency"], table["onoise_spectrum"], 1e3) * 1e6))
+    elif bench == "system":
+        table = read_table(in_run("system.txt"), ["time", "v(vref)", "v(test)", "v(xdut.vbe)", "v(xdut.vptat)"])
+        vref, problems = system_checks(table, float(os.environ.get("SIGNOFF_TEMP", "27")))
+        for problem in problems:
+            print(f"system check failed: {problem}")
+        figures.append(("vref_v", vref))
+        figures.append(("failures", len(problems)))
     elif bench == "idd":
         table = read_table(in_run("idd.txt"), ["time", "i(vdda_src)", "v(vref)"])
         figures.append(("idd_ua", average_current(table, *IDD_WINDOW) * 1e6))
@@ -203,6 +210,53 @@ def density_at(freqs, density, target):
             share = math.log(target / low) / math.log(high / low)
             return math.exp(math.log(density[index - 1]) + share * math.log(density[index] / density[index - 1]))
     raise FigureError(f"sweep does not reach {target} Hz")
+
+
+# SYSTEM SEQUENCE
+# End of each mode's settled window (s): the frames start 2 us after the previous window.
+SYSTEM_WINDOWS = {"normal": 60e-6, "vref": 100e-6, "vbe": 140e-6, "vptat": 180e-6, "m6off": 220e-6,
+                  "chop": 260e-6, "dropped": 300e-6, "back": 340e-6}
+PIN_ERROR = 5e-3       # a mode works; the test-path row judges the 3 mV
+HOT = 85.0             # M6 carries its correction only at a hot insertion
+
+
+def sample(table, column, end, span=2e-6):
+    values = [v for t, v in zip(table["time"], table[column]) if end - span <= t <= end]
+    if not values:
+        raise FigureError(f"no samples of {column} before {end * 1e6:.0f} us")
+    return sum(values) / len(values)
+
+
+def system_checks(table, temp):
+    at = {name: {column: sample(table, column, end) for column in table if column != "time"}
+          for name, end in SYSTEM_WINDOWS.items()}
+    problems = []
+
+    def expect(condition, text):
+        if not condition:
+            problems.append(text)
+
+    normal = at["normal"]["v(vref)"]
+    expect(VREF_VALID[0] <= normal <= VREF_VALID[1], f"VREF {normal:.4f} V after start-up")
+    expect(abs(at["normal"]["v(test)"]) < 0.05, "test pin driven in normal mode")
+    for mode, node in (("vref", "v(vref)"), ("vbe", "v(xdut.vbe)"), ("vptat", "v(xdut.vptat)")):
+        error = at[mode]["v(test)"] - at[mode][node]
+        expect(abs(error) < PIN_ERROR, f"test pin misses {node} by {error * 1e3:.2f} mV")
+    step = at["vref"]["v(vref)"] - at["m6off"]["v(vref)"]
+    if temp >= HOT:
+        expect(2e-3 <= step <= 20e-3, f"m6off step {step * 1e3:.2f} mV at {temp} C, expected 2 to 20 mV")
+    else:
+        expect(-0.5e-3 <= step <= 2e-3, f"m6off step {step * 1e3:.2f} mV at {temp} C, expected -0.5 to 2 mV")
+    chop = at["chop"]["v(vref)"] - at["vref"]["v(vref)"]
+    expect(abs(chop) <= 10e-3, f"chop step {chop * 1e3:.2f} mV")
+    for mode in ("m6off", "chop", "dropped"):
+        error = at[mode]["v(test)"] - at[mode]["v(vref)"]
+        expect(abs(error) < PIN_ERROR, f"test pin misses VREF by {error * 1e3:.2f} mV in mode {mode}")
+    drift = at["dropped"]["v(vref)"] - at["chop"]["v(vref)"]
+    expect(abs(drift) < 0.5e-3, f"15-bit frame changed VREF by {drift * 1e3:.2f} mV")
+    back = at["back"]["v(vref)"] - normal
+    expect(abs(back) < 1e-3, f"VREF back in normal mode differs by {back * 1e3:.2f} mV")
+    return normal, problems
 
 
 FAST_RAMP_END = 11e-6

@@ -143,6 +143,62 @@ class Noise(unittest.TestCase):
             figures.density_at([10, 100], [1e-8, 1e-8], 1e3)
 
 
+def system_table(pin_in_vbe_mode=None, m6off_step=5e-3, chop_step=2e-3):
+    times = [k * 0.5e-6 for k in range(681)]
+    table = {"time": times, "v(vref)": [], "v(test)": [], "v(xdut.vbe)": [], "v(xdut.vptat)": []}
+    for time in times:
+        vref = 1.215
+        if 182e-6 < time <= 222e-6:
+            vref -= m6off_step
+        if 222e-6 < time <= 302e-6:
+            vref += chop_step
+        mode = "off"
+        if 62e-6 < time <= 102e-6 or 182e-6 < time <= 302e-6:
+            mode = "vref"
+        elif 102e-6 < time <= 142e-6:
+            mode = "vbe"
+        elif 142e-6 < time <= 182e-6:
+            mode = "vptat"
+        pin = {"off": 0.0, "vref": vref, "vbe": 0.62, "vptat": 0.90}[mode]
+        if mode == "vbe" and pin_in_vbe_mode is not None:
+            pin = pin_in_vbe_mode
+        table["v(vref)"].append(vref)
+        table["v(test)"].append(pin)
+        table["v(xdut.vbe)"].append(0.62)
+        table["v(xdut.vptat)"].append(0.90)
+    return table
+
+
+class System(unittest.TestCase):
+    def test_good_sequence_hot(self):
+        vref, problems = figures.system_checks(system_table(), 105.0)
+        self.assertAlmostEqual(vref, 1.215)
+        self.assertEqual(problems, [])
+
+    def test_missing_correction_hot(self):
+        _, problems = figures.system_checks(system_table(m6off_step=0.0), 105.0)
+        self.assertEqual(len(problems), 1)
+
+    def test_reversed_correction_hot(self):
+        _, problems = figures.system_checks(system_table(m6off_step=-5e-3), 105.0)
+        self.assertEqual(len(problems), 1)
+
+    def test_early_knee_at_room(self):
+        _, problems = figures.system_checks(system_table(m6off_step=5e-3), 27.0)
+        self.assertEqual(len(problems), 1)
+
+    def test_wrong_tap(self):
+        _, problems = figures.system_checks(system_table(pin_in_vbe_mode=0.90), 105.0)
+        self.assertEqual(len(problems), 1)
+
+    def test_short_record_fails(self):
+        table = system_table()
+        for column in table:
+            table[column] = table[column][:300]
+        with self.assertRaises(figures.FigureError):
+            figures.system_checks(table, 27.0)
+
+
 def post(folder, bench):
     environment = dict(os.environ, SIGNOFF_DIR=folder)
     return subprocess.run([sys.executable, SCRIPT, bench], capture_output=True, text=True, env=environment)

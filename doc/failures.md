@@ -1,0 +1,19 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+## Amplifier gain capped near 50 dB at ss and -40 C
+
+The first amplifier reached only 48 dB at ss_cold, and the loop left a 1.4 to 3 mV input error that cost 14 to 30 mV of VREF. A current-injection run gave 18 MOhm at vg where the devices' own gds predicted over 200 MOhm, and KCL at the cascode drains was off by 8 to 25 nA. The cause was impact ionisation in the PMOS cascodes. The kit's model sends about 1 % of their drain current (9 nA at 1.3 V) to the body, which sat on vdda, so the cascodes' gain never acted on it. Each PMOS cascode now sits in its own n-well tied to its source, and the open-loop gain rose to 83 dB at ss_cold in the same run.
+
+## Unit devices in triode at the cascode bias
+
+With 0.3 V across the bias units, the W=4 L=8 PMOS and W=5 L=20 NMOS units sat below their saturation voltage (0.28 to 0.34 V at ff and 105 C), which held the amplifier to 58 to 67 dB. The bias units are now W=8 L=4 (PMOS) and W=10 L=10 (NMOS), the loads W/L = 1.6, and the NMOS cascodes W=8 L=8. The open-loop gain is 84, 85 and 80 dB at tt, ss_cold and ff_hot (development bias with ideal references).
+
+## VREF drooping at the hot end of ss_cold
+
+At 3.0 V, high resistors and 105 C, vg fell to 0.40 V and the amplifier left regulation, so VREF fell 6 mV above 80 C and the box TC was 42 ppm/C (212 ppm/C with the first amplifier). M1 to M3 went from W=8 L=4 to W=40 L=2, which lowers their VSG by about 0.25 V. vg now stays above 0.66 V and the TC at ss_cold is 4.3 ppm/C.
+
+## VREF sigma above the limit
+
+The first mismatch run gave a VREF sigma of 17.7 mV against 15 mV. Chopping each sample split it into 17.2 mV from the amplifier and 2.6 mV from the rest. Sensitivity runs showed that the folding sinks and the PMOS loads, with nearly the pair's gm, carried most of it. Each side now has four strings of two sink units (800 um2) and the loads are W=32 L=20 (640 um2), which brought the sigma to 9.3 mV.
