@@ -192,6 +192,12 @@ def post(bench):
             print(f"system check failed: {problem}")
         figures.append(("vref_v", vref))
         figures.append(("failures", len(problems)))
+    elif bench == "chop":
+        vref = {(case, phase): read_value(in_run(f"vref_u{case}_c{phase}.txt")) for case in (0, 1) for phase in (0, 1)}
+        problems = chop_checks(vref)
+        for problem in problems:
+            print(f"chop check failed: {problem}")
+        figures.append(("failures", len(problems)))
     elif bench == "idd":
         table = read_table(in_run("idd.txt"), ["time", "i(vdda_src)", "v(vref)"])
         figures.append(("idd_ua", average_current(table, *IDD_WINDOW) * 1e6))
@@ -210,6 +216,22 @@ def density_at(freqs, density, target):
             share = math.log(target / low) / math.log(high / low)
             return math.exp(math.log(density[index - 1]) + share * math.log(density[index] / density[index - 1]))
     raise FigureError(f"sweep does not reach {target} Hz")
+
+
+# CHOPPER
+def chop_checks(vref):
+    # vref[(unbalance, phase)]; the unbalance sinks extra current from dp, which lowers VREF in phase 0
+    check_valid("VREF", list(vref.values()))
+    shift = {phase: vref[(1, phase)] - vref[(0, phase)] for phase in (0, 1)}
+    problems = []
+    if shift[0] > -2e-3:
+        problems.append(f"phase 0 moved by {shift[0] * 1e3:+.2f} mV, expected below -2 mV")
+    if shift[1] < 2e-3:
+        problems.append(f"phase 1 moved by {shift[1] * 1e3:+.2f} mV, expected above +2 mV")
+    step = (vref[(1, 0)] - vref[(1, 1)]) - (vref[(0, 0)] - vref[(0, 1)])
+    if abs(step - 2 * shift[0]) > 0.2 * abs(2 * shift[0]):
+        problems.append(f"step {step * 1e3:+.2f} mV is not twice the phase-0 offset {shift[0] * 1e3:+.2f} mV")
+    return problems
 
 
 # SYSTEM SEQUENCE

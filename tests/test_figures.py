@@ -169,6 +169,30 @@ def system_table(pin_in_vbe_mode=None, m6off_step=5e-3, chop_step=2e-3):
     return table
 
 
+def chop_values(shift0, shift1, base=1.215, systematic=1e-3):
+    return {(0, 0): base, (0, 1): base + systematic, (1, 0): base + shift0, (1, 1): base + systematic + shift1}
+
+
+class Chop(unittest.TestCase):
+    def test_working_chopper(self):
+        self.assertEqual(figures.chop_checks(chop_values(-15e-3, 15e-3)), [])
+
+    def test_dead_chopper(self):
+        self.assertEqual(len(figures.chop_checks(chop_values(-15e-3, -15e-3))), 2)
+
+    def test_reversed_sign(self):
+        self.assertEqual(len(figures.chop_checks(chop_values(15e-3, -15e-3))), 2)
+
+    def test_half_swap(self):
+        self.assertEqual(len(figures.chop_checks(chop_values(-15e-3, 5e-3))), 1)
+
+    def test_dead_reference_fails(self):
+        values = chop_values(-15e-3, 15e-3)
+        values[(0, 0)] = 0.03
+        with self.assertRaises(figures.FigureError):
+            figures.chop_checks(values)
+
+
 class System(unittest.TestCase):
     def test_good_sequence_hot(self):
         vref, problems = figures.system_checks(system_table(), 105.0)
