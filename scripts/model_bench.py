@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Model bench of the bgr macro: block simulations at the corner, the SystemVerilog model in
-Icarus, and the model's error against the transistor VREF over temperature."""
 
 import argparse
 import os
@@ -221,8 +219,11 @@ class Bench:
         self.note(f"{name}: ngspice {time.time() - started:.1f} s")
         if run.returncode != 0:
             raise BenchError(f"{name}: ngspice exited {run.returncode}")
+        # A failed sweep leaves the previous plot in place, and wrdata would write that one.
         for line in (run.stdout + run.stderr).splitlines():
-            if line.lower().startswith("error") or "simulation interrupted" in line.lower():
+            text = line.strip().lower()
+            failed = text.startswith(("error", "doanalyses:"))
+            if failed or "aborted" in text or "interrupted" in text:
                 raise BenchError(f"{name}: {line.strip()}")
         return [os.path.join(self.folder, output) for output in outputs]
 
@@ -575,8 +576,7 @@ wrdata bipolar.txt {vectors}
         values += [("VG0", vbe_fit["vg0"]), ("VBE0", vbe_fit["vbe0"]), ("ETA", vbe_fit["eta"]),
                    ("N_IDEAL", vbe_fit["n"]), ("VBE_CURVATURE", vbe_fit["curvature"])]
         values += [(f"DELTA_N{index}", value) for index, value in enumerate(delta_fit["n"])]
-        values += [
-                   ("M6_VTH", knee["vth"]), ("M6_KVT", knee["kvt"]), ("M6_ISPEC", knee["ispec"]),
+        values += [("M6_VTH", knee["vth"]), ("M6_KVT", knee["kvt"]), ("M6_ISPEC", knee["ispec"]),
                    ("M6_EXPONENT", knee["exponent"]), ("M6_N", knee["n"])]
         for name in ("kappa", "vos0", "vos1"):
             values += [(f"{name.upper()}_{power}", value) for power, value in enumerate(fits[name])]
@@ -647,7 +647,8 @@ wrdata tc_m6on.txt v(vref)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="block simulations, the bgr model in Icarus, and its error against the transistors")
     parser.add_argument("--development", action="store_true",
                         help="bgr_core and bgr_ea alone with bench-side ideal bias currents")
     args = parser.parse_args(argv)

@@ -1,5 +1,3 @@
-"""Fits and comparisons behind the model bench of the bgr macro."""
-
 import math
 
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
