@@ -3,11 +3,20 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build signoff check unit pending clean resistor-study
+.PHONY: all build signoff check unit pending clean resistor-study crossing-cells
 
 all: build
 
-build: cosim
+build: cosim crossing-cells
+
+# CROSSING CELLS
+# bgr_core with its resistor lengths scaled by the corner parameters r4scale and r1scale
+CELL_NAMES := bgr_bias bgr_core bgr_ea bgr_mux bgr_buf bgr_ls
+crossing-cells:
+	@mkdir -p build/crossings
+	@for cell in $(CELL_NAMES); do cp cells/$$cell.spice build/crossings/; done
+	sed -e 's/l=6667/l={6667*r4scale}/' -e 's/res_high_po w=2 l=36.7/res_high_po w=2 l={36.7*r1scale}/' \
+		cells/bgr_core.spice > build/crossings/bgr_core.spice
 
 # SIGN-OFF
 signoff: build

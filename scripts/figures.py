@@ -160,8 +160,9 @@ def in_run(name):
 def post(bench):
     figures = []
     if bench == "tc":
-        table = read_table(in_run("tc_m6on.txt"), ["temp-sweep", "v(vref)"])
+        table = read_table(in_run("tc_m6on.txt"), ["temp-sweep", "v(vref)", "v(xdut.vg)"])
         figures.append(("tc_ppm", box_tc_ppm(table["temp-sweep"], table["v(vref)"])))
+        figures.append(("vg_min_v", min(table["v(xdut.vg)"])))
         table = read_table(in_run("tc_m6off.txt"), ["temp-sweep", "v(vref)"])
         figures.append(("tc_m6off_ppm", box_tc_ppm(table["temp-sweep"], table["v(vref)"])))
     elif bench == "startup":

@@ -228,7 +228,7 @@ def post(folder, bench):
     return subprocess.run([sys.executable, SCRIPT, bench], capture_output=True, text=True, env=environment)
 
 
-TC_ROWS = "temp-sweep v(vref)\n-40 1.2\n32.5 1.2029\n105 1.2\n"
+TC_ROWS = "temp-sweep v(vref) v(xdut.vg)\n-40 1.2 0.9\n32.5 1.2029 0.8\n105 1.2 0.7\n"
 
 
 class Posts(unittest.TestCase):
@@ -241,6 +241,7 @@ class Posts(unittest.TestCase):
             values = dict(line.split(" = ") for line in result.stdout.splitlines())
             self.assertAlmostEqual(float(values["tc_ppm"]), 2.9e-3 / 1.20145 / 145 * 1e6, delta=0.05)
             self.assertAlmostEqual(float(values["tc_m6off_ppm"]), 5.8e-3 / 1.2029 / 145 * 1e6, delta=0.05)
+            self.assertAlmostEqual(float(values["vg_min_v"]), 0.7)
 
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -250,7 +251,7 @@ class Posts(unittest.TestCase):
 
     def test_garbled_table_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            write(folder, "tc_m6on.txt", "temp-sweep v(vref)\n-40 1.2\n105 abc\n")
+            write(folder, "tc_m6on.txt", "temp-sweep v(vref) v(xdut.vg)\n-40 1.2 0.9\n105 abc 0.7\n")
             write(folder, "tc_m6off.txt", TC_ROWS)
             result = post(folder, "tc")
             self.assertNotEqual(result.returncode, 0)

@@ -17,3 +17,13 @@ At 3.0 V, high resistors and 105 C, vg fell to 0.40 V and the amplifier left reg
 ## VREF sigma above the limit
 
 The first mismatch run gave a VREF sigma of 17.7 mV against 15 mV. Chopping each sample split it into 17.2 mV from the amplifier and 2.6 mV from the rest. Sensitivity runs showed that the folding sinks and the PMOS loads, with nearly the pair's gm, carried most of it. Each side now has four strings of two sink units (800 um2) and the loads are W=32 L=20 (640 um2), which brought the sigma to 9.3 mV.
+
+## TC at opposite spreads of R4 and R1 (still open)
+
+The kit's corners move res_generic_po and res_high_po together, so R4/R1 stays near nominal at every locked corner. With R1, R2 and R3 stretched alone to the opposite kit limit (R4 high and R1 low, R4/R1 up 33 %), I R4 rises about 0.3 V, M6 turns on far below its knee and over-corrects. The box TC was 100 ppm/C at tt and 165 ppm/C at ss, 3.0 V, and vg fell to 0.28 V at 105 C. With R4 low and R1 high (R4/R1 down 25 %), M6 barely conducts and the TC is the first-order curve, 55 ppm/C. At a 10 % ratio error either way the TC is 20 to 28 ppm/C. Three attempts were recorded on the development bias, none of which holds 40 ppm/C at both extremes:
+
+- One more R2 unit (15 instead of 14) centres the first-order curve (23 ppm/C with M6 off) and brings the R4-low case to 18 ppm/C, but the nominal TC rises to 51 ppm/C and the R4-high case to 145 ppm/C.
+- M6 at the minimum width with 15 R2 units gives 46 ppm/C nominal and 129 ppm/C for R4 high.
+- M6 injecting at a tap two to six units above vbe, with 15 R2 units, gives 24.7 to 29 ppm/C nominal, 53 to 83 ppm/C for R4 high and 23 to 26 ppm/C for R4 low.
+
+The knee follows VT ln 8 R4/R1 against M6's threshold, and a 30 % ratio error moves it by about 80 C, which no sizing of M6 absorbs. The design keeps 14 R2 units and M6 at W=0.5 L=20. The cure is the resistor trim that the test-access register will drive, and until then the crossing rows stay on the pending list.
