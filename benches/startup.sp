@@ -1,11 +1,11 @@
 * bgr start-up on fast and slow supply ramps
 .include cells/bgr_analog.spice
-.param ramp=10u
+.param ramp=10u vccdon=1
 
 * SUPPLIES
 vdda_src vdda_in 0 dc {vdd} pwl(0 0 1u 0 {1u+ramp} {vdd})
 rdda vdda_in vdda 1
-vccd_src vccd_in 0 dc {vccd} pwl(0 0 1u 0 {1u+ramp} {vccd})
+vccd_src vccd_in 0 dc {vccd} pwl(0 0 1u 0 {1u+ramp} {vccd*vccdon})
 rccd vccd_in vccd 1
 
 * CONTROLS (normal mode, reset held by the tester)
@@ -27,7 +27,7 @@ rpin test 0 10meg
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref)
+save v(vref) v(test)
 op
 echo $&v(vref) > op_vref.txt
 tran 0.1u 131u 0 0.2u
@@ -36,5 +36,10 @@ alterparam ramp=1m
 reset
 tran 5u 1.1m 0 5u
 wrdata slow.txt v(vref)
+alterparam ramp=10u
+alterparam vccdon=0
+reset
+tran 0.1u 131u 0 0.5u
+wrdata vccd_off.txt v(vref) v(test)
 .endc
 .end

@@ -61,7 +61,7 @@ The plan was reviewed before design work, and again by a second reading of the p
      - minor
      - A vccd dip with rst_n high leaves the register random.
      - The system's power-on reset holds rst_n low below 1.62 V, and the shifters give normal levels without vccd.
-     - not yet covered by a run with vccd held at 0 V (listed)
+     - startup bench, a 10 us vdda ramp with vccd held at 0 V (row vccd_absent)
    * - DR-11
      - minor
      - A start-up that senses vbe cannot tell a started core from a stopped one over temperature.

@@ -171,6 +171,11 @@ def post(bench):
         figures.append(("settle_us", settle_us(table["time"], table["v(vref)"], final, FAST_RAMP_END)))
         table = read_table(in_run("slow.txt"), ["time", "v(vref)"])
         figures.append(("slow_vref_v", table["v(vref)"][-1]))
+        table = read_table(in_run("vccd_off.txt"), ["time", "v(vref)", "v(test)"])
+        problems = vccd_off_checks(table, final)
+        for problem in problems:
+            print(f"vccd-absent check failed: {problem}")
+        figures.append(("vccd_off_failures", len(problems)))
     elif bench == "psrr":
         check_valid("operating-point VREF", [read_value(in_run("op_vref.txt"))])
         table = read_table(in_run("psrr.txt"), ["frequency", "re_vref", "im_vref"])
@@ -217,6 +222,19 @@ def density_at(freqs, density, target):
             share = math.log(target / low) / math.log(high / low)
             return math.exp(math.log(density[index - 1]) + share * math.log(density[index] / density[index - 1]))
     raise FigureError(f"sweep does not reach {target} Hz")
+
+
+# LOGIC SUPPLY ABSENT
+def vccd_off_checks(table, final):
+    check_valid("operating-point VREF", [final])
+    vref = sample(table, "v(vref)", table["time"][-1])
+    pin = sample(table, "v(test)", table["time"][-1])
+    problems = []
+    if abs(vref - final) > 0.01 * final:
+        problems.append(f"VREF {vref:.4f} V with vccd at 0 V, operating point {final:.4f} V")
+    if abs(pin) > 0.05:
+        problems.append(f"test pin at {pin:.3f} V with vccd at 0 V")
+    return problems
 
 
 # CHOPPER

@@ -193,6 +193,21 @@ class Chop(unittest.TestCase):
             figures.chop_checks(values)
 
 
+class VccdOff(unittest.TestCase):
+    def table(self, vref, pin):
+        times = [k * 1e-6 for k in range(131)]
+        return {"time": times, "v(vref)": [vref] * 131, "v(test)": [pin] * 131}
+
+    def test_normal_levels(self):
+        self.assertEqual(figures.vccd_off_checks(self.table(1.215, 0.0), 1.215), [])
+
+    def test_test_mode_without_vccd(self):
+        self.assertEqual(len(figures.vccd_off_checks(self.table(1.215, 1.2), 1.215)), 1)
+
+    def test_dead_reference(self):
+        self.assertEqual(len(figures.vccd_off_checks(self.table(0.2, 0.0), 1.215)), 1)
+
+
 class System(unittest.TestCase):
     def test_good_sequence_hot(self):
         vref, problems = figures.system_checks(system_table(), 105.0)
