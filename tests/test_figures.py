@@ -193,6 +193,21 @@ class Chop(unittest.TestCase):
             figures.chop_checks(values)
 
 
+class VccdOff(unittest.TestCase):
+    def table(self, vref, pin):
+        times = [k * 1e-6 for k in range(131)]
+        return {"time": times, "v(vref)": [vref] * 131, "v(test)": [pin] * 131}
+
+    def test_normal_levels(self):
+        self.assertEqual(figures.vccd_off_checks(self.table(1.215, 0.0), 1.215), [])
+
+    def test_test_mode_without_vccd(self):
+        self.assertEqual(len(figures.vccd_off_checks(self.table(1.215, 1.2), 1.215)), 1)
+
+    def test_dead_reference(self):
+        self.assertEqual(len(figures.vccd_off_checks(self.table(0.2, 0.0), 1.215)), 1)
+
+
 class System(unittest.TestCase):
     def test_good_sequence_hot(self):
         vref, problems = figures.system_checks(system_table(), 105.0)
@@ -228,7 +243,7 @@ def post(folder, bench):
     return subprocess.run([sys.executable, SCRIPT, bench], capture_output=True, text=True, env=environment)
 
 
-TC_ROWS = "temp-sweep v(vref)\n-40 1.2\n32.5 1.2029\n105 1.2\n"
+TC_ROWS = "temp-sweep v(vref) v(xdut.vg)\n-40 1.2 0.9\n32.5 1.2029 0.8\n105 1.2 0.7\n"
 
 
 class Posts(unittest.TestCase):
@@ -241,6 +256,7 @@ class Posts(unittest.TestCase):
             values = dict(line.split(" = ") for line in result.stdout.splitlines())
             self.assertAlmostEqual(float(values["tc_ppm"]), 2.9e-3 / 1.20145 / 145 * 1e6, delta=0.05)
             self.assertAlmostEqual(float(values["tc_m6off_ppm"]), 5.8e-3 / 1.2029 / 145 * 1e6, delta=0.05)
+            self.assertAlmostEqual(float(values["vg_min_v"]), 0.7)
 
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -250,7 +266,7 @@ class Posts(unittest.TestCase):
 
     def test_garbled_table_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            write(folder, "tc_m6on.txt", "temp-sweep v(vref)\n-40 1.2\n105 abc\n")
+            write(folder, "tc_m6on.txt", "temp-sweep v(vref) v(xdut.vg)\n-40 1.2 0.9\n105 abc 0.7\n")
             write(folder, "tc_m6off.txt", TC_ROWS)
             result = post(folder, "tc")
             self.assertNotEqual(result.returncode, 0)
