@@ -2,61 +2,73 @@
 .subckt bgr_bias vdda vss vbp vbpc vbn vbnc
 
 * REFERENCE LOOP
-* The loop holds the gate of the unit sink xn1 across the resistor, so the unit
-* current is VGS / R. A beta multiplier spreads 2.8:1 over corners and
-* temperature with these devices; VGS / R spreads 1.6:1, because the
-* high-threshold corner is also the high-resistance one.
-xp1 p1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc1 b vbpc p1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc1 b vbnc n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 n1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* uncascoded diode; its cascode would need vbpc before the loop runs
-xp2 vbp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* wide follower keeps b low enough for xp1 and xpc1 at 3.0 V
-xn2 vbp b vbn vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The loop holds the gate of xnv across the resistor, so the unit current is
+* VGS / R. xnv runs at 1 uA per W/L of 0.1, where its VGS rises with temperature
+* about as fast as R does, and the high-threshold corner is also the
+* high-resistance one. A beta multiplier with these devices spread 2.8:1 over
+* corners and temperature.
+* plain source: its current moves vr only through gm of xnv
+xp1 b vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W/L of 0.1 for a flat VGS / R over temperature
+xnv b vr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the unit source and its cascode as diode, so vbp is exact for the copies
+xp2 p2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpc2 vbp vbpc p2 p2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 vbp b vr vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * RESISTOR
-* about 1.07 MOhm, so VGS of the unit sink gives 1 uA
-xr1 vbn r1 vss sky130_fd_pr__res_high_po w=1 l=330
-xr2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=330
-xr3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=330
-xr4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=330
-xr5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=330
-xr6 r5 r6 vss sky130_fd_pr__res_high_po w=1 l=330
-xr7 r6 r7 vss sky130_fd_pr__res_high_po w=1 l=330
-xr8 r7 r8 vss sky130_fd_pr__res_high_po w=1 l=330
-xr9 r8 r9 vss sky130_fd_pr__res_high_po w=1 l=330
-xr10 r9 vss vss sky130_fd_pr__res_high_po w=1 l=330
+* about 1.3 MOhm of res_high_po, 1 uA at the VGS of xnv
+xr1 vr r1 vss sky130_fd_pr__res_high_po w=1 l=395
+xr2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=395
+xr3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=395
+xr4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=395
+xr5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=395
+xr6 r5 r6 vss sky130_fd_pr__res_high_po w=1 l=395
+xr7 r6 r7 vss sky130_fd_pr__res_high_po w=1 l=395
+xr8 r7 r8 vss sky130_fd_pr__res_high_po w=1 l=395
+xr9 r8 r9 vss sky130_fd_pr__res_high_po w=1 l=395
+xr10 r9 vss vss sky130_fd_pr__res_high_po w=1 l=395
+
+* UNIT SINK GATE
+* a unit source into a unit sink with its cascode, as the copies run
+xp3 p3 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpc3 vbn vbpc p3 p3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnc3 vbn vbnc n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn3 n3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NMOS CASCODE BIAS
-* The top device copies the cascode and the triode device under it sets the
-* 0.3 V left across the unit sink.
-xp3 vbnc vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnct vbnc vbnc sn vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncb sn vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=20 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* Half-width copies at 0.5 uA. The top device matches the cascode and the
+* triode device under it sets about 0.3 V across the unit sink.
+xp4 vbnc vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnct vbnc vbnc sn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncb sn vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=20 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * PMOS CASCODE BIAS
-* same scheme, 0.3 to 0.4 V across the unit source
-xn4 vbpc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpct vbpc vbpc sp vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcb sp vbpc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* same scheme for 0.3 V across the unit source; wells on the sources as in
+* the amplifier's cascodes
+xn5 vbpc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpct vbpc vbpc sp sp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcb sp vbpc vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOOP COMPENSATION
-* The follower path through xp2 and xp1 is positive feedback and outruns the
-* sink xn1 above the corner of R and vbn's capacitance. The capacitor on b makes
-* that node dominant and the one on vbp slows the mirror, for 64 to 68 deg.
-xcb b vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcp vdda vbp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* The path through xm2, xp2 and xp1 is positive feedback and outruns xnv above
+* the corner of R and the capacitance on vr. The capacitor on b makes that
+* node dominant and the one on vbp slows the mirror, for about 80 deg.
+xcb b vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcp vdda vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * START-UP
 * While vbn is low, the long pull-up holds y high. xsi then lifts b, which
-* turns on xn2, and xsv pulls vbpc down, because the cascode stack has no
+* turns on xm2, and xsv pulls vbpc down, because the cascode stack has no
 * current before vbn rises. Once the unit current flows, xsk holds y near vss.
 * The pull-up has its gate on vbn, so it draws about 0.1 uA when running.
 xsu1 vdda vbn su1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsu2 su1 vbn su2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsu3 su2 vbn y vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsk y vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsu3 su2 vbn su3 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsu4 su3 vbn su4 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsu5 su4 vbn su5 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsu6 su5 vbn y vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsk y vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsi vdda y b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsv vbpc y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -65,13 +77,18 @@ cw_vbp vbp vss 10f
 cw_vbpc vbpc vss 10f
 cw_vbn vbn vss 10f
 cw_vbnc vbnc vss 10f
-cw_p1 p1 vss 2f
 cw_b b vss 2f
-cw_n1 n1 vss 2f
+cw_vr vr vss 2f
+cw_p2 p2 vss 2f
+cw_p3 p3 vss 2f
+cw_n3 n3 vss 2f
 cw_sn sn vss 2f
 cw_sp sp vss 2f
 cw_su1 su1 vss 2f
 cw_su2 su2 vss 2f
+cw_su3 su3 vss 2f
+cw_su4 su4 vss 2f
+cw_su5 su5 vss 2f
 cw_y y vss 2f
 cw_r1 r1 vss 2f
 cw_r2 r2 vss 2f
