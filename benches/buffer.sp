@@ -1,9 +1,12 @@
 * bgr test buffer loop gain in unity gain, from the closed loop
-.param level=0.45
+.param level=0.45 enable=1
 
-* SUPPLY
+* SUPPLIES
+* the buffer has its own source, so its current can be read
 vdda_src vdda_in 0 {vdd}
 rdda vdda_in vdda 1
+vbuf_src vbuf_in 0 {vdd}
+rbuf vbuf_in vbuf 1
 
 * TAPS
 * the selected tap carries the level and the AC drive
@@ -20,12 +23,14 @@ rsb low_in sel_vbe 1k
 rsbb high_in sel_vbeb 1k
 rsp low_in sel_vptat 1k
 rspb high_in sel_vptatb 1k
-ren high_in en 1k
-renb low_in enb 1k
+ven en_in 0 {enable*vdd}
+ren en_in en 1k
+venb enb_in 0 {(1-enable)*vdd}
+renb enb_in enb 1k
 
 xbias vdda 0 vbp vbpc vbn vbnc bgr_bias
 xmux vdda 0 vref vbe vptat tap sel_vref sel_vrefb sel_vbe sel_vbeb sel_vptat sel_vptatb bgr_mux
-xbuf vdda 0 tap test en enb vbp vbpc vbn vbnc bgr_buf
+xbuf vbuf 0 tap test en enb vbp vbpc vbn vbnc bgr_buf
 cw_tap tap 0 10f
 
 * PIN LOAD
@@ -51,5 +56,17 @@ foreach level 0.45 1.28
     wrdata h_{$level}_{$deg}.txt h_re h_im
   end
 end
+
+* SUPPLY CURRENT, ON AND OFF
+alterparam level=1.28
+reset
+op
+let idd_on = -i(vbuf_src)*1e6
+echo "idd_on_ua = $&idd_on"
+alterparam enable=0
+reset
+op
+let idd_off = -i(vbuf_src)*1e6
+echo "idd_off_ua = $&idd_off"
 .endc
 .end
