@@ -169,6 +169,45 @@ def system_table(pin_in_vbe_mode=None, m6off_step=5e-3, chop_step=2e-3):
     return table
 
 
+def chop_values(shift0, shift1, base=1.215, systematic=1e-3):
+    return {(0, 0): base, (0, 1): base + systematic, (1, 0): base + shift0, (1, 1): base + systematic + shift1}
+
+
+class Chop(unittest.TestCase):
+    def test_working_chopper(self):
+        self.assertEqual(figures.chop_checks(chop_values(-15e-3, 15e-3)), [])
+
+    def test_dead_chopper(self):
+        self.assertEqual(len(figures.chop_checks(chop_values(-15e-3, -15e-3))), 2)
+
+    def test_reversed_sign(self):
+        self.assertEqual(len(figures.chop_checks(chop_values(15e-3, -15e-3))), 2)
+
+    def test_half_swap(self):
+        self.assertEqual(len(figures.chop_checks(chop_values(-15e-3, 5e-3))), 1)
+
+    def test_dead_reference_fails(self):
+        values = chop_values(-15e-3, 15e-3)
+        values[(0, 0)] = 0.03
+        with self.assertRaises(figures.FigureError):
+            figures.chop_checks(values)
+
+
+class VccdOff(unittest.TestCase):
+    def table(self, vref, pin):
+        times = [k * 1e-6 for k in range(131)]
+        return {"time": times, "v(vref)": [vref] * 131, "v(test)": [pin] * 131}
+
+    def test_normal_levels(self):
+        self.assertEqual(figures.vccd_off_checks(self.table(1.215, 0.0), 1.215), [])
+
+    def test_test_mode_without_vccd(self):
+        self.assertEqual(len(figures.vccd_off_checks(self.table(1.215, 1.2), 1.215)), 1)
+
+    def test_dead_reference(self):
+        self.assertEqual(len(figures.vccd_off_checks(self.table(0.2, 0.0), 1.215)), 1)
+
+
 class System(unittest.TestCase):
     def test_good_sequence_hot(self):
         vref, problems = figures.system_checks(system_table(), 105.0)
@@ -204,7 +243,7 @@ def post(folder, bench):
     return subprocess.run([sys.executable, SCRIPT, bench], capture_output=True, text=True, env=environment)
 
 
-TC_ROWS = "temp-sweep v(vref)\n-40 1.2\n32.5 1.2029\n105 1.2\n"
+TC_ROWS = "temp-sweep v(vref) v(xdut.vg)\n-40 1.2 0.9\n32.5 1.2029 0.8\n105 1.2 0.7\n"
 
 
 class Posts(unittest.TestCase):
@@ -217,6 +256,7 @@ class Posts(unittest.TestCase):
             values = dict(line.split(" = ") for line in result.stdout.splitlines())
             self.assertAlmostEqual(float(values["tc_ppm"]), 2.9e-3 / 1.20145 / 145 * 1e6, delta=0.05)
             self.assertAlmostEqual(float(values["tc_m6off_ppm"]), 5.8e-3 / 1.2029 / 145 * 1e6, delta=0.05)
+            self.assertAlmostEqual(float(values["vg_min_v"]), 0.7)
 
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -226,7 +266,7 @@ class Posts(unittest.TestCase):
 
     def test_garbled_table_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            write(folder, "tc_m6on.txt", "temp-sweep v(vref)\n-40 1.2\n105 abc\n")
+            write(folder, "tc_m6on.txt", "temp-sweep v(vref) v(xdut.vg)\n-40 1.2 0.9\n105 abc 0.7\n")
             write(folder, "tc_m6off.txt", TC_ROWS)
             result = post(folder, "tc")
             self.assertNotEqual(result.returncode, 0)
