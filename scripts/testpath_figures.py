@@ -50,29 +50,30 @@ def buffer_figures():
 
 
 # TEST PATH
-# a tap is judged only where the core runs and the tap is where it belongs
-TAPS = {"vref": (1.0, 1.4), "vbe": (0.35, 0.95), "vptat": (0.5, 1.3)}
-VREF_VALID = TAPS["vref"]
+# a tap is judged only where the core runs and the tap lies where it belongs
+TAPS = {"vref": ("v(vref)", (1.0, 1.4)), "vbe": ("v(xdut.vbe)", (0.35, 0.95)), "vptat": ("v(xdut.vptat)", (0.5, 1.3))}
+TESTPATH_TEMPS = ("-40", "27", "105")
 
 
-def tap_error_mv(select):
-    columns = ["v(test)", "v(xdut.vref)", "v(xdut.vbe)", "v(xdut.vptat)"]
-    point = operating_point(in_run(f"tp_{select}.txt"), columns)
-    vref = point["v(xdut.vref)"]
-    if not VREF_VALID[0] <= vref <= VREF_VALID[1]:
-        raise FigureError(f"VREF {vref:.4f} V leaves {VREF_VALID[0]} to {VREF_VALID[1]} V with {select} selected")
-    tapped = point[f"v(xdut.{select})"]
-    low, high = TAPS[select]
+def tap_error_mv(select, deg):
+    columns = ["v(test)"] + [column for column, _ in TAPS.values()]
+    point = operating_point(in_run(f"tp_{select}_{deg}.txt"), columns)
+    vref = point["v(vref)"]
+    low, high = TAPS["vref"][1]
+    if not low <= vref <= high:
+        raise FigureError(f"VREF {vref:.4f} V leaves {low} to {high} V with {select} selected ({deg} C)")
+    column, (low, high) = TAPS[select]
+    tapped = point[column]
     if not low <= tapped <= high:
-        raise FigureError(f"{select} at {tapped:.4f} V leaves {low} to {high} V")
+        raise FigureError(f"{select} at {tapped:.4f} V leaves {low} to {high} V ({deg} C)")
     return (point["v(test)"] - tapped) * 1e3
 
 
 def testpath_figures():
-    errors = {select: tap_error_mv(select) for select in TAPS}
-    worst_select = max(errors, key=lambda select: abs(errors[select]))
-    figures = [("error_mv", abs(errors[worst_select]))]
-    figures += [(f"error_{select}_mv", value) for select, value in errors.items()]
+    errors = {(select, deg): tap_error_mv(select, deg) for select in TAPS for deg in TESTPATH_TEMPS}
+    worst_case = max(errors, key=lambda case: abs(errors[case]))
+    figures = [("error_mv", abs(errors[worst_case]))]
+    figures += [(f"error_{select}_{deg.replace('-', 'm')}c_mv", value) for (select, deg), value in errors.items()]
     return figures
 
 

@@ -123,7 +123,7 @@ class ClosedLoop(unittest.TestCase):
             testpath_figures.loop_from_closed(1 + 0j)
 
 
-COLUMNS = ["v(test)", "v(xdut.vref)", "v(xdut.vbe)", "v(xdut.vptat)"]
+COLUMNS = ["v(test)", "v(vref)", "v(xdut.vbe)", "v(xdut.vptat)"]
 NODES = {"vref": 1.215, "vbe": 0.62, "vptat": 0.90}
 
 
@@ -134,21 +134,27 @@ class TestPathRuns(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def fill(self, errors_mv, nodes=None):
+    def fill(self, errors_mv, nodes=None, temps=testpath_figures.TESTPATH_TEMPS):
+        # errors_mv: select -> error, or (select, deg) -> error
         nodes = dict(NODES, **(nodes or {}))
-        for select, error in errors_mv.items():
-            pin = nodes[select] + error * 1e-3
-            write_point(self.folder, f"tp_{select}.txt", COLUMNS, [pin, nodes["vref"], nodes["vbe"], nodes["vptat"]])
+        for select in ("vref", "vbe", "vptat"):
+            for deg in temps:
+                error = errors_mv.get((select, deg), errors_mv.get(select))
+                if error is None:
+                    continue
+                pin = nodes[select] + error * 1e-3
+                write_point(self.folder, f"tp_{select}_{deg}.txt", COLUMNS, [pin, nodes["vref"], nodes["vbe"], nodes["vptat"]])
 
     def test_known_errors(self):
         self.fill({"vref": -0.8, "vbe": -0.3, "vptat": 0.5})
         code, figures = run_script(self.folder, "testpath")
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["error_mv"], 0.8, places=4)
-        self.assertAlmostEqual(figures["error_vbe_mv"], -0.3, places=4)
+        self.assertAlmostEqual(figures["error_vbe_m40c_mv"], -0.3, places=4)
 
     def test_worst_in_both_orders(self):
-        for errors in ({"vref": 2.5, "vbe": -0.1, "vptat": 0.2}, {"vref": 0.1, "vbe": 0.2, "vptat": -2.5}):
+        for big in (("vref", "-40"), ("vptat", "105")):
+            errors = {"vref": 0.2, "vbe": -0.1, "vptat": 0.3, big: -2.5}
             self.fill(errors)
             code, figures = run_script(self.folder, "testpath")
             self.assertEqual(code, 0)
@@ -168,13 +174,13 @@ class TestPathRuns(unittest.TestCase):
 
     def test_missing_column_fails(self):
         self.fill({"vref": 0.1, "vbe": 0.1, "vptat": 0.1})
-        shutil.copy(os.path.join(CASES, "tp_vbe_no_test.txt"), os.path.join(self.folder, "tp_vbe.txt"))
+        shutil.copy(os.path.join(CASES, "tp_vbe_no_test.txt"), os.path.join(self.folder, "tp_vbe_27.txt"))
         code, figures = run_script(self.folder, "testpath")
         self.assertNotEqual(code, 0)
         self.assertEqual(figures, {})
 
-    def test_missing_select_fails(self):
-        self.fill({"vref": 0.1, "vptat": 0.1})
+    def test_missing_temperature_fails(self):
+        self.fill({"vref": 0.1, "vbe": 0.1, "vptat": 0.1}, temps=("-40", "27"))
         code, figures = run_script(self.folder, "testpath")
         self.assertNotEqual(code, 0)
         self.assertEqual(figures, {})
