@@ -17,17 +17,18 @@ xpc2 vbp vbpc p2 p2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xm2 vbp b vr vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * RESISTOR
-* about 1.3 MOhm of res_high_po, 1 uA at the VGS of xnv
-xr1 vr r1 vss sky130_fd_pr__res_high_po w=1 l=395
-xr2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=395
-xr3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=395
-xr4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=395
-xr5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=395
-xr6 r5 r6 vss sky130_fd_pr__res_high_po w=1 l=395
-xr7 r6 r7 vss sky130_fd_pr__res_high_po w=1 l=395
-xr8 r7 r8 vss sky130_fd_pr__res_high_po w=1 l=395
-xr9 r8 r9 vss sky130_fd_pr__res_high_po w=1 l=395
-xr10 r9 vss vss sky130_fd_pr__res_high_po w=1 l=395
+* about 1.35 MOhm of res_high_po; the unit current sits 22 % inside its limits at
+* both ends of the corners and at ss with low resistors
+xr1 vr r1 vss sky130_fd_pr__res_high_po w=1 l=410
+xr2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=410
+xr3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=410
+xr4 r3 r4 vss sky130_fd_pr__res_high_po w=1 l=410
+xr5 r4 r5 vss sky130_fd_pr__res_high_po w=1 l=410
+xr6 r5 r6 vss sky130_fd_pr__res_high_po w=1 l=410
+xr7 r6 r7 vss sky130_fd_pr__res_high_po w=1 l=410
+xr8 r7 r8 vss sky130_fd_pr__res_high_po w=1 l=410
+xr9 r8 r9 vss sky130_fd_pr__res_high_po w=1 l=410
+xr10 r9 vss vss sky130_fd_pr__res_high_po w=1 l=410
 
 * UNIT SINK GATE
 * a unit source into a unit sink with its cascode, as the copies run
