@@ -17,8 +17,8 @@ xpc2 vbp vbpc p2 p2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xm2 vbp b vr vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * RESISTOR
-* about 1.35 MOhm of res_high_po; the unit current sits 22 % inside its limits at
-* both ends of the corners and at ss with low resistors
+* About 1.35 MOhm of res_high_po. It centres the unit current between ss_cold
+* at 105 C (-22 %) and ss with low resistors at -40 C (+23 %).
 xr1 vr r1 vss sky130_fd_pr__res_high_po w=1 l=410
 xr2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=410
 xr3 r2 r3 vss sky130_fd_pr__res_high_po w=1 l=410
