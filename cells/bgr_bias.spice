@@ -5,8 +5,8 @@
 * The loop holds the gate of xnv across the resistor, so the unit current is
 * VGS / R. xnv runs at 1 uA per W/L of 0.1, where its VGS rises with temperature
 * about as fast as R does, and the high-threshold corner is also the
-* high-resistance one. A beta multiplier with these devices spread 2.8:1 over
-* corners and temperature.
+* high-resistance one. A beta multiplier of W=5 L=20 devices spread 2.8:1 over
+* the corners and temperature ends.
 * plain source: its current moves vr only through gm of xnv
 xp1 b vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * W/L of 0.1 for a flat VGS / R over temperature

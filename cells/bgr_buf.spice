@@ -19,7 +19,8 @@ xsr_ngc ngc enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 xsr_mg mg en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAIL
-* 20 bias units, so gm of the pair holds the error of the 128 nA pin load under 1 mV
+* 20 bias units for gm of 120 uS or more a side at 105 C, so the 128 nA pin
+* load costs about 1 mV
 xmt1 t1 pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt2 t2 pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt3 t3 pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
