@@ -13,7 +13,7 @@ build: cosim crossing-cells
 # bgr_core with its resistor lengths scaled by the corner parameters r4scale and r1scale
 CELL_NAMES := bgr_bias bgr_core bgr_ea bgr_mux bgr_buf bgr_ls
 crossing-cells:
-	@mkdir -p build/crossings
+	@rm -rf build/crossings && mkdir -p build/crossings
 	@for cell in $(CELL_NAMES); do cp cells/$$cell.spice build/crossings/; done
 	sed -e 's/l=6667/l={6667*r4scale}/' -e 's/res_high_po w=2 l=36.7/res_high_po w=2 l={36.7*r1scale}/' \
 		cells/bgr_core.spice > build/crossings/bgr_core.spice

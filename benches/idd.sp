@@ -24,6 +24,9 @@ cref vref 0 5p
 cpin test 0 20p
 rpin test 0 10meg
 
+* Gear integration: trapezoidal steps let the bias mirrors drift in long records
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -27,3 +27,31 @@ The kit's corners move res_generic_po and res_high_po together, so R4/R1 stays n
 - M6 injecting at a tap two to six units above vbe, with 15 R2 units, gives 24.7 to 29 ppm/C nominal, 53 to 83 ppm/C for R4 high and 23 to 26 ppm/C for R4 low.
 
 The knee follows VT ln 8 R4/R1 against M6's threshold, and a 30 % ratio error moves it by about 80 C, which no sizing of M6 absorbs. The design keeps 14 R2 units and M6 at W=0.5 L=20. The cure is the resistor trim that the test-access register will drive, and until then the crossing rows stay on the pending list.
+
+## Bias current spread of a beta multiplier
+
+A beta multiplier with W=5 L=20 devices and K = 4 gave 0.80 to 2.23 uA a unit from ss_cold at -40 C to ff_hot at 105 C, against the 1 uA within 30 % that the bias lines need. Its current goes as 1/(mu R^2), and the high-resistance corner is also the cold ss one. The reference now holds the VGS of a W=2 L=20 NMOS across a res_high_po resistor (about 1.35 MOhm), whose VGS rises with temperature nearly as fast as R, and the spread is -22 % to +23 %.
+
+## Bias relaxation oscillation
+
+The first VGS/R loop oscillated after start-up. The follower-to-mirror path is positive feedback and outran the sink above the corner set by R and the capacitance on vbn. A 0.8 pF MIM on the follower's gate node and 0.8 pF from vbp to vdda make that node dominant, for 79 to 80 degrees of margin at every corner.
+
+## Bias stuck at ss_cold
+
+At ss_cold the bias settled with vbn at 0.64 V and no current in the cascode-bias stacks, so the loop's cascodes stayed off. The start-up now also pulls vbpc down until vbn rises.
+
+## Mirror currents drifting in long transients
+
+In a 1 ms transient with large steps, trapezoidal integration let the bias unit copies drift by up to 10 % and jump back at a breakpoint. The bias bench runs with Gear integration, which was clean.
+
+## Model error from a single VBE fit
+
+One VBE(T, I) fit with a fixed ideality missed VBE(I) - VBE(I/8) by up to 150 uV, which put the model 0.8 mV high. The model bench now fits that difference separately, with slope terms in T and ln I, to within 4 uV.
+
+## Model offset iteration at ss_cold
+
+Alternating between the amplifier offset and the core current did not settle at ss_cold and left a 7.4 mV error at 105 C. The model bench now measures the offset at two gate voltages and solves for current and offset together.
+
+## First register frame lost in d_cosim
+
+ngspice's Icarus shim sets every input to 0 before the register waits on its edges, so a reset held low from time 0 was never seen and the first frame was dropped. The co-simulation top delays every input by one 1 ns tick, so reset becomes an edge.
