@@ -27,8 +27,10 @@ def size(material, resistance, width):
 def variant(core, r4, r1):
     width4, length4 = size(r4, UNIT_R4, 1.0)
     width1, length1 = size(r1, UNIT_R1, 2.0)
-    core = re.sub(r"sky130_fd_pr__res_generic_po w=1 l=6667",
-                  f"sky130_fd_pr__{r4} w={width4} l={length4}", core)
+    # res_generic_po has two terminals; the other materials add the substrate
+    body = "" if r4 == "res_generic_po" else "vss "
+    core = re.sub(r"^(xr4[abc] \S+ \S+) sky130_fd_pr__res_generic_po w=1 l=6667",
+                  lambda match: f"{match.group(1)} {body}sky130_fd_pr__{r4} w={width4} l={length4}", core, flags=re.M)
     core = re.sub(r"sky130_fd_pr__res_high_po w=2 l=36.7",
                   f"sky130_fd_pr__{r1} w={width1} l={length1}", core)
     return core
@@ -61,8 +63,10 @@ def main():
         for corner in CORNERS:
             result = subprocess.run(["signoff", "sim", config, "tc", "--corner", corner],
                                     capture_output=True, text=True, timeout=900)
-            match = re.search(r"tc_ppm=([0-9.eE+-]+), tc_m6off_ppm=([0-9.eE+-]+)", result.stdout)
+            match = re.search(r"\btc_ppm=([0-9.eE+-]+)", result.stdout)
             figure = f"{float(match.group(1)):.1f}" if match else "no value"
+            if not match:
+                print(result.stdout + result.stderr, file=sys.stderr)
             rows.append((r4, r1, corner, figure))
             print(f"R4 {r4}, R1 {r1}, {corner}: tc_ppm {figure}", flush=True)
     with open(os.path.join(out, "results.md"), "w") as handle:
