@@ -20,7 +20,7 @@ From the last run of `make resistor-study`, on the schematic:
 | res_generic_po | res_xhigh_po | no value | 18.4 ppm/C | no value |
 | res_high_po | res_xhigh_po | no value | no value | 10.1 ppm/C |
 
-Every run with res_xhigh_po in R1 stopped or is doubtful. Five of the six runs stopped with an overflow ("out of range for ^") in the model's voltage-coefficient expression of the xhigh body resistor. The xhigh body is a behavioural resistor whose temperature coefficient is not applied by ngspice, so the two runs that finished simulated R1, R2 and R3 without their -2470 ppm/K. With that TC the current would rise about three times faster with temperature and move the knee far below room. The kit's model therefore cannot judge either pair that uses res_xhigh_po, and we do not use it in any temperature-sensitive position.
+Every run with res_xhigh_po in R1 stopped or is doubtful. Five of the six runs stopped with an overflow ("out of range for ^") in the model's voltage-coefficient expression of the xhigh body resistor. The xhigh body is a behavioural resistor, and ngspice does not apply its temperature coefficient. A lone res_xhigh_po (W=2 L=20) simulated at -40 and 105 C changed by 0.05 %, where res_high_po of the same size changed by 7 %. The two runs that finished therefore simulated R1, R2 and R3 without their -2470 ppm/K, which would have taken a third off R1 over the range and moved the knee far from its place. The kit's model therefore cannot judge either pair that uses res_xhigh_po, and we do not use it in any temperature-sensitive position.
 
 ## Choice
 
