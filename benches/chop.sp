@@ -16,7 +16,7 @@ vch ch_in 0 {chopon*vccd}
 rch ch_in chop 1k
 
 * MACRO
-* bgr_analog wired out by hand, so the unbalance can reach the folding node dp
+* bgr_analog wired out in the deck, so the unbalance can reach the folding node dp
 xbias vdda 0 vbp vbpc vbn vbnc bgr_bias
 xcore vdda 0 vg tail dp dn vref vbe vptat m6off_h m6off_hb chop_h chop_hb bgr_core
 xea vdda 0 vbp vbpc vbn vbnc tail dp dn vg chop_h chop_hb bgr_ea

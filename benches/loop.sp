@@ -16,7 +16,7 @@ vch ch_in 0 {chopon*vccd}
 rch ch_in chop 1k
 
 * MACRO, OPENED AT VG
-* bgr_analog wired out by hand, so the probe can sit between bgr_ea and bgr_core
+* bgr_analog wired out in the deck, so the probe can sit between bgr_ea and bgr_core
 xbias vdda 0 vbp vbpc vbn vbnc bgr_bias
 xcore vdda 0 vg tail dp dn vref vbe vptat m6off_h m6off_hb chop_h chop_hb bgr_core
 xea vdda 0 vbp vbpc vbn vbnc tail dp dn vge chop_h chop_hb bgr_ea

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and again by a second reading of the plan against the specification. Each finding below held for the plan. The table gives the failing case, its severity, the fix that went into the design (or the reason there is none) and the test or run that covers it. Runs named here are ``signoff run`` on ``signoff/bgr.toml`` (locked corners) and on ``signoff/bgr_crossings.toml`` (crossings and opposite resistor spreads), both on the schematic.
+The findings below come from two readings of the plan against the specification, both made before the circuits were designed. Each finding held for the plan. The table gives the failing case, its severity, the fix that went into the design (or the reason there is none) and the test or run that covers it. Runs named here are ``signoff run`` on ``signoff/bgr.toml`` (locked corners) and on ``signoff/bgr_crossings.toml`` (crossings and opposite resistor spreads), both on the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -15,7 +15,7 @@ VBE0, I0 = 0.65, 2e-6
 
 
 def hand_vref(offset, m6_on=True):
-    """VREF, VBE and VPTAT at 27 C worked out by hand from the model's equations."""
+    """VREF, VBE and VPTAT at 27 C worked out from the model's equations."""
     current = (THERMAL * math.log(8) - offset) / R1
     knee = math.log(1 + math.exp((current * R4 - 1.0) / (2 * 1.5 * THERMAL)))
     i6 = 1e-8 * knee * knee if m6_on else 0.0
