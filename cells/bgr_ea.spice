@@ -2,14 +2,14 @@
 .subckt bgr_ea vdda vss vbp vbpc vbn vbnc tail dp dn vg chop chopb
 
 * TAIL
-* two bias units, 2 uA into the pair in bgr_core
+* two bias units, about 1.9 uA into the pair in bgr_core
 xmt1 tc1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt2 tc2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmtc1 tail vbpc tc1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtc2 tail vbpc tc2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FOLDING SINKS
-* four strings of two bias units a side: 2 uA, of which 1 uA folds;
+* four strings of two bias units a side: about 1.7 uA, of which 0.8 uA folds;
 * 800 um2 a side, because the sinks see nearly the pair's gm
 xmna1t dp vbn na1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmna1b na1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
