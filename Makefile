@@ -17,6 +17,9 @@ crossing-cells:
 	@for cell in $(CELL_NAMES); do cp cells/$$cell.spice build/crossings/; done
 	sed -e 's/l=6667/l={6667*r4scale}/' -e 's/res_high_po w=2 l=36.7/res_high_po w=2 l={36.7*r1scale}/' \
 		cells/bgr_core.spice > build/crossings/bgr_core.spice
+	@test "$$(grep -c 'r4scale' build/crossings/bgr_core.spice)" -eq 3 && \
+		test "$$(grep -c 'r1scale' build/crossings/bgr_core.spice)" -eq 31 || \
+		{ echo "crossing-cells: bgr_core's R1 to R4 no longer match the scaling" >&2; exit 1; }
 
 # SIGN-OFF
 signoff: build
