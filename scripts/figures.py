@@ -146,10 +146,10 @@ def loop_pm(path):
     return phase_margin_deg(table["frequency"], gains)
 
 
-def worst(values, lowest=True):
+def worst(values):
     if not values:
         raise FigureError("no values")
-    return min(values) if lowest else max(values)
+    return min(values)
 
 
 # BENCH POST-PROCESSING
