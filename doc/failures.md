@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that went in.
+Each entry is a failure met while designing, with its cause and the fix that went in. Every figure here comes from `signoff sim` on the schematic. Until bgr_bias existed, the amplifier was fed from a development-only bias of ideal 1 uA references, and the entries on amplifier gain, headroom, sigma and the opposite spreads were measured that way. The final figures on the project's bias are those of the README and the pending list (for example 10.1 mV of sigma, and 151 ppm/C at ss, 3.0 V with R4 high and R1 low).
 
 ## Amplifier gain capped near 50 dB at ss and -40 C
 
