@@ -58,7 +58,7 @@ All figures below come from the schematic (no layout is drawn yet), from one `ma
 
 The project adds rows of its own. The chop bench unbalances one folding node of the amplifier by a known current and requires the two chopper phases to move VREF in opposite directions by equal amounts (met at every corner). The start-up bench ramps vdda with vccd held at 0 V and requires a normal VREF and an undriven test pin (met at every corner). Four planted faults (a Q2 unit left open, a dead chopper, swapped m6off shifter outputs and a register that loads long frames) are each caught by the row they aim at.
 
-`signoff run signoff/bgr_crossings.toml` runs the tc, startup, buffer and testpath benches at the crossings that the locked corners miss and with R1, R2 and R3 stretched alone to the opposite kit limit from R4. The crossings of ss and ff at 3.0 V with either resistor corner, and ff at 3.6 V and -40 C, hold every row. The opposite resistor spreads do not: the TC reaches 151 ppm/C at ss, 3.0 V with R4 high and R1 low, where vg also falls to 0.27 V, and 55 ppm/C with R4 low and R1 high. These rows are on the pending list (doc/failures.md, doc/resistor_study.md). The list also holds the parts not built yet: the drawn core and its layout fault, the datasheet, the resistor trim and the load-side chopper check.
+`signoff run signoff/bgr_crossings.toml`, in the same `make check` and on the schematic, runs the tc, startup, buffer and testpath benches at the crossings that the locked corners miss and with R1, R2 and R3 stretched alone to the opposite kit limit from R4. The crossings of ss and ff at 3.0 V with either resistor corner, and ff at 3.6 V and -40 C, hold every row. The opposite resistor spreads do not: the TC reaches 151 ppm/C at ss, 3.0 V with R4 high and R1 low, where vg also falls to 0.27 V, and 53 to 54 ppm/C with R4 low and R1 high. These rows are on the pending list (doc/failures.md, doc/resistor_study.md). The list also holds the parts not built yet: the drawn core and its layout fault, the datasheet, the resistor trim and the load-side chopper check.
 
 ## Sign-off
 
