@@ -10,11 +10,13 @@ xr4c vdda s3 sky130_fd_pr__res_generic_po w=1 l=6667
 
 * CURRENT SOURCES
 * own n-wells on the source nodes, so no body effect from the R4 drop
-* 40/2 keeps VSG low, so vg stays above the amplifier's floor at 3.0 V and 105 C;
-* R4 divides their threshold mismatch
-xm1 qe1 vg s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2 rb vg s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm3 vref vg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 120/2 keeps VSG low, so vg sits 0.74 V above vss at 3.0 V, 105 C and high
+* resistors, where the amplifier's output cascode still has its gain; L = 2
+* because L = 3 and 4 raise the low-VDS output conductance of M3 in the kit's
+* model and cost supply rejection. R4 divides their threshold mismatch.
+xm1 qe1 vg s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xm2 rb vg s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xm3 vref vg s3 s3 sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * BIPOLARS
 * 8:1 emitter ratio, eight separate units for the common centroid
@@ -65,8 +67,11 @@ xr3_13 r3n12 r3n13 vss sky130_fd_pr__res_high_po w=2 l=36.7
 xr3_14 r3n13 vbe vss sky130_fd_pr__res_high_po w=2 l=36.7
 
 * CURVATURE CORRECTION
-* M6 gate on the PTAT-squared node s3; long channel for a soft knee
-xm6 vptat s3 m6s vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* M6 gate on the PTAT-squared node s3; two 1/20 in series for a soft knee.
+* M6 carries the whole supply step across its channel, so the stack halves
+* its output conductance and impact ionisation, about 0.2 mV/V of VREF when hot.
+xm6a vptat s3 m6n vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6b m6n s3 m6s vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * m6off opens the source; a gate switch would leave M6 floating on
 xm6sw m6s m6off vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ties M6 source to its gate while off, so M6 leaks nothing into vptat
@@ -97,6 +102,7 @@ cw_qe1 qe1 vss 2f
 cw_qe2 qe2 vss 2f
 cw_rb rb vss 2f
 cw_m6s m6s vss 2f
+cw_m6n m6n vss 2f
 cw_ga ga vss 2f
 cw_gb gb vss 2f
 cw_tail tail vss 2f
