@@ -55,3 +55,9 @@ Alternating between the amplifier offset and the core current did not settle at 
 ## First register frame lost in d_cosim
 
 ngspice's Icarus shim sets every input to 0 before the register waits on its edges, so a reset held low from time 0 was never seen and the first frame was dropped. The co-simulation top delays every input by one 1 ns tick, so reset becomes an edge.
+
+## Supply rejection at 3.0 V and 105 C
+
+With psrr run at the crossings, ss at 3.0 V, 105 C and high resistors gave 54.7 dB (55.2 dB at DC) and ff at 3.0 V, 105 C and low resistors 55.6 dB. A 1 Hz AC run that split the change of VREF into its parts gave 1.73 mV/V at ss: 0.88 mV/V from the amplifier's input error, 0.46 mV/V from M3 against M1 (M3 has only 0.43 V across it there, so its output conductance differs from M1's), and 0.32 mV/V from M6, which carries the whole supply change across its channel. At 1 kHz a further part comes from vg's capacitance to vss, which the compensation capacitor to vdda does not track and which the loop corrects with its gain at 1 kHz, set by the pair's gm.
+
+Three changes went in. M1 to M3 went from W=40 to W=120 (L=2), which raises vg from 0.66 to 0.74 V at that crossing, so the amplifier's output cascode keeps its gain. Longer sources (L=3 and L=4 at the same VSG) were tried and were worse, 52.7 to 53.7 dB, because the kit's model gives M3 more output conductance at low VDS there. M6 became two W=1 L=20 devices in series, which cut its part to 0.09 mV/V. The amplifier's tail went from two to six bias units and its folding sinks from four to eight strings a side, so the pair's gm roughly doubles while the folded current stays near 0.7 uA. Doubling the tail and the sinks together with the narrow sources lowered the DC gain and gave 54.7 dB. The crossing is now at 61.2 dB and ff at 3.0 V, 105 C and low resistors at 58.9 dB (M3 against M1 is 0.72 mV/V of its 1.08 mV/V), both on the schematic (`signoff sim signoff/bgr_crossings.toml psrr`). The locked corners went to 67.1 to 68.7 dB, the supply current at tt to 19.8 uA and the VREF sigma to 6.0 mV.
