@@ -14,9 +14,11 @@ for tool in iverilog vvp; do
 done
 
 # COMPILE
+# The register sits in the macro's behavioural view, with typical-corner model parameters.
 rm -f "$out/tb_bgr_tar.vvp" "$out/tb_bgr_tar.log"
-iverilog -g2012 -Wall -o "$out/tb_bgr_tar.vvp" \
-  "$root/rtl/bgr_tar.sv" "$root/tests/tar/tb_bgr_tar.sv"
+iverilog -g2012 -Wall -s tb_bgr_tar -o "$out/tb_bgr_tar.vvp" \
+  "$root/tests/cases/bgr_params_offset.sv" "$root/model/bgr_model.sv" "$root/rtl/bgr_tar.sv" \
+  "$root/model/bgr_macro.sv" "$root/tests/tar/tb_bgr_tar.sv"
 
 # RUN
 # The bench stops itself on a hang, and the wall-clock limit catches the rest.

@@ -7,24 +7,33 @@ module tb_bgr_tar;
   localparam int RANDOM_STEPS = 4000;
   localparam logic [31:0] SDO_PATTERN = 32'ha5c3_0f96;
 
+  // The hot insertion temperature, where the m6off step (about -5 mV) and the chop step
+  // (about +4 mV) are both large and of opposite sign, so a swapped line or tap shows.
+  localparam real SUPPLY_V = 3.3;
+  localparam real TEMP_C = 85.0;
+  localparam real TOLERANCE_V = 1e-9;
+  localparam real LEAST_STEP_V = 1e-3;
+
   logic sclk = 1'b0;
   logic sdi = 1'b0;
   logic sen = 1'b0;
   logic rst_n = 1'b1;
-  wire sdo, tm, sel_vref, sel_vbe, sel_vptat, m6off, chop;
+  real vdda = SUPPLY_V;
+  real temp_c = TEMP_C;
+  real vref, test;
+  wire test_driven, sdo;
 
-  bgr_tar dut (
+  bgr_macro dut (
+      .vdda(vdda),
+      .temp_c(temp_c),
       .sclk(sclk),
       .sdi(sdi),
       .sen(sen),
       .rst_n(rst_n),
-      .sdo(sdo),
-      .tm(tm),
-      .sel_vref(sel_vref),
-      .sel_vbe(sel_vbe),
-      .sel_vptat(sel_vptat),
-      .m6off(m6off),
-      .chop(chop)
+      .vref(vref),
+      .test(test),
+      .test_driven(test_driven),
+      .sdo(sdo)
   );
 
   int failures = 0;
@@ -70,11 +79,80 @@ module tb_bgr_tar;
     return word;
   endfunction
 
+  // REFERENCE ANALOG
+  // A second model follows the reference register, and a third stays in normal mode.
+  logic ref_tm, ref_m6off, ref_chop;
+  logic [1:0] ref_sel;
+  assign ref_tm = ref_shadow[0];
+  assign ref_sel = ref_shadow[2:1];
+  assign ref_m6off = ref_tm && ref_shadow[3];
+  assign ref_chop = ref_tm && ref_shadow[4];
+
+  real expected_vref, expected_test, normal_vref, normal_test;
+  logic expected_driven, normal_driven;
+
+  bgr_model expected (
+      .vdda(vdda), .temp_c(temp_c), .tm(ref_tm), .sel(ref_sel), .m6off(ref_m6off), .chop(ref_chop),
+      .vref(expected_vref), .test(expected_test), .test_driven(expected_driven)
+  );
+
+  bgr_model normal (
+      .vdda(vdda), .temp_c(temp_c), .tm(1'b0), .sel(2'b00), .m6off(1'b0), .chop(1'b0),
+      .vref(normal_vref), .test(normal_test), .test_driven(normal_driven)
+  );
+
+  // Test mode with m6off alone and with chop alone, for the bench's own check of its steps.
+  real m6off_vref, chop_vref, unused_test_m6off, unused_test_chop;
+  logic unused_driven_m6off, unused_driven_chop;
+
+  bgr_model m6off_only (
+      .vdda(vdda), .temp_c(temp_c), .tm(1'b1), .sel(2'b00), .m6off(1'b1), .chop(1'b0),
+      .vref(m6off_vref), .test(unused_test_m6off), .test_driven(unused_driven_m6off)
+  );
+
+  bgr_model chop_only (
+      .vdda(vdda), .temp_c(temp_c), .tm(1'b1), .sel(2'b00), .m6off(1'b0), .chop(1'b1),
+      .vref(chop_vref), .test(unused_test_chop), .test_driven(unused_driven_chop)
+  );
+
+  // The decoded lines are inside the macro view, so they are read through its hierarchy.
   function automatic logic [6:0] dut_outputs();
-    return {sdo, tm, sel_vref, sel_vbe, sel_vptat, m6off, chop};
+    return {sdo, dut.tm, dut.sel_vref, dut.sel_vbe, dut.sel_vptat, dut.m6off, dut.chop};
   endfunction
 
   // CHECKS
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Test pin and VREF of the macro against the reference model.
+  task automatic check_pins(input string where);
+    real node, step, model_step;
+    if (test_driven !== ref_tm) begin
+      failures++;
+      $display("FAIL %s %s: test_driven %b, expected %b", test_case, where, test_driven, ref_tm);
+    end
+    if (ref_tm) begin
+      case (ref_sel)
+        2'b01:   node = expected.vbe;
+        2'b10:   node = expected.vptat;
+        default: node = expected.vref;
+      endcase
+      if (magnitude(test - node) > TOLERANCE_V) begin
+        failures++;
+        $display("FAIL %s %s: test pin %.6f V, selected node %.6f V (sel %b)", test_case, where,
+                 test, node, ref_sel);
+      end
+    end
+    step = vref - normal_vref;
+    model_step = expected_vref - normal_vref;
+    if (magnitude(step - model_step) > TOLERANCE_V) begin
+      failures++;
+      $display("FAIL %s %s: VREF step %.4f mV, model %.4f mV (tm %b m6off %b chop %b)", test_case,
+               where, step * 1e3, model_step * 1e3, ref_tm, ref_m6off, ref_chop);
+    end
+  endtask
+
   task automatic compare(input string where);
     logic [6:0] got, want;
     got  = dut_outputs();
@@ -82,6 +160,22 @@ module tb_bgr_tar;
     if (got !== want) begin
       failures++;
       $display("FAIL %s %s: outputs %b, reference %b", test_case, where, got, want);
+    end
+    check_pins(where);
+  endtask
+
+  // A bench whose steps vanish or coincide cannot tell m6off from chop.
+  task automatic check_steps();
+    real m6off_step, chop_step;
+    m6off_step = m6off_vref - normal_vref;
+    chop_step = chop_vref - normal_vref;
+    $display("steps at %.1f C and %.2f V: m6off %.4f mV, chop %.4f mV", temp_c, vdda, m6off_step * 1e3,
+             chop_step * 1e3);
+    if (magnitude(m6off_step) < LEAST_STEP_V || magnitude(chop_step) < LEAST_STEP_V ||
+        magnitude(m6off_step - chop_step) < LEAST_STEP_V) begin
+      failures++;
+      $display("FAIL steps: m6off and chop steps must each exceed %.1f mV and differ by as much",
+               LEAST_STEP_V * 1e3);
     end
   endtask
 
@@ -103,6 +197,15 @@ module tb_bgr_tar;
         unknown_outputs++;
         $display("UNKNOWN %s: output bit %0d is %b", where, 6 - i, got[i]);
       end
+    end
+    if (test_driven === 1'bx || test_driven === 1'bz) begin
+      unknown_outputs++;
+      $display("UNKNOWN %s: test_driven is %b", where, test_driven);
+    end
+    // NaN is the only unknown that a real can hold
+    if (vref != vref || test != test) begin
+      unknown_outputs++;
+      $display("UNKNOWN %s: vref %f, test %f", where, vref, test);
     end
   endtask
 
@@ -329,6 +432,7 @@ module tb_bgr_tar;
     #(PERIOD / 10);
     count_unknown("after reset, before any clock");
     compare("after reset");
+    check_steps();
 
     directed();
     random_sequence();

@@ -48,9 +48,33 @@ A tester should therefore give one sclk with sen low before the first frame of a
 
 rst_n clears the shift register, the shadow register and the count at once, without a clock, so the outputs return to normal mode. The flip-flops come back from a supply dip in a random state. The system's power-on and brown-out reset must therefore hold rst_n low whenever vccd is below 1.62 V. The level shifters give their normal-mode level while vccd is absent.
 
+## Behavioural view
+
+model/bgr_macro.sv is the pin-level view of the macro that a user simulates. It holds bgr_tar, the glue from the decoded lines to the model's inputs, and bgr_model, which takes its parameters from the package bgr_params. The glue forms the model's select code as {sel_vptat, sel_vbe}, so sel_vbe gives code 01 (VBE), sel_vptat code 10 (VPTAT), and sel_vref or no select gives code 00 (VREF). tm, m6off and chop go to the model as they are.
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| vdda | input | real | analog supply, V |
+| temp_c | input | real | die temperature, C |
+| sclk, sdi, sen, rst_n | input | logic | test access, as on the register |
+| vref | output | real | reference, V |
+| test | output | real | test pin, V, 0 while not driven |
+| test_driven | output | logic | 1 while the test buffer drives the pin |
+| sdo | output | logic | serial data out |
+
 ## Verification
 
-The Icarus testbench (tests/tar/tb_bgr_tar.sv) runs directed cases and a seeded random sequence against a reference model of the register. It prints two figures: failures, the number of mismatches against the model and the expected outputs, and unknown_outputs, the number of X or Z output bits seen after a reset. `scripts/tar_bench.sh` builds it from source under build/tar and prints both figures, and it fails with no figure if Icarus is missing or the bench does not finish. The scripts that compute figures or write stimulus have their own tests (`python3 -m unittest tests.test_tar_flow tests.test_tar_frames`). `signoff sim signoff/bgr.toml tar --corner tt` printed failures = 0 and unknown_outputs = 0 from the RTL in about 1 s of wall time.
+The Icarus testbench (tests/tar/tb_bgr_tar.sv) drives the macro view through directed cases and a seeded random sequence, and compares it with a reference model of the register. At every check it also compares the pins with a second bgr_model driven straight from the reference register:
+
+- test_driven is 1 exactly while the reference register holds tm.
+- In test mode the test pin carries the model's VBE, VPTAT or VREF, as the reference register selects.
+- VREF differs from that of a model in normal mode by the model's step for the reference register's m6off and chop, which is zero while tm is 0.
+
+The bench runs at 3.3 V and 85 C, with the parameter package tests/cases/bgr_params_offset.sv. It holds the values that the model bench fitted at the typical corner on the schematic, rounded, with 0.2 mV of amplifier offset added that the chopper reverses. The typical corner alone has no mismatch, and so no chop step. With this package the model gives an m6off step of -5.16 mV and a chop step of +4.13 mV at 85 C. A swapped select or a swapped m6off and chop line therefore moves the test pin or VREF by millivolts, and the bench counts a failure if either step falls under 1 mV or the two lie within 1 mV of each other.
+
+The bench prints two figures: failures, the number of mismatches against the reference models and the expected outputs, and unknown_outputs, the number of X or Z output bits (the register's decoded lines, sdo and test_driven) and NaN pin voltages seen after a reset. `scripts/tar_bench.sh` builds it from source under build/tar and prints both figures, and it fails with no figure if Icarus is missing or the bench does not finish. The scripts that compute figures or write stimulus have their own tests (`python3 -m unittest tests.test_tar_flow tests.test_tar_frames`). `signoff sim signoff/bgr.toml tar --corner tt` printed failures = 0 and unknown_outputs = 0 from the RTL and the model in about 1 s of wall time.
+
+The planted fault tests/faults/macro_select_swapped.patch swaps sel_vbe and sel_vptat in the view's glue. With it applied to a copy of the project, the same command printed failures = 5482.
 
 | Case | Expected |
 |---|---|
@@ -62,6 +86,7 @@ The Icarus testbench (tests/tar/tb_bgr_tar.sv) runs directed cases and a seeded 
 | 8 bits, unclocked sen pulse, 8 bits | loaded |
 | 32-bit pattern on sdi | appears on sdo 15 clocks later |
 | reset in mid-frame and while clocked | everything cleared, no unknown output |
+| every check | test pin and VREF as the model gives them |
 
 ## Implementation
 
