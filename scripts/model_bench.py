@@ -14,12 +14,12 @@ TEMPS = fit.sweep_temperatures()
 BIPOLAR_CURRENTS = [0.1e-6 * 2 ** (k / 2) for k in range(13)]  # 0.1 to 6.4 uA, steps of sqrt 2
 RATIO_STEPS = 6  # eight times the current
 VBE_LOWEST_A = 1e-6
-SUPPLIES = [0.0, 0.1]  # steps above the corner's supply; the second gives the line term
 GATE_STEPS = [-0.02, 0.02]  # about the estimated gate voltage; the offset is linear over this
 # The source and amplifier decks are the slow ones, so they run every 10 C and their results
 # go into cubic fits over temperature.
 BLOCK_TEMPS = fit.sweep_temperatures(-40.0, 100.0, 10.0) + [105.0]
 SPICE_TIMEOUT_S = 600
+SUPPLY_TOLERANCE_V = 5e-3  # covers the drop on the 1 Ohm in series with the supply
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -175,6 +175,8 @@ class Bench:
             self.vdd = float(self.environment("SIGNOFF_VDD"))
         except ValueError:
             raise BenchError("SIGNOFF_VDD is not a number")
+        # the corner's supply first; the range's other ends give the line terms and the second figure
+        self.supplies = fit.supply_points(self.vdd)
         for tool in ("ngspice", "iverilog", "vvp"):
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} not found")
@@ -315,21 +317,20 @@ wrdata bipolar.txt {vectors}
         lines += [device.place(mapping, "m1") for device in core.r4_core]
         lines += [device.place(mapping, "m3") for device in core.r4_out]
         control = ["set wr_singlescale", "set wr_vecnames", "set appendwrite"]
-        for supply in SUPPLIES:
-            high = self.vdd + supply
-            control.append(f"alter vsup dc={high:.6f}")
+        for supply in self.supplies:
+            control.append(f"alter vsup dc={supply:.6f}")
             for temp in BLOCK_TEMPS:
                 point = estimate[temp]
                 control += [f"option temp={temp:g}", f"alter vd1 dc={point['vbe1']:.6f}",
                             f"alter vd3 dc={point['vref']:.6f}",
-                            f"dc vgs 0.3 {high - 0.3:.4f} 0.01",
+                            f"dc vgs 0.3 {supply - 0.3:.4f} 0.01",
                             "wrdata sources.txt i(vd1) i(vd3)"]
         body = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc"
         path, = self.spice("sources", body, ["sources.txt"])
-        sweeps = self.sweeps(path, ["v-sweep", "i(vd1)", "i(vd3)"], len(SUPPLIES) * len(BLOCK_TEMPS))
+        sweeps = self.sweeps(path, ["v-sweep", "i(vd1)", "i(vd3)"], len(self.supplies) * len(BLOCK_TEMPS))
         result = {}
         for index, sweep in enumerate(sweeps):
-            key = (SUPPLIES[index // len(BLOCK_TEMPS)], BLOCK_TEMPS[index % len(BLOCK_TEMPS)])
+            key = (self.supplies[index // len(BLOCK_TEMPS)], BLOCK_TEMPS[index % len(BLOCK_TEMPS)])
             result[key] = (sweep["v-sweep"], [abs(value) for value in sweep["i(vd1)"]],
                            [abs(value) for value in sweep["i(vd3)"]])
         return result
@@ -385,7 +386,7 @@ wrdata bipolar.txt {vectors}
         state = None
         for supply, phase, temp, level, gate in points:
             if (supply, phase) != state:
-                high = f"{self.vdd + supply:.6f}"
+                high = f"{supply:.6f}"
                 control += [f"alter vsup dc={high}",
                             f"alter vchop dc={high if phase else 0}",
                             f"alter vchopb dc={0 if phase else high}"]
@@ -478,8 +479,8 @@ wrdata bipolar.txt {vectors}
         sweeps = self.sources(estimate)
 
         # first offset at the gate voltage of the offset-free current
-        points = [(0.0, 0, temp, estimate[temp]["vbe1"],
-                   self.gate_at(sweeps[(0.0, temp)], estimate[temp]["i_core"], f"sources at {temp:g} C"))
+        points = [(self.vdd, 0, temp, estimate[temp]["vbe1"],
+                   self.gate_at(sweeps[(self.vdd, temp)], estimate[temp]["i_core"], f"sources at {temp:g} C"))
                   for temp in BLOCK_TEMPS]
         first = dict(zip(BLOCK_TEMPS, self.amplifier(points)))
         for temp in BLOCK_TEMPS:
@@ -490,7 +491,7 @@ wrdata bipolar.txt {vectors}
         sweeps = self.sources(estimate)
 
         # offset against gate voltage about the corrected current, then the joint solution
-        cases = [(supply, phase) for supply in SUPPLIES for phase in (0, 1)]
+        cases = [(supply, phase) for supply in self.supplies for phase in (0, 1)]
         points = []
         for supply, phase in cases:
             for temp in BLOCK_TEMPS:
@@ -539,28 +540,36 @@ wrdata bipolar.txt {vectors}
                 "kappa": self.kappa_at(sweep, gate)}
 
     def characterise(self, solution):
-        """Cubic fits over temperature of the offset and kappa, and their line terms."""
-        step = SUPPLIES[1]
+        """Cubic fits over temperature of the offset and kappa at the corner's supply, and their
+        line terms over the supply range."""
+        vdd = self.vdd
 
         def series(supply, phase, name):
             return [solution[(supply, phase, temp)][name] for temp in BLOCK_TEMPS]
 
-        fits = {"kappa": fit.fit_polynomial(BLOCK_TEMPS, series(0.0, 0, "kappa")),
-                "vos0": fit.fit_polynomial(BLOCK_TEMPS, series(0.0, 0, "offset")),
-                "vos1": fit.fit_polynomial(BLOCK_TEMPS, series(0.0, 1, "offset"))}
-        line_vos = [(high - low) / step
-                    for high, low in zip(series(step, 0, "offset"), series(0.0, 0, "offset"))]
-        line_kappa = [(high / low - 1) / step
-                      for high, low in zip(series(step, 0, "kappa"), series(0.0, 0, "kappa"))]
+        fits = {"kappa": fit.fit_polynomial(BLOCK_TEMPS, series(vdd, 0, "kappa")),
+                "vos0": fit.fit_polynomial(BLOCK_TEMPS, series(vdd, 0, "offset")),
+                "vos1": fit.fit_polynomial(BLOCK_TEMPS, series(vdd, 1, "offset"))}
+
+        # line terms: a slope over the supplies at each temperature, then its mean over temperature
+        line_vos, line_kappa = [], []
+        for index, temp in enumerate(BLOCK_TEMPS):
+            offsets = [series(supply, 0, "offset")[index] for supply in self.supplies]
+            kappas = [series(supply, 0, "kappa")[index] for supply in self.supplies]
+            line_vos.append(fit.line_slope(self.supplies, offsets))
+            line_kappa.append(fit.line_slope(self.supplies, [kappa / kappas[0] for kappa in kappas]))
         fits["vos_line"] = sum(line_vos) / len(line_vos)
         fits["kappa_line"] = sum(line_kappa) / len(line_kappa)
-        for name, values in (("vos0", series(0.0, 0, "offset")), ("vos1", series(0.0, 1, "offset")),
-                             ("kappa", series(0.0, 0, "kappa"))):
+        for supply in self.supplies[1:]:
+            self.note(f"at {supply:g} V: offset " + " ".join(f"{value:.6g}" for value in series(supply, 0, "offset")))
+            self.note(f"at {supply:g} V: kappa " + " ".join(f"{value:.6g}" for value in series(supply, 0, "kappa")))
+        for name, values in (("vos0", series(vdd, 0, "offset")), ("vos1", series(vdd, 1, "offset")),
+                             ("kappa", series(vdd, 0, "kappa"))):
             worst = max(abs(fit.polynomial(fits[name], temp) - value)
                         for temp, value in zip(BLOCK_TEMPS, values))
             self.note(f"{name}: " + " ".join(f"{value:.6g}" for value in values)
                       + f" (cubic within {worst:.3g})")
-        self.note("vg: " + " ".join(f"{value:.5f}" for value in series(0.0, 0, "vg")))
+        self.note("vg: " + " ".join(f"{value:.5f}" for value in series(vdd, 0, "vg")))
         self.note(f"line: offset {fits['vos_line']:.4g} V/V, kappa {fits['kappa_line']:.4g} /V")
         return fits
 
@@ -590,7 +599,7 @@ wrdata bipolar.txt {vectors}
             handle.write("\n".join(lines) + "\n")
         return path
 
-    def model(self, parameters, *flags):
+    def model(self, parameters, supply, *flags):
         binary = os.path.join(self.folder, "bgr_model_sweep.vvp")
         sources = [parameters, os.path.join(self.root, "model", "bgr_model.sv"),
                    os.path.join(self.root, "model", "bgr_model_sweep.sv")]
@@ -598,9 +607,12 @@ wrdata bipolar.txt {vectors}
                                      capture_output=True, text=True, timeout=120)
         if compile_run.returncode != 0:
             raise BenchError("iverilog: " + (compile_run.stderr.strip() or "failed"))
-        run = subprocess.run(["vvp", "-n", binary, f"+vdd={self.vdd}"] + [f"+{flag}" for flag in flags],
+        run = subprocess.run(["vvp", "-n", binary, f"+vdd={supply}"] + [f"+{flag}" for flag in flags],
                              capture_output=True, text=True, timeout=120)
-        with open(os.path.join(self.folder, "model_" + ("_".join(flags) or "normal") + ".log"), "w") as handle:
+        label = "_".join(flags) or "normal"
+        if supply != self.vdd:
+            label += f"_{supply:g}v"
+        with open(os.path.join(self.folder, f"model_{label}.log"), "w") as handle:
             handle.write(run.stdout + run.stderr)
         if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
             raise BenchError("vvp failed")
@@ -610,11 +622,12 @@ wrdata bipolar.txt {vectors}
 
     # TRANSISTORS
 
-    def transistors(self):
-        """VREF over temperature from the transistors: (m6 on, m6 off or None)."""
+    def transistors(self, supply):
+        """VREF over temperature from the transistors at one supply: (m6 on, m6 off or None)."""
+        name = "transistors" if supply == self.vdd else f"transistors_{supply:g}v"
         if self.development:
-            lines = [f"vdda_src vdda_in 0 {self.vdd}", "rdda vdda_in vdda 1"] + self.bias_lines() + [
-                "vm6 m6off 0 0", f"vm6b m6offb 0 {self.vdd}", "vch chop 0 0", f"vchb chopb 0 {self.vdd}",
+            lines = [f"vdda_src vdda_in 0 {supply}", "rdda vdda_in vdda 1"] + self.bias_lines() + [
+                "vm6 m6off 0 0", f"vm6b m6offb 0 {supply}", "vch chop 0 0", f"vchb chopb 0 {supply}",
                 "xcore vdda 0 vg tail dp dn vref vbe vptat m6off m6offb chop chopb bgr_core",
                 "xea vdda 0 vbp vbpc vbn vbnc tail dp dn vg chop chopb bgr_ea",
                 "cref vref 0 5p"]
@@ -625,7 +638,7 @@ set wr_vecnames
 dc temp -40 105 5
 wrdata tc_m6on.txt v(vref)
 .endc"""
-            path, = self.spice("transistors", body, ["tc_m6on.txt"])
+            path, = self.spice(name, body, ["tc_m6on.txt"])
             table = fit.read_table(path, ["temp-sweep", "v(vref)"])
             self.check_temps(table["temp-sweep"], "transistors")
             return table["v(vref)"], None
@@ -638,12 +651,31 @@ wrdata tc_m6on.txt v(vref)
         if not has_subckt(self.netlist, "bgr_bias"):
             raise BenchError("bgr_bias is not in the netlist")
         # the tc bench's own deck, with its title line dropped
-        body = "\n".join(line for line in text.splitlines()[1:] if line.strip().lower() != ".end")
-        on, off = self.spice("transistors", body, ["tc_m6on.txt", "tc_m6off.txt"])
-        tables = [fit.read_table(path, ["temp-sweep", "v(vref)"]) for path in (on, off)]
+        lines = [line for line in text.splitlines()[1:] if line.strip().lower() != ".end"]
+        outputs = ["tc_m6on.txt", "tc_m6off.txt"]
+        if supply != self.vdd:
+            lines = self.at_supply(lines, supply)
+            outputs.append("supply.txt")
+        paths = self.spice(name, "\n".join(lines), outputs)
+        tables = [fit.read_table(path, ["temp-sweep", "v(vref)"]) for path in paths[:2]]
         for table in tables:
-            self.check_temps(table["temp-sweep"], "transistors")
+            self.check_temps(table["temp-sweep"], name)
+        if supply != self.vdd:
+            seen = fit.read_table(paths[2], ["temp-sweep", "v(vdda)"])["v(vdda)"]
+            if any(abs(value - supply) > SUPPLY_TOLERANCE_V for value in seen):
+                raise BenchError(f"{name}: vdda ran at {min(seen):.4f} to {max(seen):.4f} V, "
+                                 f"not {supply:g} V")
         return tables[0]["v(vref)"], tables[1]["v(vref)"]
+
+    @staticmethod
+    def at_supply(lines, supply):
+        """The tc deck with vdd changed before its first sweep, and vdda written after its last."""
+        marks = [line.strip().lower() for line in lines]
+        if marks.count(".control") != 1 or marks.count(".endc") != 1:
+            raise BenchError("benches/tc.sp needs exactly one .control block")
+        start, end = marks.index(".control"), marks.index(".endc")
+        return (lines[:start + 1] + [f"alterparam vdd = {supply:g}", "reset"] + lines[start + 1:end]
+                + ["wrdata supply.txt v(vdda)"] + lines[end:])
 
 
 def main(argv=None):
@@ -659,15 +691,29 @@ def main(argv=None):
         fits = bench.characterise(bench.balance(resistors, bipolar))
         knee = bench.correction(bench.estimate(resistors, bipolar, fits))
         parameters = bench.parameters(resistors, bipolar, knee, fits)
-        temps, model_on = bench.model(parameters)
-        transistor_on, transistor_off = bench.transistors()
+
+        # corner's supply
+        temps, model_on = bench.model(parameters, bench.vdd)
+        transistor_on, transistor_off = bench.transistors(bench.vdd)
         error = fit.worst_error_mv(temps, model_on, TEMPS, transistor_on)
         bench.note("T model transistor: " + " ".join(
             f"{t:g}:{m:.6f}:{x:.6f}" for t, m, x in zip(TEMPS, model_on, transistor_on)))
         figures = [("error_mv", error)]
         if transistor_off is not None:
-            temps, model_off = bench.model(parameters, "m6off")
+            temps, model_off = bench.model(parameters, bench.vdd, "m6off")
             figures.append(("m6off_error_mv", fit.worst_error_mv(temps, model_off, TEMPS, transistor_off)))
+
+        # other ends of the supply range
+        model_sweeps, transistor_sweeps = {}, {}
+        for supply in bench.supplies[1:]:
+            model_sweeps[supply] = bench.model(parameters, supply)
+            transistor_sweeps[supply] = (TEMPS, bench.transistors(supply)[0])
+            bench.note(f"at {supply:g} V, T model transistor: " + " ".join(
+                f"{t:g}:{m:.6f}:{x:.6f}" for t, m, x
+                in zip(TEMPS, model_sweeps[supply][1], transistor_sweeps[supply][1])))
+        supply_error, worst_supply = fit.worst_supply_error_mv(model_sweeps, transistor_sweeps)
+        bench.note(f"supply error {supply_error:.4f} mV at {worst_supply:g} V")
+        figures.append(("supply_error_mv", supply_error))
     except (BenchError, fit.FitError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

@@ -334,6 +334,29 @@ def polynomial(coefficients, temp_c):
     return sum(value * (temp_c - T0_C) ** power for power, value in enumerate(coefficients))
 
 
+# SUPPLY
+
+def supply_points(vdd, low=3.0, high=3.6, margin=0.05):
+    """The corner's supply, then each end of the supply range that lies more than margin away."""
+    if not math.isfinite(vdd) or not low - margin <= vdd <= high + margin:
+        raise FitError(f"supply {vdd} V lies outside {low} to {high} V")
+    return [vdd] + [end for end in (low, high) if abs(end - vdd) > margin]
+
+
+def line_slope(xs, ys):
+    """Least-squares slope of ys against xs."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise FitError("a slope needs two or more points")
+    if not all(math.isfinite(value) for value in list(xs) + list(ys)):
+        raise FitError("a slope point is nan or inf")
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0.0:
+        raise FitError("a slope needs two different abscissae")
+    return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+
+
 # SWEEP HELPERS
 
 def interpolate(xs, ys, x):
@@ -395,6 +418,21 @@ def worst_error_mv(temps_model, vref_model, temps_transistor, vref_transistor, v
             worst = error
     if len(model) != len(temps_transistor):
         raise FitError("model and transistor sweeps have different temperatures")
+    return worst
+
+
+def worst_supply_error_mv(model_sweeps, transistor_sweeps, valid=VREF_VALID):
+    """Largest worst_error_mv over the supplies, as (mV, supply); each argument maps a supply
+    to its (temperatures, VREF) lists."""
+    if not transistor_sweeps:
+        raise FitError("no transistor sweep at any supply")
+    if set(model_sweeps) != set(transistor_sweeps):
+        raise FitError("model and transistor sweeps are at different supplies")
+    worst = None
+    for supply in sorted(transistor_sweeps):
+        error = worst_error_mv(*model_sweeps[supply], *transistor_sweeps[supply], valid=valid)
+        if worst is None or error > worst[0]:
+            worst = (error, supply)
     return worst
 
 

@@ -8,12 +8,21 @@ from unittest import mock
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import model_bench as bench  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def read(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
 
 
 def core(name):
-    with open(os.path.join(CASES, name)) as handle:
-        return bench.Core(bench.read_subckt(handle.read(), "bgr_core"))
+    return bench.Core(bench.read_subckt(read(name), "bgr_core"))
+
+
+def names(devices):
+    return [device.name for device in devices]
 
 
 class DeviceFinder(unittest.TestCase):
@@ -49,6 +58,23 @@ class DeviceFinder(unittest.TestCase):
     def test_missing_subcircuit_fails(self):
         with self.assertRaises(bench.BenchError):
             bench.read_subckt(".subckt other a b\n.ends other\n", "bgr_core")
+
+
+class SupplyDeck(unittest.TestCase):
+    DECK = ["* a tc deck", ".include cells/bgr_analog.spice", ".control", "dc temp -40 105 5",
+            "wrdata tc_m6on.txt v(vref)", ".endc"]
+
+    def test_supply_set_before_the_first_sweep_and_read_after_the_last(self):
+        lines = bench.Bench.at_supply(self.DECK, 3.6)
+        self.assertEqual(lines[:5], self.DECK[:3] + ["alterparam vdd = 3.6", "reset"])
+        self.assertEqual(lines[5:7], self.DECK[3:5])
+        self.assertEqual(lines[7:], ["wrdata supply.txt v(vdda)", ".endc"])
+
+    def test_deck_without_one_control_block_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.Bench.at_supply(self.DECK[:2], 3.0)
+        with self.assertRaises(bench.BenchError):
+            bench.Bench.at_supply(self.DECK + self.DECK[2:], 3.0)
 
 
 class Command(unittest.TestCase):

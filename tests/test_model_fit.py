@@ -68,6 +68,79 @@ class WorstError(unittest.TestCase):
             fit.worst_error_mv([], [], [], [])
 
 
+class Supply(unittest.TestCase):
+    def setUp(self):
+        self.transistor = [1.2 + 1e-4 * k for k in range(len(TEMPS))]
+
+    def sweeps(self, offsets_mv):
+        """Model and transistor sweeps at each supply, the model off by the given mV at 105 C."""
+        model, transistor = {}, {}
+        for supply, offset in offsets_mv.items():
+            values = list(self.transistor)
+            values[-1] += offset * 1e-3
+            model[supply] = (TEMPS, values)
+            transistor[supply] = (TEMPS, self.transistor)
+        return model, transistor
+
+    def test_points_of_each_corner(self):
+        self.assertEqual(fit.supply_points(3.3), [3.3, 3.0, 3.6])
+        self.assertEqual(fit.supply_points(3.0), [3.0, 3.6])
+        self.assertEqual(fit.supply_points(3.6), [3.6, 3.0])
+
+    def test_points_outside_the_range_fail(self):
+        for bad in (1.8, 3.7, 0.0, float("nan")):
+            with self.assertRaises(fit.FitError):
+                fit.supply_points(bad)
+
+    def test_slope_known_answer(self):
+        self.assertAlmostEqual(fit.line_slope([3.0, 3.3, 3.6], [1e-3, 1.3e-3, 1.6e-3]), 1e-3, places=15)
+        self.assertAlmostEqual(fit.line_slope([3.3, 3.6], [0.9976, 0.9979]), 1e-3, places=12)
+        # a factor of 2 in the step shows
+        self.assertAlmostEqual(fit.line_slope([3.3, 3.6], [0.0, 6e-4]), 2e-3, places=15)
+
+    def test_slope_sign_follows_the_points_in_either_order(self):
+        falling = fit.line_slope([3.6, 3.0], [1.0, 1.3])
+        self.assertAlmostEqual(falling, -0.5, places=12)
+        self.assertAlmostEqual(fit.line_slope([3.0, 3.6], [1.3, 1.0]), falling, places=12)
+        self.assertAlmostEqual(fit.line_slope([3.3, 3.6, 3.0], [2.0, 2.3, 1.7]),
+                               fit.line_slope([3.0, 3.3, 3.6], [1.7, 2.0, 2.3]), places=12)
+
+    def test_slope_least_squares_through_three_points(self):
+        # residuals +0.1, -0.2, +0.1 about the line 1 + 2 (x - 3.3)
+        self.assertAlmostEqual(fit.line_slope([3.0, 3.3, 3.6], [0.5, 0.8, 1.7]), 2.0, places=12)
+
+    def test_slope_garbled_input_fails(self):
+        for xs, ys in (([3.3], [1.0]), ([3.3, 3.3], [1.0, 2.0]), ([3.0, 3.6], [1.0]),
+                       ([3.0, 3.6], [1.0, float("nan")])):
+            with self.assertRaises(fit.FitError):
+                fit.line_slope(xs, ys)
+
+    def test_worst_supply_known_answer(self):
+        model, transistor = self.sweeps({3.6: 0.7})
+        self.assertAlmostEqual(fit.worst_supply_error_mv(model, transistor)[0], 0.7, places=9)
+        model, transistor = self.sweeps({3.6: 1.4})
+        self.assertAlmostEqual(fit.worst_supply_error_mv(model, transistor)[0], 1.4, places=9)
+
+    def test_worst_supply_in_both_orders(self):
+        for low, high in ((0.4, 1.1), (1.1, 0.4)):
+            model, transistor = self.sweeps({3.0: low, 3.6: high})
+            error, supply = fit.worst_supply_error_mv(model, transistor)
+            self.assertAlmostEqual(error, 1.1, places=9)
+            self.assertEqual(supply, 3.6 if high > low else 3.0)
+
+    def test_worst_supply_missing_or_empty_fails(self):
+        model, transistor = self.sweeps({3.0: 0.4, 3.6: 1.1})
+        del model[3.0]
+        with self.assertRaises(fit.FitError):
+            fit.worst_supply_error_mv(model, transistor)
+        with self.assertRaises(fit.FitError):
+            fit.worst_supply_error_mv({}, {})
+        model, transistor = self.sweeps({3.6: 0.4})
+        transistor[3.6] = (TEMPS, self.transistor[:-1])
+        with self.assertRaises(fit.FitError):
+            fit.worst_supply_error_mv(model, transistor)
+
+
 class Tables(unittest.TestCase):
     def test_reads_known_sweeps(self):
         sweeps = fit.read_sweeps(os.path.join(CASES, "two_sweeps.txt"), ["v-sweep", "i(vd1)"])
