@@ -90,6 +90,8 @@ class Core:
     """The devices of bgr_core that the block decks need, found by their connections."""
 
     def __init__(self, instances):
+        # A layout dummy has its terminals on one net and carries nothing, so it is left out.
+        instances = [device for device in instances if len(set(self.terminals(device))) > 1]
         self.instances = instances
         pmos = [device for device in instances if "pfet" in device.model]
         pnps = [device for device in instances if "pnp" in device.model]
@@ -121,14 +123,36 @@ class Core:
                             if device is not self.m6 and m6_source in device.nodes[:3]]
         if not self.m6_switches:
             raise BenchError("M6 has no switch")
-        self.pair = [device for device in pmos if device.nodes[2] == "tail"]
-        if len(self.pair) != 2:
-            raise BenchError(f"{len(self.pair)} input devices on tail, expected two")
-        gates = {device.nodes[1] for device in self.pair}
+        self.pair_sides = self.input_pair([device for device in pmos if device.nodes[2] == "tail"])
+        self.pair = self.pair_sides["dp"] + self.pair_sides["dn"]
+        gates = {side[0].nodes[1] for side in self.pair_sides.values()}
         self.chopper = [device for device in instances if device not in self.pair
                         and ("fet" in device.model) and ({device.nodes[0], device.nodes[2]} & gates)]
         if not self.chopper:
             raise BenchError("no input chopper on the pair's gates")
+
+    @staticmethod
+    def terminals(device):
+        """Nodes that carry current: a resistor's two ends, a transistor's nodes less its body."""
+        return device.nodes[:2] if "res_" in device.model else device.nodes[:3]
+
+    @staticmethod
+    def input_pair(devices):
+        """The devices on tail, grouped by drain; a side may be split into parallel devices."""
+        sides = {}
+        for device in devices:
+            sides.setdefault(device.nodes[0], []).append(device)
+        if sorted(sides) != ["dn", "dp"]:
+            raise BenchError(f"input devices on tail drain into {', '.join(sorted(sides)) or 'nothing'}, "
+                             "expected dp and dn")
+        for drain, side in sides.items():
+            if len({device.nodes[1] for device in side}) != 1:
+                raise BenchError(f"the input devices on {drain} do not share one gate")
+        if len(sides["dp"]) != len(sides["dn"]):
+            raise BenchError(f"{len(sides['dp'])} input devices on dp and {len(sides['dn'])} on dn")
+        if sides["dp"][0].nodes[1] == sides["dn"][0].nodes[1]:
+            raise BenchError("both sides of the input pair share one gate")
+        return sides
 
     @staticmethod
     def one(found, label):

@@ -60,6 +60,77 @@ class DeviceFinder(unittest.TestCase):
             bench.read_subckt(".subckt other a b\n.ends other\n", "bgr_core")
 
 
+class DrawnCore(unittest.TestCase):
+    def setUp(self):
+        self.text = read("core_drawn.spice")
+
+    def edited(self, old, new):
+        self.assertIn(old, self.text)
+        return bench.Core(bench.read_subckt(self.text.replace(old, new), "bgr_core"))
+
+    def test_finds_the_devices_by_connection(self):
+        found = core("core_drawn.spice")
+        self.assertEqual((found.m1.name, found.m2.name, found.m3.name), ("x17", "x35", "x5"))
+        self.assertEqual((found.qe1, found.rb, found.qe2, found.q_unit.name), ("qe1", "rb", "qe2", "x24"))
+        self.assertEqual(names(found.r1), ["x29", "x10", "x39"])
+        self.assertEqual(names(found.r2), ["x21", "x25", "x42", "x4"])
+        self.assertEqual(names(found.r3), ["x14", "x44", "x34"])
+        self.assertEqual(found.m6.name, "x27")
+        self.assertEqual(sorted(names(found.m6_switches)), ["x16", "x38"])
+        self.assertEqual(sorted(names(found.chopper)), ["x22", "x31", "x41", "x9"])
+
+    def test_r4_copies_are_chains_of_units(self):
+        found = core("core_drawn.spice")
+        self.assertEqual(names(found.r4_core), ["x8", "x28", "x19"])
+        self.assertEqual(names(found.r4_out), ["x23", "x33", "x1"])
+        self.assertTrue(all(device.params == ["w=1", "l=2222.33"] for device in found.r4_out))
+
+    def test_quad_pair_grouped_by_drain(self):
+        found = core("core_drawn.spice")
+        self.assertEqual(sorted(names(found.pair_sides["dp"])), ["x3", "x36"])
+        self.assertEqual(sorted(names(found.pair_sides["dn"])), ["x0", "x13"])
+        self.assertEqual(sorted(names(found.pair)), ["x0", "x13", "x3", "x36"])
+        self.assertEqual({device.nodes[1] for device in found.pair_sides["dp"]}, {"ga"})
+
+    def test_dummies_and_capacitors_are_left_out(self):
+        found = core("core_drawn.spice")
+        self.assertNotIn("x7", names(found.instances))
+        self.assertNotIn("x18", names(found.instances))
+        self.assertNotIn("x30", names(found.instances))
+        self.assertFalse([device for device in found.instances if device.name.startswith("c")])
+
+    def test_uneven_pair_fails(self):
+        with self.assertRaises(bench.BenchError):
+            self.edited("X7 tail tail tail tail", "X7 dn gb tail tail")
+
+    def test_side_with_two_gates_fails(self):
+        with self.assertRaises(bench.BenchError):
+            self.edited("X36 dp ga tail tail", "X36 dp gc tail tail")
+
+    def test_pair_into_a_third_drain_fails(self):
+        with self.assertRaises(bench.BenchError):
+            self.edited("X7 tail tail tail tail", "X7 dx ga tail tail")
+
+    def test_pair_with_one_gate_fails(self):
+        text = self.text.replace("dn gb tail tail", "dn ga tail tail")
+        with self.assertRaises(bench.BenchError):
+            bench.Core(bench.read_subckt(text, "bgr_core"))
+
+    def test_broken_r4_chain_fails(self):
+        with self.assertRaises(bench.BenchError):
+            self.edited("X28 x1_n1 x1_n2", "X28 x1_n1 x1_n9")
+
+
+class ProjectCore(unittest.TestCase):
+    def test_schematic_of_the_core_is_read(self):
+        with open(os.path.join(ROOT, "cells", "bgr_core.spice")) as handle:
+            found = bench.Core(bench.read_subckt(handle.read(), "bgr_core"))
+        self.assertEqual((found.m1.name, found.m2.name, found.m3.name), ("xm1", "xm2", "xm3"))
+        self.assertEqual((len(found.r1), len(found.r2), len(found.r3)), (3, 14, 14))
+        self.assertEqual(names(found.r4_out), ["xr4c"])
+        self.assertEqual((names(found.pair_sides["dp"]), names(found.pair_sides["dn"])), (["xma"], ["xmb"]))
+
+
 class SupplyDeck(unittest.TestCase):
     DECK = ["* a tc deck", ".include cells/bgr_analog.spice", ".control", "dc temp -40 105 5",
             "wrdata tc_m6on.txt v(vref)", ".endc"]
