@@ -575,9 +575,9 @@ wrdata bipolar.txt {vectors}
                 "vos0": fit.fit_polynomial(BLOCK_TEMPS, series(vdd, 0, "offset")),
                 "vos1": fit.fit_polynomial(BLOCK_TEMPS, series(vdd, 1, "offset"))}
 
-        # line terms: a slope over the supplies at each temperature, then its mean over temperature
+        # line terms, averaged over temperature
         line_vos, line_kappa = [], []
-        for index, temp in enumerate(BLOCK_TEMPS):
+        for index in range(len(BLOCK_TEMPS)):
             offsets = [series(supply, 0, "offset")[index] for supply in self.supplies]
             kappas = [series(supply, 0, "kappa")[index] for supply in self.supplies]
             line_vos.append(fit.line_slope(self.supplies, offsets))
@@ -585,8 +585,9 @@ wrdata bipolar.txt {vectors}
         fits["vos_line"] = sum(line_vos) / len(line_vos)
         fits["kappa_line"] = sum(line_kappa) / len(line_kappa)
         for supply in self.supplies[1:]:
-            self.note(f"at {supply:g} V: offset " + " ".join(f"{value:.6g}" for value in series(supply, 0, "offset")))
-            self.note(f"at {supply:g} V: kappa " + " ".join(f"{value:.6g}" for value in series(supply, 0, "kappa")))
+            for name in ("offset", "kappa"):
+                values = series(supply, 0, name)
+                self.note(f"at {supply:g} V: {name} " + " ".join(f"{value:.6g}" for value in values))
         for name, values in (("vos0", series(vdd, 0, "offset")), ("vos1", series(vdd, 1, "offset")),
                              ("kappa", series(vdd, 0, "kappa"))):
             worst = max(abs(fit.polynomial(fits[name], temp) - value)
