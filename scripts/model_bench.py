@@ -116,11 +116,10 @@ class Core:
         self.r3 = self.chain("vptat", "vbe", "R3")
         self.r4_core = self.chain("vdda", self.m1.nodes[2], "R4 of M1")
         self.r4_out = self.chain("vdda", self.m3.nodes[2], "R4 of M3")
-        self.m6 = self.one([device for device in pmos if device.nodes[0] == "vptat"
-                            and device.nodes[1] == self.m3.nodes[2]], "M6")
-        m6_source = self.m6.nodes[2]
+        self.m6 = self.stack(pmos, "vptat", self.m3.nodes[2])
+        m6_source = self.m6[-1].nodes[2]
         self.m6_switches = [device for device in instances
-                            if device is not self.m6 and m6_source in device.nodes[:3]]
+                            if device not in self.m6 and m6_source in device.nodes[:3]]
         if not self.m6_switches:
             raise BenchError("M6 has no switch")
         self.pair_sides = self.input_pair([device for device in pmos if device.nodes[2] == "tail"])
@@ -130,6 +129,20 @@ class Core:
                         and ("fet" in device.model) and ({device.nodes[0], device.nodes[2]} & gates)]
         if not self.chopper:
             raise BenchError("no input chopper on the pair's gates")
+
+    def stack(self, pmos, drain, gate):
+        """M6: devices in series from the drain, all with their gates on the PTAT-squared node."""
+        found = [self.one([device for device in pmos if device.nodes[0] == drain
+                           and device.nodes[1] == gate], "M6")]
+        while True:
+            node = found[-1].nodes[2]
+            step = [device for device in pmos if device not in found and device.nodes[0] == node
+                    and device.nodes[1] == gate]
+            others = [device for device in self.instances if device not in found + step
+                      and node in self.terminals(device)]
+            if len(step) != 1 or others:
+                return found
+            found.append(step[0])
 
     @staticmethod
     def terminals(device):
@@ -438,7 +451,7 @@ wrdata bipolar.txt {vectors}
         mapping = {"vdda": "vdda", "vss": "0", gate: "g6", "vptat": "d6", "m6off": "off6",
                    "m6offb": "vdda"}
         lines = [f"vsup vdda 0 {self.vdd}", "vsg vdda g6 1", "vd6 d6 0 0.9", "voff off6 0 0"]
-        lines += [device.place(mapping, "m6") for device in [core.m6] + core.m6_switches]
+        lines += [device.place(mapping, "m6") for device in core.m6 + core.m6_switches]
         control = ["set wr_singlescale", "set wr_vecnames", "set appendwrite"]
         for temp in TEMPS:
             centre = estimate[temp]["vsg6"]

@@ -35,7 +35,7 @@ class DeviceFinder(unittest.TestCase):
         self.assertEqual([device.name for device in found.r3], ["xr3_1", "xr3_2"])
         self.assertEqual([device.name for device in found.r4_out], ["xr4c"])
         self.assertEqual([device.name for device in found.r4_core], ["xr4a"])
-        self.assertEqual(found.m6.name, "xm6")
+        self.assertEqual(names(found.m6), ["xm6"])
         self.assertEqual(sorted(device.name for device in found.m6_switches), ["xm6clamp", "xm6sw"])
         self.assertEqual(sorted(device.name for device in found.chopper), ["xsa1", "xsa2", "xsb1", "xsb2"])
 
@@ -75,7 +75,7 @@ class DrawnCore(unittest.TestCase):
         self.assertEqual(names(found.r1), ["x29", "x10", "x39"])
         self.assertEqual(names(found.r2), ["x21", "x25", "x42", "x4"])
         self.assertEqual(names(found.r3), ["x14", "x44", "x34"])
-        self.assertEqual(found.m6.name, "x27")
+        self.assertEqual(names(found.m6), ["x27", "x46"])
         self.assertEqual(sorted(names(found.m6_switches)), ["x16", "x38"])
         self.assertEqual(sorted(names(found.chopper)), ["x22", "x31", "x41", "x9"])
 

@@ -27,7 +27,8 @@ X23 vdda x3_n1 sky130_fd_pr__res_generic_po w=1 l=2222.33
 X24 vss vss vbe sky130_fd_pr__pnp_05v5_W3p40L3p40
 X25 r2n1 r2n2 vss sky130_fd_pr__res_high_po w=2 l=36.7
 X26 vss vss qe2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-X27 vptat s3 m6s vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+X27 vptat s3 m6n vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+X46 m6n s3 m6s vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 X28 x1_n1 x1_n2 sky130_fd_pr__res_generic_po w=1 l=2222.33
 X29 rb r1n1 vss sky130_fd_pr__res_high_po w=2 l=36.7
 X30 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
