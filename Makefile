@@ -3,22 +3,36 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build signoff check unit pending clean resistor-study crossing-cells
+.PHONY: all build signoff check unit pending clean resistor-study crossing-cells layout layout-png
 
 all: build
 
-build: cosim crossing-cells
+build: cosim crossing-cells layout
+
+# LAYOUT
+# bgr_core is drawn by KLayout's Python module, with the kit's pnp read from PDK_ROOT
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_GDS := build/layout/bgr_core.gds
+
+layout:
+	@mkdir -p $(dir $(LAYOUT_GDS))
+	$(LAYOUT_PYTHON) layout/bgr_core.py $(LAYOUT_GDS)
+
+layout-png: layout
+	$(LAYOUT_PYTHON) doc/bgr_core_png.py $(LAYOUT_GDS) doc/bgr_core.png
 
 # CROSSING CELLS
-# bgr_core with its resistor lengths scaled by the corner parameters r4scale and r1scale
+# bgr_core's schematic with its resistor lengths scaled by the corner parameters r4scale and r1scale
 CELL_NAMES := bgr_bias bgr_core bgr_ea bgr_mux bgr_buf bgr_ls
 crossing-cells:
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for cell in $(CELL_NAMES); do cp cells/$$cell.spice build/crossings/; done
-	sed -e 's/l=6667/l={6667*r4scale}/' -e 's/res_high_po w=2 l=36.7/res_high_po w=2 l={36.7*r1scale}/' \
+	sed -e 's/res_generic_po w=1 l=107.53$$/res_generic_po w=1 l={107.53*r4scale}/' \
+		-e 's/res_high_po w=2 l=36.7$$/res_high_po w=2 l={36.7*r1scale}/' \
 		cells/bgr_core.spice > build/crossings/bgr_core.spice
-	@test "$$(grep -c 'r4scale' build/crossings/bgr_core.spice)" -eq 3 && \
-		test "$$(grep -c 'r1scale' build/crossings/bgr_core.spice)" -eq 31 || \
+	@test "$$(grep -c 'r4scale' build/crossings/bgr_core.spice)" -eq 186 && \
+		test "$$(grep -c 'r1scale' build/crossings/bgr_core.spice)" -eq 31 && \
+		test "$$(grep -c '^x.*res_' build/crossings/bgr_core.spice)" -eq 217 || \
 		{ echo "crossing-cells: bgr_core's R1 to R4 no longer match the scaling" >&2; exit 1; }
 
 # SIGN-OFF

@@ -1,0 +1,754 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+HVI = (75, 20)
+NPC = (95, 20)
+RPM = (86, 20)
+BOUNDARY = (235, 4)
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+PNP_GDS = "libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/sky130_fd_pr__pnp_05v5_W3p40L3p40.gds"
+PNP_LAYERS = [NWELL, DIFF, TAP, LICON, LI, MCON, MET1, NSDM, PSDM, (82, 44)]
+
+# DEVICE SIZES
+R4_UNITS = 62          # even, so both ends of a copy face the current sources below
+R4_UNIT_L = 107.53     # 62 units make 6666.9 um a copy
+R4_W = 1.0
+R1_W = 2.0
+R1_L = 36.7
+M_W = 40.0             # M1 to M3, may still double
+M_L = 2.0
+M_FINGERS = 4
+M6_W = 0.5
+M6_L = 20.0
+M6SW_W = 4.0
+M6CLAMP_W = 1.0
+SWITCH_L = 0.5
+PAIR_W = 60.0          # each side, in two halves of two fingers
+PAIR_L = 20.0
+CHOP_W = 1.0
+CHOP_L = 0.5
+
+# RULES AND PITCHES
+GRID = 0.005
+TAP_W = 0.29
+SD_W = 0.29            # contacted source or drain between gates
+IMPLANT = 0.125
+R4_SPACE = 0.21
+R1_SPACE = 0.48
+TRACK = 0.32
+TRACK_PITCH = 0.62
+M3_TRACK = 0.4
+M3_PITCH = 0.8
+
+
+def snap(value):
+    return int(round(value / GRID)) * 5
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("bgr_core")
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = db.Box(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.top.shapes(self.layout.layer(*layer)).insert(shape)
+
+    def label(self, layer, x, y, text):
+        self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.Text(text, db.Trans(snap(x), snap(y))))
+
+    # CUTS
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """Cuts of one size, as many as fit in the box, centred."""
+        pitch = size + space
+        nx = max(1, int(math.floor((x2 - x1 - size) / pitch + 1e-6)) + 1)
+        ny = max(1, int(math.floor((y2 - y1 - size) / pitch + 1e-6)) + 1)
+        sx = x1 + (x2 - x1 - size - (nx - 1) * pitch) / 2
+        sy = y1 + (y2 - y1 - size - (ny - 1) * pitch) / 2
+        sx = snap(sx) / 1000.0
+        sy = snap(sy) / 1000.0
+        for i in range(nx):
+            for j in range(ny):
+                self.box(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+
+    def licons(self, x1, y1, x2, y2):
+        self.cuts(LICON, x1, y1, x2, y2, 0.17, 0.17)
+
+    def mcons(self, x1, y1, x2, y2):
+        self.cuts(MCON, x1, y1, x2, y2, 0.17, 0.19)
+
+    def via1(self, x, y):
+        self.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        self.box(MET2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    def via2(self, x, y):
+        self.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box(MET2, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+        self.box(MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def mcon_pad(self, x, y):
+        """li to met1 at one point."""
+        self.box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box(LI, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box(MET1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    # WIRES
+    def hwire(self, layer, x1, x2, y, width):
+        self.box(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+    def vwire(self, layer, x, y1, y2, width):
+        self.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+    def m1(self, points, width=0.32):
+        self.path(MET1, points, width)
+
+    def m2(self, points, width=0.32):
+        self.path(MET2, points, width)
+
+    def m3(self, points, width=M3_TRACK):
+        self.path(MET3, points, width)
+
+    def path(self, layer, points, width):
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if abs(ya - yb) < 1e-9:
+                self.hwire(layer, xa, xb, ya, width)
+            elif abs(xa - xb) < 1e-9:
+                self.vwire(layer, xa, ya, yb, width)
+            else:
+                raise ValueError(f"wire not Manhattan: {points}")
+
+    # TAP RING
+    def tap_ring(self, x1, y1, x2, y2, ntype, metal_sides=""):
+        """Ring of tap around the box (x1, y1, x2, y2), with li; met1 on the sides named in metal_sides (lrbt)."""
+        implant = NSDM if ntype else PSDM
+        w = TAP_W
+        sides = {
+            "l": (x1 - w, y1 - w, x1, y2 + w),
+            "r": (x2, y1 - w, x2 + w, y2 + w),
+            "b": (x1 - w, y1 - w, x2 + w, y1),
+            "t": (x1 - w, y2, x2 + w, y2 + w),
+        }
+        for side, (a, b, c, e) in sides.items():
+            self.box(TAP, a, b, c, e)
+            self.box(implant, a - IMPLANT, b - IMPLANT, c + IMPLANT, e + IMPLANT)
+            inset = 0.06
+            self.box(LI, a + inset, b + inset, c - inset, e - inset)
+            if side in "lr":
+                self.licons(a + inset, b + 0.4, c - inset, e - 0.4)
+            else:
+                self.licons(a + 0.4, b + inset, c - 0.4, e - inset)
+            if side in metal_sides:
+                if side in "lr":
+                    self.mcons(a + inset, b + 0.4, c - inset, e - 0.4)
+                    self.box(MET1, a, b + 0.25, c, e - 0.25)
+                else:
+                    self.mcons(a + 0.4, b + inset, c - 0.4, e - inset)
+                    self.box(MET1, a + 0.25, b, c - 0.25, e)
+        return (x1 - w, y1 - w, x2 + w, y2 + w)
+
+
+# RESISTOR ARRAYS
+def strip_array(d, x0, y0, high, width, length, space, slots, groups, start_top):
+    """Straight poly strips side by side, each group chained in order, dummies (None) tied to the ring.
+
+    Links alternate between the two ends, each group on its own track outside the ring.
+    """
+    pitch = width + space
+    head = 2.08 if high else 2.15
+    count = len(slots)
+    x_right = x0 + (count - 1) * pitch + width
+    y_body = y0 + head
+    y_body_top = y_body + length
+    y_top = y_body_top + head
+    xs = [x0 + i * pitch for i in range(count)]
+
+    for x, slot in zip(xs, slots):
+        d.box(POLY, x, y0, x + width, y_top)
+        d.box(POLYRES, x, y_body, x + width, y_body_top)
+        for end, body, sign in ((y0, y_body, 1), (y_top, y_body_top, -1)):
+            if high:
+                # whole head under li, slot contacts 2 um long
+                d.box(LI, x, end, x + width, body + sign * 0.08)
+                slot_count = int(math.floor((width - 0.51 - 0.19) / 0.71 + 1e-6)) + 1
+                span = 0.19 + (slot_count - 1) * 0.71
+                sx = x + (width - span) / 2
+                for k in range(slot_count):
+                    d.box(LICON, sx + k * 0.71, end + sign * 0.08, sx + k * 0.71 + 0.19, body)
+                d.box(MET1, x + 0.05, end + sign * 0.03, x + width - 0.05, body + sign * 0.055)
+                d.mcons(x + 0.06, min(end, body) + 0.12, x + width - 0.06, max(end, body) - 0.12)
+            else:
+                lo, hi = (end + 0.08, end + 0.25) if sign > 0 else (end - 0.25, end - 0.08)
+                d.licons(x + 0.08, lo, x + width - 0.08, hi)
+                d.box(NPC, x + 0.145, lo - 0.1, x + width - 0.145, hi + 0.1)
+                d.box(LI, x, lo, x + width, hi)
+                d.box(LI, x + 0.08, end + sign * 0.08, x + width - 0.08, body - sign * 0.085)
+                d.box(MET1, x + 0.05, end + sign * 0.02, x + width - 0.05, body - sign * 0.025)
+                d.mcons(x + 0.08, min(end, body) + 0.1, x + width - 0.08, max(end, body) - 0.1)
+
+    if high:
+        d.box(RPM, x0 - 0.2, y0 - 0.2, x_right + 0.2, y_top + 0.2)
+        d.box(NPC, x0 - 0.095, y0 - 0.095, x_right + 0.095, y_top + 0.095)
+        d.box(PSDM, x0 - 0.4, y0 - 0.4, x_right + 0.4, y_top + 0.4)
+
+    gap = 0.5
+    ring = d.tap_ring(x0 - gap, y0 - gap, x_right + gap, y_top + gap, False, "lr")
+
+    # DUMMIES
+    for end, sign in ((y0, 1), (y_top, -1)):
+        for run in dummy_runs(slots):
+            first, last = run[0], run[-1]
+            left = ring[0] + 0.06 if first == 0 else xs[first]
+            right = ring[2] - 0.06 if last == count - 1 else xs[last] + width
+            lo, hi = sorted((end + sign * 0.08, end + sign * 0.45))
+            d.box(LI, left, lo, right, hi)
+
+    # CHAINS
+    bottom_tracks = [ring[1] - 0.5 - i * TRACK_PITCH for i in range(len(groups))]
+    top_tracks = [ring[3] + 0.5 + i * TRACK_PITCH for i in range(len(groups))]
+    y_out_bottom = bottom_tracks[-1] - TRACK_PITCH
+    y_out_top = top_tracks[-1] + TRACK_PITCH
+    pins = {}
+    for index, group in enumerate(groups):
+        units = [i for i, slot in enumerate(slots) if slot == group]
+        centres = [xs[i] + width / 2 for i in units]
+        for k in range(len(units) - 1):
+            top = (k % 2 == 1) == start_top
+            y_track = top_tracks[index] if top else bottom_tracks[index]
+            y_head = y_top - 0.3 if top else y0 + 0.3
+            for x in (centres[k], centres[k + 1]):
+                d.m1([(x, y_head), (x, y_track)])
+                d.via1(x, y_track)
+            d.m2([(centres[k], y_track), (centres[k + 1], y_track)], TRACK)
+        end_top = ((len(units) - 1) % 2 == 1) == start_top
+        exits = (("start", centres[0], start_top), ("end", centres[-1], end_top))
+        for name, x, top in exits:
+            y_head = y_top - 0.3 if top else y0 + 0.3
+            y_out = y_out_top if top else y_out_bottom
+            d.m1([(x, y_head), (x, y_out)])
+            d.via1(x, y_out)
+            pins[(group, name)] = (x, y_out)
+    bbox = (ring[0], y_out_bottom - 0.2, ring[2], y_out_top + 0.2)
+    return pins, bbox, ring
+
+
+def dummy_runs(slots):
+    runs, run = [], []
+    for i, slot in enumerate(slots):
+        if slot is None:
+            run.append(i)
+        elif run:
+            runs.append(run)
+            run = []
+    if run:
+        runs.append(run)
+    return runs
+
+
+def r4_slots():
+    order = "ABCCBA" * (R4_UNITS // 2)
+    return [None, None] + list(order) + [None, None]
+
+
+def r1_slots():
+    """R1 at the centre and a quarter in from each end, R2 and R3 alternating, mirrored."""
+    half = []
+    for p in range(15):
+        if p == 7:
+            half.append("R1")
+        else:
+            rank = p if p < 7 else p - 1
+            half.append("R2" if rank % 2 == 0 else "R3")
+    order = half + ["R1"] + half[::-1]
+    return [None, None] + order + [None, None]
+
+
+# TRANSISTORS
+class Row:
+    """Gates of one length on one diffusion, contacted source and drain columns between them."""
+
+    def __init__(self, d, x0, y0, width, length, count, pmos, gate_sides):
+        self.d, self.x0, self.y0, self.w, self.l = d, x0, y0, width, length
+        self.x1 = x0 + SD_W + count * (length + SD_W)
+        self.y1 = y0 + width
+        self.columns = [x0 + SD_W / 2 + j * (length + SD_W) for j in range(count + 1)]
+        self.gates = [(x0 + SD_W + i * (length + SD_W), x0 + SD_W + i * (length + SD_W) + length)
+                      for i in range(count)]
+        d.box(DIFF, x0, y0, self.x1, self.y1)
+        d.box(PSDM if pmos else NSDM, x0 - IMPLANT, y0 - IMPLANT, self.x1 + IMPLANT, self.y1 + IMPLANT)
+        for x in self.columns:
+            d.box(LI, x - 0.085, y0, x + 0.085, self.y1)
+            d.licons(x - 0.085, y0 + 0.08, x + 0.085, self.y1 - 0.08)
+            d.mcons(x - 0.085, y0 + 0.06, x + 0.085, self.y1 - 0.06)
+            d.box(MET1, x - 0.115, y0, x + 0.115, self.y1)
+        for (ga, gb), side in zip(self.gates, gate_sides):
+            top = side == "t"
+            d.box(POLY, ga, y0 - (0.13 if top else 0.485), gb, self.y1 + (0.485 if top else 0.13))
+            lo, hi = self.contact_row(top)
+            d.licons(ga + 0.165, lo, gb - 0.165, hi)
+            d.box(LI, ga, lo, gb, hi)
+            d.box(NPC, ga + 0.065, lo - 0.1, gb - 0.065, hi + 0.1)
+
+    def contact_row(self, top):
+        if top:
+            return self.y1 + 0.235, self.y1 + 0.405
+        return self.y0 - 0.405, self.y0 - 0.235
+
+    def gate_strap(self, first, last, top, x_from=None, x_to=None):
+        """li along the contact row from gate first to gate last, optionally beyond."""
+        lo, hi = self.contact_row(top)
+        a = self.gates[first][0] if x_from is None else x_from
+        b = self.gates[last][1] if x_to is None else x_to
+        self.d.box(LI, a, lo, b, hi)
+        return (lo + hi) / 2
+
+    def column(self, j, y):
+        """met1 from column j to height y."""
+        x = self.columns[j]
+        self.d.box(MET1, x - 0.115, min(y, self.y0), x + 0.115, max(y, self.y1))
+        return x
+
+
+def well_box(d, box, margin=0.33):
+    x1, y1, x2, y2 = box
+    d.box(NWELL, x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+    return (x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+
+
+def mirror_source(d, x0, y0):
+    """One of M1 to M3 in its own n-well on its source, dummies at both ends.
+
+    Drawn upside down: source bus and well tap on top, toward R4, drains and gates below.
+    """
+    count = M_FINGERS + 2
+    finger = M_W / M_FINGERS
+    bottom = y0 - finger
+    sides = ["t"] + ["b"] * M_FINGERS + ["t"]
+    row = Row(d, x0, bottom, finger, M_L, count, True, sides)
+    top_y = row.y1
+
+    # source bus over the top, with the dummy gates tied to it
+    bus = (top_y + 0.85, top_y + 1.3)
+    for j in range(count + 1):
+        if j == 0 or j == count or j % 2 == 1:
+            row.column(j, bus[1])
+    for i in (0, count - 1):
+        ga, gb = row.gates[i]
+        centre = (ga + gb) / 2
+        lo, hi = row.contact_row(True)
+        d.mcon_pad(centre, (lo + hi) / 2)
+        d.box(MET1, centre - 0.145, (lo + hi) / 2, centre + 0.145, bus[1])
+    ring = d.tap_ring(x0 - 0.38, bottom - 1.6, row.x1 + 0.38, bus[0] + 0.1, True, "t")
+    d.box(MET1, ring[0], bus[0], ring[2], bus[1])
+    well = well_box(d, ring)
+
+    # drains and gates below
+    drain_y = bottom - 1.0
+    for j in range(2, count - 1, 2):
+        row.column(j, drain_y - 0.2)
+    d.box(MET1, row.columns[2] - 0.115, drain_y - 0.2, row.columns[count - 2] + 0.115, drain_y + 0.2)
+    gate_y = row.gate_strap(1, M_FINGERS, False)
+    gate_x = (row.gates[1][0] + row.gates[1][1]) / 2
+    d.mcon_pad(gate_x, gate_y)
+    d.via1(gate_x, gate_y)
+    drain_x = row.columns[count - 2]
+    d.via1(drain_x, drain_y)
+    source_x = row.columns[3]
+    d.via1(source_x, (bus[0] + bus[1]) / 2)
+    return {
+        "source": (source_x, (bus[0] + bus[1]) / 2),
+        "drain": (drain_x, drain_y),
+        "gate": (gate_x, gate_y),
+        "well": well,
+    }
+
+
+def correction_span():
+    """Width of the diffusions of M6, its switch and clamp, with the gaps between."""
+    return 3 * 2 * SD_W + 2 * SWITCH_L + M6_L + 2 * 1.2
+
+
+def correction(d, x0, y0):
+    """M6 with its switch and clamp in one n-well on vdda; its well spans x0 - 1.62 to the span + 1.62."""
+    switch = Row(d, x0, y0, M6SW_W, SWITCH_L, 1, True, ["t"])
+    m6 = Row(d, switch.x1 + 1.2, y0, M6_W, M6_L, 1, True, ["t"])
+    clamp = Row(d, m6.x1 + 1.2, y0, M6CLAMP_W, SWITCH_L, 1, True, ["t"])
+    top = y0 + max(M6SW_W, M6_W, M6CLAMP_W)
+    ring = d.tap_ring(x0 - 1.0, y0 - 1.2, clamp.x1 + 1.0, top + 1.4, True, "t")
+    well = well_box(d, ring)
+
+    # m6s below
+    for row in (switch, m6, clamp):
+        row.column(1, y0 - 0.8)
+    d.box(MET1, switch.columns[1] - 0.115, y0 - 0.8, clamp.columns[1] + 0.115, y0 - 0.4)
+
+    # vdda to the ring, vptat and s3 up on met2
+    switch.column(0, ring[3])
+    via_y = top + 0.9
+    m6.column(0, via_y)
+    d.via1(m6.columns[0], via_y)
+    clamp.column(0, y0 + 2.0)
+    d.via1(clamp.columns[0], y0 + 2.0)
+    gate_y = m6.gate_strap(0, 0, True)
+    gate_x = m6.gates[0][1] - 0.5
+    d.mcon_pad(gate_x, gate_y)
+    d.via1(gate_x, gate_y)
+    d.m2([(gate_x, gate_y), (clamp.columns[0], gate_y), (clamp.columns[0], y0 + 2.0)])
+
+    # switch gates out to the sides
+    off_y = switch.gate_strap(0, 0, True, x_from=x0 - 0.75)
+    d.mcon_pad(x0 - 0.5, off_y)
+    d.via1(x0 - 0.5, off_y)
+    offb_y = clamp.gate_strap(0, 0, True, x_to=clamp.x1 + 0.75)
+    d.mcon_pad(clamp.x1 + 0.5, offb_y)
+    d.via1(clamp.x1 + 0.5, offb_y)
+    return {
+        "vptat": (m6.columns[0], via_y),
+        "s3": (clamp.columns[0], y0 + 2.0),
+        "m6off": (x0 - 0.5, off_y),
+        "m6offb": (clamp.x1 + 0.5, offb_y),
+        "vdda": (switch.columns[0], (ring[3] + ring[3] - TAP_W) / 2),
+        "well": well,
+        "ring": ring,
+    }
+
+
+def input_pair(d, x0, y0):
+    """The pair as a cross-coupled quad, two fingers a half, in one n-well on tail.
+
+    Upper row A B B A, lower row B A A B; the four buses run between the rows.
+    """
+    finger = PAIR_W / 4
+    lower = Row(d, x0, y0, finger, PAIR_L, 4, True, ["b"] * 4)
+    pitch = 0.7
+    buses = {"dn_low": lower.y1 + 0.5, "dp": lower.y1 + 0.5 + pitch,
+             "tail": lower.y1 + 0.5 + 2 * pitch, "dn": lower.y1 + 0.5 + 3 * pitch}
+    upper = Row(d, x0, buses["dn"] + 0.5, finger, PAIR_L, 4, True, ["t"] * 4)
+
+    # n-tap between the rows, for latch-up
+    strip = (lower.y1 + 0.4, lower.y1 + 0.4 + TAP_W)
+    d.box(TAP, x0 - 1.2, strip[0], upper.x1 + 0.5, strip[1])
+    d.box(NSDM, x0 - 1.2, strip[0] - IMPLANT, upper.x1 + 0.5, strip[1] + IMPLANT)
+    d.box(LI, x0 - 1.2 - TAP_W + 0.06, strip[0] + 0.06, upper.x1 + 0.5 + TAP_W - 0.06, strip[1] - 0.06)
+    d.licons(x0 - 1.0, strip[0] + 0.06, upper.x1 + 0.3, strip[1] - 0.06)
+
+    for row, nets in ((upper, ["dp", "tail", "dn", "tail", "dp"]), (lower, ["dn_low", "tail", "dp", "tail", "dn_low"])):
+        for j, net in enumerate(nets):
+            y = buses[net]
+            x = row.column(j, y + (-0.16 if row is upper else 0.16))
+            if not (net == "tail" and row is lower):
+                d.via1(x, y)
+    jumper = x0 - 0.6
+    for net in ("dn_low", "dn"):
+        d.via1(jumper, buses[net])
+    d.m1([(jumper, buses["dn_low"]), (jumper, buses["dn"])])
+
+    # gates: the outer pair of a row on met1 above it, the inner pair on li and met2
+    ga_x = upper.x1 + 1.0
+    gb_x = upper.x1 + 1.8
+    a_up = upper.y1 + 1.0
+    b_up = upper.y1 + 1.6
+    b_low = lower.y0 - 1.0
+    a_low = lower.y0 - 1.6
+    for row, top, outer_y, outer_x, inner_y, inner_x in (
+            (upper, True, a_up, ga_x, b_up, gb_x), (lower, False, b_low, gb_x, a_low, ga_x)):
+        lo, hi = row.contact_row(top)
+        centre_y = (lo + hi) / 2
+        for i in (0, 3):
+            x = (row.gates[i][0] + row.gates[i][1]) / 2
+            d.mcon_pad(x, centre_y)
+            d.m1([(x, centre_y), (x, outer_y)])
+        x_first = (row.gates[0][0] + row.gates[0][1]) / 2
+        d.m1([(x_first, outer_y), (outer_x, outer_y)])
+        d.via1(outer_x, outer_y)
+        row.gate_strap(1, 2, top)
+        x_mid = row.columns[2]
+        d.mcon_pad(x_mid, centre_y)
+        d.via1(x_mid, centre_y)
+        d.m2([(x_mid, centre_y), (x_mid, inner_y), (inner_x, inner_y)])
+    d.m2([(ga_x, a_up), (ga_x, a_low)])
+    d.m2([(gb_x, b_up), (gb_x, b_low)])
+
+    ring = d.tap_ring(x0 - 1.2, a_low - 0.5, upper.x1 + 0.5, b_up + 0.5, True, "l")
+    well = well_box(d, ring)
+    d.via1(ring[0] + TAP_W / 2, buses["tail"])
+    port_x = ring[0] - 1.0
+    for net in ("dn", "tail", "dp"):
+        d.m2([(port_x, buses[net]), (jumper if net == "dn" else x0 + 0.2, buses[net])])
+    d.m2([(jumper, buses["dn_low"]), (upper.x1 - 0.2, buses["dn_low"])])
+    for net in ("dp",):
+        d.m2([(x0 + 0.2, buses[net]), (upper.x1 - 0.2, buses[net])])
+    d.m2([(x0 + 0.2, buses["tail"]), (upper.x1 - 0.2, buses["tail"])])
+    d.m2([(jumper, buses["dn"]), (upper.x1 - 0.2, buses["dn"])])
+    return {
+        "ports": {net: (port_x, buses[net]) for net in ("dn", "tail", "dp")},
+        "ga": (ga_x, a_low),
+        "gb": (gb_x, b_low),
+        "well": well,
+        "ring": ring,
+    }
+
+
+def chopper(d, x0, y0, ga, gb):
+    """The four input switches on one diffusion: rb, ga, qe1, gb, rb between chopb, chop, chopb, chop."""
+    row = Row(d, x0, y0, CHOP_W, CHOP_L, 4, False, ["b", "t", "b", "t"])
+    ring = d.tap_ring(x0 - 1.2, y0 - 2.6, row.x1 + 1.0, row.y1 + 1.4, False, "r")
+
+    # rb and qe1 up
+    up_y = row.y1 + 0.9
+    for j in (0, 2, 4):
+        row.column(j, up_y)
+        d.via1(row.columns[j], up_y)
+
+    # ga and gb down and left to the quad's gate lines on met1
+    ga_y = y0 - 1.2
+    gb_y = y0 - 1.9
+    row.column(1, ga_y)
+    d.m1([(row.columns[1], ga_y), (ga[0], ga_y)])
+    d.via1(ga[0], ga_y)
+    row.column(3, gb_y)
+    d.m1([(row.columns[3], gb_y), (gb[0], gb_y)])
+    d.via1(gb[0], gb_y)
+
+    # gates
+    chop_y = row.gate_strap(1, 3, True, x_to=row.x1 + 0.75)
+    d.mcon_pad(row.x1 + 0.5, chop_y)
+    d.via1(row.x1 + 0.5, chop_y)
+    chopb_y = row.gate_strap(0, 2, False, x_from=x0 - 0.75)
+    d.mcon_pad(x0 - 0.5, chopb_y)
+    d.via1(x0 - 0.5, chopb_y)
+    return {
+        "rb": [(row.columns[0], up_y), (row.columns[4], up_y)],
+        "qe1": (row.columns[2], up_y),
+        "chop": (row.x1 + 0.5, chop_y),
+        "chopb": (x0 - 0.5, chopb_y),
+        "ring": ring,
+    }
+
+
+# BIPOLARS
+PNP_PITCH = 6.44
+
+
+def pnp_array(d, x0, y0, roles):
+    """The kit's fixed pnp, copied in a 5 x 5 grid whose collector rings merge."""
+    kit = db.Layout()
+    kit.read(os.path.join(os.environ["PDK_ROOT"], "sky130A", PNP_GDS))
+    source = kit.top_cell()
+    centres = {}
+    for r, line in enumerate(roles):
+        for c, role in enumerate(line):
+            ox = x0 + c * PNP_PITCH
+            oy = y0 + r * PNP_PITCH
+            shift = db.Trans(snap(ox), snap(oy))
+            for layer in PNP_LAYERS:
+                shapes = source.shapes(kit.layer(*layer))
+                target = d.top.shapes(d.layout.layer(*layer))
+                for shape in shapes.each():
+                    if not shape.is_text():
+                        target.insert(shape.polygon.transformed(shift))
+            # base and collector rings on met1
+            for a, b, c_, e in ((0.0, 0.0, 6.7, 1.275), (0.0, 5.425, 6.7, 6.7),
+                                (0.0, 0.0, 1.275, 6.7), (5.425, 0.0, 6.7, 6.7)):
+                d.box(MET1, ox + a, oy + b, ox + c_, oy + e)
+            for lo, hi in ((1.04, 1.21), (0.29, 0.46)):
+                far_lo, far_hi = 6.7 - hi, 6.7 - lo
+                d.mcons(ox + lo, oy + 1.4, ox + hi, oy + 5.3)
+                d.mcons(ox + far_lo, oy + 1.4, ox + far_hi, oy + 5.3)
+                d.mcons(ox + 1.4, oy + lo, ox + 5.3, oy + hi)
+                d.mcons(ox + 1.4, oy + far_lo, ox + 5.3, oy + far_hi)
+            centre = (ox + 3.35, oy + 3.35)
+            if role is None:
+                d.box(MET1, ox + 1.2, oy + 3.2, ox + 1.9, oy + 3.5)
+            else:
+                d.via1(*centre)
+            centres[(r, c)] = centre
+    return centres
+
+
+# CHANNEL
+class Channel:
+    """met3 tracks between the middle and bottom rows, reached by met2 drops."""
+
+    def __init__(self, d, y0, nets):
+        self.d = d
+        self.tracks = {net: y0 + 0.4 + i * M3_PITCH for i, net in enumerate(nets)}
+        self.top = y0 + 0.4 + (len(nets) - 1) * M3_PITCH + 0.4
+        self.spans = {}
+        self.drops = []
+
+    def drop(self, net, x, y):
+        """met2 from the pin (x, y) to the net's track."""
+        track = self.tracks[net]
+        self.d.m2([(x, y), (x, track)])
+        self.d.via2(x, track)
+        self.drops.append((net, x, min(y, track), max(y, track)))
+        low, high = self.spans.get(net, (x, x))
+        self.spans[net] = (min(low, x), max(high, x))
+
+    def finish(self):
+        for net, (low, high) in self.spans.items():
+            self.d.m3([(low, self.tracks[net]), (high, self.tracks[net])])
+        for i, (net, x, low, high) in enumerate(self.drops):
+            for other, x2, low2, high2 in self.drops[i + 1:]:
+                if net != other and abs(x - x2) < 0.64 and low < high2 + 0.5 and low2 < high + 0.5:
+                    raise ValueError(f"drops of {net} and {other} collide at x {x:.2f}")
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: bgr_core.py OUT.gds", file=sys.stderr)
+        return 2
+    d = Drawing()
+
+    # BOTTOM ROW
+    pair = input_pair(d, 3.0, 3.0)
+    chop = chopper(d, pair["gb"][0] + 2.5, 19.0, pair["ga"], pair["gb"])
+    d.box(HVI, pair["well"][0] - 0.5, pair["well"][1] - 0.5, chop["ring"][2] + 0.6, pair["well"][3] + 0.5)
+
+    r_slots = r1_slots()
+    r_x0 = chop["ring"][2] + 2.0 + 0.65
+    r_pins, r_box, r_ring = strip_array(d, r_x0, 4.0, True, R1_W, R1_L, R1_SPACE, r_slots,
+                                        ["R1", "R2", "R3"], True)
+
+    roles = [[None] * 5 for _ in range(5)]
+    for r in (1, 2, 3):
+        for c in (1, 2, 3):
+            roles[r][c] = "Q2"
+    roles[2][2] = "Q1"
+    roles[4][2] = "Q3"
+    pnp_x0 = r_ring[2] + 2.0
+    pnp = pnp_array(d, pnp_x0, 10.0, roles)
+    for a, b in (((1, 1), (1, 3)), ((3, 1), (3, 3)), ((1, 1), (3, 1)), ((1, 3), (3, 3))):
+        d.m2([pnp[a], pnp[b]])
+
+    # CHANNEL
+    channel_y = max(r_box[3], pair["well"][3]) + 0.5
+    channel = Channel(d, channel_y, ["vss", "vbe", "vptat", "vref", "rb", "qe1", "vg"])
+
+    # MIDDLE ROW
+    r4_x0 = 2.0
+    r4_right = r4_x0 + (len(r4_slots()) - 1) * (R4_W + R4_SPACE) + R4_W
+    mid_y = channel.top + M_W / M_FINGERS + 3.0
+    diffusion = SD_W + (M_FINGERS + 2) * (M_L + SD_W)
+    sources = []
+    for name in ("M1", "M2", "M3"):
+        x0 = r4_right - diffusion - len(sources) * (diffusion + 4.0)
+        sources.append(mirror_source(d, x0, mid_y))
+    m1, m2, m3 = sources
+    corr_x0 = m3["well"][0] - 2.0 - 1.62 - correction_span()
+    corr = correction(d, corr_x0, mid_y - 7.0)
+    d.box(HVI, corr["well"][0] - 0.5, min(s["well"][1] for s in sources) - 0.5,
+          m1["well"][2] + 0.5, max(s["well"][3] for s in sources) + 0.5)
+
+    # R4
+    r4_y0 = mid_y + 8.0
+    r4_pins, r4_box, r4_ring = strip_array(d, r4_x0, r4_y0, False, R4_W, R4_UNIT_L, R4_SPACE, r4_slots(),
+                                           ["A", "B", "C"], False)
+
+    # R4 TO THE SOURCES
+    jogs = {"A": mid_y + 2.4, "B": mid_y + 3.1, "C": mid_y + 3.8}
+    for group, device in (("A", m1), ("B", m2), ("C", m3)):
+        x, y = r4_pins[(group, "end")]
+        xs, ys = device["source"]
+        d.m2([(x, y), (x, jogs[group]), (xs, jogs[group]), (xs, ys)])
+    xs, ys = corr["s3"]
+    d.m2([(m3["source"][0], jogs["C"]), (xs, jogs["C"]), (xs, ys)])
+
+    # VDDA
+    starts = [r4_pins[(group, "start")] for group in "ABC"]
+    vdda_y = mid_y + 2.0
+    d.m2([starts[0], starts[-1]])
+    d.m2([starts[0], (starts[0][0], vdda_y)])
+    d.via2(starts[0][0], vdda_y)
+    xv, yv = corr["vdda"]
+    d.m3([(starts[0][0], vdda_y), (xv, vdda_y)])
+    d.via2(xv, vdda_y)
+    d.m2([(xv, vdda_y), (xv, yv)])
+    d.via1(xv, yv)
+    d.label(MET3, starts[0][0] + 2.0, vdda_y, "vdda")
+
+    # CHANNEL DROPS
+    for device, net in ((m1, "qe1"), (m2, "rb"), (m3, "vref")):
+        channel.drop(net, *device["drain"])
+        channel.drop("vg", *device["gate"])
+    channel.drop("vptat", *corr["vptat"])
+    channel.drop("rb", *r_pins[("R1", "start")])
+    channel.drop("vref", *r_pins[("R2", "start")])
+    channel.drop("vptat", *r_pins[("R2", "end")])
+    channel.drop("vptat", *r_pins[("R3", "start")])
+    channel.drop("vbe", *r_pins[("R3", "end")])
+    for pin in chop["rb"]:
+        channel.drop("rb", *pin)
+    channel.drop("qe1", *chop["qe1"])
+    q3 = pnp[(4, 2)]
+    channel.drop("vbe", *q3)
+    q1 = pnp[(2, 2)]
+    pnp_top = 10.0 + 4 * PNP_PITCH + 6.7
+    d.via2(*q1)
+    d.m3([q1, (q1[0], pnp_top + 1.0), (q1[0] + 1.5, pnp_top + 1.0)])
+    d.via2(q1[0] + 1.5, pnp_top + 1.0)
+    channel.drop("qe1", q1[0] + 1.5, pnp_top + 1.0)
+
+    # QE2 ALONG THE BOTTOM
+    xq, yq = r_pins[("R1", "end")]
+    q2 = pnp[(1, 1)]
+    d.m2([q2, (q2[0], yq), (xq, yq)])
+
+    # VSS
+    left = (r_ring[0] + TAP_W / 2, r_ring[3] - 1.0)
+    d.via1(*left)
+    channel.drop("vss", *left)
+    right = (chop["ring"][2] - TAP_W / 2, chop["ring"][3] - 1.0)
+    d.via1(*right)
+    channel.drop("vss", *right)
+    corner = (pnp_x0 + 0.7, pnp_top - 0.6)
+    d.via1(*corner)
+    channel.drop("vss", *corner)
+    r4_left = (r4_ring[0] + TAP_W / 2, r4_ring[1] + 1.0)
+    d.via1(*r4_left)
+    channel.drop("vss", *r4_left)
+
+    # PORTS
+    for net in ("vss", "vbe", "vptat", "vref", "vg"):
+        low, high = channel.spans[net]
+        d.label(MET3, low, channel.tracks[net], net)
+    for net, (x, y) in pair["ports"].items():
+        d.label(MET2, x, y, net)
+    for net in ("chop", "chopb"):
+        d.label(MET2, *chop[net], net)
+    for net in ("m6off", "m6offb"):
+        d.label(MET2, *corr[net], net)
+
+    bbox = (0.0, 0.0, max(r4_box[2], m1["well"][2]) + 0.5, r4_box[3] + 0.5)
+    d.box(BOUNDARY, *bbox)
+    print(f"bgr_core: {bbox[2]:.2f} x {bbox[3]:.2f} um, {bbox[2] * bbox[3]:.0f} um2")
+    channel.finish()
+    d.layout.write(sys.argv[1])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
