@@ -185,7 +185,7 @@ def strip_array(d, x0, y0, high, width, length, space, slots, groups, start_top)
     y_top = y_body_top + head
     xs = [x0 + i * pitch for i in range(count)]
 
-    for x, slot in zip(xs, slots):
+    for x in xs:
         d.box(POLY, x, y0, x + width, y_top)
         d.box(POLYRES, x, y_body, x + width, y_body_top)
         for end, body, sign in ((y0, y_body, 1), (y_top, y_body_top, -1)):
@@ -624,7 +624,7 @@ def main():
     d = Drawing()
 
     # BOTTOM ROW
-    pair = input_pair(d, 3.0, 3.0)
+    pair = input_pair(d, 3.0, 3.3)
     chop = chopper(d, pair["gb"][0] + 2.5, 19.0, pair["ga"], pair["gb"])
     d.box(HVI, pair["well"][0] - 0.5, pair["well"][1] - 0.5, chop["ring"][2] + 0.6, pair["well"][3] + 0.5)
 
@@ -742,10 +742,12 @@ def main():
     for net in ("m6off", "m6offb"):
         d.label(MET2, *corr[net], net)
 
-    bbox = (0.0, 0.0, max(r4_box[2], m1["well"][2]) + 0.5, r4_box[3] + 0.5)
-    d.box(BOUNDARY, *bbox)
-    print(f"bgr_core: {bbox[2]:.2f} x {bbox[3]:.2f} um, {bbox[2] * bbox[3]:.0f} um2")
     channel.finish()
+    drawn = d.top.bbox()
+    d.top.transform(db.Trans(-drawn.left, -drawn.bottom))
+    drawn = d.top.dbbox()
+    d.box(BOUNDARY, drawn.left, drawn.bottom, drawn.right, drawn.top)
+    print(f"bgr_core: {drawn.width():.2f} x {drawn.height():.2f} um, {drawn.width() * drawn.height():.0f} um2")
     d.layout.write(sys.argv[1])
     return 0
 
