@@ -142,7 +142,7 @@ class Drawing:
 
     # TAP RING
     def tap_ring(self, x1, y1, x2, y2, ntype, metal_sides=""):
-        """Ring of tap around the box (x1, y1, x2, y2), with li; met1 on the sides named in metal_sides (lrbt)."""
+        """Ring of tap around the box (x1, y1, x2, y2) with li, and met1 on the sides named in metal_sides (l, r, b, t)."""
         implant = NSDM if ntype else PSDM
         w = TAP_W
         sides = {
@@ -290,7 +290,7 @@ class Row:
     """Gates of one length on one diffusion, contacted source and drain columns between them."""
 
     def __init__(self, d, x0, y0, width, length, count, pmos, gate_sides):
-        self.d, self.x0, self.y0, self.w, self.l = d, x0, y0, width, length
+        self.d, self.x0, self.y0 = d, x0, y0
         self.x1 = x0 + SD_W + count * (length + SD_W)
         self.y1 = y0 + width
         self.columns = [x0 + SD_W / 2 + j * (length + SD_W) for j in range(count + 1)]
@@ -340,7 +340,7 @@ def well_box(d, box, margin=0.33):
 def mirror_source(d, x0, y0):
     """One of M1 to M3 in its own n-well on its source, dummies at both ends.
 
-    Drawn upside down: source bus and well tap on top, toward R4, drains and gates below.
+    The source bus and well tap face R4 above, the drains and gates the channel below.
     """
     count = M_FINGERS + 2
     finger = M_W / M_FINGERS
@@ -391,7 +391,7 @@ def correction_span():
 
 
 def correction(d, x0, y0):
-    """M6 with its switch and clamp in one n-well on vdda; its well spans x0 - 1.62 to the span + 1.62."""
+    """M6 with its switch and clamp in one n-well on vdda."""
     switch = Row(d, x0, y0, M6SW_W, SWITCH_L, 1, True, ["t"])
     m6 = Row(d, switch.x1 + 1.2, y0, M6_W, M6_L, 1, True, ["t"])
     clamp = Row(d, m6.x1 + 1.2, y0, M6CLAMP_W, SWITCH_L, 1, True, ["t"])
@@ -465,7 +465,7 @@ def input_pair(d, x0, y0):
         d.via1(jumper, buses[net])
     d.m1([(jumper, buses["dn_low"]), (jumper, buses["dn"])])
 
-    # gates: the outer pair of a row on met1 above it, the inner pair on li and met2
+    # outer gate pair on met1, inner pair on li and met2
     ga_x = upper.x1 + 1.0
     gb_x = upper.x1 + 1.8
     a_up = upper.y1 + 1.0
@@ -512,7 +512,7 @@ def input_pair(d, x0, y0):
 
 
 def chopper(d, x0, y0, ga, gb):
-    """The four input switches on one diffusion: rb, ga, qe1, gb, rb between chopb, chop, chopb, chop."""
+    """The four input switches share one diffusion, with columns rb, ga, qe1, gb and rb."""
     row = Row(d, x0, y0, CHOP_W, CHOP_L, 4, False, ["b", "t", "b", "t"])
     ring = d.tap_ring(x0 - 1.2, y0 - 2.6, row.x1 + 1.0, row.y1 + 1.4, False, "r")
 

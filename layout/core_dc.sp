@@ -3,7 +3,8 @@ bgr_core alone, VREF where the amplifier's inputs balance
 * SUPPLY AND CONTROLS
 vsup vdda 0 {vdd}
 vgate vg 0 1.5
-* chop low, m6off low: rb to ga, qe1 to gb, M6 on; the pair is held off
+* chop and m6off low, so rb drives ga, qe1 drives gb and M6 is on
+* the pair is held off
 xcore vdda 0 vg 0 0 0 vref vbe vptat 0 vdda 0 vdda bgr_core
 
 .control

@@ -8,7 +8,7 @@ bgr_core is one flat cell of 232.84 by 189.75 um, 44,181 um2 by the area figure 
 
 R4 fills the top of the cell. Its 186 strips run vertically, and both ends of each copy face down, the vdda ends at the left and s1, s2 and s3 at the right, directly above M1 to M3. M1 to M3 and the M6 group form a middle row under the right end of R4. A channel of met3 tracks (vss, vbe, vptat, vref, rb, qe1 and vg) separates the middle row from the bottom row, which holds the input quad with its chopper switches, the R1 to R3 array and the pnp array. Each block reaches the channel with a met2 drop. qe2 runs along the bottom edge from the end of R1 to the Q2 ring.
 
-The ports are labelled in the top cell: vdda, vss, vg, vref, vbe and vptat on met3, and tail, dp, dn, chop, chopb, m6off and m6offb on met2.
+vdda, vss, vg, vref, vbe and vptat are labelled on met3 in the top cell, and tail, dp, dn, chop, chopb, m6off and m6offb on met2.
 
 ## Matching
 
@@ -25,6 +25,6 @@ The dummies have all their terminals on one net, so LVS drops them and the schem
 
 ## Checks and extraction
 
-`signoff run signoff/bgr_core.toml` passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 241 devices and 13 ports, the area row and the core's own row. That row sweeps vg on the extracted core alone, with the chopper in phase 0 and M6 on, and reads VREF where rb equals qe1: 1.2156 to 1.2160 V over tt, ss_cold and ff_hot. The planted fault, which leaves out the right-hand side of the Q2 emitter ring, is caught by LVS.
+`signoff run signoff/bgr_core.toml` passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 241 devices and 13 ports, the area row and the core's own row. That row sweeps vg on the extracted core alone, with the chopper in phase 0 and M6 on, and reads VREF where rb equals qe1. It gives 1.2156 to 1.2160 V over tt, ss_cold and ff_hot. The planted fault, which leaves out the right-hand side of the Q2 emitter ring, is caught by LVS.
 
 The extraction adds 1.33 pF of wiring and well capacitance in all. The largest part is 0.39 pF from tail to vss, the n-well of the input quad, and s1 to s3 carry about 26 fF each in their wells.
