@@ -46,6 +46,77 @@ class Instance:
         return " ".join([f"{self.name}_{prefix}"] + nodes + [self.model] + self.params)
 
 
+class Fingers(Instance):
+    """Transistors drawn as fingers: one device in the searches, every finger in a deck."""
+
+    def __init__(self, parts):
+        first = parts[0]
+        super().__init__(first.name, first.nodes, first.model, first.params)
+        self.parts = parts
+
+    def place(self, mapping, prefix):
+        return "\n".join(part.place(mapping, prefix) for part in self.parts)
+
+
+def width(device):
+    """Total drawn width of a transistor or of its fingers, in um."""
+    parts = getattr(device, "parts", [device])
+    total = 0.0
+    for part in parts:
+        values = [param.split("=", 1)[1] for param in part.params if param.startswith("w=")]
+        if len(values) != 1:
+            raise BenchError(f"{part.name}: no single w= parameter")
+        try:
+            total += float(values[0])
+        except ValueError:
+            raise BenchError(f"{part.name}: w={values[0]} is not a number")
+    return total
+
+
+def channel(device):
+    return device.nodes[0], device.nodes[2]
+
+
+def oriented(device, drain):
+    """The same transistor with drain on the given net, which must be one end of its channel.
+
+    An extraction names either end of a channel first, and the kit's MOS models are symmetric.
+    """
+    if device.nodes[0] == drain:
+        return device
+    if device.nodes[2] != drain:
+        raise BenchError(f"{device.name}: {drain} is not an end of its channel")
+    flipped = Fingers([oriented(part, drain) for part in device.parts]) if isinstance(device, Fingers) \
+        else Instance(device.name, [device.nodes[2], device.nodes[1], device.nodes[0]] + device.nodes[3:],
+                      device.model, device.params)
+    return flipped
+
+
+def source_on_body(device):
+    """A transistor whose body is tied to one end of its channel, with that end as source."""
+    if "fet" in device.model and device.nodes[0] == device.nodes[3] != device.nodes[2]:
+        return oriented(device, device.nodes[2])
+    return device
+
+
+def merge_fingers(instances):
+    """Transistors of one model on the same four nets become one Fingers device."""
+    groups = {}
+    merged = []
+    for device in instances:
+        if "fet" not in device.model:
+            merged.append(device)
+            continue
+        device = source_on_body(device)
+        key = (device.model, device.nodes[1], device.nodes[3], tuple(sorted(channel(device))))
+        if key not in groups:
+            groups[key] = []
+            merged.append(key)
+        groups[key].append(device)
+    return [groups[item][0] if len(groups.get(item, [])) == 1 else Fingers(groups[item])
+            if isinstance(item, tuple) else item for item in merged]
+
+
 def logical_lines(text):
     lines = []
     for raw in text.splitlines():
@@ -91,7 +162,7 @@ class Core:
 
     def __init__(self, instances):
         # A layout dummy has its terminals on one net and carries nothing, so it is left out.
-        instances = [device for device in instances if len(set(self.terminals(device))) > 1]
+        instances = merge_fingers([device for device in instances if len(set(self.terminals(device))) > 1])
         self.instances = instances
         pmos = [device for device in instances if "pfet" in device.model]
         pnps = [device for device in instances if "pnp" in device.model]
@@ -118,8 +189,9 @@ class Core:
         self.r4_out = self.chain("vdda", self.m3.nodes[2], "R4 of M3")
         self.m6 = self.stack(pmos, "vptat", self.m3.nodes[2])
         m6_source = self.m6[-1].nodes[2]
+        stack = {device.name for device in self.m6}
         self.m6_switches = [device for device in instances
-                            if device not in self.m6 and m6_source in device.nodes[:3]]
+                            if device.name not in stack and m6_source in device.nodes[:3]]
         if not self.m6_switches:
             raise BenchError("M6 has no switch")
         self.pair_sides = self.input_pair([device for device in pmos if device.nodes[2] == "tail"])
@@ -132,13 +204,14 @@ class Core:
 
     def stack(self, pmos, drain, gate):
         """M6: devices in series from the drain, all with their gates on the PTAT-squared node."""
-        found = [self.one([device for device in pmos if device.nodes[0] == drain
-                           and device.nodes[1] == gate], "M6")]
+        found = [oriented(self.one([device for device in pmos if drain in channel(device)
+                                    and device.nodes[1] == gate], "M6"), drain)]
         while True:
             node = found[-1].nodes[2]
-            step = [device for device in pmos if device not in found and device.nodes[0] == node
-                    and device.nodes[1] == gate]
-            others = [device for device in self.instances if device not in found + step
+            taken = {device.name for device in found}
+            step = [oriented(device, node) for device in pmos if device.name not in taken
+                    and node in channel(device) and device.nodes[1] == gate]
+            others = [device for device in self.instances if device.name not in taken | {d.name for d in step}
                       and node in self.terminals(device)]
             if len(step) != 1 or others:
                 return found
@@ -161,8 +234,9 @@ class Core:
         for drain, side in sides.items():
             if len({device.nodes[1] for device in side}) != 1:
                 raise BenchError(f"the input devices on {drain} do not share one gate")
-        if len(sides["dp"]) != len(sides["dn"]):
-            raise BenchError(f"{len(sides['dp'])} input devices on dp and {len(sides['dn'])} on dn")
+        widths = {drain: sum(width(device) for device in side) for drain, side in sides.items()}
+        if abs(widths["dp"] - widths["dn"]) > 0.01 * max(widths.values()):
+            raise BenchError(f"input devices of {widths['dp']:g} um on dp and {widths['dn']:g} um on dn")
         if sides["dp"][0].nodes[1] == sides["dn"][0].nodes[1]:
             raise BenchError("both sides of the input pair share one gate")
         return sides

@@ -87,9 +87,10 @@ class DrawnCore(unittest.TestCase):
 
     def test_quad_pair_grouped_by_drain(self):
         found = core("core_drawn.spice")
-        self.assertEqual(sorted(names(found.pair_sides["dp"])), ["x3", "x36"])
-        self.assertEqual(sorted(names(found.pair_sides["dn"])), ["x0", "x13"])
-        self.assertEqual(sorted(names(found.pair)), ["x0", "x13", "x3", "x36"])
+        self.assertEqual(sorted(names(found.pair_sides["dp"][0].parts)), ["x3", "x36"])
+        self.assertEqual(sorted(names(found.pair_sides["dn"][0].parts)), ["x0", "x13"])
+        self.assertEqual(sorted(name for device in found.pair for name in names(device.parts)),
+                         ["x0", "x13", "x3", "x36"])
         self.assertEqual({device.nodes[1] for device in found.pair_sides["dp"]}, {"ga"})
 
     def test_dummies_and_capacitors_are_left_out(self):
@@ -116,9 +117,61 @@ class DrawnCore(unittest.TestCase):
         with self.assertRaises(bench.BenchError):
             bench.Core(bench.read_subckt(text, "bgr_core"))
 
+    def test_m6_stack_named_either_way(self):
+        found = self.edited("X46 m6n s3 m6s vdda", "X46 m6s s3 m6n vdda")
+        self.assertEqual(names(found.m6), ["x27", "x46"])
+        self.assertEqual(found.m6[-1].nodes[:3], ["m6n", "s3", "m6s"])
+
     def test_broken_r4_chain_fails(self):
         with self.assertRaises(bench.BenchError):
             self.edited("X28 x1_n1 x1_n2", "X28 x1_n1 x1_n9")
+
+
+class Fingers(unittest.TestCase):
+    LINES = ["xf1 d g s b sky130_fd_pr__pfet_g5v0d10v5 w=15 l=2",
+             "xf2 d g s b sky130_fd_pr__pfet_g5v0d10v5 w=15 l=2",
+             "xf3 d2 g s b sky130_fd_pr__pfet_g5v0d10v5 w=15 l=2",
+             "xq1 vss vss e sky130_fd_pr__pnp_05v5_W3p40L3p40",
+             "xq2 vss vss e sky130_fd_pr__pnp_05v5_W3p40L3p40"]
+
+    def merged(self):
+        text = ".subckt cell\n" + "\n".join(self.LINES) + "\n.ends cell\n"
+        return bench.merge_fingers(bench.read_subckt(text, "cell"))
+
+    def test_parallel_fingers_become_one_device(self):
+        merged = self.merged()
+        self.assertEqual(len(merged), 4)
+        self.assertEqual(names(merged[0].parts), ["xf1", "xf2"])
+        self.assertEqual(bench.width(merged[0]), 30.0)
+        self.assertEqual(bench.width(merged[1]), 15.0)
+
+    def test_fingers_place_every_part(self):
+        line = self.merged()[0].place({"d": "x", "g": "y", "s": "z", "b": "z"}, "m1")
+        self.assertEqual(line.splitlines(), ["xf1_m1 x y z z sky130_fd_pr__pfet_g5v0d10v5 w=15 l=2",
+                                             "xf2_m1 x y z z sky130_fd_pr__pfet_g5v0d10v5 w=15 l=2"])
+
+    def test_parallel_bipolars_stay_units(self):
+        self.assertEqual(names(self.merged()[2:]), ["xq1", "xq2"])
+
+    def test_fingers_named_either_way_merge(self):
+        text = ".subckt cell\n" + "\n".join(["xa qe1 vg s1 s1 pfet w=15 l=2", "xb s1 vg qe1 s1 pfet w=15 l=2"]) \
+            + "\n.ends cell\n"
+        merged = bench.merge_fingers(bench.read_subckt(text, "cell"))
+        self.assertEqual(len(merged), 1)
+        self.assertEqual([part.nodes for part in merged[0].parts], [["qe1", "vg", "s1", "s1"]] * 2)
+
+    def test_orientation_needs_an_end_of_the_channel(self):
+        device = bench.Instance("xm", ["a", "g", "b", "w"], "pfet", ["w=1"])
+        self.assertEqual(bench.oriented(device, "b").nodes, ["b", "g", "a", "w"])
+        self.assertIs(bench.oriented(device, "a"), device)
+        with self.assertRaises(bench.BenchError):
+            bench.oriented(device, "g")
+
+    def test_width_needs_a_number(self):
+        with self.assertRaises(bench.BenchError):
+            bench.width(bench.Instance("xf", ["d", "g", "s", "b"], "pfet", ["w=wide"]))
+        with self.assertRaises(bench.BenchError):
+            bench.width(bench.Instance("xf", ["d", "g", "s", "b"], "pfet", ["l=2"]))
 
 
 class ProjectCore(unittest.TestCase):
@@ -127,8 +180,10 @@ class ProjectCore(unittest.TestCase):
             found = bench.Core(bench.read_subckt(handle.read(), "bgr_core"))
         self.assertEqual((found.m1.name, found.m2.name, found.m3.name), ("xm1", "xm2", "xm3"))
         self.assertEqual((len(found.r1), len(found.r2), len(found.r3)), (3, 14, 14))
-        self.assertEqual(names(found.r4_out), ["xr4c"])
-        self.assertEqual((names(found.pair_sides["dp"]), names(found.pair_sides["dn"])), (["xma"], ["xmb"]))
+        self.assertEqual(names(found.r4_out), [f"xr4c_{unit}" for unit in range(1, 63)])
+        self.assertEqual((names(found.pair_sides["dp"][0].parts), names(found.pair_sides["dn"][0].parts)),
+                         (["xma1", "xma2"], ["xmb1", "xmb2"]))
+        self.assertEqual(names(found.m6), ["xm6a", "xm6b"])
 
 
 class SupplyDeck(unittest.TestCase):
