@@ -1,4 +1,5 @@
 * bgr loop gain by double injection at vg, both chopper phases
+.include cells/bgr_analog.spice
 .param vinj=1 iinj=0 chopon=0
 
 * SUPPLIES
@@ -15,8 +16,15 @@ rm6 low_in m6off 1k
 vch ch_in 0 {chopon*vccd}
 rch ch_in chop 1k
 
-* MACRO, OPENED AT VG
-* bgr_analog wired out in the deck, so the probe can sit between bgr_ea and bgr_core
+* MACRO
+* the operating point, which must agree with the opened copy below
+xdut vdda vccd 0 macro_vref macro_test tm sel sel sel m6off chop bgr_analog
+cmacro_ref macro_vref 0 5p
+cmacro_pin macro_test 0 20p
+rmacro_pin macro_test 0 10meg
+
+* COPY OPENED AT VG
+* bgr_analog wired out by hand, because the probe must cut vg between bgr_ea and bgr_core
 xbias vdda 0 vbp vbpc vbn vbnc bgr_bias
 xcore vdda 0 vg tail dp dn vref vbe vptat m6off_h m6off_hb chop_h chop_hb bgr_core
 xea vdda 0 vbp vbpc vbn vbnc tail dp dn vge chop_h chop_hb bgr_ea
@@ -33,8 +41,6 @@ cw_vbpc vbpc 0 10f
 cw_vbn vbn 0 10f
 cw_vbnc vbnc 0 10f
 cw_tap tap 0 10f
-
-* LOADS
 cref vref 0 5p
 cpin test 0 20p
 rpin test 0 10meg
@@ -42,13 +48,13 @@ rpin test 0 10meg
 .control
 set wr_singlescale
 set wr_vecnames
-op
-echo $&v(vref) > op_vref.txt
 foreach phase 0 1
   alterparam chopon=$phase
   alterparam vinj=1
   alterparam iinj=0
   reset
+  op
+  echo $&v(vref) $&v(macro_vref) > op_chop{$phase}.txt
   ac dec 20 0.1 1e8
   set first = $curplot
   alterparam vinj=0

@@ -20,9 +20,11 @@ csdo sdo 0 1p
 xdut vdda vccd 0 vref test y_tm y_sel_vref y_sel_vbe y_sel_vptat y_m6off y_chop bgr_analog
 
 * LOADS
+* vpin reads the current that the macro drives into the pin load
 cref vref 0 5p
-cpin test 0 20p
-rpin test 0 10meg
+vpin test pin 0
+cpin pin 0 20p
+rpin pin 0 10meg
 
 * Gear integration: trapezoidal steps let the bias mirrors drift in long records
 .option method=gear
@@ -30,9 +32,11 @@ rpin test 0 10meg
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(test) v(xdut.vbe) v(xdut.vptat)
+save v(vref) v(test) v(xdut.vbe) v(xdut.vptat) v(vdda) i(vpin)
+save v(xdut.tm_h) v(xdut.tm_hb) v(xdut.sel_vref_h) v(xdut.sel_vref_hb) v(xdut.sel_vbe_h) v(xdut.sel_vbe_hb)
+save v(xdut.sel_vptat_h) v(xdut.sel_vptat_hb) v(xdut.m6off_h) v(xdut.m6off_hb) v(xdut.chop_h) v(xdut.chop_hb)
 tran 0.1u 340u 0 0.5u
-linearize v(vref) v(test) v(xdut.vbe) v(xdut.vptat)
-wrdata system.txt v(vref) v(test) v(xdut.vbe) v(xdut.vptat)
+linearize
+wrdata system.txt v(vref) v(test) v(xdut.vbe) v(xdut.vptat) v(vdda) i(vpin) v(xdut.tm_h) v(xdut.tm_hb) v(xdut.sel_vref_h) v(xdut.sel_vref_hb) v(xdut.sel_vbe_h) v(xdut.sel_vbe_hb) v(xdut.sel_vptat_h) v(xdut.sel_vptat_hb) v(xdut.m6off_h) v(xdut.m6off_hb) v(xdut.chop_h) v(xdut.chop_hb)
 .endc
 .end

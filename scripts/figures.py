@@ -66,6 +66,23 @@ def read_value(path):
     return value
 
 
+def read_values(path, count):
+    try:
+        with open(path) as handle:
+            text = handle.read().split()
+    except OSError as error:
+        raise FigureError(f"{path}: {error.strerror}")
+    if len(text) != count:
+        raise FigureError(f"{path}: expected {count} numbers")
+    try:
+        values = [float(field) for field in text]
+    except ValueError:
+        raise FigureError(f"{path}: not a number")
+    if any(math.isnan(value) for value in values):
+        raise FigureError(f"{path}: nan")
+    return values
+
+
 # BOX-METHOD TC
 def box_tc_ppm(temps, vref, span=(-40.0, 105.0)):
     if min(temps) > span[0] or max(temps) < span[1]:
@@ -146,6 +163,17 @@ def loop_pm(path):
     return phase_margin_deg(table["frequency"], gains)
 
 
+# The loop bench measures a hand-wired copy of bgr_analog, whose operating
+# point must be the macro's.
+COPY_TOLERANCE = 0.5e-3
+
+
+def check_opened_copy(copy, macro):
+    check_valid("operating-point VREF", [copy, macro])
+    if abs(copy - macro) > COPY_TOLERANCE:
+        raise FigureError(f"opened copy at {copy:.5f} V, bgr_analog at {macro:.5f} V")
+
+
 def worst(values):
     if not values:
         raise FigureError("no values")
@@ -181,23 +209,29 @@ def post(bench):
         table = read_table(in_run("psrr.txt"), ["frequency", "re_vref", "im_vref"])
         figures.append(("psrr_db", psrr_db(table["frequency"], table["re_vref"], table["im_vref"])))
     elif bench == "loop":
-        check_valid("operating-point VREF", [read_value(in_run("op_vref.txt"))])
+        for phase in (0, 1):
+            check_opened_copy(*read_values(in_run(f"op_chop{phase}.txt"), 2))
         figures.append(("pm_deg", worst([loop_pm(in_run(f"loop_chop{phase}.txt")) for phase in (0, 1)])))
     elif bench == "mismatch":
         vref = read_value(in_run("op_vref.txt"))
-        check_valid("operating-point VREF", [vref])
+        chopped = read_value(in_run("op_vref_chop1.txt"))
+        check_valid("operating-point VREF", [vref, chopped])
         figures.append(("vref_v", vref))
+        figures.append(("vref_mean_v", (vref + chopped) / 2))
     elif bench == "noise":
         check_valid("operating-point VREF", [read_value(in_run("op_vref.txt"))])
         table = read_table(in_run("noise.txt"), ["frequency", "onoise_spectrum"])
         figures.append(("vn_1k_uv", density_at(table["frequency"], table["onoise_spectrum"], 1e3) * 1e6))
     elif bench == "system":
-        table = read_table(in_run("system.txt"), ["time", "v(vref)", "v(test)", "v(xdut.vbe)", "v(xdut.vptat)"])
+        table = read_table(in_run("system.txt"), SYSTEM_COLUMNS)
         vref, problems = system_checks(table, float(os.environ.get("SIGNOFF_TEMP", "27")))
+        transients, late = mode_transients(table)
+        problems += late
         for problem in problems:
             print(f"system check failed: {problem}")
         figures.append(("vref_v", vref))
         figures.append(("failures", len(problems)))
+        figures += transients
     elif bench == "chop":
         vref = {(case, phase): read_value(in_run(f"vref_u{case}_c{phase}.txt")) for case in (0, 1) for phase in (0, 1)}
         problems = chop_checks(vref)
@@ -260,12 +294,50 @@ SYSTEM_WINDOWS = {"normal": 60e-6, "vref": 100e-6, "vbe": 140e-6, "vptat": 180e-
 PIN_ERROR = 5e-3       # a mode works; the test-path row judges the 3 mV
 HOT = 85.0             # M6 carries its correction only at a hot insertion
 
+# Level of each shifted control line in each window
+CONTROL_LINES = ("tm", "sel_vref", "sel_vbe", "sel_vptat", "m6off", "chop")
+CONTROL_LEVELS = {"normal": (0, 0, 0, 0, 0, 0), "vref": (1, 1, 0, 0, 0, 0), "vbe": (1, 0, 1, 0, 0, 0),
+                  "vptat": (1, 0, 0, 1, 0, 0), "m6off": (1, 1, 0, 0, 1, 0), "chop": (1, 1, 0, 0, 0, 1),
+                  "dropped": (1, 1, 0, 0, 0, 1), "back": (0, 0, 0, 0, 0, 0)}
+LINE_MARGIN = 0.1      # share of vdda
+VDDA_MIN = 2.7
+
+# A buffer left on holds the pin at VREF and drives about 120 nA into 10 MOhm.
+# Released, the pin decays through its own load and the macro drives nothing.
+PIN_RELEASED = 10e-9
+
+# Each mode change: the frame-end clock (16 bits of 100 ns and half a period
+# after the frame start) and the window that settles after it
+MODE_CHANGES = {"enter": (63.65e-6, "vref"), "vbe": (103.65e-6, "vbe"), "vptat": (143.65e-6, "vptat"),
+                "m6off": (183.65e-6, "m6off"), "chop": (223.65e-6, "chop"), "exit": (303.65e-6, "back")}
+FIRST_FRAME = 62e-6
+SETTLE_BAND = 0.01
+SETTLE_HOLD = 5e-6     # VREF must hold within the band this long before a window ends
+
+SYSTEM_COLUMNS = (["time", "v(vref)", "v(test)", "v(xdut.vbe)", "v(xdut.vptat)", "v(vdda)", "i(vpin)"]
+                  + [f"v(xdut.{line}{suffix})" for line in CONTROL_LINES for suffix in ("_h", "_hb")])
+
 
 def sample(table, column, end, span=2e-6):
     values = [v for t, v in zip(table["time"], table[column]) if end - span <= t <= end]
     if not values:
         raise FigureError(f"no samples of {column} before {end * 1e6:.0f} us")
     return sum(values) / len(values)
+
+
+def line_problems(at, mode):
+    vdda = at["v(vdda)"]
+    if vdda < VDDA_MIN:
+        return [f"vdda at {vdda:.3f} V in mode {mode}"]
+    problems = []
+    for line, level in zip(CONTROL_LINES, CONTROL_LEVELS[mode]):
+        for suffix, high in (("_h", level), ("_hb", 1 - level)):
+            value = at[f"v(xdut.{line}{suffix})"]
+            if high and value < (1 - LINE_MARGIN) * vdda:
+                problems.append(f"{line}{suffix} at {value:.3f} V in mode {mode}, expected high")
+            if not high and value > LINE_MARGIN * vdda:
+                problems.append(f"{line}{suffix} at {value:.3f} V in mode {mode}, expected low")
+    return problems
 
 
 def system_checks(table, temp):
@@ -277,6 +349,8 @@ def system_checks(table, temp):
         if not condition:
             problems.append(text)
 
+    for mode in SYSTEM_WINDOWS:
+        problems += line_problems(at[mode], mode)
     normal = at["normal"]["v(vref)"]
     expect(VREF_VALID[0] <= normal <= VREF_VALID[1], f"VREF {normal:.4f} V after start-up")
     expect(abs(at["normal"]["v(test)"]) < 0.05, "test pin driven in normal mode")
@@ -297,7 +371,46 @@ def system_checks(table, temp):
     expect(abs(drift) < 0.5e-3, f"15-bit frame changed VREF by {drift * 1e3:.2f} mV")
     back = at["back"]["v(vref)"] - normal
     expect(abs(back) < 1e-3, f"VREF back in normal mode differs by {back * 1e3:.2f} mV")
+    for mode in ("normal", "back"):
+        current = at[mode]["i(vpin)"]
+        expect(abs(current) < PIN_RELEASED, f"macro drives {current * 1e9:.1f} nA into the pin in mode {mode}")
     return normal, problems
+
+
+# MODE-CHANGE TRANSIENTS
+def recovery(table, start, end):
+    """Lowest VREF after a change at start, and the time until it stays within the band of its level at end."""
+    rows = [(t, v) for t, v in zip(table["time"], table["v(vref)"]) if start <= t <= end]
+    if len(rows) < 2:
+        raise FigureError(f"no record from {start * 1e6:.2f} to {end * 1e6:.2f} us")
+    settled = sample(table, "v(vref)", end)
+    check_valid("settled VREF", [settled])
+    last_out = None
+    for time, value in rows:
+        if abs(value - settled) > SETTLE_BAND * settled:
+            last_out = time
+    low = min(value for _, value in rows)
+    if last_out is None:
+        return low, 0.0, False
+    return low, last_out - start, last_out > end - SETTLE_HOLD
+
+
+def mode_transients(table):
+    start_up = [v for t, v in zip(table["time"], table["v(vref)"]) if t <= FIRST_FRAME]
+    if not start_up or table["time"][-1] < SYSTEM_WINDOWS["back"] - 1e-9:
+        raise FigureError("record does not cover the sequence")
+    figures = [("vref_peak_v", max(start_up))]
+    problems = []
+    settles = []
+    for name, (start, window) in MODE_CHANGES.items():
+        low, settle, late = recovery(table, start, SYSTEM_WINDOWS[window])
+        figures.append((f"low_{name}_v", low))
+        figures.append((f"settle_{name}_us", settle * 1e6))
+        settles.append(settle * 1e6)
+        if late:
+            problems.append(f"VREF not within {SETTLE_BAND:.0%} for the last {SETTLE_HOLD * 1e6:.0f} us after {name}")
+    figures.append(("settle_max_us", max(settles)))
+    return figures, problems
 
 
 FAST_RAMP_END = 11e-6

@@ -122,6 +122,29 @@ class Loop(unittest.TestCase):
         with self.assertRaises(figures.FigureError):
             figures.phase_margin_deg([1, 10], [100, 50])
 
+    def test_opened_copy_agrees(self):
+        figures.check_opened_copy(1.2155, 1.2157)
+
+    def test_opened_copy_differs_in_both_orders(self):
+        with self.assertRaises(figures.FigureError):
+            figures.check_opened_copy(1.2155, 1.2175)
+        with self.assertRaises(figures.FigureError):
+            figures.check_opened_copy(1.2175, 1.2155)
+
+    def test_dead_copy_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.check_opened_copy(0.0001, 0.0001)
+
+    def test_operating_points_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(figures.read_values(write(folder, "op.txt", "1.2 1.3\n"), 2), [1.2, 1.3])
+            with self.assertRaises(figures.FigureError):
+                figures.read_values(write(folder, "one.txt", "1.2\n"), 2)
+            with self.assertRaises(figures.FigureError):
+                figures.read_values(write(folder, "bad.txt", "1.2 abc\n"), 2)
+            with self.assertRaises(figures.FigureError):
+                figures.read_values(os.path.join(folder, "none.txt"), 2)
+
     def test_worst_in_both_orders(self):
         self.assertEqual(figures.worst([70.0, 55.0]), 55.0)
         self.assertEqual(figures.worst([55.0, 70.0]), 55.0)
@@ -143,30 +166,75 @@ class Noise(unittest.TestCase):
             figures.density_at([10, 100], [1e-8, 1e-8], 1e3)
 
 
-def system_table(pin_in_vbe_mode=None, m6off_step=5e-3, chop_step=2e-3):
-    times = [k * 0.5e-6 for k in range(681)]
-    table = {"time": times, "v(vref)": [], "v(test)": [], "v(xdut.vbe)": [], "v(xdut.vptat)": []}
+# Frame-end clocks of the system sequence and the mode each one loads
+LOADS = [(63.65e-6, "vref"), (103.65e-6, "vbe"), (143.65e-6, "vptat"), (183.65e-6, "m6off"),
+         (223.65e-6, "chop"), (303.65e-6, "back")]
+# tm, sel_vref, sel_vbe, sel_vptat, m6off, chop
+LEVELS = {"normal": (0, 0, 0, 0, 0, 0), "vref": (1, 1, 0, 0, 0, 0), "vbe": (1, 0, 1, 0, 0, 0),
+          "vptat": (1, 0, 0, 1, 0, 0), "m6off": (1, 1, 0, 0, 1, 0), "chop": (1, 1, 0, 0, 0, 1),
+          "back": (0, 0, 0, 0, 0, 0)}
+LINES = ("tm", "sel_vref", "sel_vbe", "sel_vptat", "m6off", "chop")
+CHANGE_NAMES = {"vref": "enter", "vbe": "vbe", "vptat": "vptat", "m6off": "m6off", "chop": "chop", "back": "exit"}
+VDDA = 3.3
+
+
+def mode_at(time):
+    mode, since = "normal", 0.0
+    for load, name in LOADS:
+        if time >= load:
+            mode, since = name, load
+    return mode, since
+
+
+def system_table(pin_in_vbe_mode=None, m6off_step=5e-3, chop_step=2e-3, stuck=None, swapped=None,
+                 buffer_left_on=False, dips=None, peak=None, end=340e-6):
+    """Record of the system bench. dips maps a change name to (depth, time constant) of VREF after it."""
+    stuck = stuck or {}
+    dips = dips or {}
+    times = [k * 0.1e-6 for k in range(round(end / 0.1e-6) + 1)]
+    columns = ["v(vref)", "v(test)", "v(xdut.vbe)", "v(xdut.vptat)", "v(vdda)", "i(vpin)"]
+    columns += [f"v(xdut.{line}{suffix})" for line in LINES for suffix in ("_h", "_hb")]
+    table = {"time": times, **{column: [] for column in columns}}
     for time in times:
+        mode, since = mode_at(time)
         vref = 1.215
-        if 182e-6 < time <= 222e-6:
+        if peak is not None and time < 40e-6:
+            vref = peak - abs(time - 20e-6) * (peak - 1.215) / 20e-6
+        if mode == "m6off":
             vref -= m6off_step
-        if 222e-6 < time <= 302e-6:
+        if mode == "chop":
             vref += chop_step
-        mode = "off"
-        if 62e-6 < time <= 102e-6 or 182e-6 < time <= 302e-6:
-            mode = "vref"
-        elif 102e-6 < time <= 142e-6:
-            mode = "vbe"
-        elif 142e-6 < time <= 182e-6:
-            mode = "vptat"
-        pin = {"off": 0.0, "vref": vref, "vbe": 0.62, "vptat": 0.90}[mode]
+        if CHANGE_NAMES.get(mode) in dips:
+            depth, constant = dips[CHANGE_NAMES[mode]]
+            vref -= depth * math.exp(-(time - since) / constant)
+        pin = {"normal": 0.0, "vref": vref, "vbe": 0.62, "vptat": 0.90, "m6off": vref, "chop": vref}.get(mode)
         if mode == "vbe" and pin_in_vbe_mode is not None:
             pin = pin_in_vbe_mode
+        current = pin / 10e6 if pin is not None else 0.0
+        if mode == "back":
+            # released: C dv/dt + v / R is zero on the 200 us decay
+            pin = 1.215 * math.exp(-(time - since) / 200e-6)
+            current = 0.0
+            if buffer_left_on:
+                pin, current = vref, vref / 10e6
         table["v(vref)"].append(vref)
         table["v(test)"].append(pin)
         table["v(xdut.vbe)"].append(0.62)
         table["v(xdut.vptat)"].append(0.90)
+        table["v(vdda)"].append(VDDA)
+        table["i(vpin)"].append(current)
+        for line, level in zip(LINES, LEVELS[mode]):
+            level = stuck.get(line, level)
+            high, low = ("_hb", "_h") if line == swapped else ("_h", "_hb")
+            table[f"v(xdut.{line}{high})"].append(VDDA * level)
+            table[f"v(xdut.{line}{low})"].append(VDDA * (1 - level))
     return table
+
+
+def write_table(folder, name, table):
+    names = list(table)
+    rows = [" ".join(names)] + [" ".join(f"{table[n][k]:.10e}" for n in names) for k in range(len(table["time"]))]
+    return write(folder, name, "\n".join(rows) + "\n")
 
 
 def chop_values(shift0, shift1, base=1.215, systematic=1e-3):
@@ -230,12 +298,92 @@ class System(unittest.TestCase):
         _, problems = figures.system_checks(system_table(pin_in_vbe_mode=0.90), 105.0)
         self.assertEqual(len(problems), 1)
 
-    def test_short_record_fails(self):
+    def test_chop_line_stuck_low(self):
+        # chop_h low and chop_hb high in the chop and dropped-frame windows
+        _, problems = figures.system_checks(system_table(stuck={"chop": 0}), 105.0)
+        self.assertEqual(len(problems), 4)
+        self.assertTrue(all("chop_h" in problem for problem in problems))
+
+    def test_test_mode_stuck_high(self):
+        # tm_h high and tm_hb low in the normal and back windows
+        _, problems = figures.system_checks(system_table(stuck={"tm": 1}), 105.0)
+        self.assertEqual(len(problems), 4)
+
+    def test_swapped_complement(self):
+        _, problems = figures.system_checks(system_table(swapped="m6off"), 105.0)
+        self.assertEqual(len(problems), 16)
+
+    def test_released_pin_still_high(self):
+        # 36 us after release the pin still reads about 1.0 V, but the macro drives nothing
         table = system_table()
-        for column in table:
-            table[column] = table[column][:300]
+        self.assertGreater(table["v(test)"][-1], 1.0)
+        self.assertEqual(figures.system_checks(table, 105.0)[1], [])
+
+    def test_buffer_left_on(self):
+        _, problems = figures.system_checks(system_table(buffer_left_on=True), 105.0)
+        self.assertEqual(len(problems), 1)
+        self.assertIn("into the pin in mode back", problems[0])
+
+    def test_low_supply(self):
+        table = system_table()
+        table["v(vdda)"] = [2.0] * len(table["time"])
+        _, problems = figures.system_checks(table, 105.0)
+        self.assertEqual(len(problems), 8)
+
+    def test_short_record_fails(self):
+        table = system_table(end=150e-6)
         with self.assertRaises(figures.FigureError):
             figures.system_checks(table, 27.0)
+
+
+class Transients(unittest.TestCase):
+    @staticmethod
+    def figures_of(table):
+        values, problems = figures.mode_transients(table)
+        return dict(values), problems
+
+    def test_known_dip(self):
+        # 1.215 - 0.2 exp(-t / 2 us) is within 1 % after 2 us ln(0.2 / 0.01215) = 5.60 us;
+        # the first sample falls 0.05 us after the change
+        values, problems = self.figures_of(system_table(dips={"enter": (0.2, 2e-6)}))
+        self.assertAlmostEqual(values["low_enter_v"], 1.215 - 0.2 * math.exp(-0.025), delta=1e-4)
+        self.assertAlmostEqual(values["settle_enter_us"], 5.60, delta=0.15)
+        self.assertEqual(values["settle_vbe_us"], 0.0)
+        self.assertAlmostEqual(values["low_vbe_v"], 1.215)
+        self.assertEqual(problems, [])
+
+    def test_overshoot(self):
+        values, _ = self.figures_of(system_table(dips={"exit": (-0.2, 2e-6)}))
+        self.assertAlmostEqual(values["low_exit_v"], 1.215)
+        self.assertAlmostEqual(values["settle_exit_us"], 5.60, delta=0.15)
+        self.assertEqual(values["settle_enter_us"], 0.0)
+
+    def test_settle_band_is_around_the_new_level(self):
+        # m6off lowers VREF by 15 mV at once; that alone is no settling
+        values, _ = self.figures_of(system_table(m6off_step=15e-3))
+        self.assertAlmostEqual(values["low_m6off_v"], 1.200)
+        self.assertEqual(values["settle_m6off_us"], 0.0)
+
+    def test_worst_settle_in_both_orders(self):
+        first, _ = self.figures_of(system_table(dips={"vbe": (0.2, 1e-6), "chop": (0.2, 3e-6)}))
+        second, _ = self.figures_of(system_table(dips={"vbe": (0.2, 3e-6), "chop": (0.2, 1e-6)}))
+        self.assertAlmostEqual(first["settle_max_us"], 8.41, delta=0.15)
+        self.assertAlmostEqual(second["settle_max_us"], 8.41, delta=0.15)
+        self.assertAlmostEqual(first["settle_vbe_us"], 2.80, delta=0.15)
+        self.assertAlmostEqual(second["settle_chop_us"], 2.80, delta=0.15)
+
+    def test_start_up_peak(self):
+        values, _ = self.figures_of(system_table(peak=1.33))
+        self.assertAlmostEqual(values["vref_peak_v"], 1.33, delta=1e-6)
+
+    def test_no_recovery(self):
+        _, problems = self.figures_of(system_table(dips={"vptat": (0.5, 30e-6)}))
+        self.assertEqual(len(problems), 1)
+        self.assertIn("vptat", problems[0])
+
+    def test_short_record_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.mode_transients(system_table(end=320e-6))
 
 
 def post(folder, bench):
@@ -298,6 +446,58 @@ class Posts(unittest.TestCase):
             rows = "".join(f"{300e-6 + k * 10e-6} -1e-6 0.05\n" for k in range(11))
             write(folder, "idd.txt", "time i(vdda_src) v(vref)\n" + rows)
             self.assertNotEqual(post(folder, "idd").returncode, 0)
+
+    def test_system_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "system.txt", system_table(m6off_step=0.5e-3, dips={"enter": (0.2, 2e-6)}))
+            result = post(folder, "system")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            values = dict(line.split(" = ") for line in result.stdout.splitlines())
+            self.assertAlmostEqual(float(values["vref_v"]), 1.215, delta=1e-5)
+            self.assertEqual(float(values["failures"]), 0)
+            self.assertAlmostEqual(float(values["settle_enter_us"]), 5.60, delta=0.15)
+
+    def test_system_missing_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            table = system_table()
+            del table["i(vpin)"]
+            write_table(folder, "system.txt", table)
+            result = post(folder, "system")
+            self.assertNotEqual(result.returncode, 0)
+            self.assertEqual(result.stdout, "")
+
+    def test_system_garbled_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_table(folder, "system.txt", system_table())
+            with open(path) as handle:
+                lines = handle.readlines()
+            lines[500] = lines[500].replace("e-", "x-", 1)
+            with open(path, "w") as handle:
+                handle.writelines(lines)
+            self.assertNotEqual(post(folder, "system").returncode, 0)
+
+    def test_mismatch_two_phases(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "op_vref.txt", "1.2\n")
+            write(folder, "op_vref_chop1.txt", "1.23\n")
+            result = post(folder, "mismatch")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            values = dict(line.split(" = ") for line in result.stdout.splitlines())
+            self.assertAlmostEqual(float(values["vref_v"]), 1.2)
+            self.assertAlmostEqual(float(values["vref_mean_v"]), 1.215)
+
+    def test_mismatch_missing_phase_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "op_vref.txt", "1.2\n")
+            result = post(folder, "mismatch")
+            self.assertNotEqual(result.returncode, 0)
+            self.assertEqual(result.stdout, "")
+
+    def test_mismatch_garbled_phase_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "op_vref.txt", "1.2\n")
+            write(folder, "op_vref_chop1.txt", "1.2x\n")
+            self.assertNotEqual(post(folder, "mismatch").returncode, 0)
 
     def test_unknown_bench_fails(self):
         with tempfile.TemporaryDirectory() as folder:
