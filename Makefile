@@ -3,11 +3,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build signoff check unit pending clean resistor-study crossing-cells layout layout-png
+.PHONY: all build signoff check unit pending clean resistor-study spread-cells layout layout-png
 
 all: build
 
-build: cosim crossing-cells layout
+build: cosim spread-cells layout
 
 # LAYOUT
 # bgr_core is drawn by KLayout's Python module, with the kit's pnp read from PDK_ROOT
@@ -21,19 +21,19 @@ layout:
 layout-png: layout
 	$(LAYOUT_PYTHON) doc/bgr_core_png.py $(LAYOUT_GDS) doc/bgr_core.png
 
-# CROSSING CELLS
+# SPREAD CELLS
 # bgr_core's schematic with its resistor lengths scaled by the corner parameters r4scale and r1scale
 CELL_NAMES := bgr_bias bgr_core bgr_ea bgr_mux bgr_buf bgr_ls
-crossing-cells:
-	@rm -rf build/crossings && mkdir -p build/crossings
-	@for cell in $(CELL_NAMES); do cp cells/$$cell.spice build/crossings/; done
+spread-cells:
+	@rm -rf build/spreads && mkdir -p build/spreads
+	@for cell in $(CELL_NAMES); do cp cells/$$cell.spice build/spreads/; done
 	sed -e 's/res_generic_po w=1 l=107.53$$/res_generic_po w=1 l={107.53*r4scale}/' \
 		-e 's/res_high_po w=2 l=36.7$$/res_high_po w=2 l={36.7*r1scale}/' \
-		cells/bgr_core.spice > build/crossings/bgr_core.spice
-	@test "$$(grep -c 'r4scale' build/crossings/bgr_core.spice)" -eq 186 && \
-		test "$$(grep -c 'r1scale' build/crossings/bgr_core.spice)" -eq 31 && \
-		test "$$(grep -c '^x.*res_' build/crossings/bgr_core.spice)" -eq 217 || \
-		{ echo "crossing-cells: bgr_core's R1 to R4 no longer match the scaling" >&2; exit 1; }
+		cells/bgr_core.spice > build/spreads/bgr_core.spice
+	@test "$$(grep -c 'r4scale' build/spreads/bgr_core.spice)" -eq 186 && \
+		test "$$(grep -c 'r1scale' build/spreads/bgr_core.spice)" -eq 31 && \
+		test "$$(grep -c '^x.*res_' build/spreads/bgr_core.spice)" -eq 217 || \
+		{ echo "spread-cells: bgr_core's R1 to R4 no longer match the scaling" >&2; exit 1; }
 
 # SIGN-OFF
 signoff: build

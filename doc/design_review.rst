@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from two readings of the plan against the specification, both made before the circuits were designed. Each finding held for the plan. The table gives the failing case, its severity, the fix that went into the design (or the reason there is none) and the test or run that covers it. Runs named here are ``signoff run`` on ``signoff/bgr.toml`` (locked corners) and on ``signoff/bgr_crossings.toml`` (crossings and opposite resistor spreads), both on the schematic.
+The findings below come from two readings of the plan against the specification, both made before the circuits were designed, and from a reading of the first circuit (CR rows), made before the core was drawn. Each finding held for the plan. The table gives the failing case, its severity, the fix that went into the design (or the reason there is none) and the test or run that covers it. Runs named here are ``signoff run`` on ``signoff/bgr.toml`` (locked corners), ``signoff/bgr_crossings.toml`` (crossings), ``signoff/bgr_spreads.toml`` (opposite resistor spreads, schematic) and ``signoff/bgr_core.toml`` (the drawn core). The first two simulate the extracted core and the schematic of every other cell.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The findings below come from two readings of the plan against the specification,
    * - DR-5
      - serious
      - At 3.0 V, 105 C, ss and high resistors vg falls below the amplifier's floor and the loop opens.
-     - M1 to M3 in their own n-wells and widened to W=40 L=2. vg stays above 0.66 V at ss_cold.
-     - crossing runs: ss and ff at 3.0 V and 105 C, ff at 3.6 V and -40 C, ss at 3.0 V and -40 C with low resistors
+     - M1 to M3 in their own n-wells and widened to W=120 L=2. vg stays above 0.70 V at ss_cold and at the crossings.
+     - crossing rows (bgr_crossings): ss and ff at 3.0 V and 105 C, ff at 3.6 V and -40 C, ss at 3.0 V and -40 C with low resistors
    * - DR-6
      - serious
      - The knee sits above room temperature, so a room-temperature tester sees no m6off step and a dead M6 reads as good.
@@ -70,18 +70,18 @@ The findings below come from two readings of the plan against the specification,
    * - DR-12
      - minor
      - The locked configuration has no DRC, LVS or extraction, so a drawn core would be judged on its schematic.
-     - The drawn core gets its layout key and a configuration of kind analog.
-     - not built yet (listed)
+     - The drawn core has its layout key in bgr.toml and bgr_crossings.toml, and a configuration of kind analog.
+     - ``signoff run`` on bgr_core.toml (DRC, LVS, area and core rows, the q2_ring_open fault), every bench of bgr.toml on the extracted core
    * - SR-1
      - serious
      - R4 and R1 are separate materials, and at opposite kit limits the knee moves far enough to break the TC and the vg range.
      - No sizing held both extremes (three attempts in the failure log). The planned R4 trim is the cure.
-     - crossing rows crossing_tc and crossing_headroom, on the pending list where they miss
+     - spread rows of bgr_spreads.toml, on the pending list where they miss
    * - SR-2
      - serious
      - Without mismatch a dead chopper gives the same 0 mV step as a working one, so no bench notices.
      - The chop bench unbalances one folding node by a known current and requires opposite shifts in the two phases and a step of twice the offset.
-     - chop bench (row chop_function) and the chopper_unconnected fault. The load-side unbalance is not built yet (listed)
+     - chop bench through bgr_analog (row chop_function), the chopper_unconnected and chop_line_cut faults. The load-side unbalance is not built yet (listed)
    * - SR-3
      - serious
      - Settling measured against the last sample passes a core that never started or still creeps.
@@ -92,3 +92,28 @@ The findings below come from two readings of the plan against the specification,
      - The plan counts bits from sen rising but clears the count only on a frame-end clock, so an abort makes the tester and the RTL disagree.
      - Only a rising sclk with sen low ends a frame, one is needed before every frame, and the count saturates above 16.
      - tar bench cases: 5 bits, abort and 16 bits (dropped); 8 and 8 around an unclocked sen pulse (loaded)
+   * - CR-1
+     - serious
+     - Tying the chop input of bgr_analog to vss left every row met, because the chop and loop benches wired the blocks by hand and the system bench read VREF alone in its chop and last windows. A stuck test mode passed too.
+     - The system bench checks the twelve shifted control lines in every window and the current that the macro drives into the pin load (under 10 nA when released). The chop bench uses bgr_analog and reaches dp by name. The loop bench keeps its cut copy and checks it against an intact bgr_analog. The mismatch bench also reads the second chopper phase.
+     - system and chop benches, row vref_sigma_chopped (sigma of the two-phase mean, 5 mV at most), chop_line_cut fault
+   * - CR-2
+     - serious
+     - PSRR at ss, 3.0 V, 105 C and high resistors was 54.7 dB, because the amplifier's output sat 0.66 V above vss, M3 had 0.43 V across it and M6 carried the whole supply step. At R4 high and R1 low the loop opens (12.9 dB).
+     - M1 to M3 at W=120, M6 as two devices in series, six tail units and eight sink strings a side in bgr_ea (see the failure log). psrr and loop run at the crossings and the opposite spreads.
+     - rows crossing_psrr, crossing_psrr_margin (60 dB at ss, 3.0 V, 105 C on the extracted core) and crossing_loop_stability; spread_psrr and spread_loop_stability, on the pending list where they miss
+   * - CR-3
+     - serious
+     - The register's bench checked bgr_tar against its own copy only, so a slip in the glue to the model (vbe and vptat swapped) passed.
+     - bgr_macro joins bgr_tar, the glue and bgr_model. The Icarus bench drives it and checks after every frame that the pin is driven exactly in test mode, carries the model's value of the selected node, and that VREF moves by the model's m6off or chop step only in test mode.
+     - tar bench (row logic_bench), macro_select_swapped fault
+   * - CR-4
+     - minor
+     - The model bench compared VREF at the corner's supply only, so the model's supply terms could have either sign.
+     - The supply terms are fitted over 3.0 to 3.6 V, and the model is compared with the transistors at the other end of the range too.
+     - model bench, row model_supply
+   * - CR-5
+     - minor
+     - Entering the test mode took VREF to 1.01 V at tt for 15 us. The buffer's parked gate lines pulled vbn down, and the bias start-up then dropped vbpc.
+     - The buffer's gates stay on the bias lines and it is switched at its sources and output. The system bench prints the lowest VREF and the time back within 1 % after each mode change, and the start-up peak. The dip on leaving the test mode, when the chopper returns to phase 0, is not mended.
+     - system bench figures low_*_v, settle_*_us and vref_peak_v

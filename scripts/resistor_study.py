@@ -15,7 +15,7 @@ MATERIALS = {
 }
 CELLS = ["bgr_bias", "bgr_core", "bgr_ea", "bgr_mux", "bgr_buf", "bgr_ls"]
 UNIT_R1 = 6100.0   # one of the three R1 units (and each R2, R3 unit)
-UNIT_R4 = 320e3
+UNIT_R4 = 320e3 / 62   # one of the 62 units of each R4 copy
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
@@ -29,7 +29,7 @@ def variant(core, r4, r1):
     width1, length1 = size(r1, UNIT_R1, 2.0)
     # res_generic_po has two terminals; the other materials add the substrate
     body = "" if r4 == "res_generic_po" else "vss "
-    core = re.sub(r"^(xr4[abc] \S+ \S+) sky130_fd_pr__res_generic_po w=1 l=6667",
+    core = re.sub(r"^(xr4[abc]_\d+ \S+ \S+) sky130_fd_pr__res_generic_po w=1 l=107.53$",
                   lambda match: f"{match.group(1)} {body}sky130_fd_pr__{r4} w={width4} l={length4}", core, flags=re.M)
     core = re.sub(r"sky130_fd_pr__res_high_po w=2 l=36.7",
                   f"sky130_fd_pr__{r1} w={width1} l={length1}", core)
@@ -41,7 +41,8 @@ def main():
     out = os.path.join(root, "build", "study")
     shutil.rmtree(out, ignore_errors=True)
     core = open(os.path.join(root, "cells", "bgr_core.spice")).read()
-    if "res_generic_po w=1 l=6667" not in core or "res_high_po w=2 l=36.7" not in core:
+    if len(re.findall(r"^xr4[abc]_\d+ .*res_generic_po w=1 l=107.53$", core, flags=re.M)) != 186 \
+            or "res_high_po w=2 l=36.7" not in core:
         print("resistor_study: bgr_core no longer holds the baseline resistors", file=sys.stderr)
         return 1
     pairs = [(r4, r1) for r4 in MATERIALS for r1 in MATERIALS if MATERIALS[r4][1] > MATERIALS[r1][1]]

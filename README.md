@@ -11,7 +11,7 @@ bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog r
    └──────────┘                    └──┬─────────▲──┘     └────▲────┘
                                    vg │         │ dp dn tail  │
    ┌──────────────────────────────────▼─────────┴──┐     ┌────┴────┐
-   │ bgr_core                                       ├────►│ bgr_mux │
+   │ bgr_core (drawn)                               ├────►│ bgr_mux │
    │ M1..M3 with R4, Q1:Q2 = 1:8, R1 R2 R3, M6,     │     └─────────┘
    │ input pair and input chopper                   │  vref vbe vptat
    └───────────────────┬────────────────────────────┘
@@ -31,51 +31,79 @@ bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog r
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), from one `make check` run of `signoff run signoff/bgr.toml` at the three locked corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high resistors) and ff_hot (ff, 3.6 V, 105 C, low resistors). Each bench sweeps or runs at its corner's temperature, and the tc bench sweeps -40 to 105 C at each corner. The worst corner is named.
+bgr_core is drawn (doc/layout.md), and every figure of the locked configuration comes from its extracted netlist (capacitance only) with the schematic of every other cell. The figures come from `signoff run signoff/bgr.toml`, run by `make check`, at the three locked corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, high resistors) and ff_hot (ff, 3.6 V, 105 C, low resistors). Each bench sweeps or runs at its corner's temperature, and the tc bench sweeps -40 to 105 C at each corner. The worst corner is named.
 
 | Figure | Specification | Result | Worst at | Bench |
 |---|---|---|---|---|
-| VREF, typical | 1.17 to 1.25 V | 1.2155 V | tt | system |
-| VREF, every corner | 1.14 to 1.28 V | 1.2154 to 1.2157 V | ff_hot | system |
+| VREF, typical | 1.17 to 1.25 V | 1.2153 V | tt | system |
+| VREF, every corner | 1.14 to 1.28 V | 1.2143 to 1.2155 V | ff_hot | system |
 | Test-access sequence, failed modes | 0 | 0 | | system |
-| Box TC, typical | 25 ppm/C (stretch 15) | 5.9 ppm/C | tt | tc |
-| Box TC, every corner | 40 ppm/C | 9.7 ppm/C | ff_hot | tc |
-| Box TC with M6 off (recorded, no limit) | | 42.8 to 46.2 ppm/C | | tc |
-| Lowest vg over -40 to 105 C (recorded, no limit) | | 0.66 V | ss_cold | tc |
-| VREF sigma, 30 mismatch samples | 15 mV | 10.1 mV | tt | mismatch |
-| PSRR, DC to 1 kHz | 50 dB min | 66.6 dB | ff_hot | psrr |
-| Settling after a 10 us ramp | 50 us | 21.2 us | ss_cold | startup |
-| VREF after a 1 ms ramp | 1.14 to 1.28 V | 1.2154 to 1.2157 V | | startup |
-| Supply current, test mode off | 40 uA | 16.3 uA | tt | idd |
-| Output noise at 1 kHz (estimate from .noise) | 2 uV/rtHz (stretch) | 1.63 uV/rtHz | ff_hot | noise |
-| Loop phase margin, both chopper phases | 45 deg min | 85.7 deg | ff_hot | loop |
-| Test buffer phase margin, 20 pF and 10 MOhm | 45 deg min | 70.9 deg | ff_hot | buffer |
-| Test-path error, every tap | 3 mV | 1.07 mV | ss_cold | testpath |
-| Model against transistors, -40 to 105 C | 2 mV | 0.26 mV | ss_cold | model |
+| Box TC, typical | 25 ppm/C (stretch 15) | 6.1 ppm/C | tt | tc |
+| Box TC, every corner | 40 ppm/C | 6.1 ppm/C | tt | tc |
+| Box TC with M6 off (recorded, no limit) | | 42.6 to 45.6 ppm/C | | tc |
+| Lowest vg over -40 to 105 C (recorded, no limit) | | 0.74 V | ss_cold | tc |
+| VREF sigma, 30 mismatch samples | 15 mV | 7.4 mV | tt | mismatch |
+| PSRR, DC to 1 kHz | 50 dB min | 65.9 dB | ff_hot | psrr |
+| Settling after a 10 us ramp | 50 us | 33.6 us | ss_cold | startup |
+| VREF after a 1 ms ramp | 1.14 to 1.28 V | 1.2143 to 1.2155 V | | startup |
+| Supply current, test mode off | 40 uA | 19.8 uA | tt | idd |
+| Output noise at 1 kHz (estimate from .noise) | 2 uV/rtHz (stretch) | 1.37 uV/rtHz | ff_hot | noise |
+| Loop phase margin, both chopper phases | 45 deg min | 81.9 deg | tt | loop |
+| Test buffer phase margin, 20 pF and 10 MOhm | 45 deg min | 71.0 deg | ff_hot | buffer |
+| Test-path error, every tap | 3 mV | 1.08 mV | ss_cold | testpath |
+| Model against transistors, -40 to 105 C | 2 mV | 0.16 mV | ss_cold | model |
 | Register bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | tar |
 | Register setup and hold slack, routed, slow and fast, 5 % derate | 0 ns min | 30.4 ns, 0.10 ns | | tar_flow |
 | Register routing violations | 0 | 0 | | tar_flow |
 
-The project adds rows of its own. The chop bench unbalances one folding node of the amplifier by a known current and requires the two chopper phases to move VREF in opposite directions by equal amounts (met at every corner). The start-up bench ramps vdda with vccd held at 0 V and requires a normal VREF and an undriven test pin (met at every corner). Four planted faults (a Q2 unit left open, a dead chopper, swapped m6off shifter outputs and a register that loads long frames) are each caught by the row they aim at.
+The project adds rows of its own, in the same run:
 
-`signoff run signoff/bgr_crossings.toml`, in the same `make check` and on the schematic, runs the tc, startup, buffer and testpath benches at the crossings that the locked corners miss and with R1, R2 and R3 stretched alone to the opposite kit limit from R4. The crossings of ss and ff at 3.0 V with either resistor corner, and ff at 3.6 V and -40 C, hold every row. The opposite resistor spreads do not: the TC reaches 151 ppm/C at ss, 3.0 V with R4 high and R1 low, where vg also falls to 0.27 V, and 53 to 54 ppm/C with R4 low and R1 high. These rows are on the pending list (doc/failures.md, doc/resistor_study.md). The list also holds the parts not built yet: the drawn core and its layout fault, the datasheet, the resistor trim and the load-side chopper check.
+| Figure | Limit | Result | Worst at | Bench |
+|---|---|---|---|---|
+| Chopper against a known folding-node unbalance, failed checks | 0 | 0 | | chop |
+| vdda ramped with vccd at 0 V, failed checks | 0 | 0 | | startup |
+| Model against transistors at the other end of 3.0 to 3.6 V | 2 mV | 0.23 mV | tt | model |
+| VREF sigma of the two chopper phases' mean, 30 samples | 5 mV | 1.58 mV | tt | mismatch |
+
+The chop bench drives bgr_analog and unbalances one folding node of the amplifier by a known current. The two chopper phases must move VREF in opposite directions, and the step must be twice the offset. The system bench also checks the twelve level-shifted control lines in every window of its frame sequence, and requires the current that the macro drives into the pin load to fall under 10 nA once the test mode is left. It records how far VREF moves after each mode change, which a tester must wait out:
+
+| Mode change | Lowest VREF (tt / ss_cold / ff_hot) | Back within 1 % after |
+|---|---|---|
+| Start-up (highest VREF) | 1.350 / 1.355 / 1.324 V | |
+| Test mode on, VREF tapped | 1.184 / 1.191 / 1.172 V | 3.2 us at most |
+| VBE tapped | 1.178 / 1.186 / 1.175 V | 0.75 us at most |
+| M6 off, chopper phase 1, VPTAT tapped | 1.200 V or more | 0.05 us at most |
+| Test mode off, chopper back to phase 0 | 1.168 / 1.175 / 1.151 V | 4.5 us at most |
+
+Seven planted faults are each caught by the check they aim at: a Q2 unit left open in the schematic and the drawing alike (tc), a dead chopper and a chop line cut inside bgr_analog (chop_function), swapped m6off shifter outputs (model), a register that loads long frames and swapped vbe and vptat selects in the glue to the model (logic_bench), and a Q2 unit drawn off the emitter net (LVS of the core).
+
+`signoff run signoff/bgr_crossings.toml`, in the same `make check` and also on the extracted core, runs the tc, startup, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss: ss and ff at 3.0 V and 105 C with their own resistor corner, ff at 3.6 V and -40 C, and ss at 3.0 V and -40 C with low resistors. Every row holds there. PSRR is 60.7 dB at ss, 3.0 V and 105 C, where a project row asks for 60 dB, and 58.7 dB at ff, 3.0 V and 105 C. The lowest vg is 0.70 V and the longest settling 35.2 us.
+
+`signoff run signoff/bgr_spreads.toml` runs the same benches on the schematic with R1, R2 and R3 stretched alone to the opposite kit limit from R4, and with their ratio 10 % off either way. The 10 % cases hold (TC 23.3 and 25.8 ppm/C). The opposite kit limits do not: the TC reaches 94 to 100 ppm/C with R4 high and R1 low, where vg also falls to 0.31 V and the loop opens at ss, 3.0 V and 105 C (PSRR 12.9 dB), and 56 ppm/C with R4 low and R1 high. These rows are on the pending list (doc/failures.md, doc/resistor_study.md), with the parts not built yet: the datasheet, the resistor trim and the load-side chopper check.
+
+## Layout
+
+bgr_core is drawn by a klayout.db script (layout/bgr_core.py) into build/layout/bgr_core.gds, which `make` builds and nothing commits. The cell is 232.84 by 194.75 um, 45,346 um2. `signoff run signoff/bgr_core.toml`, in `make check`, finds zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and holds the project's area row (60,000 um2 at most) and VREF of the extracted core alone (1.14 to 1.28 V). doc/layout.md gives the floor plan and the matching. The picture is made by `make layout-png` from the same GDS.
+
+![bgr_core, drawn](doc/bgr_core.png)
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine. It judges every row of the specification's limits (signoff/bgr.limits.toml, an exact copy of the locked file) at the typical, slow-cold and fast-hot corners, with 30 fixed-seed mismatch samples and the planted faults. Only its last line, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on the build machine. It judges every row of the specification's limits (signoff/bgr.limits.toml, an exact copy of the locked file) at the typical, slow-cold and fast-hot corners, with 30 fixed-seed mismatch samples and the planted faults. signoff/bgr_core.toml holds the drawn core to DRC, LVS and its own rows, and signoff/bgr_crossings.toml and signoff/bgr_spreads.toml hold the project's crossing and spread rows. Only its last line, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 - `make signoff` runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending.
 - `make check` runs the unit tests of our own measurement and stimulus scripts and then `make signoff`. This is the test command that CI (.ci/run) calls.
 
-Other targets are `make resistor-study` (the R1 and R4 material study, doc/resistor_study.md) and `make cosim` (the register for ngspice's d_cosim, built by every run).
+Other targets are `make layout` (the core's GDS), `make layout-png` (doc/bgr_core.png), `make resistor-study` (the R1 and R4 material study, doc/resistor_study.md) and `make cosim` (the register for ngspice's d_cosim). `make` builds the layout, the d_cosim register and the scaled cells of the spread runs. The layout script runs in the Python of `$PYTHON_EXE`, which must have the klayout module, and reads the kit's pnp from `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells | one hand-written SPICE subcircuit a block, and bgr_analog above them |
+| cells | one SPICE subcircuit a block, and bgr_analog above them |
+| layout | the klayout.db script that draws bgr_core |
 | rtl | bgr_tar, the test-access register |
-| model | real-number SystemVerilog model |
+| model | real-number SystemVerilog model, and bgr_macro, the model behind the register |
 | benches | ngspice decks, one a bench, and their shared pieces in benches/lib |
 | scripts | figure, model and flow scripts that the benches call |
 | signoff | configurations, locked limits and the pending list |

@@ -61,3 +61,47 @@ ngspice's Icarus shim sets every input to 0 before the register waits on its edg
 With psrr run at the crossings, ss at 3.0 V, 105 C and high resistors gave 54.7 dB (55.2 dB at DC) and ff at 3.0 V, 105 C and low resistors 55.6 dB. A 1 Hz AC run that split the change of VREF into its parts gave 1.73 mV/V at ss: 0.88 mV/V from the amplifier's input error, 0.46 mV/V from M3 against M1 (M3 has only 0.43 V across it there, so its output conductance differs from M1's), and 0.32 mV/V from M6, which carries the whole supply change across its channel. At 1 kHz a further part comes from vg's capacitance to vss, which the compensation capacitor to vdda does not track and which the loop corrects with its gain at 1 kHz, set by the pair's gm.
 
 Three changes went in. M1 to M3 went from W=40 to W=120 (L=2), which raises vg from 0.66 to 0.74 V at that crossing, so the amplifier's output cascode keeps its gain. Longer sources (L=3 and L=4 at the same VSG) were tried and were worse, 52.7 to 53.7 dB, because the kit's model gives M3 more output conductance at low VDS there. M6 became two W=1 L=20 devices in series, which cut its part to 0.09 mV/V. The amplifier's tail went from two to six bias units and its folding sinks from four to eight strings a side, so the pair's gm roughly doubles while the folded current stays near 0.7 uA. Doubling the tail and the sinks together with the narrow sources lowered the DC gain and gave 54.7 dB. The crossing is now at 61.2 dB and ff at 3.0 V, 105 C and low resistors at 58.9 dB (M3 against M1 is 0.72 mV/V of its 1.08 mV/V), both on the schematic (`signoff sim signoff/bgr_crossings.toml psrr`). The locked corners went to 67.1 to 68.7 dB, the supply current at tt to 19.8 uA and the VREF sigma to 6.0 mV.
+
+## VREF dip on entering the test mode
+
+Entering the test mode took VREF down to 1.01 V at tt, and it stayed outside 1 % for 15 us (system bench, schematic). While off, the buffer held its local gate lines at the rails. On entry, its 24 sink gates of W=10 L=10 shared their charge with vbn, which fell from 0.91 to 0.47 V. vbpc then fell to about 0.04 V, as the bias start-up pulls it while vbn is low, and the core amplifier lost its bias for about 5 us. The buffer's gates now stay on the shared lines, and the buffer is switched off at its tail and sink sources, with an output switch inside its loop. On the extracted core VREF now dips to 1.184 V at tt and 1.172 V at ff_hot on entry and is back within 1 % after 2.6 and 3.2 us. Start-up settling rose from 21.2 to 33.6 us at ss_cold, because the buffer's gates now load the bias lines while they start.
+
+## Pin leakage of the first source-switched buffer
+
+With only the sources cut and the output on the pin, the clamp on the buffer's mirror gate drove 23 nA at tt into the pin through the a-side cascode, the shared sink source node and the b-side cascode. With one sink switch a side, junction leakage of the tail devices still gave 3.7 nA at ff_hot. The output switch, with the amplifier side held at vss while off, leaves 3 pA at tt.
+
+## Buffer current lost in small source switches
+
+Source switches of W=20 and W=10 (L=2) dropped about 10 mV, which comes straight off the VSG of the weakly inverted units. The buffer then drew 19.9 uA instead of 22.8 uA at tt, and the test-path error at ss_cold rose from 1.07 to 1.33 mV. Switches of W=150 and W=40 at L=0.5 drop about 1 mV.
+
+## Drain-side enable switches
+
+With the buffer's enable switches on the drain side, the tail cascodes went from saturation to triode at turn-off. The change in their gate charge moved vbpc up by 0.25 V and took VREF to 1.128 V on leaving the test mode. The switches were moved to the sources.
+
+## VREF dip on leaving the test mode (open)
+
+The frame that leaves the test mode clears chop together with tm. The return of the chopper to phase 0 alone took VREF to 1.154 V for 7.9 us at tt on the schematic with the first amplifier, while clearing tm alone moved it by 5 mV. vg jumps when the branch switches change over, so the cause is the overlap of chop_h and chop_hb at the branch switches in bgr_ea. With the larger tail the dip is 1.168 V at tt and 1.151 V at ff_hot, back within 1 % after 3.7 and 2.9 us (extracted core). A non-overlapping chop drive would remove it and is not built.
+
+## First DRC run of the drawn core
+
+KLayout's deck found the NPC of adjacent long gates 0.25 um apart (npc.2, 0.27 um), because each gate's NPC reached past its poly. It now stays 0.065 um inside each gate. The PSDM of the R1 to R3 array stopped 0.035 um short of its guard ring's (psdm.1) and now overlaps it. The li of the n-tap strip in the quad stopped 0.06 um short of the ring's li (li.3) and now overlaps it.
+
+## pnp metal frames
+
+Each pnp unit's met1 frame over its base and collector rings ended 0.16 um inside the kit cell, so neighbours at the 6.44 um pitch were 0.06 um apart (m1.2). The frames now run to the cell edge and merge.
+
+## Poly resistors near their guard rings
+
+With 0.36 um between the strips and the guard ring, as the kit's generator draws it, Magic's full rules flagged every strip (poly.9, 0.48 um from a poly resistor to diffusion). The gap is now 0.5 um.
+
+## Latch-up distance in the input quad
+
+The quad's 15 um fingers left the middle of each row more than 15 um from the n-tap ring (LU.3). An n-tap strip between the rows, joined to the ring, now serves both rows.
+
+## Thick-oxide well spacing
+
+The M6 group was first placed from an estimated width, and its n-well came 1.64 um from M3's, under Magic's 2.0 um (nwell.8). Its place is now computed from the device sizes.
+
+## Extracted core in the model bench
+
+On the extracted core the model bench stopped with two devices found for M3, because M1 to M3 are drawn as fingers, and Magic names either end of a channel first. The bench now merges transistors of one model on the same four nets, with the source taken as the end tied to the body, and follows M6's stack from either end. The model error at tt is 0.11 mV on the extracted core.

@@ -1,6 +1,6 @@
 # bgr_core layout
 
-bgr_core is one flat cell of 232.84 by 189.75 um, 44,181 um2 by the area figure of `signoff run signoff/bgr_core.toml`, against the 60,000 um2 that the core-area row allows. It is drawn at build time by a klayout.db script (`make layout`, which writes build/layout/bgr_core.gds). The kit's fixed pnp cell is copied in from the kit when the script runs. Every resistor is a straight strip, one strip a schematic unit, so Magic extracts the drawn length: l = 107.53 um for the R4 units and l = 36.7 um for the R1 to R3 units, as in the schematic.
+bgr_core is one flat cell of 232.84 by 194.75 um, 45,346 um2 by the area figure of `signoff run signoff/bgr_core.toml`, against the 60,000 um2 that the core-area row allows. It is drawn at build time by a klayout.db script (`make layout`, which writes build/layout/bgr_core.gds). The kit's fixed pnp cell is copied in from the kit when the script runs. Every resistor is a straight strip, one strip a schematic unit, so Magic extracts the drawn length: l = 107.53 um for the R4 units and l = 36.7 um for the R1 to R3 units, as in the schematic.
 
 ![bgr_core, drawn](bgr_core.png)
 
@@ -17,7 +17,8 @@ vdda, vss, vg, vref, vbe and vptat are labelled on met3 in the top cell, and tai
 | R4, three copies of 62 units (w=1) | interdigitated A B C C B A along the row, two shorted dummies at each end, each copy on its own link track above and below |
 | R1, R2 and R3, 3, 14 and 14 units (w=2) | one row mirrored about R1's centre unit, R1 also a quarter in from each end, R2 and R3 alternating, two dummies at each end |
 | Q1, eight Q2 units, Q3 | 5 x 5 grid, Q1 in the centre, Q2 around it, Q3 in the middle of the top of the dummy ring, the other fifteen shorted to vss |
-| M1, M2, M3 | same orientation, four fingers of W=10 L=2 each, a dummy finger at each end tied to the source, each in its own n-well on its source |
+| M1, M2, M3 | same orientation, eight fingers of W=15 L=2 each, a dummy finger at each end tied to the source, each in its own n-well on its source |
+| M6 | two gates of W=1 L=20 in series on one diffusion, beside its switch and clamp in one n-well on vdda |
 | xma and xmb | two rows of four W=15 L=20 fingers, A B B A above B A A B, in one n-well on tail, with an n-tap between the rows |
 | input chopper | the four switches on one diffusion beside the quad (rb, ga, qe1, gb, rb) |
 
@@ -25,6 +26,6 @@ The dummies have all their terminals on one net, so LVS drops them and the schem
 
 ## Checks and extraction
 
-`signoff run signoff/bgr_core.toml` passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 241 devices and 13 ports, the area row and the core's own row. That row sweeps vg on the extracted core alone, with the chopper in phase 0 and M6 on, and reads VREF where rb equals qe1. It gives 1.2156 to 1.2160 V over tt, ss_cold and ff_hot. The planted fault, which leaves out the right-hand side of the Q2 emitter ring, is caught by LVS.
+`signoff run signoff/bgr_core.toml` passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (netgen matches uniquely, with parallel fingers and series units merged and the shorted dummies dropped), the area row and the core's own row. That row sweeps vg on the extracted core alone, with the chopper in phase 0 and M6 on, and reads VREF where rb equals qe1. It gives 1.2144 to 1.2155 V over tt, ss_cold and ff_hot. The planted fault, which leaves out the right-hand side of the Q2 emitter ring, is caught by LVS.
 
-The extraction adds 1.33 pF of wiring and well capacitance in all. The largest part is 0.39 pF from tail to vss, the n-well of the input quad, and s1 to s3 carry about 26 fF each in their wells.
+The extraction adds 1.49 pF of wiring and well capacitance in all (the wiring figure of the same run). The largest part is 0.39 pF from tail to vss, the n-well of the input quad. s1 to s3 carry about 52 fF each to vss in their wells, and vg about 78 fF, mostly to the nodes of M1 to M3.

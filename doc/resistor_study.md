@@ -24,4 +24,4 @@ Every run with res_xhigh_po in R1 stopped or is doubtful. Five of the six runs s
 
 ## Choice
 
-We use res_generic_po for the three R4 copies and res_high_po for R1, R2 and R3. It is the only pair that the kit's model can judge, and it meets the specification's TC at the three locked corners with a wide margin. Its weakness is that the two materials spread independently, which the locked corners do not show. The crossing configuration (signoff/bgr_crossings.toml) stretches R1 alone to the opposite kit limit. There the TC reaches 53 to 151 ppm/C (see the failure log), and only the planned trim of R4 can hold it.
+We use res_generic_po for the three R4 copies and res_high_po for R1, R2 and R3. It is the only pair that the kit's model can judge, and it meets the specification's TC at the three locked corners with a wide margin. Its weakness is that the two materials spread independently, which the locked corners do not show. The spread configuration (signoff/bgr_spreads.toml) stretches R1 alone to the opposite kit limit. There the TC reaches 56 to 100 ppm/C (see the failure log and the pending list), and only the planned trim of R4 can hold it.
