@@ -274,9 +274,14 @@ def vccd_off_checks(table, final):
 # CHOPPER
 def chop_checks(vref):
     # vref[(unbalance, phase)]; the unbalance sinks extra current from dp, which lowers VREF in phase 0
-    check_valid("VREF", list(vref.values()))
+    # A reading outside the valid window is a failed chopper phase (a loop that lost its sign
+    # latches), and the shifts between such readings mean nothing.
+    low, high = VREF_VALID
+    problems = [f"VREF {value:.4f} V with unbalance {case} in phase {phase}, outside {low} to {high} V"
+                for (case, phase), value in sorted(vref.items()) if not low <= value <= high]
+    if problems:
+        return problems
     shift = {phase: vref[(1, phase)] - vref[(0, phase)] for phase in (0, 1)}
-    problems = []
     if shift[0] > -2e-3:
         problems.append(f"phase 0 moved by {shift[0] * 1e3:+.2f} mV, expected below -2 mV")
     if shift[1] < 2e-3:

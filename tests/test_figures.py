@@ -257,8 +257,17 @@ class Chop(unittest.TestCase):
     def test_dead_reference_fails(self):
         values = chop_values(-15e-3, 15e-3)
         values[(0, 0)] = 0.03
-        with self.assertRaises(figures.FigureError):
-            figures.chop_checks(values)
+        problems = figures.chop_checks(values)
+        self.assertEqual(len(problems), 1)
+        self.assertIn("phase 0", problems[0])
+
+    def test_latched_phase_counts_each_reading(self):
+        values = chop_values(-15e-3, 15e-3)
+        values[(0, 1)] = 0.77
+        values[(1, 1)] = 1.45
+        problems = figures.chop_checks(values)
+        self.assertEqual(len(problems), 2)
+        self.assertTrue(all("phase 1" in problem for problem in problems))
 
 
 class VccdOff(unittest.TestCase):
