@@ -314,31 +314,47 @@ class Bench:
         self.log.flush()
 
     def spice(self, name, body, outputs):
-        path = os.path.join(self.folder, name + ".sp")
+        return self.finish(self.start(name, body, outputs))
+
+    def start(self, name, body, outputs, own_folder=False):
+        """Write a deck and start ngspice on it. A deck in its own folder can run beside others,
+        since the tc deck names its output files itself."""
+        folder = os.path.join(self.folder, name) if own_folder else self.folder
+        os.makedirs(folder, exist_ok=True)
+        if own_folder:
+            shutil.copy(os.path.join(self.folder, ".spiceinit"), folder)
+        path = os.path.join(folder, name + ".sp")
         for output in outputs:
-            if os.path.exists(os.path.join(self.folder, output)):
-                os.remove(os.path.join(self.folder, output))
+            if os.path.exists(os.path.join(folder, output)):
+                os.remove(os.path.join(folder, output))
         with open(path, "w") as handle:
             handle.write(f"* bgr model bench: {name}\n.include {self.header}\n"
                          f".include {self.netlist_path}\n{body}\n.end\n")
-        started = time.time()
+        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        return {"name": name, "path": path, "folder": folder, "outputs": outputs, "process": process,
+                "started": time.time()}
+
+    def finish(self, run):
+        name, process = run["name"], run["process"]
         try:
-            run = subprocess.run(["ngspice", "-b", path], cwd=self.folder, capture_output=True,
-                                 text=True, timeout=SPICE_TIMEOUT_S)
+            output, _ = process.communicate(timeout=SPICE_TIMEOUT_S)
         except subprocess.TimeoutExpired:
+            process.kill()
+            process.communicate()
             raise BenchError(f"{name}: ngspice timed out")
-        with open(path[:-3] + ".log", "w") as handle:
-            handle.write(run.stdout + run.stderr)
-        self.note(f"{name}: ngspice {time.time() - started:.1f} s")
-        if run.returncode != 0:
-            raise BenchError(f"{name}: ngspice exited {run.returncode}")
+        with open(run["path"][:-3] + ".log", "w") as handle:
+            handle.write(output)
+        self.note(f"{name}: ngspice {time.time() - run['started']:.1f} s")
+        if process.returncode != 0:
+            raise BenchError(f"{name}: ngspice exited {process.returncode}")
         # A failed sweep leaves the previous plot in place, and wrdata would write that one.
-        for line in (run.stdout + run.stderr).splitlines():
+        for line in output.splitlines():
             text = line.strip().lower()
             failed = text.startswith(("error", "doanalyses:"))
             if failed or "aborted" in text or "interrupted" in text:
                 raise BenchError(f"{name}: {line.strip()}")
-        return [os.path.join(self.folder, output) for output in outputs]
+        return [os.path.join(run["folder"], output) for output in run["outputs"]]
 
     # BLOCK DECKS
 
@@ -736,6 +752,9 @@ wrdata bipolar.txt {vectors}
 
     def transistors(self, supply):
         """VREF over temperature from the transistors at one supply: (m6 on, m6 off or None)."""
+        return self.transistor_tables(self.start_transistors(supply))
+
+    def start_transistors(self, supply):
         name = "transistors" if supply == self.vdd else f"transistors_{supply:g}v"
         if self.development:
             lines = [f"vdda_src vdda_in 0 {supply}", "rdda vdda_in vdda 1"] + self.bias_lines() + [
@@ -750,25 +769,33 @@ set wr_vecnames
 dc temp -40 105 5
 wrdata tc_m6on.txt v(vref)
 .endc"""
-            path, = self.spice(name, body, ["tc_m6on.txt"])
-            table = fit.read_table(path, ["temp-sweep", "v(vref)"])
-            self.check_temps(table["temp-sweep"], "transistors")
+            run = self.start(name, body, ["tc_m6on.txt"], own_folder=True)
+        else:
+            deck = os.path.join(self.root, "benches", "tc.sp")
+            try:
+                with open(deck) as handle:
+                    text = handle.read()
+            except OSError:
+                raise BenchError("benches/tc.sp is missing")
+            if not has_subckt(self.netlist, "bgr_bias"):
+                raise BenchError("bgr_bias is not in the netlist")
+            # the tc bench's own deck, with its title line dropped
+            lines = [line for line in text.splitlines()[1:] if line.strip().lower() != ".end"]
+            outputs = ["tc_m6on.txt", "tc_m6off.txt"]
+            if supply != self.vdd:
+                lines = self.at_supply(lines, supply)
+                outputs.append("supply.txt")
+            run = self.start(name, "\n".join(lines), outputs, own_folder=True)
+        run["supply"] = supply
+        return run
+
+    def transistor_tables(self, run):
+        name, supply = run["name"], run["supply"]
+        paths = self.finish(run)
+        if self.development:
+            table = fit.read_table(paths[0], ["temp-sweep", "v(vref)"])
+            self.check_temps(table["temp-sweep"], name)
             return table["v(vref)"], None
-        deck = os.path.join(self.root, "benches", "tc.sp")
-        try:
-            with open(deck) as handle:
-                text = handle.read()
-        except OSError:
-            raise BenchError("benches/tc.sp is missing")
-        if not has_subckt(self.netlist, "bgr_bias"):
-            raise BenchError("bgr_bias is not in the netlist")
-        # the tc bench's own deck, with its title line dropped
-        lines = [line for line in text.splitlines()[1:] if line.strip().lower() != ".end"]
-        outputs = ["tc_m6on.txt", "tc_m6off.txt"]
-        if supply != self.vdd:
-            lines = self.at_supply(lines, supply)
-            outputs.append("supply.txt")
-        paths = self.spice(name, "\n".join(lines), outputs)
         tables = [fit.read_table(path, ["temp-sweep", "v(vref)"]) for path in paths[:2]]
         for table in tables:
             self.check_temps(table["temp-sweep"], name)
@@ -796,8 +823,12 @@ def main(argv=None):
     parser.add_argument("--development", action="store_true",
                         help="bgr_core and bgr_ea alone with bench-side ideal bias currents")
     args = parser.parse_args(argv)
+    sweeps = []
     try:
         bench = Bench(args.development)
+
+        # The transistor sweeps need no fit and take longest, so they run beside the block decks.
+        sweeps = [bench.start_transistors(supply) for supply in bench.supplies]
         resistors = bench.resistors()
         bipolar = bench.bipolar()
         fits = bench.characterise(bench.balance(resistors, bipolar))
@@ -806,7 +837,7 @@ def main(argv=None):
 
         # corner's supply
         temps, model_on = bench.model(parameters, bench.vdd)
-        transistor_on, transistor_off = bench.transistors(bench.vdd)
+        transistor_on, transistor_off = bench.transistor_tables(sweeps[0])
         error = fit.worst_error_mv(temps, model_on, TEMPS, transistor_on)
         bench.note("T model transistor: " + " ".join(
             f"{t:g}:{m:.6f}:{x:.6f}" for t, m, x in zip(TEMPS, model_on, transistor_on)))
@@ -817,9 +848,9 @@ def main(argv=None):
 
         # other ends of the supply range
         model_sweeps, transistor_sweeps = {}, {}
-        for supply in bench.supplies[1:]:
+        for supply, sweep in zip(bench.supplies[1:], sweeps[1:]):
             model_sweeps[supply] = bench.model(parameters, supply)
-            transistor_sweeps[supply] = (TEMPS, bench.transistors(supply)[0])
+            transistor_sweeps[supply] = (TEMPS, bench.transistor_tables(sweep)[0])
             bench.note(f"at {supply:g} V, T model transistor: " + " ".join(
                 f"{t:g}:{m:.6f}:{x:.6f}" for t, m, x
                 in zip(TEMPS, model_sweeps[supply][1], transistor_sweeps[supply][1])))
@@ -827,6 +858,10 @@ def main(argv=None):
         bench.note(f"supply error {supply_error:.4f} mV at {worst_supply:g} V")
         figures.append(("supply_error_mv", supply_error))
     except (BenchError, fit.FitError) as error:
+        for sweep in sweeps:
+            if sweep["process"].poll() is None:
+                sweep["process"].kill()
+                sweep["process"].communicate()
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
