@@ -50,20 +50,7 @@ def check_valid(name, values):
 
 
 def read_value(path):
-    try:
-        with open(path) as handle:
-            text = handle.read().split()
-    except OSError as error:
-        raise FigureError(f"{path}: {error.strerror}")
-    if len(text) != 1:
-        raise FigureError(f"{path}: expected one number")
-    try:
-        value = float(text[0])
-    except ValueError:
-        raise FigureError(f"{path}: not a number")
-    if math.isnan(value):
-        raise FigureError(f"{path}: nan")
-    return value
+    return read_values(path, 1)[0]
 
 
 def read_values(path, count):
@@ -73,7 +60,7 @@ def read_values(path, count):
     except OSError as error:
         raise FigureError(f"{path}: {error.strerror}")
     if len(text) != count:
-        raise FigureError(f"{path}: expected {count} numbers")
+        raise FigureError(f"{path}: expected {count} value(s), found {len(text)}")
     try:
         values = [float(field) for field in text]
     except ValueError:

@@ -102,19 +102,14 @@ def source_on_body(device):
 def merge_fingers(instances):
     """Transistors of one model on the same four nets become one Fingers device."""
     groups = {}
-    merged = []
     for device in instances:
-        if "fet" not in device.model:
-            merged.append(device)
-            continue
-        device = source_on_body(device)
-        key = (device.model, device.nodes[1], device.nodes[3], tuple(sorted(channel(device))))
-        if key not in groups:
-            groups[key] = []
-            merged.append(key)
-        groups[key].append(device)
-    return [groups[item][0] if len(groups.get(item, [])) == 1 else Fingers(groups[item])
-            if isinstance(item, tuple) else item for item in merged]
+        if "fet" in device.model:
+            device = source_on_body(device)
+            key = (device.model, device.nodes[1], device.nodes[3], tuple(sorted(channel(device))))
+        else:
+            key = id(device)
+        groups.setdefault(key, []).append(device)
+    return [group[0] if len(group) == 1 else Fingers(group) for group in groups.values()]
 
 
 def logical_lines(text):
@@ -750,11 +745,8 @@ wrdata bipolar.txt {vectors}
 
     # TRANSISTORS
 
-    def transistors(self, supply):
-        """VREF over temperature from the transistors at one supply: (m6 on, m6 off or None)."""
-        return self.transistor_tables(self.start_transistors(supply))
-
     def start_transistors(self, supply):
+        """Start the sweep of VREF over temperature from the transistors at one supply."""
         name = "transistors" if supply == self.vdd else f"transistors_{supply:g}v"
         if self.development:
             lines = [f"vdda_src vdda_in 0 {supply}", "rdda vdda_in vdda 1"] + self.bias_lines() + [
@@ -790,6 +782,7 @@ wrdata tc_m6on.txt v(vref)
         return run
 
     def transistor_tables(self, run):
+        """VREF of a started sweep, once it ends: (m6 on, m6 off or None)."""
         name, supply = run["name"], run["supply"]
         paths = self.finish(run)
         if self.development:
