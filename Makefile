@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build signoff check unit pending clean resistor-study spread-cells layout layout-png
+.PHONY: all build signoff check unit pending clean resistor-study spread-cells layout layout-png datasheet
 
 all: build
 
@@ -56,6 +56,27 @@ check: unit signoff
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# The curves come from signoff sim on the extracted core, one bench after another, two cores at most.
+# matplotlib is installed from PyPI into its own environment, since the build machine has no plotting library.
+PLOT_VENV := build/venv-plots
+PLOT_PYTHON := $(PLOT_VENV)/bin/python
+SIM_JOBS ?= 2
+
+$(PLOT_VENV)/installed:
+	rm -rf $(PLOT_VENV)
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_PYTHON) -m pip install --quiet matplotlib==3.11.2
+	touch $@
+
+datasheet: layout-png $(PLOT_VENV)/installed
+	signoff sim signoff/bgr.toml tc --corner tt,ss_cold,ff_hot -j $(SIM_JOBS)
+	@for bench in line psrr startup mismatch; do \
+		echo "signoff sim signoff/bgr.toml $$bench --corner tt -j $(SIM_JOBS)"; \
+		signoff sim signoff/bgr.toml $$bench --corner tt -j $(SIM_JOBS) || exit 1; \
+	done
+	$(PLOT_PYTHON) scripts/datasheet_plots.py build/signoff doc
 
 # STUDIES
 resistor-study:
