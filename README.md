@@ -79,7 +79,7 @@ Seven planted faults are each caught by the check they aim at: a Q2 unit left op
 
 `signoff run signoff/bgr_crossings.toml`, in the same `make check` and also on the extracted core, runs the tc, startup, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss: ss and ff at 3.0 V and 105 C with their own resistor corner, ff at 3.6 V and -40 C, and ss at 3.0 V and -40 C with low resistors. Every row holds there. PSRR is 60.7 dB at ss, 3.0 V and 105 C, where a project row asks for 60 dB, and 58.7 dB at ff, 3.0 V and 105 C. The lowest vg is 0.70 V and the longest settling 35.2 us.
 
-`signoff run signoff/bgr_spreads.toml` runs the same benches on the schematic with R1, R2 and R3 stretched alone to the opposite kit limit from R4, and with their ratio 10 % off either way. The 10 % cases hold (TC 23.3 and 25.8 ppm/C). The opposite kit limits do not: the TC reaches 94 to 100 ppm/C with R4 high and R1 low, where vg also falls to 0.31 V and the loop opens at ss, 3.0 V and 105 C (PSRR 12.9 dB), and 56 ppm/C with R4 low and R1 high. These rows are on the pending list (doc/failures.md, doc/resistor_study.md), with the parts not built yet: the datasheet, the resistor trim and the load-side chopper check.
+`signoff run signoff/bgr_spreads.toml` runs the same benches on the schematic with R1, R2 and R3 stretched alone to the opposite kit limit from R4, and with their ratio 10 % off either way. The 10 % cases hold (TC 23.3 and 25.8 ppm/C). The opposite kit limits do not: the TC reaches 94 to 100 ppm/C with R4 high and R1 low, where vg also falls to 0.31 V and the loop opens at ss, 3.0 V and 105 C (PSRR 12.9 dB), and 56 ppm/C with R4 low and R1 high. These rows are on the pending list (doc/failures.md, doc/resistor_study.md), with the parts not built yet: the production-test, spread and trim sections of the datasheet (doc/datasheet.md), the resistor trim and the load-side chopper check.
 
 ## Layout
 
@@ -94,7 +94,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 - `make signoff` runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending.
 - `make check` runs the unit tests of our own measurement and stimulus scripts and then `make signoff`. This is the test command that CI (.ci/run) calls.
 
-Other targets are `make layout` (the core's GDS), `make layout-png` (doc/bgr_core.png), `make resistor-study` (the R1 and R4 material study, doc/resistor_study.md) and `make cosim` (the register for ngspice's d_cosim). `make` builds the layout, the d_cosim register and the scaled cells of the spread runs. The layout script runs in the Python of `$PYTHON_EXE`, which must have the klayout module, and reads the kit's pnp from `$PDK_ROOT`.
+Other targets are `make layout` (the core's GDS), `make layout-png` (doc/bgr_core.png), `make datasheet` (the datasheet's curves, from `signoff sim` runs of the extracted core, drawn with matplotlib installed from PyPI into build/venv-plots), `make resistor-study` (the R1 and R4 material study, doc/resistor_study.md) and `make cosim` (the register for ngspice's d_cosim). `make` builds the layout, the d_cosim register and the scaled cells of the spread runs. The layout script runs in the Python of `$PYTHON_EXE`, which must have the klayout module, and reads the kit's pnp from `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -108,4 +108,4 @@ Other targets are `make layout` (the core's GDS), `make layout-png` (doc/bgr_cor
 | scripts | figure, model and flow scripts that the benches call |
 | signoff | configurations, locked limits and the pending list |
 | tests | unit tests, test cases and planted faults |
-| doc | design notes, review table and failure log |
+| doc | datasheet, design notes, review table and failure log |

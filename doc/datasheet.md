@@ -1,0 +1,177 @@
+# bgr bandgap reference
+
+bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog rail of a SKY130 optical-link receiver. It delivers VREF of about 1.215 V into 5 pF with no DC load, from 3.0 to 3.6 V and from -40 to 105 C, with a box-method drift of about 6 ppm/C. VREF biases the TIA and the offset DAC of the limiting amplifier. A serial test-access register on the 1.8 V logic supply selects a production test mode that exposes the first-order curve, routes internal nodes to a buffered test pin and chops the error amplifier. Every figure in this datasheet is untrimmed.
+
+## Description
+
+```
+ vdda ──┬───────────────┬───────────────────────┬─────────────┐
+   ┌────┴─────┐ vbp vbpc vbn vbnc  ┌────────────┴──┐     ┌────┴────┐
+   │ bgr_bias ├───────────────────►│    bgr_ea     │     │ bgr_buf ├──► test (20 pF, 10 MOhm)
+   └──────────┘                    └──┬─────────▲──┘     └────▲────┘
+                                   vg │         │ dp dn tail  │
+   ┌──────────────────────────────────▼─────────┴──┐     ┌────┴────┐
+   │ bgr_core (drawn)                               ├────►│ bgr_mux │
+   │ M1..M3 with R4, Q1:Q2 = 1:8, R1 R2 R3, M6,     │     └─────────┘
+   │ input pair and input chopper                   │  vref vbe vptat
+   └───────────────────┬────────────────────────────┘
+                       └──► vref (5 pF)
+ sclk sdi sen rst_n ──► bgr_tar (vccd) ──► 6 x bgr_ls ──► tm sel_* m6off chop (vdda)
+```
+
+Three matched PMOS sources M1 to M3 share the gate vg of the error amplifier. M1 feeds Q1, and M2 feeds R1 in series with Q2, which has eight times the emitter area. The amplifier holds the top of R1 at the emitter of Q1, so every branch carries VT ln 8 / R1. M3 drives the output string from vref through R2 to vptat and through R3 to vbe, the emitter of Q3. VREF is the sum of VBE and the PTAT drop across R2 and R3.
+
+Each source has its own copy of R4 (res_generic_po, about 320 kOhm) in its source lead. This degeneration raises the output resistance of M1 to M3 by 1 + gm R4, so they need no cascode, and it divides their threshold mismatch by the drop of about 1 V across R4 rather than by their overdrive. Each source sits in its own n-well on its source node, so the drop adds no body effect. R1 to R3 are res_high_po. Because res_generic_po has the larger temperature coefficient (+892 against +514 ppm/K in the kit's models), the drop I R4 rises faster than temperature and forms a PTAT-squared node at the source of M3.
+
+M6, two W=1 L=20 thick-oxide PMOS in series, has its gate on that node and its source on vdda. It stays off until I R4 passes its threshold above room temperature, and above that knee it injects a current into vptat. The current flows through R3 and Q3 only and lifts the hot end of the first-order curve. With M6 off the box TC is 42 to 46 ppm/C, and with M6 on it is about 6 ppm/C.
+
+The error amplifier is a folded cascode with a PMOS input pair, because its inputs sit at VBE. Its compensation capacitor returns from vg to vdda, so the sources see no supply ripple above the loop's bandwidth. The input pair and its chopper switches are drawn in bgr_core beside the bipolars. The chopper swaps the pair's inputs and, at the same time, the folded branches, so the loop stays negative in both phases and VREF moves by twice the amplifier's output-referred offset. bgr_ea also holds the start-up of the core loop, which pulls vg low until the core carries current.
+
+bgr_bias is a self-biased cascode reference that feeds bgr_ea and bgr_buf. The test path is a 3:1 transmission-gate mux (bgr_mux) onto vref, vbe and vptat, followed by a PMOS-input folded-cascode buffer in unity gain (bgr_buf) that drives the test pin. The buffer is powered only in test mode, and its output is high impedance otherwise. Six level shifters (bgr_ls) take the register's decoded outputs to vdda, and each gives its normal-mode level while vccd is absent.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vdda | supply | 3.0 to 3.6 V | analog supply |
+| vccd | supply | 1.62 to 1.98 V | logic supply |
+| vss | ground | | single ground of both domains |
+| vref | output | vdda | reference, 5 pF, no DC load |
+| test | output | vdda | buffered test node, 20 pF and 10 MOhm, high impedance when tm is 0 |
+| sclk | input | vccd | shift clock, rising edge active |
+| sdi | input | vccd | serial data in |
+| sen | input | vccd | shift enable |
+| rst_n | input | vccd | asynchronous reset, active low |
+| sdo | output | vccd | serial data out, bit 15 of the shift register |
+
+The system's power-on and brown-out reset must hold rst_n low whenever vccd is below 1.62 V, because the register's flip-flops return from a supply dip in a random state.
+
+## Register
+
+The test-access register is a 16-bit shift register with a shadow register, timed for a 20 MHz sclk. A frame is shifted MSB first while sen is high. A rising sclk with sen low ends the frame and loads the shadow register only if exactly 16 bits were shifted, so a short or long frame is dropped. One sclk with sen low before the first frame clears any earlier aborted frame. The frame rules are given in full in the note Test-access register, section Frames.
+
+| Bits | Field | Reset | Function |
+|---|---|---|---|
+| 0 | tm | 0 | test mode, powers bgr_buf and enables bgr_mux. While tm is 0 every other field has no effect. |
+| 2:1 | sel | 00 | tapped node, 00 vref, 01 vbe, 10 vptat, 11 vref |
+| 3 | m6off | 0 | correction current off |
+| 4 | chop | 0 | chopper phase |
+| 7:5 | reserved | 000 | no effect |
+| 15:8 | trim | 0x00 | resistor trim, not written yet (see Trim). The bits have no effect. |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdda | 3.0 | 3.3 | 3.6 | V |
+| vccd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 105 | C |
+| Load on vref | | 5 | | pF |
+| Load on test | | 20 pF and 10 MOhm | | |
+
+## Electrical characteristics
+
+The figures come from `signoff run` on the extracted core (capacitance only) with the schematic of every other cell, at the three locked corners, except the line regulation, which comes from `make datasheet` on the same netlists. tt is tt process at 3.3 V and 27 C, ss_cold is ss at 3.0 V, -40 C and high resistors, and ff_hot is ff at 3.6 V, 105 C and low resistors. Typ is the tt figure, and min and max are taken over the three corners unless the conditions say otherwise. Where the run recorded only the worst corner, that figure stands alone in the min or max column with its corner in parentheses. The run column names the configuration of `signoff run` and its row, or the make target and bench. The limits are the specification's, except those marked as the project's own.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Run | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| VREF | normal mode | 1.2143 | 1.2153 | 1.2155 | 1.17 to 1.25 at tt, 1.14 to 1.28 | V | bgr.toml, vref_typ and vref | extracted core |
+| Box TC | -40 to 105 C, M6 on | | 6.1 | 6.1 (tt) | 25 max at tt (15 stretch), 40 max | ppm/C | bgr.toml, tc_typ and tc | extracted core |
+| Box TC, M6 off | -40 to 105 C | 42.6 | | 45.6 | recorded, no limit | ppm/C | bgr.toml, tc bench | extracted core |
+| Line regulation | tt, 3.0 to 3.6 V, at -40, 27 and 105 C | 0.15 | 0.25 | 0.58 | recorded, no limit | mV/V | `make datasheet`, line bench | extracted core |
+| PSRR | DC to 1 kHz, worst in band | 65.9 (ff_hot) | | | 50 min | dB | bgr.toml, psrr | extracted core |
+| VREF sigma | 30 mismatch samples at tt | | 7.4 | | 15 max | mV | bgr.toml, vref_sigma | extracted core |
+| VREF sigma, mean of both chopper phases | 30 mismatch samples at tt | | 1.58 | | 5 max (project) | mV | bgr.toml, vref_sigma_chopped | extracted core |
+| Settling | 10 us vdda ramp, to within 1 % | | | 33.6 (ss_cold) | 50 max | us | bgr.toml, settling | extracted core |
+| VREF after a slow start | 1 ms vdda ramp | 1.2143 | | 1.2155 | 1.14 to 1.28 | V | bgr.toml, startup_slow | extracted core |
+| Test-access sequence | whole circuit with the register in d_cosim, modes that misbehave | | 0 | 0 | 0 | | bgr.toml, function | extracted core |
+| Start-up without vccd | vdda ramped, vccd at 0 V, failed checks | | 0 | 0 | 0 (project) | | bgr.toml, vccd_absent | extracted core |
+| Supply current | tt, test mode off | | 19.8 | | 40 max at tt | uA | bgr.toml, supply_current | extracted core |
+| Output noise | 1 kHz, estimate from .noise | | | 1.37 (ff_hot) | 2 max (stretch) | uV/rtHz | bgr.toml, noise | extracted core |
+| Loop phase margin | both chopper phases | 81.9 (tt) | | | 45 min | deg | bgr.toml, loop_stability | extracted core |
+| Lowest vg | -40 to 105 C | 0.74 (ss_cold) | | | recorded, no limit | V | bgr.toml, tc bench | extracted core |
+| Test buffer phase margin | 20 pF and 10 MOhm | 71.0 (ff_hot) | | | 45 min | deg | bgr.toml, buffer_stability | extracted core |
+| Test-path error | every tap, no mismatch | | | 1.08 (ss_cold) | 3 max | mV | bgr.toml, test_path | extracted core |
+| Model against transistors | -40 to 105 C, corner supply | | | 0.16 (ss_cold) | 2 max | mV | bgr.toml, model | model against extracted core |
+| Model against transistors | -40 to 105 C, other end of 3.0 to 3.6 V, tt | | 0.23 | | 2 max (project) | mV | bgr.toml, model_supply | model against extracted core |
+| Register setup slack | routed, worst of slow and fast corners, 5 % derate | 30.4 | | | 0 min | ns | bgr.toml, logic_setup | routed register |
+| Register hold slack | routed, worst of slow and fast corners, 5 % derate | 0.10 | | | 0 min | ns | bgr.toml, logic_hold | routed register |
+
+The line regulation is the change of VREF between 3.0 and 3.6 V divided by 0.6 V, computed by scripts/datasheet_plots.py from the line bench. `signoff run signoff/bgr_crossings.toml` runs the tc, startup, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss, also on the extracted core. Every row holds there. PSRR falls to 60.7 dB at ss, 3.0 V and 105 C with high resistors, and to 58.7 dB at ff, 3.0 V and 105 C with low resistors. The lowest vg there is 0.70 V and the longest settling 35.2 us.
+
+The kit's corners move res_generic_po and res_high_po together. With R1 to R3 stretched alone to the opposite kit limit from R4 (`signoff run signoff/bgr_spreads.toml`, schematic), the box TC reaches 94 to 100 ppm/C with R4 high and R1 low, where vg also falls to 0.31 V and the loop opens at ss, 3.0 V and 105 C (PSRR 12.9 dB). With R4 low and R1 high it is 56 ppm/C. These rows are not met and stand on the project's pending list until the resistor trim is built.
+
+## Test modes
+
+In normal mode (tm = 0) the buffer is off, the test pin is released and every other field of the register is ignored. A tester enters a test mode by writing a word with tm set. The words below cover the usual steps.
+
+| Word | Mode | Test pin |
+|---|---|---|
+| 0x0000 | normal | released |
+| 0x0001 | test mode, VREF tapped | VREF |
+| 0x0003 | VBE tapped | VBE of Q3 |
+| 0x0005 | VPTAT tapped | vptat |
+| 0x0009 | M6 off, VREF tapped | VREF without the correction |
+| 0x0011 | chopper phase 1, VREF tapped | VREF with the amplifier's offset reversed |
+
+The three taps separate a curvature fault from an amplifier fault. VREF minus VPTAT is the drop across R2, the first-order PTAT term, and VPTAT minus VBE carries the correction current through R3. The test path reads each tap within 3 mV at every corner.
+
+The m6off step is read at a hot insertion, 85 C or above, where M6 carries its whole correction. The tc curves (Figure 1) give a step of 4.3 to 5.1 mV at 85 C and 6.8 to 7.8 mV at 105 C over the three corners, and under 0.4 mV at 25 C. The system bench requires a step of 2 to 20 mV at ff_hot (105 C) and under 2 mV at 27 C and below. A step of several millivolts at room temperature shows a knee that has moved far below its place.
+
+The chopper step is VREF in phase 1 minus VREF in phase 0. Half of it is the amplifier's offset referred to VREF. The mean of the two phases has a sigma of 1.58 mV over the mismatch samples, against 7.4 mV in phase 0 alone.
+
+VREF moves after each mode change, and a tester must wait this out before reading. The figures below come from the system bench of `signoff run signoff/bgr.toml` on the extracted core.
+
+| Mode change | Lowest VREF (tt / ss_cold / ff_hot) | Back within 1 % after |
+|---|---|---|
+| Start-up (highest VREF) | 1.350 / 1.355 / 1.324 V | |
+| Test mode on, VREF tapped | 1.184 / 1.191 / 1.172 V | 3.2 us at most |
+| VBE tapped | 1.178 / 1.186 / 1.175 V | 0.75 us at most |
+| M6 off, chopper phase 1, VPTAT tapped | 1.200 V or more | 0.05 us at most |
+| Test mode off, chopper back to phase 0 | 1.168 / 1.175 / 1.151 V | 4.5 us at most |
+
+The dip on leaving the test mode comes from the overlap of the chop lines at the amplifier's branch switches. A non-overlapping chop drive would remove it and is not built.
+
+### Production test
+
+Not written yet.
+
+## Spread, untrimmed and trimmed
+
+Not written yet. The process Monte Carlo that this section will report has not been run.
+
+## Trim
+
+Not written yet. The resistor trim on bits 15:8 is not built.
+
+## Typical curves
+
+The curves are made by `make datasheet`. It runs `signoff sim signoff/bgr.toml` for each bench below, on the extracted core with the schematic of every other cell, and scripts/datasheet_plots.py draws them from the run folders. The figures quoted in the captions are those printed by the same runs.
+
+![VREF against temperature](vref_temperature.png)
+
+Figure 1. VREF against temperature from -40 to 105 C at tt, ss_cold and ff_hot, with M6 on and off. From `signoff sim signoff/bgr.toml tc --corner tt,ss_cold,ff_hot`, extracted core. The box TC is 6.08, 5.11 and 5.91 ppm/C with M6 on and 44.5, 45.6 and 42.6 ppm/C with M6 off, at tt, ss_cold and ff_hot. M6 adds 4.33, 5.06 and 4.54 mV at 85 C.
+
+![VREF against supply](vref_supply.png)
+
+Figure 2. VREF against vdda from 3.0 to 3.6 V at tt, at -40, 27 and 105 C. From `signoff sim signoff/bgr.toml line --corner tt`, extracted core. The slope is 0.15, 0.25 and 0.58 mV/V.
+
+![PSRR against frequency](psrr.png)
+
+Figure 3. PSRR of VREF against frequency at tt, with the specification's limit from DC to 1 kHz. From `signoff sim signoff/bgr.toml psrr --corner tt`, extracted core. The worst value from DC to 1 kHz is 67.1 dB.
+
+![VREF after a 10 us supply ramp](startup.png)
+
+Figure 4. VREF after a 10 us vdda ramp that starts at 1 us, at tt, with the 1 % band about the final value (1.2153 V) and the mark 50 us after the end of the ramp. From `signoff sim signoff/bgr.toml startup --corner tt`, extracted core. VREF stays within the band 29.6 us after the ramp.
+
+![VREF over 30 mismatch samples](vref_mismatch.png)
+
+Figure 5. VREF over the 30 fixed-seed mismatch samples at tt, in both chopper phases, in 2 mV bins. From `signoff sim signoff/bgr.toml mismatch --corner tt`, extracted core. The sigma is 7.43 mV in phase 0, and 1.58 mV for the mean of the two phases.
+
+## Layout
+
+bgr_core is drawn by a klayout.db script as one flat cell of 232.84 by 194.75 um (45,346 um2). R4's three copies fill the top of the cell. M1 to M3 and M6 form a middle row, and the bottom row holds the input quad with its chopper switches, the R1 to R3 array and the 5 by 5 pnp array with Q1 in its centre. `signoff run signoff/bgr_core.toml` finds zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match. The floor plan and the matching are described in the note bgr_core layout.
+
+![bgr_core, drawn](bgr_core.png)
+
+Figure 6. The drawn core, made by `make layout-png` from the GDS that `make layout` writes.
