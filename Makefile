@@ -30,9 +30,9 @@ spread-cells:
 	sed -e 's/res_generic_po w=1 l=107.53$$/res_generic_po w=1 l={107.53*r4scale}/' \
 		-e 's/res_high_po w=2 l=36.7$$/res_high_po w=2 l={36.7*r1scale}/' \
 		cells/bgr_core.spice > build/spreads/bgr_core.spice
-	@test "$$(grep -c 'r4scale' build/spreads/bgr_core.spice)" -eq 186 && \
+	@test "$$(grep -c 'r4scale' build/spreads/bgr_core.spice)" -eq 231 && \
 		test "$$(grep -c 'r1scale' build/spreads/bgr_core.spice)" -eq 31 && \
-		test "$$(grep -c '^x.*res_' build/spreads/bgr_core.spice)" -eq 217 || \
+		test "$$(grep -c '^x.*res_' build/spreads/bgr_core.spice)" -eq 262 || \
 		{ echo "spread-cells: bgr_core's R1 to R4 no longer match the scaling" >&2; exit 1; }
 
 # SIGN-OFF

@@ -17,7 +17,7 @@ xdrive vccd 0 tm sel_vref sel_vbe sel_vptat m6off chop
 csdo sdo 0 1p
 
 * MACRO
-xdut vdda vccd 0 vref test y_tm y_sel_vref y_sel_vbe y_sel_vptat y_m6off y_chop bgr_analog
+xdut vdda vccd 0 vref test y_tm y_sel_vref y_sel_vbe y_sel_vptat y_m6off y_chop 0 0 0 0 0 bgr_analog
 
 * LOADS
 * vpin reads the current that the macro drives into the pin load

@@ -1,11 +1,11 @@
 * bgr_analog
-.subckt bgr_analog vdda vccd vss vref test tm sel_vref sel_vbe sel_vptat m6off chop
+.subckt bgr_analog vdda vccd vss vref test tm sel_vref sel_vbe sel_vptat m6off chop trim0 trim1 trim2 trim3 trim4
 
 * BIAS
 xbias vdda vss vbp vbpc vbn vbnc bgr_bias
 
 * CORE AND AMPLIFIER
-xcore vdda vss vg tail dp dn vref vbe vptat m6off_h m6off_hb chop_h chop_hb bgr_core
+xcore vdda vss vg tail dp dn vref vbe vptat m6off_h m6off_hb chop_h chop_hb trim0_h trim1_h trim2_h trim3_h trim4_hb bgr_core
 xea vdda vss vbp vbpc vbn vbnc tail dp dn vg chop_h chop_hb bgr_ea
 
 * TEST PATH
@@ -19,6 +19,11 @@ xls_sel_vbe vdda vccd vss sel_vbe sel_vbe_h sel_vbe_hb bgr_ls
 xls_sel_vptat vdda vccd vss sel_vptat sel_vptat_h sel_vptat_hb bgr_ls
 xls_m6off vdda vccd vss m6off m6off_h m6off_hb bgr_ls
 xls_chop vdda vccd vss chop chop_h chop_hb bgr_ls
+xls_trim0 vdda vccd vss trim0 trim0_h trim0_hb bgr_ls
+xls_trim1 vdda vccd vss trim1 trim1_h trim1_hb bgr_ls
+xls_trim2 vdda vccd vss trim2 trim2_h trim2_hb bgr_ls
+xls_trim3 vdda vccd vss trim3 trim3_h trim3_hb bgr_ls
+xls_trim4 vdda vccd vss trim4 trim4_h trim4_hb bgr_ls
 
 * WIRE LOADS
 cw_vbp vbp vss 10f
@@ -38,4 +43,14 @@ cw_m6off_h m6off_h vss 10f
 cw_m6off_hb m6off_hb vss 10f
 cw_chop_h chop_h vss 10f
 cw_chop_hb chop_hb vss 10f
+cw_trim0_h trim0_h vss 10f
+cw_trim0_hb trim0_hb vss 10f
+cw_trim1_h trim1_h vss 10f
+cw_trim1_hb trim1_hb vss 10f
+cw_trim2_h trim2_h vss 10f
+cw_trim2_hb trim2_hb vss 10f
+cw_trim3_h trim3_h vss 10f
+cw_trim3_hb trim3_hb vss 10f
+cw_trim4_h trim4_h vss 10f
+cw_trim4_hb trim4_hb vss 10f
 .ends bgr_analog

@@ -1,10 +1,12 @@
 * bgr_core
-.subckt bgr_core vdda vss vg tail dp dn vref vbe vptat m6off m6offb chop chopb
+.subckt bgr_core vdda vss vg tail dp dn vref vbe vptat m6off m6offb chop chopb trim0 trim1 trim2 trim3 trim4b
 
 * SOURCE DEGENERATION R4
 * res_generic_po, 320k a copy sets I R4 near 0.96 V at 27 C (knee of M6)
 * W = 1 keeps the 12 % um mismatch to 0.15 % a copy
-* 62 straight units of 107.53 (6666.9 um) a copy, drawn unit for unit, since a bent strip reads longer
+* straight units of 107.53, drawn unit for unit, since a bent strip reads longer
+* 77 units a copy: from vdda a 16-unit segment, the 8, 4, 2 and 1-unit trim
+* segments, then 46 fixed units. Code 0 leaves 62 units in the path.
 xr4a_1 vdda r4a1 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4a_2 r4a1 r4a2 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4a_3 r4a2 r4a3 sky130_fd_pr__res_generic_po w=1 l=107.53
@@ -66,7 +68,22 @@ xr4a_58 r4a57 r4a58 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4a_59 r4a58 r4a59 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4a_60 r4a59 r4a60 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4a_61 r4a60 r4a61 sky130_fd_pr__res_generic_po w=1 l=107.53
-xr4a_62 r4a61 s1 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_62 r4a61 r4a62 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_63 r4a62 r4a63 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_64 r4a63 r4a64 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_65 r4a64 r4a65 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_66 r4a65 r4a66 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_67 r4a66 r4a67 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_68 r4a67 r4a68 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_69 r4a68 r4a69 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_70 r4a69 r4a70 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_71 r4a70 r4a71 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_72 r4a71 r4a72 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_73 r4a72 r4a73 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_74 r4a73 r4a74 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_75 r4a74 r4a75 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_76 r4a75 r4a76 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4a_77 r4a76 s1 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4b_1 vdda r4b1 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4b_2 r4b1 r4b2 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4b_3 r4b2 r4b3 sky130_fd_pr__res_generic_po w=1 l=107.53
@@ -128,7 +145,22 @@ xr4b_58 r4b57 r4b58 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4b_59 r4b58 r4b59 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4b_60 r4b59 r4b60 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4b_61 r4b60 r4b61 sky130_fd_pr__res_generic_po w=1 l=107.53
-xr4b_62 r4b61 s2 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_62 r4b61 r4b62 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_63 r4b62 r4b63 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_64 r4b63 r4b64 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_65 r4b64 r4b65 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_66 r4b65 r4b66 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_67 r4b66 r4b67 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_68 r4b67 r4b68 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_69 r4b68 r4b69 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_70 r4b69 r4b70 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_71 r4b70 r4b71 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_72 r4b71 r4b72 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_73 r4b72 r4b73 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_74 r4b73 r4b74 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_75 r4b74 r4b75 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_76 r4b75 r4b76 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4b_77 r4b76 s2 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4c_1 vdda r4c1 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4c_2 r4c1 r4c2 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4c_3 r4c2 r4c3 sky130_fd_pr__res_generic_po w=1 l=107.53
@@ -190,7 +222,43 @@ xr4c_58 r4c57 r4c58 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4c_59 r4c58 r4c59 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4c_60 r4c59 r4c60 sky130_fd_pr__res_generic_po w=1 l=107.53
 xr4c_61 r4c60 r4c61 sky130_fd_pr__res_generic_po w=1 l=107.53
-xr4c_62 r4c61 s3 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_62 r4c61 r4c62 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_63 r4c62 r4c63 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_64 r4c63 r4c64 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_65 r4c64 r4c65 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_66 r4c65 r4c66 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_67 r4c66 r4c67 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_68 r4c67 r4c68 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_69 r4c68 r4c69 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_70 r4c69 r4c70 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_71 r4c70 r4c71 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_72 r4c71 r4c72 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_73 r4c72 r4c73 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_74 r4c73 r4c74 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_75 r4c74 r4c75 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_76 r4c75 r4c76 sky130_fd_pr__res_generic_po w=1 l=107.53
+xr4c_77 r4c76 s3 sky130_fd_pr__res_generic_po w=1 l=107.53
+
+* KNEE TRIM
+* The segment switches sit at the vdda end, so each sees VSG of 2.5 V or more.
+* W=20 L=0.5 gives 360 ohm at 27 C (6.6 % of a unit); the four on at code 0
+* add 0.4 % to R4. trim4b bypasses the 16-unit segment when bit 4 is set, the
+* others insert their segment when their bit is set.
+xtsa16 r4a16 trim4b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtsa8 r4a24 trim3 r4a16 vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtsa4 r4a28 trim2 r4a24 vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtsa2 r4a30 trim1 r4a28 vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtsa1 r4a31 trim0 r4a30 vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtsb16 r4b16 trim4b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtsb8 r4b24 trim3 r4b16 vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtsb4 r4b28 trim2 r4b24 vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtsb2 r4b30 trim1 r4b28 vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtsb1 r4b31 trim0 r4b30 vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtsc16 r4c16 trim4b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtsc8 r4c24 trim3 r4c16 vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtsc4 r4c28 trim2 r4c24 vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtsc2 r4c30 trim1 r4c28 vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtsc1 r4c31 trim0 r4c30 vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * CURRENT SOURCES
 * own n-wells on the source nodes, so no body effect from the R4 drop

@@ -751,7 +751,7 @@ wrdata bipolar.txt {vectors}
         if self.development:
             lines = [f"vdda_src vdda_in 0 {supply}", "rdda vdda_in vdda 1"] + self.bias_lines() + [
                 "vm6 m6off 0 0", f"vm6b m6offb 0 {supply}", "vch chop 0 0", f"vchb chopb 0 {supply}",
-                "xcore vdda 0 vg tail dp dn vref vbe vptat m6off m6offb chop chopb bgr_core",
+                "xcore vdda 0 vg tail dp dn vref vbe vptat m6off m6offb chop chopb 0 0 0 0 vdda bgr_core",
                 "xea vdda 0 vbp vbpc vbn vbnc tail dp dn vg chop chopb bgr_ea",
                 "cref vref 0 5p"]
             body = "\n".join(lines) + """

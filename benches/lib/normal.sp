@@ -21,7 +21,23 @@ rm6 m6_in m6off 1k
 vch ch_in 0 {chopon*vccd}
 rch ch_in chop 1k
 
-xdut vdda vccd 0 vref test tm sel_vref sel_vbe sel_vptat m6off chop bgr_analog
+
+* TRIM
+* trimcode is the knee code, -16 to 15, written to the shifters' inputs in two's complement
+.param trimcode=0
+.param trimword={trimcode < 0 ? trimcode + 32 : trimcode}
+vt0 t0_in 0 {(floor(trimword/1) - 2*floor(trimword/2))*vccd}
+vt1 t1_in 0 {(floor(trimword/2) - 2*floor(trimword/4))*vccd}
+vt2 t2_in 0 {(floor(trimword/4) - 2*floor(trimword/8))*vccd}
+vt3 t3_in 0 {(floor(trimword/8) - 2*floor(trimword/16))*vccd}
+vt4 t4_in 0 {(floor(trimword/16) - 2*floor(trimword/32))*vccd}
+rt0 t0_in trim0 1k
+rt1 t1_in trim1 1k
+rt2 t2_in trim2 1k
+rt3 t3_in trim3 1k
+rt4 t4_in trim4 1k
+
+xdut vdda vccd 0 vref test tm sel_vref sel_vbe sel_vptat m6off chop trim0 trim1 trim2 trim3 trim4 bgr_analog
 
 * LOADS
 cref vref 0 5p
