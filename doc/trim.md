@@ -1,0 +1,41 @@
+# Resistor trim
+
+## Spread without trim
+
+The knee of the correction sits where I R4, about VT ln 8 (R4/R1), reaches the threshold of M6. R4 is res_generic_po and R1 is res_high_po, whose sheets move independently (2.5 % and 3.5 % sigma in the kit's statistics), so the knee moves with R4/R1 and with M6's threshold. The first-order slope, seen with M6 off, moves with three further sources: the amplifier's offset (part of which is PTAT, from the sink and load mismatch referred through a pair in weak inversion), the ratio of R2+R3 to R1 and of the R4 copies, and the mismatch of Q1 against Q2. In the kit's pnp model the IS mismatch also scales XTI, so a 0.2 % IS mismatch of Q1 against the eight units of Q2 tilts delta VBE by about 1 uV/K, and the core multiplies that by about 10.
+
+The Monte Carlo draws the kit's process statistics (global) and its mismatch together, with 40 fixed seeds at tt, 3.3 V, on the extracted core. The kit's own process section does not move the sheet resistances, so the draws are made by scripts/process_mc.py (see the datasheet's spread section). The one-source runs use the same seeds with only one group of process parameters and matching constants left in.
+
+| Sources (40 samples, tt, 3.3 V, extracted core) | TC mean | TC sigma | TC max | over 25 ppm/C | over 40 ppm/C | VREF sigma | slope sigma, M6 off |
+|---|---|---|---|---|---|---|---|
+| all | 14.8 | 10.1 | 43.3 | 6 | 2 | 8.97 mV | 15.9 uV/K |
+| MOS only (offset) | 7.3 | 2.5 | 15.0 | 0 | 0 | 8.75 mV | 6.9 uV/K |
+| resistors only | 11.5 | 5.6 | 27.7 | 1 | 0 | 1.92 mV | 6.3 uV/K |
+| bipolars only | 12.1 | 6.0 | 27.6 | 2 | 0 | 1.36 mV | 13.7 uV/K |
+
+TC figures are box-method, -40 to 105 C, in ppm/C. The amplifier's offset dominates the spread of VREF. The spread of the drift comes from the resistors (through the knee) and the bipolars (through the slope) in equal parts, and the offset adds less.
+
+## What is trimmed
+
+Only the knee is trimmed, by R4. A second trim of the slope (R2 against R1) was considered and left out, because no reading at one temperature predicts the slope. In the Monte Carlo above, the slope with M6 off correlates with the chop step by 0.39, and with the chopped mean of VREF at 85 C by 0.62, so a trim set from either would add as much error as it removes. The m6off step at 85 C correlates with R4/R1 by 0.89.
+
+- All three copies of R4 are trimmed alike, since the source node of each copy follows vg and only the copy in M2's lead sets I R4. The copies keep their match.
+- The code is 5 bits in two's complement, in bits 12:8 of the register. One LSB is one R4 unit (107.53 um of res_generic_po, 1.61 % of R4), so the range is -16 to +15 units, -26 % to +24 %. The Monte Carlo needs -12 % to +8 % for the procedure's codes. The opposite kit spreads need -25 % (R4 high, R1 low), which the range covers, and +34 % (R4 low, R1 high), which it does not: a 6-bit range would cost 46 more units, about 6000 um2, and take the core past 60000 um2.
+- Each copy is a chain from vdda: a 16-unit segment, then segments of 8, 4, 2 and 1 unit, then 46 fixed units down to the source node, 77 units in all. A PMOS switch (pfet_g5v0d10v5, W=20, L=0.5, n-well on vdda) bypasses each segment. The switches for bits 0 to 3 are on while their bit is 0, the 16-unit switch is on while bit 4 is 1. Code 0 therefore gives 62 units with four switches on in series (360 Ohm each at 27 C, 0.4 % of R4), which the binding rows judge.
+- Five more bgr_ls shifters carry the bits to vdda. A shifter gives its normal-mode level while vccd is absent, which is code 0.
+- Bits 15:13 are stored and have no effect.
+
+## Procedure
+
+The trim is set once, at a hot insertion of 85 C, at 3.3 V, from the test pin (tm = 1, sel = vref, chop = 0). It needs no reading of the temperature beyond the handler's.
+
+1. Write trim = 0 with m6off = 1 and read the pin (V_off).
+2. Search the code by bisection, from -16 to +15. For each trial code, write it with m6off = 0, read the pin (V_on) and form the step V_on - V_off. A step below the target raises the code, a step above lowers it. Five trials fix the code.
+3. Of the last two codes, keep the one whose step lies nearer the target.
+4. Write the code with tm = 0. The system writes the same code after every power-up.
+
+The target is the step of the typical design at code 0 at 85 C, 4.43 mV. The chop step is read at the same insertion as the amplifier screen, and it does not enter the code.
+
+## Expected result
+
+With R4 scaled continuously in the same 40 samples, the procedure gives a box TC of 12.6 ppm/C mean, 7.0 sigma and 35.7 largest. The best R4 for each die, found by sweeping TC itself, would give 6.0 mean and 15.8 largest, so most of what the procedure leaves is the slope that it cannot see.
