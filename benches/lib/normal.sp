@@ -7,10 +7,10 @@ vccd_src vccd_in 0 {vccd}
 rccd vccd_in vccd 1
 
 * CONTROLS
-.param m6on=0 chopon=0
-vtm tm_in 0 0
+.param m6on=0 chopon=0 tmon=0
+vtm tm_in 0 {tmon*vccd}
 rtm tm_in tm 1k
-vsr sr_in 0 0
+vsr sr_in 0 {tmon*vccd}
 rsr sr_in sel_vref 1k
 vsb sb_in 0 0
 rsb sb_in sel_vbe 1k

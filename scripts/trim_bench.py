@@ -1,0 +1,257 @@
+#!/usr/bin/env python3
+
+import argparse
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import figures  # noqa: E402
+import process_mc  # noqa: E402
+
+# INSERTION
+# The tester's conditions, whatever the corner that the die is judged at afterwards.
+INSERTION_TEMP_C = 85.0
+INSERTION_VDD = 3.3
+# The m6off step of the typical design at code 0 and 85 C (tt, extracted core).
+TARGET_STEP_MV = 4.43
+CODES = (-16, 15)
+SPICE_TIMEOUT_S = 600
+MARK = "@@bgr-trim@@"
+
+
+class BenchError(Exception):
+    pass
+
+
+# PROCEDURE
+def successive_approximation(step_at, target, codes=CODES):
+    """The code whose m6off step lies nearest the target, found as a tester would:
+    bisection over the offset-binary code, then the nearer of the two codes that
+    bracket the target. step_at(code) reads the step in mV; it must rise with the code."""
+    low, high = codes
+    span = high - low + 1
+    if span & (span - 1):
+        raise BenchError("the code range is not a power of two")
+    steps = {}
+
+    def read(code):
+        if code not in steps:
+            steps[code] = step_at(code)
+        return steps[code]
+
+    offset = 0
+    bit = span // 2
+    while bit:
+        trial = offset + bit
+        if read(low + trial) <= target:
+            offset = trial
+        bit //= 2
+    code = low + offset
+    if read(code) <= target and code < high:
+        if abs(read(code + 1) - target) < abs(read(code) - target):
+            code += 1
+    return code, steps
+
+
+def check_monotonic(steps):
+    codes = sorted(steps)
+    for lower, upper in zip(codes, codes[1:]):
+        if steps[upper] < steps[lower]:
+            raise BenchError(f"the m6off step falls from {steps[lower]:.3f} mV at code {lower} "
+                             f"to {steps[upper]:.3f} mV at code {upper}")
+
+
+# SIMULATOR
+class Session:
+    """One ngspice process in pipe mode, so that the circuit is read once and the
+    procedure can choose each reading from the last."""
+
+    def __init__(self, deck, folder, log):
+        self.folder = folder
+        self.log = log
+        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        bufsize=1)
+        self.count = 0
+
+    def run(self, *commands):
+        text = "".join(command + "\n" for command in commands) + f"echo {MARK}\n"
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError("ngspice exited")
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise BenchError("ngspice exited before the end of its commands")
+            self.log.write(line)
+            stripped = line.strip().lower()
+            if stripped == MARK.lower():
+                return
+            if stripped.startswith(("error", "doanalyses:")) or "aborted" in stripped \
+                    or "interrupted" in stripped or "no such vector" in stripped:
+                raise BenchError(line.strip())
+
+    def table(self, analysis, columns, names):
+        self.count += 1
+        path = os.path.join(self.folder, f"trim_{self.count}.txt")
+        if os.path.exists(path):
+            os.remove(path)
+        self.run("reset", analysis, f"wrdata {path} {' '.join(columns)}")
+        return figures.read_table(path, names)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+
+
+class Bench:
+    def __init__(self, process, sources=process_mc.SOURCES):
+        self.root = os.getcwd()
+        self.folder = environment("SIGNOFF_DIR")
+        self.header = environment("SIGNOFF_HEADER")
+        self.netlist = environment("SIGNOFF_NETLIST")
+        try:
+            self.vdd = float(environment("SIGNOFF_VDD"))
+        except ValueError:
+            raise BenchError("SIGNOFF_VDD is not a number")
+        self.process = process
+        self.drawn = {}
+        header = self.header
+        if process:
+            try:
+                seed = int(environment("SIGNOFF_SEED"))
+            except ValueError:
+                raise BenchError("SIGNOFF_SEED is not a number")
+            try:
+                with open(self.header) as handle:
+                    text = handle.read()
+            except OSError as error:
+                raise BenchError(f"{self.header}: {error.strerror}")
+            if "MC_MM_SWITCH=1" not in text.replace(" ", ""):
+                raise BenchError("the header draws no mismatch; run this bench with samples")
+            text, self.drawn = process_mc.drawn_header(text, self.folder, seed, sources)
+            header = os.path.join(self.folder, "drawn_header.spice")
+            with open(header, "w") as handle:
+                handle.write(text)
+        self.deck = os.path.join(self.folder, "trim.sp")
+        with open(self.deck, "w") as handle:
+            handle.write(f"* bgr knee trim\n.include {header}\n.include {self.netlist}\n"
+                         f".include {self.root}/cells/bgr_analog.spice\n"
+                         f".include {self.root}/benches/lib/normal.sp\n.end\n")
+        with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\nset ngbehavior=hsa\nset wr_singlescale\nset wr_vecnames\n")
+        self.log = open(os.path.join(self.folder, "trim.log"), "w")
+        self.session = Session(self.deck, self.folder, self.log)
+
+    def tc(self, code):
+        """Box TC at the corner's supply, and the lowest vg of the sweep."""
+        self.session.run(f"alterparam vdd={self.vdd:g}", "alterparam tmon=0", "alterparam m6on=0",
+                         f"alterparam trimcode={code}")
+        table = self.session.table("dc temp -40 105 5", ["v(vref)", "v(xdut.vg)"],
+                                   ["temp-sweep", "v(vref)", "v(xdut.vg)"])
+        return figures.box_tc_ppm(table["temp-sweep"], table["v(vref)"]), min(table["v(xdut.vg)"])
+
+    def vref(self):
+        self.session.run(f"alterparam vdd={self.vdd:g}", "alterparam tmon=0", "alterparam m6on=0",
+                         "alterparam trimcode=0")
+        table = self.session.table("dc temp 27 27 1", ["v(vref)"], ["v(vref)"])
+        figures.check_valid("VREF", table["v(vref)"])
+        return table["v(vref)"][0]
+
+    def pin(self, m6off, code):
+        self.session.run(f"alterparam vdd={INSERTION_VDD:g}", "alterparam tmon=1",
+                         f"alterparam m6on={m6off}", f"alterparam trimcode={code}")
+        table = self.session.table(f"dc temp {INSERTION_TEMP_C:g} {INSERTION_TEMP_C:g} 1",
+                                   ["v(test)", "v(vref)"], ["v(test)", "v(vref)"])
+        figures.check_valid("VREF", table["v(vref)"])
+        figures.check_valid("the test pin", table["v(test)"])
+        return table["v(test)"][0]
+
+    def sheets(self):
+        """One unit of each poly material at 27 C under this sample's draws."""
+        deck = os.path.join(self.folder, "sheets.sp")
+        with open(deck, "w") as handle:
+            handle.write(f"* sheet resistances\n.include {os.path.join(self.folder, 'drawn_header.spice')}\n"
+                         ".param MC_MM_SWITCH=0\n"
+                         "vgp gp 0 1\nxgp gp 0 sky130_fd_pr__res_generic_po w=1 l=107.53\n"
+                         "vhp hp 0 1\nxhp hp 0 0 sky130_fd_pr__res_high_po w=2 l=36.7\n"
+                         ".control\nop\nlet rgp = -1/i(vgp)\nlet rhp = -1/i(vhp)\nwrdata sheets.txt rgp rhp\n.endc\n.end\n")
+        path = os.path.join(self.folder, "sheets.txt")
+        if os.path.exists(path):
+            os.remove(path)
+        result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True,
+                                timeout=SPICE_TIMEOUT_S)
+        self.log.write(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise BenchError(f"sheets: ngspice exited {result.returncode}")
+        table = figures.read_table(path, ["rgp", "rhp"])
+        return table["rgp"][0], table["rhp"][0]
+
+    def close(self):
+        self.session.close()
+        self.log.close()
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the knee trim procedure, and the TC before and after it")
+    parser.add_argument("--process", action="store_true",
+                        help="draw the kit's process statistics for this sample as well")
+    parser.add_argument("--untrimmed", action="store_true", help="also the TC and VREF at code 0")
+    parser.add_argument("--no-trim", action="store_true", help="the figures at code 0 alone")
+    parser.add_argument("--sources", default=",".join(process_mc.SOURCES),
+                        help="process and mismatch groups left in, with --process")
+    args = parser.parse_args(argv)
+    sources = tuple(name for name in args.sources.split(",") if name)
+    results = []
+    bench = None
+    try:
+        if set(sources) - set(process_mc.SOURCES) or not sources:
+            raise BenchError(f"sources must be some of {', '.join(process_mc.SOURCES)}")
+        if sources != process_mc.SOURCES and not args.process:
+            raise BenchError("--sources needs --process")
+        bench = Bench(args.process, sources)
+        if args.untrimmed or args.no_trim:
+            results += [("tc_untrimmed_ppm", f"{bench.tc(0)[0]:.4f}"), ("vref_v", f"{bench.vref():.6f}")]
+        if not args.no_trim:
+            # Each code puts other R4 units in the three copies, which moves their match and so
+            # VREF by a few tenths of a mV, so the step is read with both readings at the same code.
+            code, steps = successive_approximation(lambda c: (bench.pin(0, c) - bench.pin(1, c)) * 1e3,
+                                                   TARGET_STEP_MV)
+            check_monotonic(steps)
+            bench.log.write("steps: " + " ".join(f"{c}:{s:.4f}" for c, s in sorted(steps.items())) + "\n")
+            tc, vg = bench.tc(code)
+            results = [("tc_ppm", f"{tc:.4f}"), ("vg_min_v", f"{vg:.4f}")] + results + [
+                ("code", str(code)), ("step_mv", f"{steps[code]:.4f}")]
+        if args.process:
+            sheets = bench.sheets()
+            results += [("generic_po_ohm", f"{sheets[0]:.2f}"), ("high_po_ohm", f"{sheets[1]:.2f}")]
+    except (BenchError, figures.FigureError, process_mc.DrawError, OSError,
+            subprocess.TimeoutExpired) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if bench is not None:
+            bench.close()
+    for name, value in results:
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
