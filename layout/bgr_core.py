@@ -31,8 +31,9 @@ PNP_GDS = "libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/sky130_fd_pr__
 PNP_LAYERS = [NWELL, DIFF, TAP, LICON, LI, MCON, MET1, NSDM, PSDM, (82, 44)]
 
 # DEVICE SIZES
-R4_UNITS = 62          # even, so both ends of a copy face the current sources below
-R4_UNIT_L = 107.53     # 62 units make 6666.9 um a copy
+R4_SEGMENTS = (16, 8, 4, 2, 1, 46)   # trim segments from vdda, then the fixed units
+R4_UNITS = sum(R4_SEGMENTS)
+R4_UNIT_L = 107.53     # 77 units make 8279.8 um a copy
 R4_W = 1.0
 R1_W = 2.0
 R1_L = 36.7
@@ -48,6 +49,8 @@ PAIR_W = 60.0          # each side, in two halves of two fingers
 PAIR_L = 20.0
 CHOP_W = 1.0
 CHOP_L = 0.5
+TRIM_W = 10.0          # two fingers a switch, W = 20
+TRIM_L = 0.5
 
 # RULES AND PITCHES
 GRID = 0.005
@@ -231,6 +234,7 @@ def strip_array(d, x0, y0, high, width, length, space, slots, groups, start_top)
     y_out_bottom = bottom_tracks[-1] - TRACK_PITCH
     y_out_top = top_tracks[-1] + TRACK_PITCH
     pins = {}
+    links = {}
     for index, group in enumerate(groups):
         units = [i for i, slot in enumerate(slots) if slot == group]
         centres = [xs[i] + width / 2 for i in units]
@@ -242,6 +246,7 @@ def strip_array(d, x0, y0, high, width, length, space, slots, groups, start_top)
                 d.m1([(x, y_head), (x, y_track)])
                 d.via1(x, y_track)
             d.m2([(centres[k], y_track), (centres[k + 1], y_track)], TRACK)
+            links[(group, k + 1)] = (centres[k], centres[k + 1], y_track)
         end_top = ((len(units) - 1) % 2 == 1) == start_top
         exits = (("start", centres[0], start_top), ("end", centres[-1], end_top))
         for name, x, top in exits:
@@ -251,7 +256,7 @@ def strip_array(d, x0, y0, high, width, length, space, slots, groups, start_top)
             d.via1(x, y_out)
             pins[(group, name)] = (x, y_out)
     bbox = (ring[0], y_out_bottom - 0.2, ring[2], y_out_top + 0.2)
-    return pins, bbox, ring
+    return pins, links, bbox, ring
 
 
 def dummy_runs(slots):
@@ -268,7 +273,10 @@ def dummy_runs(slots):
 
 
 def r4_slots():
-    order = "ABCCBA" * (R4_UNITS // 2)
+    """Each segment in common-centroid blocks of two units a copy; the 1-unit segment is a plain A B C."""
+    order = ""
+    for units in R4_SEGMENTS:
+        order += "ABCCBA" * (units // 2) + "ABC" * (units % 2)
     return [None, None] + list(order) + [None, None]
 
 
@@ -431,6 +439,47 @@ def correction(d, x0, y0):
         "m6offb": (clamp.x1 + 0.5, offb_y),
         "vdda": (switch.columns[0], (ring[3] + ring[3] - TAP_W) / 2),
         "well": well,
+        "ring": ring,
+    }
+
+
+TRIM_NODES = (16, 24, 28, 30, 31)
+TRIM_GATES = ("trim4b", "trim3", "trim2", "trim1", "trim0")
+
+
+def trim_switches(d, x0, y0):
+    """The fifteen segment switches on one diffusion in one n-well on vdda.
+
+    Each copy is folded about its r4X31 column: vdda, r4X16 .. r4X31 .. r4X16, vdda, so both
+    fingers of a switch sit side by side, and the copies share their vdda columns.
+    """
+    columns, gates = [], []
+    for copy in "abc":
+        nodes = [f"r4{copy}{node}" for node in TRIM_NODES]
+        columns += ["vdda"] + nodes + nodes[-2::-1]
+        gates += list(TRIM_GATES) + list(TRIM_GATES[::-1])
+    columns.append("vdda")
+    row = Row(d, x0, y0, TRIM_W, TRIM_L, len(gates), True, ["b"] * len(gates))
+    ring = d.tap_ring(x0 - 1.0, y0 - 1.4, row.x1 + 1.0, row.y1 + 1.0, True, "l")
+    well = well_box(d, ring)
+    d.box(HVI, well[0] - 0.5, well[1] - 0.5, well[2] + 0.5, well[3] + 0.5)
+
+    # gates up on met2 to the trim tracks over the diffusion
+    lo, hi = row.contact_row(False)
+    tracks = {net: y0 + 1.2 + i * M3_PITCH for i, net in enumerate(TRIM_GATES)}
+    for (ga, gb), net in zip(row.gates, gates):
+        x = (ga + gb) / 2
+        d.mcon_pad(x, (lo + hi) / 2)
+        d.via1(x, (lo + hi) / 2)
+        d.m2([(x, (lo + hi) / 2), (x, tracks[net])])
+        d.via2(x, tracks[net])
+    for net, y in tracks.items():
+        d.m3([(row.gates[0][0] + TRIM_L / 2, y), (row.gates[-1][0] + TRIM_L / 2, y)])
+    return {
+        "columns": list(zip(columns, row.columns)),
+        "row": row,
+        "tracks": tracks,
+        "vdda": (ring[0] + TAP_W / 2, (ring[1] + ring[3]) / 2),
         "ring": ring,
     }
 
@@ -630,7 +679,7 @@ def main():
 
     r_slots = r1_slots()
     r_x0 = chop["ring"][2] + 2.0 + 0.65
-    r_pins, r_box, r_ring = strip_array(d, r_x0, 4.0, True, R1_W, R1_L, R1_SPACE, r_slots,
+    r_pins, _, r_box, r_ring = strip_array(d, r_x0, 4.0, True, R1_W, R1_L, R1_SPACE, r_slots,
                                         ["R1", "R2", "R3"], True)
 
     roles = [[None] * 5 for _ in range(5)]
@@ -664,31 +713,89 @@ def main():
           m1["well"][2] + 0.5, max(s["well"][3] for s in sources) + 0.5)
 
     # R4
-    r4_y0 = mid_y + 8.0
-    r4_pins, r4_box, r4_ring = strip_array(d, r4_x0, r4_y0, False, R4_W, R4_UNIT_L, R4_SPACE, r4_slots(),
-                                           ["A", "B", "C"], False)
+    # r4X31 to r4X16 and vdda run on met2 tracks between R4 and the switches
+    nodes = [f"r4{copy}{node}" for node in TRIM_NODES[::-1] for copy in "abc"] + ["vdda"]
+    exit_depth = 1.0 + TAP_W + 3 * TRACK_PITCH
+    switch_depth = (len(nodes) + 1) * TRACK_PITCH + 2 * TAP_W + 2.4 + TRIM_W
+    r4_y0 = max(mid_y + 8.0, channel.top + 0.3 + switch_depth + exit_depth)
+    r4_pins, r4_links, r4_box, r4_ring = strip_array(d, r4_x0, r4_y0, False, R4_W, R4_UNIT_L, R4_SPACE,
+                                                     r4_slots(), ["A", "B", "C"], False)
+    starts = [r4_pins[(group, "start")] for group in "ABC"]
+    node_y = {net: starts[0][1] - (i + 1) * TRACK_PITCH for i, net in enumerate(nodes)}
+
+    # TRIM SWITCHES
+    vdda_x = starts[-1][0]
+    switch_y0 = node_y["vdda"] - TRACK_PITCH - TAP_W - 1.0 - TRIM_W
+    trim = trim_switches(d, vdda_x + TAP_W / 2 + 1.0, switch_y0)
+    spans = {"vdda": (vdda_x, vdda_x)}
+
+    def reach(net, x):
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+
+    for j, (net, x) in enumerate(trim["columns"]):
+        trim["row"].column(j, node_y[net])
+        d.via1(x, node_y[net])
+        reach(net, x)
+
+    # TRIM TAPS
+    # one drop a link, between two strips so it clears their met1
+    taken = []
+
+    def drop_x(left, right):
+        pitch = R4_W + R4_SPACE
+        for m in range(int(round((right - left) / pitch))):
+            x = left + (m + 0.5) * pitch
+            if all(abs(x - other) > pitch / 2 for other in taken):
+                taken.append(x)
+                return x
+        raise ValueError(f"no room for a trim tap between {left:.2f} and {right:.2f}")
+
+    for node in TRIM_NODES:
+        for group in "ABC":
+            net = f"r4{group.lower()}{node}"
+            left, right, y_link = r4_links[(group, node)]
+            x = drop_x(left, right)
+            if y_link > r4_y0:
+                # odd nodes link at the top, so the drop crosses R4 on met3
+                d.via2(x, y_link)
+                d.m3([(x, y_link), (x, node_y[net])])
+                d.via2(x, node_y[net])
+            else:
+                d.via1(x, y_link)
+                d.m1([(x, y_link), (x, node_y[net])])
+                d.via1(x, node_y[net])
+            reach(net, x)
+    for net, (low, high) in spans.items():
+        d.m2([(low, node_y[net]), (high, node_y[net])], TRACK)
 
     # R4 TO THE SOURCES
+    # the chains end at the top, so s1 to s3 come down over the last strips on met3
     jogs = {"A": mid_y + 2.4, "B": mid_y + 3.1, "C": mid_y + 3.8}
     for group, device in (("A", m1), ("B", m2), ("C", m3)):
         x, y = r4_pins[(group, "end")]
         xs, ys = device["source"]
-        d.m2([(x, y), (x, jogs[group]), (xs, jogs[group]), (xs, ys)])
+        d.via2(x, y)
+        d.m3([(x, y), (x, jogs[group])])
+        d.via2(x, jogs[group])
+        d.m2([(x, jogs[group]), (xs, jogs[group]), (xs, ys)])
     xs, ys = corr["s3"]
     d.m2([(m3["source"][0], jogs["C"]), (xs, jogs["C"]), (xs, ys)])
 
     # VDDA
-    starts = [r4_pins[(group, "start")] for group in "ABC"]
-    vdda_y = mid_y + 2.0
     d.m2([starts[0], starts[-1]])
-    d.m2([starts[0], (starts[0][0], vdda_y)])
-    d.via2(starts[0][0], vdda_y)
+    d.via2(*starts[-1])
+    d.m3([starts[-1], trim["vdda"]])
+    d.via2(*trim["vdda"])
+    d.via1(*trim["vdda"])
+    d.via2(vdda_x, node_y["vdda"])
+    vdda_y = node_y[nodes[2]] - M3_PITCH
     xv, yv = corr["vdda"]
-    d.m3([(starts[0][0], vdda_y), (xv, vdda_y)])
+    d.m3([(vdda_x, vdda_y), (xv, vdda_y)])
     d.via2(xv, vdda_y)
     d.m2([(xv, vdda_y), (xv, yv)])
     d.via1(xv, yv)
-    d.label(MET3, starts[0][0] + 2.0, vdda_y, "vdda")
+    d.label(MET3, vdda_x + 2.0, vdda_y, "vdda")
 
     # CHANNEL DROPS
     for device, net in ((m1, "qe1"), (m2, "rb"), (m3, "vref")):
@@ -741,6 +848,8 @@ def main():
         d.label(MET2, *chop[net], net)
     for net in ("m6off", "m6offb"):
         d.label(MET2, *corr[net], net)
+    for net, y in trim["tracks"].items():
+        d.label(MET3, trim["row"].columns[1], y, net)
 
     channel.finish()
     drawn = d.top.bbox()
