@@ -40,7 +40,7 @@ def main():
         view.set_layer_properties(layers, props)
         layers.next()
     view.zoom_fit()
-    view.save_image(sys.argv[2], 900, 740)
+    view.save_image(sys.argv[2], 900, 620)
     return 0
 
 
