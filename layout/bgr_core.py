@@ -32,7 +32,6 @@ PNP_LAYERS = [NWELL, DIFF, TAP, LICON, LI, MCON, MET1, NSDM, PSDM, (82, 44)]
 
 # DEVICE SIZES
 R4_SEGMENTS = (16, 8, 4, 2, 1, 46)   # trim segments from vdda, then the fixed units
-R4_UNITS = sum(R4_SEGMENTS)
 R4_UNIT_L = 107.53     # 77 units make 8279.8 um a copy
 R4_W = 1.0
 R1_W = 2.0
@@ -273,7 +272,7 @@ def dummy_runs(slots):
 
 
 def r4_slots():
-    """Each segment in common-centroid blocks of two units a copy; the 1-unit segment is a plain A B C."""
+    """Each segment in common-centroid blocks of two units a copy, and the 1-unit segment as a plain A B C."""
     order = ""
     for units in R4_SEGMENTS:
         order += "ABCCBA" * (units // 2) + "ABC" * (units % 2)
@@ -680,7 +679,7 @@ def main():
     r_slots = r1_slots()
     r_x0 = chop["ring"][2] + 2.0 + 0.65
     r_pins, _, r_box, r_ring = strip_array(d, r_x0, 4.0, True, R1_W, R1_L, R1_SPACE, r_slots,
-                                        ["R1", "R2", "R3"], True)
+                                           ["R1", "R2", "R3"], True)
 
     roles = [[None] * 5 for _ in range(5)]
     for r in (1, 2, 3):

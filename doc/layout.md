@@ -1,20 +1,23 @@
 # bgr_core layout
 
-bgr_core is one flat cell of 232.84 by 194.75 um, 45,346 um2 by the area figure of `signoff run signoff/bgr_core.toml`, against the 60,000 um2 that the core-area row allows. It is drawn at build time by a klayout.db script (`make layout`, which writes build/layout/bgr_core.gds). The kit's fixed pnp cell is copied in from the kit when the script runs. Every resistor is a straight strip, one strip a schematic unit, so Magic extracts the drawn length: l = 107.53 um for the R4 units and l = 36.7 um for the R1 to R3 units, as in the schematic.
+bgr_core is one flat cell of 287.29 by 196.38 um, 56,418 um2 by the area figure of `signoff run signoff/bgr_core.toml`, against the 60,000 um2 that the core-area row allows. It is drawn at build time by a klayout.db script (`make layout`, which writes build/layout/bgr_core.gds). The kit's fixed pnp cell is copied in from the kit when the script runs. Every resistor is a straight strip, one strip a schematic unit, so Magic extracts the drawn length: l = 107.53 um for the R4 units and l = 36.7 um for the R1 to R3 units, as in the schematic.
 
 ![bgr_core, drawn](bgr_core.png)
 
 ## Floor plan
 
-R4 fills the top of the cell. Its 186 strips run vertically, and both ends of each copy face down, the vdda ends at the left and s1, s2 and s3 at the right, directly above M1 to M3. M1 to M3 and the M6 group form a middle row under the right end of R4. A channel of met3 tracks (vss, vbe, vptat, vref, rb, qe1 and vg) separates the middle row from the bottom row, which holds the input quad with its chopper switches, the R1 to R3 array and the pnp array. Each block reaches the channel with a met2 drop. qe2 runs along the bottom edge from the end of R1 to the Q2 ring.
+R4 fills the top of the cell. Its 235 strips run vertically, and each copy starts at vdda at the bottom left and ends at the top right, since 77 units put the two ends of a chain on opposite sides. s1, s2 and s3 come down on met3 over the last three strips to M1 to M3, which form a middle row under the right end of R4 together with the M6 group. The trim switches sit in the same row under the left end of R4, next to the vdda ends of the chains. A channel of met3 tracks (vss, vbe, vptat, vref, rb, qe1 and vg) separates the middle row from the bottom row, which holds the input quad with its chopper switches, the R1 to R3 array and the pnp array. Each block reaches the channel with a met2 drop. qe2 runs along the bottom edge from the end of R1 to the Q2 ring.
 
-vdda, vss, vg, vref, vbe and vptat are labelled on met3 in the top cell, and tail, dp, dn, chop, chopb, m6off and m6offb on met2.
+The fifteen switches share one diffusion of 30 gates, W=10 L=0.5, two fingers a switch. Each copy takes ten gates folded about its r4X31 column (vdda, r4X16, r4X24, r4X28, r4X30, r4X31 and back), and neighbouring copies share their vdda column. The diffusion has one n-well on vdda with an n-tap ring. Sixteen met2 tracks between R4 and the switches carry r4X16 to r4X31 and vdda. The taps at r4X16, r4X24, r4X28 and r4X30 lie on the bottom links of R4 and drop to their tracks on met1, and the r4X31 taps lie on the top links and cross R4 on met3. The gates rise on met2 to five met3 tracks over the diffusion, one for each trim line.
+
+vdda, vss, vg, vref, vbe, vptat and trim0 to trim4b are labelled on met3 in the top cell, and tail, dp, dn, chop, chopb, m6off and m6offb on met2.
 
 ## Matching
 
 | Devices | Arrangement |
 |---|---|
-| R4, three copies of 62 units (w=1) | interdigitated A B C C B A along the row, two shorted dummies at each end, each copy on its own link track above and below |
+| R4, three copies of 77 units (w=1) | interdigitated A B C C B A segment by segment from vdda, so that the segments of 16, 8, 4, 2 and 46 units have one centroid in all three copies, and the 1-unit segment as A B C, with two shorted dummies at each end and each copy on its own link track above and below |
+| Trim switches | one diffusion, copies a, b and c side by side, each folded about its r4X31 column |
 | R1, R2 and R3, 3, 14 and 14 units (w=2) | one row mirrored about R1's centre unit, R1 also a quarter in from each end, R2 and R3 alternating, two dummies at each end |
 | Q1, eight Q2 units, Q3 | 5 x 5 grid, Q1 in the centre, Q2 around it, Q3 in the middle of the top of the dummy ring, the other fifteen shorted to vss |
 | M1, M2, M3 | same orientation, eight fingers of W=15 L=2 each, a dummy finger at each end tied to the source, each in its own n-well on its source |
@@ -26,6 +29,6 @@ The dummies have all their terminals on one net, so LVS drops them and the schem
 
 ## Checks and extraction
 
-`signoff run signoff/bgr_core.toml` passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (netgen matches uniquely, with parallel fingers and series units merged and the shorted dummies dropped), the area row and the core's own row. That row sweeps vg on the extracted core alone, with the chopper in phase 0 and M6 on, and reads VREF where rb equals qe1. It gives 1.2144 to 1.2155 V over tt, ss_cold and ff_hot. The planted fault, which leaves out the right-hand side of the Q2 emitter ring, is caught by LVS.
+`signoff run signoff/bgr_core.toml` passes with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 302 devices and 18 ports (netgen matches uniquely, with parallel fingers and series units merged and the shorted dummies dropped), the area row and the core's own row. That row sweeps vg on the extracted core alone at trim code 0, with the chopper in phase 0 and M6 on, and reads VREF where rb equals qe1. It gives 1.2146 to 1.2155 V over tt, ss_cold and ff_hot. The planted fault, which leaves out the right-hand side of the Q2 emitter ring, is caught by LVS.
 
-The extraction adds 1.49 pF of wiring and well capacitance in all (the wiring figure of the same run). The largest part is 0.39 pF from tail to vss, the n-well of the input quad. s1 to s3 carry about 52 fF each to vss in their wells, and vg about 78 fF, mostly to the nodes of M1 to M3.
+The extraction adds 1.97 pF of wiring and well capacitance in all (the wiring figure of the same run). The largest part is 0.39 pF from tail to vss, the n-well of the input quad, and the next 0.11 pF from vdda to vss. s1 to s3 carry 53 to 61 fF each to vss and about 14 fF each to vg. The r4X31 lines of neighbouring copies couple by about 16 fF where they cross R4 side by side, which moves no DC figure.
