@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build signoff check unit pending clean resistor-study spread-cells layout layout-png datasheet
+.PHONY: all build signoff check unit pending clean resistor-study spread-cells layout layout-png montecarlo montecarlo-sources datasheet
 
 all: build
 
@@ -81,5 +81,29 @@ datasheet: layout-png $(PLOT_VENV)/installed
 # STUDIES
 resistor-study:
 	$(PYTHON) scripts/resistor_study.py
+
+# MONTE CARLO
+# Process and mismatch together at tt, 3.3 V, on the extracted core: the TC and VREF at
+# code 0, then the trim procedure and the TC after it. The one-source runs keep one group of
+# process parameters and matching constants at a time, at code 0.
+MC_SAMPLES ?= 40
+MC_CORES ?= 6
+MC_RUNS := build/signoff/bgr.sim.trim_mc/spec/trim_mc
+MC_SOURCES := mos resistors bipolars
+
+montecarlo: layout
+	signoff sim signoff/bgr.toml trim_mc --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) \
+		-D spread=--untrimmed > /dev/null
+	@rm -rf build/montecarlo/all && mkdir -p build/montecarlo && cp -r $(MC_RUNS) build/montecarlo/all
+	$(PYTHON) scripts/mc_summary.py build/montecarlo/all
+
+montecarlo-sources: layout
+	@for source in $(MC_SOURCES); do \
+		signoff sim signoff/bgr.toml trim_mc --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) \
+			-D spread="--no-trim --sources $$source" > /dev/null || exit 1; \
+		rm -rf build/montecarlo/$$source && mkdir -p build/montecarlo && \
+		cp -r $(MC_RUNS) build/montecarlo/$$source; \
+		echo "== $$source"; $(PYTHON) scripts/mc_summary.py build/montecarlo/$$source || exit 1; \
+	done
 
 include mk/cosim.mk

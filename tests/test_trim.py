@@ -1,0 +1,195 @@
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import mc_summary  # noqa: E402
+import process_mc  # noqa: E402
+import trim_bench  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+class Procedure(unittest.TestCase):
+    def run_on(self, step):
+        reads = []
+
+        def reading(code):
+            reads.append(code)
+            return step(code)
+        code, steps = trim_bench.successive_approximation(reading, 4.43)
+        return code, steps, reads
+
+    def test_linear_step_lands_on_its_code(self):
+        code, _, reads = self.run_on(lambda c: 4.43 + 0.44 * (c - 3))
+        self.assertEqual(code, 3)
+        self.assertLessEqual(len(set(reads)), 6)
+
+    def test_half_the_slope_lands_elsewhere(self):
+        # 0.44 mV a code from -16: the target lies between -6 and -5, nearer -6
+        self.assertEqual(self.run_on(lambda c: 0.44 * (c + 16))[0], -6)
+        self.assertEqual(self.run_on(lambda c: 0.22 * (c + 16))[0], 4)
+
+    def test_nearer_of_the_bracketing_codes(self):
+        self.assertEqual(self.run_on(lambda c: {1: 4.0, 2: 4.40}.get(c, 0.0 if c < 1 else 9.0))[0], 2)
+        self.assertEqual(self.run_on(lambda c: {1: 4.40, 2: 5.0}.get(c, 0.0 if c < 1 else 9.0))[0], 1)
+
+    def test_ends_of_the_range(self):
+        self.assertEqual(self.run_on(lambda c: 10.0 + 0.1 * (c + 16))[0], -16)
+        self.assertEqual(self.run_on(lambda c: -10.0 + 0.01 * c)[0], 15)
+
+    def test_falling_step_fails(self):
+        _, steps, _ = self.run_on(lambda c: 4.43 - 0.44 * c)
+        with self.assertRaises(trim_bench.BenchError):
+            trim_bench.check_monotonic(steps)
+
+    def test_rising_step_passes(self):
+        trim_bench.check_monotonic({-8: 1.0, 0: 4.0, 4: 5.0})
+
+
+class Statistics(unittest.TestCase):
+    def setUp(self):
+        with open(os.path.join(CASES, "process_mc", "continuous", "models_global.spice")) as handle:
+            self.global_text = handle.read()
+
+    def test_statistics_block_is_read(self):
+        variations = process_mc.read_statistics(self.global_text)
+        self.assertEqual([v.name for v in variations],
+                         ["sw_vth0_sky130_fd_pr__pfet_g5v0d10v5_mc", "sw_nw_rs_mult", "sw_rp1",
+                          "sw_sky130_fd_pr__res_high_po_rs"])
+        self.assertEqual([v.dist for v in variations], ["gauss", "lnorm", "gauss", "gauss"])
+        self.assertEqual([v.percent for v in variations], [False, False, True, True])
+
+    def test_known_draws(self):
+        absolute, lognormal, percent, _ = process_mc.read_statistics(self.global_text)
+        self.assertAlmostEqual(absolute.apply(0.0, 1.0), 0.02)
+        self.assertAlmostEqual(lognormal.apply(1.0, 1.0), math.exp(0.12))
+        self.assertAlmostEqual(percent.apply(48.2, 1.0), 48.2 * 1.025)
+        self.assertAlmostEqual(percent.apply(48.2, -2.0), 48.2 * 0.95)
+
+    def test_unknown_distribution_fails(self):
+        with open(os.path.join(CASES, "process_mc", "statistics_garbled.spice")) as handle:
+            with self.assertRaises(process_mc.DrawError):
+                process_mc.read_statistics(handle.read())
+
+    def test_unparsed_line_fails(self):
+        with open(os.path.join(CASES, "process_mc", "statistics_unparsed.spice")) as handle:
+            with self.assertRaises(process_mc.DrawError):
+                process_mc.read_statistics(handle.read())
+
+    def test_missing_block_fails(self):
+        with self.assertRaises(process_mc.DrawError):
+            process_mc.read_statistics("* no statistics here\n.param a = 1\n")
+
+    def test_draws_repeat_with_the_seed_and_differ_between_seeds(self):
+        variations = process_mc.read_statistics(self.global_text)
+        first = process_mc.draw(variations, 7, process_mc.SOURCES)
+        again = process_mc.draw(variations, 7, process_mc.SOURCES)
+        other = process_mc.draw(variations, 8, process_mc.SOURCES)
+        self.assertEqual({k: z for k, (_, z) in first.items()}, {k: z for k, (_, z) in again.items()})
+        self.assertNotEqual(first["sw_rp1"][1], other["sw_rp1"][1])
+
+    def test_sources_pick_their_parameters(self):
+        variations = process_mc.read_statistics(self.global_text)
+        every = process_mc.draw(variations, 7, process_mc.SOURCES)
+        resistors = process_mc.draw(variations, 7, ("resistors",))
+        self.assertEqual(sorted(resistors), ["sw_rp1", "sw_sky130_fd_pr__res_high_po_rs"])
+        self.assertEqual(resistors["sw_rp1"][1], every["sw_rp1"][1])
+        self.assertEqual(sorted(process_mc.draw(variations, 7, ("bipolars",))), ["sw_nw_rs_mult"])
+        with self.assertRaises(process_mc.DrawError):
+            process_mc.draw(variations, 7, ("nokit",))
+
+
+class Rewrite(unittest.TestCase):
+    def header(self, folder, files):
+        lines = [".param MC_MM_SWITCH=1"] + [f".include {os.path.join(CASES, 'process_mc', 'continuous', name)}"
+                                             for name in files]
+        lines.append(".include /nonexistent/models_fet.spice")
+        return "\n".join(lines) + "\n"
+
+    def test_drawn_header_moves_both_sheets_and_keeps_other_lines(self):
+        with tempfile.TemporaryDirectory() as folder:
+            text, values = process_mc.drawn_header(
+                self.header(folder, ["parameters_fet_tt.spice", "parameters_res_nom.spice",
+                                     "models_global.spice"]), folder, 3, process_mc.SOURCES)
+            self.assertIn(".include /nonexistent/models_fet.spice", text)
+            self.assertIn(f".include {os.path.join(folder, 'drawn_parameters_res_nom.spice')}", text)
+            self.assertNotAlmostEqual(values["sw_rp1"], 48.2, places=3)
+            self.assertNotAlmostEqual(values["sw_sky130_fd_pr__res_high_po_rs"], 325.0, places=2)
+            self.assertAlmostEqual(values["sw_polycd"], 0.0)  # listed nowhere in the statistics case
+            with open(os.path.join(folder, "drawn_parameters_res_nom.spice")) as handle:
+                drawn = handle.read()
+            self.assertNotIn("GAUSS", drawn.upper())
+            self.assertIn(f".param sw_rp1 = {values['sw_rp1']:.8g}", drawn)
+
+    def test_left_out_sources_lose_their_matching_constants(self):
+        with tempfile.TemporaryDirectory() as folder:
+            _, values = process_mc.drawn_header(
+                self.header(folder, ["parameters_fet_tt.spice", "parameters_res_nom.spice",
+                                     "models_global.spice"]), folder, 3, ("mos",))
+            self.assertEqual(values["sw_mm_sky130_fd_pr__res_generic_po"], 0.0)
+            self.assertEqual(values["sw_mm_sky130_fd_pr__pnp_05v5_w0p68l0p68_is"], 0.0)
+            self.assertNotIn("sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5", values)
+            self.assertAlmostEqual(values["sw_rp1"], 48.2)
+
+    def test_header_without_models_global_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(process_mc.DrawError):
+                process_mc.drawn_header(self.header(folder, ["parameters_fet_tt.spice",
+                                                             "parameters_res_nom.spice"]),
+                                        folder, 3, process_mc.SOURCES)
+
+    def test_missing_parameter_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            text = self.header(folder, ["models_global.spice"]) + \
+                f".include {os.path.join(CASES, 'process_mc', 'continuous', 'parameters_cap_nom.spice')}\n"
+            with self.assertRaises(process_mc.DrawError):
+                process_mc.drawn_header(text, folder, 3, process_mc.SOURCES)
+
+    def test_unknown_random_parameter_fails(self):
+        with self.assertRaises(process_mc.DrawError):
+            process_mc.rewrite_parameters(".param sw_x = 1 + AGAUSS(0,1,1)\n", {})
+
+
+class Summary(unittest.TestCase):
+    def folder(self, name):
+        return os.path.join(CASES, "mc_summary", name)
+
+    def test_known_statistics(self):
+        samples = mc_summary.read_samples(self.folder("good"))
+        self.assertEqual(sorted(samples), [1, 2, 3])
+        mean, sigma, low, high = mc_summary.statistics(mc_summary.column(samples, "tc_ppm"))
+        self.assertAlmostEqual(mean, 6.0)
+        self.assertAlmostEqual(sigma, 2.0)
+        self.assertEqual((low, high), (4.0, 8.0))
+        lines = mc_summary.summary(samples)
+        self.assertIn("box TC at code 0: mean 28.33, sigma 17.56, largest 45.00 ppm/C, "
+                      "over 25: 2, over 40: 1 of 3", lines)
+        self.assertIn("codes: -3 to 2", lines)
+
+    def test_largest_in_either_order(self):
+        self.assertEqual(mc_summary.statistics([45.0, 10.0])[3], 45.0)
+        self.assertEqual(mc_summary.statistics([10.0, 45.0])[3], 45.0)
+
+    def test_missing_sample_fails(self):
+        with self.assertRaises(mc_summary.SummaryError):
+            mc_summary.read_samples(self.folder("gap"))
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(mc_summary.SummaryError):
+            mc_summary.read_samples(self.folder("garbled"))
+
+    def test_missing_folder_fails(self):
+        with self.assertRaises(mc_summary.SummaryError):
+            mc_summary.read_samples(self.folder("absent"))
+
+    def test_no_figures_fail(self):
+        with self.assertRaises(mc_summary.SummaryError):
+            mc_summary.summary({1: {"other": 1.0}, 2: {"other": 2.0}})
+
+
+if __name__ == "__main__":
+    unittest.main()
