@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from two readings of the plan against the specification, both made before the circuits were designed, and from a reading of the first circuit (CR rows), made before the core was drawn. Each finding held for the plan. The table gives the failing case, its severity, the fix that went into the design (or the reason there is none) and the test or run that covers it. Runs named here are ``signoff run`` on ``signoff/bgr.toml`` (locked corners), ``signoff/bgr_crossings.toml`` (crossings), ``signoff/bgr_spreads.toml`` (opposite resistor spreads, schematic) and ``signoff/bgr_core.toml`` (the drawn core). The first two simulate the extracted core and the schematic of every other cell.
+The findings below come from two readings of the plan against the specification, both made before the circuits were designed, from a reading of the first circuit (CR rows), made before the core was drawn, and from a reading of the trim plan (TR rows), made before the trim was finished. Each finding held for the plan. The table gives the failing case, its severity, the fix that went into the design (or the reason there is none) and the test or run that covers it. Runs named here are ``signoff run`` on ``signoff/bgr.toml`` (locked corners), ``signoff/bgr_crossings.toml`` (crossings), ``signoff/bgr_spreads.toml`` (opposite resistor spreads, schematic) and ``signoff/bgr_core.toml`` (the drawn core). The first two simulate the extracted core and the schematic of every other cell.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,33 @@ The findings below come from two readings of the plan against the specification,
      - Entering the test mode took VREF to 1.01 V at tt for 15 us. The buffer's parked gate lines pulled vbn down, and the bias start-up then dropped vbpc.
      - The buffer's gates stay on the bias lines and it is switched at its sources and output. The system bench prints the lowest VREF and the time back within 1 % after each mode change, and the start-up peak. The dip on leaving the test mode, when the chopper returns to phase 0, is not mended.
      - system bench figures low_*_v, settle_*_us and vref_peak_v
+   * - TR-1
+     - serious
+     - The fixed 4.43 mV target picks a code 2 to 10 codes from the best one at the opposite spreads. R4 high and R1 low gets code -14 and 24.4 ppm/C at tt (-16 gives 17.0), R4 low and R1 high reaches the top of the range and gets 31.1 ppm/C. The knee trim sees nothing of the slope, so the Monte Carlo keeps a largest TC of about 36 ppm/C.
+     - None within one insertion, which the trim is specified for. A second insertion at 25 C, trimming VREF(85 C) - VREF(25 C) to its typical value, would give 8.2 ppm/C mean and 16.1 largest on the same dies (an estimate on the R4 grid of the Monte Carlo, not built). The datasheet states both.
+     - bgr_spreads rows spread_trim_tc and spread_trim_headroom; bgr rows trim_mc_tc, trim_mc_tc_mean and trim_mc_tc_sigma, on the pending list where they miss
+   * - TR-2
+     - serious
+     - With the trim decoded like the test fields, writing the code with tm = 0 would leave code 0 in operation, and the untrimmed R4-high die stays at 95 ppm/C.
+     - The trim field is decoded without tm, so it acts in normal mode. The register table says so.
+     - tar bench, each trim bit to its output with tm = 0; system bench trim frame in normal mode
+   * - TR-3
+     - serious
+     - A code change while the macro runs moves VREF by up to 9 % for about 10 us (0 to -16 peaks at 1.315 V, 0 to +15 dips to 1.148 V at tt, 85 C). A reset or brown-out returns the code to 0, and at ss, 3.0 V, 105 C an R4-high die then sits with vg at 0.31 V until the code is written again.
+     - The code must be written after every power-up and reset, before VREF is used, and never while the receiver relies on VREF. The datasheet states this and the disturbance.
+     - system bench trim frame (VREF against the model after the code change and back at code 0)
+   * - TR-4
+     - minor
+     - The written steps read V_off once at code 0 while the bench reads it at every code, gave no wait after a frame, no reading resolution and no reject rule, so a dead M6 would end at +15 and pass.
+     - The datasheet's procedure follows the bench: both readings at each trial code, offset-binary bisection and the nearer bracketing code, a wait of 25 us after each frame, 0.1 mV resolution, and a reject rule on the final step and on a step under 1 mV at +15.
+     - trim bench (rows trim_tc, trim_mc_*, spread_trim_*); unit tests of the procedure at both ends of the range
+   * - TR-5
+     - minor
+     - The model had no trim input, so at 105 C it is 10.6 mV off at code +15 and 6.4 mV at -16.
+     - The model scales R4 with the code, with the unit and the switches measured by the model bench.
+     - model bench (row model, code 0), model tests at codes +15 and -16, system bench trim frame against the model
+   * - TR-6
+     - minor
+     - Forty samples of the trim procedure add 41 to 80 CPU-minutes to CI, against 78 today.
+     - The readings run in one ngspice session a sample, and CI's time is measured on a clean clone.
+     - CI log time

@@ -29,10 +29,12 @@ Only the knee is trimmed, by R4. A second trim of the slope (R2 against R1) was 
 
 The trim is set once, at a hot insertion of 85 C, at 3.3 V, from the test pin (tm = 1, sel = vref, chop = 0). It needs no reading of the temperature beyond the handler's.
 
-1. Write trim = 0 with m6off = 1 and read the pin (V_off).
-2. Search the code by bisection, from -16 to +15. For each trial code, write it with m6off = 0, read the pin (V_on) and form the step V_on - V_off. A step below the target raises the code, a step above lowers it. Five trials fix the code.
-3. Of the last two codes, keep the one whose step lies nearer the target.
+1. Search the code by bisection over -16 to +15, starting at code 0. For each trial code, write it with m6off = 1 and read the pin (V_off), then with m6off = 0 and read it again (V_on). The step is V_on - V_off. A step at or below the target raises the code, a step above lowers it. Five trials fix the code.
+2. Of the last code and the next one up, keep the one whose step lies nearer the target.
+3. Read the chop step at code 0 (chop = 1 minus chop = 0, m6off = 0) for the amplifier screen.
 4. Write the code with tm = 0. The system writes the same code after every power-up.
+
+Both readings of a step are taken at the same code. Each code puts other R4 units into the three copies, which changes their match and moves VREF by a few tenths of a millivolt, so a step formed against a V_off read at code 0 is not monotonic in the code (a first version of the bench stopped on this, see the failure log).
 
 The target is the step of the typical design at code 0 at 85 C, 4.43 mV. The chop step is read at the same insertion as the amplifier screen, and it does not enter the code.
 
