@@ -16,11 +16,12 @@ module bgr_macro (
 
   // REGISTER
   logic tm, sel_vref, sel_vbe, sel_vptat, m6off, chop;
+  logic [4:0] trim;
 
   bgr_tar register (
     .sclk(sclk), .sdi(sdi), .sen(sen), .rst_n(rst_n), .sdo(sdo),
     .tm(tm), .sel_vref(sel_vref), .sel_vbe(sel_vbe), .sel_vptat(sel_vptat),
-    .m6off(m6off), .chop(chop)
+    .m6off(m6off), .chop(chop), .trim(trim)
   );
 
   // SELECT CODE
@@ -30,7 +31,7 @@ module bgr_macro (
 
   // ANALOG
   bgr_model analog (
-    .vdda(vdda), .temp_c(temp_c), .tm(tm), .sel(sel), .m6off(m6off), .chop(chop),
+    .vdda(vdda), .temp_c(temp_c), .tm(tm), .sel(sel), .m6off(m6off), .chop(chop), .trim(trim),
     .vref(vref), .test(test), .test_driven(test_driven)
   );
 

@@ -10,6 +10,7 @@ module bgr_model
   input  logic [1:0] sel,
   input  logic       m6off,
   input  logic       chop,
+  input  logic signed [4:0] trim,  // knee code, R4 units
   output real        vref,         // V
   output real        test,         // V, 0 while not driven
   output logic       test_driven   // 0: test pin high impedance
@@ -22,6 +23,7 @@ module bgr_model
 
   // INTERNAL NODES
   real r1, r2, r3, r4;
+  real code;
   real offset;
   real i_core, i_out, i6;
   real vbe, vptat;
@@ -81,7 +83,11 @@ module bgr_model
   assign r1 = resistor(R1_OHM, R1_TC1, R1_TC2, temp_c);
   assign r2 = resistor(R2_OHM, R2_TC1, R2_TC2, temp_c);
   assign r3 = resistor(R3_OHM, R3_TC1, R3_TC2, temp_c);
-  assign r4 = resistor(R4_OHM, R4_TC1, R4_TC2, temp_c);
+
+  // R4_OHM is the chain at code 0 with its four switches on, and each code step adds or removes one unit.
+  assign code = trim;
+  assign r4 = resistor(R4_OHM, R4_TC1, R4_TC2, temp_c)
+              + code * resistor(R4_UNIT_OHM, R4_UNIT_TC1, R4_UNIT_TC2, temp_c);
 
   // AMPLIFIER OFFSET
   // Input-referred, as v(Q1 emitter) - v(top of R1) at balance, in each chopper phase.

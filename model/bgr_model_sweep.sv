@@ -1,4 +1,4 @@
-// Temperature sweep of the bgr model, -40 to 105 C in 5 C steps, at the supply given by +vdd.
+// Temperature sweep of the bgr model, -40 to 105 C in 5 C steps, at the supply given by +vdd and the knee code given by +trim.
 `timescale 1ns / 1ps
 
 module bgr_model_sweep;
@@ -9,12 +9,14 @@ module bgr_model_sweep;
   logic [1:0] sel;
   logic       m6off;
   logic       chop;
+  logic signed [4:0] trim;
   real        vref;
   real        test;
   logic       test_driven;
+  int         code;
 
   bgr_model dut (
-    .vdda(vdda), .temp_c(temp_c), .tm(tm), .sel(sel), .m6off(m6off), .chop(chop),
+    .vdda(vdda), .temp_c(temp_c), .tm(tm), .sel(sel), .m6off(m6off), .chop(chop), .trim(trim),
     .vref(vref), .test(test), .test_driven(test_driven)
   );
 
@@ -24,6 +26,9 @@ module bgr_model_sweep;
     sel = 2'b00;
     m6off = $test$plusargs("m6off");
     chop = $test$plusargs("chop");
+    if (!$value$plusargs("trim=%d", code)) code = 0;
+    if (code < -16 || code > 15) $fatal(1, "+trim=%0d lies outside -16 to 15", code);
+    trim = code;
     for (int step = 0; step <= 29; step++) begin
       temp_c = -40.0 + 5.0 * step;
       #1;

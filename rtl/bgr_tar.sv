@@ -12,7 +12,8 @@ module bgr_tar (
     output logic sel_vbe,
     output logic sel_vptat,
     output logic m6off,
-    output logic chop
+    output logic chop,
+    output logic [4:0] trim
 );
 
   localparam int unsigned WIDTH = 16;
@@ -20,7 +21,7 @@ module bgr_tar (
   localparam logic [4:0] OVER = 5'd17;
 
   logic [WIDTH-1:0] shift;
-  logic [WIDTH-1:0] shadow;  // bits 15:5 are stored but not read yet
+  logic [WIDTH-1:0] shadow;  // bits 7:5 and 15:13 are stored but not read
   logic [4:0] count;  // bits since the last frame end, held at OVER
 
   // SHIFT AND COUNT
@@ -53,5 +54,8 @@ module bgr_tar (
   assign sel_vptat = tm && sel == 2'b10;
   assign m6off     = tm && shadow[3];
   assign chop      = tm && shadow[4];
+
+  // The knee trim acts in normal mode as well, so tm does not gate it.
+  assign trim      = shadow[12:8];
 
 endmodule

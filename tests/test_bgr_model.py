@@ -12,12 +12,14 @@ CASES = os.path.join(ROOT, "tests", "cases")
 THERMAL = 1.380649e-23 / 1.602176634e-19 * 300.15
 R1, R2, R3, R4 = 18000.0, 84000.0, 84000.0, 330000.0
 VBE0, I0 = 0.65, 2e-6
+# R4 rises 800 ppm/K and its unit 1000 ppm/K, so at 87 C they are 1.048 and 1.06 times their 27 C values
+R4_UNIT, R4_HOT, R4_UNIT_HOT = 5000.0, 345840.0, 5300.0
 
 
-def hand_vref(offset, m6_on=True):
+def hand_vref(offset, m6_on=True, r4=R4):
     """VREF, VBE and VPTAT at 27 C worked out from the model's equations."""
     current = (THERMAL * math.log(8) - offset) / R1
-    knee = math.log(1 + math.exp((current * R4 - 1.0) / (2 * 1.5 * THERMAL)))
+    knee = math.log(1 + math.exp((current * r4 - 1.0) / (2 * 1.5 * THERMAL)))
     i6 = 1e-8 * knee * knee if m6_on else 0.0
     vbe = VBE0 + THERMAL * math.log((current + i6) / I0)
     vptat = vbe + (current + i6) * R3
@@ -42,7 +44,7 @@ class Model(unittest.TestCase):
             if fields and fields[0] == "mode":
                 cls.modes[fields[1]] = {"vref": float(fields[2]), "test": float(fields[3]),
                                         "driven": int(fields[4]), "i_core": float(fields[5]),
-                                        "i6": float(fields[6])}
+                                        "i6": float(fields[6]), "r4": float(fields[7])}
         shutil.rmtree(folder)
 
     def test_vref_known_answer(self):
@@ -81,6 +83,31 @@ class Model(unittest.TestCase):
 
     def test_supply_without_line_terms_leaves_vref(self):
         self.assertAlmostEqual(self.modes["supply"]["vref"], self.modes["normal"]["vref"], places=12)
+
+    def test_code_adds_units_to_r4(self):
+        self.assertAlmostEqual(self.modes["normal"]["r4"], R4, places=6)
+        self.assertAlmostEqual(self.modes["trim_high"]["r4"] / self.modes["normal"]["r4"], 405000.0 / 330000.0,
+                               places=12)
+        self.assertAlmostEqual(self.modes["trim_low"]["r4"] / self.modes["normal"]["r4"], 250000.0 / 330000.0,
+                               places=12)
+
+    def test_unit_follows_its_own_temperature_coefficient(self):
+        hot = self.modes["hot"]["r4"]
+        self.assertAlmostEqual(hot, R4_HOT, places=6)
+        self.assertAlmostEqual(self.modes["hot_trim_high"]["r4"] / hot, (R4_HOT + 15 * R4_UNIT_HOT) / R4_HOT,
+                               places=12)
+        self.assertAlmostEqual(self.modes["hot_trim_low"]["r4"] / hot, (R4_HOT - 16 * R4_UNIT_HOT) / R4_HOT,
+                               places=12)
+
+    def test_vref_known_answer_at_both_ends(self):
+        for name, units in (("trim_high", 15), ("trim_low", -16)):
+            vref, _, _, current, i6 = hand_vref(1e-3, r4=R4 + units * R4_UNIT)
+            self.assertAlmostEqual(self.modes[name]["i6"] / i6, 1.0, places=9)
+            self.assertAlmostEqual(self.modes[name]["vref"], vref, places=9)
+
+    def test_positive_code_raises_the_correction(self):
+        self.assertGreater(self.modes["trim_high"]["i6"], 2 * self.modes["normal"]["i6"])
+        self.assertLess(self.modes["trim_low"]["i6"], 0.5 * self.modes["normal"]["i6"])
 
 
 if __name__ == "__main__":

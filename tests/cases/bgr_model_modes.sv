@@ -1,4 +1,4 @@
-// Drives the bgr model through its modes at 27 C and prints one line a mode.
+// Drives the bgr model through its modes and trim codes and prints one line a case.
 `timescale 1ns / 1ps
 
 module bgr_model_modes;
@@ -9,17 +9,19 @@ module bgr_model_modes;
   logic [1:0] sel = 2'b00;
   logic       m6off = 1'b0;
   logic       chop = 1'b0;
+  logic signed [4:0] trim = 5'sd0;
   real        vref;
   real        test;
   logic       test_driven;
 
   bgr_model dut (
-    .vdda(vdda), .temp_c(temp_c), .tm(tm), .sel(sel), .m6off(m6off), .chop(chop),
+    .vdda(vdda), .temp_c(temp_c), .tm(tm), .sel(sel), .m6off(m6off), .chop(chop), .trim(trim),
     .vref(vref), .test(test), .test_driven(test_driven)
   );
 
   task automatic show(input string name);
-    #1 $display("mode %s %.12f %.12f %0d %.12e %.12e", name, vref, test, test_driven, dut.i_core, dut.i6);
+    #1 $display("mode %s %.12f %.12f %0d %.12e %.12e %.12e", name, vref, test, test_driven, dut.i_core, dut.i6,
+                dut.r4);
   endtask
 
   initial begin
@@ -35,6 +37,15 @@ module bgr_model_modes;
     chop = 1'b1; show("chop");
     chop = 1'b0;
     vdda = 3.6; show("supply");
+    vdda = 3.3;
+
+    // TRIM
+    trim = 5'sd15; show("trim_high");
+    trim = -5'sd16; show("trim_low");
+    temp_c = 87.0;
+    trim = 5'sd0; show("hot");
+    trim = 5'sd15; show("hot_trim_high");
+    trim = -5'sd16; show("hot_trim_low");
     $finish;
   end
 

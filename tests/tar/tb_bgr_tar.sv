@@ -13,6 +13,7 @@ module tb_bgr_tar;
   localparam real TEMP_C = 85.0;
   localparam real TOLERANCE_V = 1e-9;
   localparam real LEAST_STEP_V = 1e-3;
+  localparam logic [4:0] TRIM_CODE = 5'd15;  // the largest knee shift, about +10 mV at 85 C
 
   logic sclk = 1'b0;
   logic sdi = 1'b0;
@@ -62,6 +63,10 @@ module tb_bgr_tar;
     end
   endtask
 
+  function automatic logic [4:0] ref_trim();
+    return ref_shadow[12:8];
+  endfunction
+
   function automatic logic [6:0] ref_outputs();
     logic [6:0] word;  // sdo tm sel_vref sel_vbe sel_vptat m6off chop
     word = '0;
@@ -93,31 +98,41 @@ module tb_bgr_tar;
 
   bgr_model expected (
       .vdda(vdda), .temp_c(temp_c), .tm(ref_tm), .sel(ref_sel), .m6off(ref_m6off), .chop(ref_chop),
-      .vref(expected_vref), .test(expected_test), .test_driven(expected_driven)
+      .trim(ref_shadow[12:8]), .vref(expected_vref), .test(expected_test), .test_driven(expected_driven)
   );
 
   bgr_model normal (
-      .vdda(vdda), .temp_c(temp_c), .tm(1'b0), .sel(2'b00), .m6off(1'b0), .chop(1'b0),
+      .vdda(vdda), .temp_c(temp_c), .tm(1'b0), .sel(2'b00), .m6off(1'b0), .chop(1'b0), .trim(5'd0),
       .vref(normal_vref), .test(normal_test), .test_driven(normal_driven)
   );
 
-  // Test mode with m6off alone and with chop alone, for the bench's own check of its steps.
-  real m6off_vref, chop_vref, unused_test_m6off, unused_test_chop;
-  logic unused_driven_m6off, unused_driven_chop;
+  // Test mode with m6off alone and with chop alone, and normal mode with the trim, for the bench's
+  // own check of its steps.
+  real m6off_vref, chop_vref, trim_vref, unused_test_m6off, unused_test_chop, unused_test_trim;
+  logic unused_driven_m6off, unused_driven_chop, unused_driven_trim;
 
   bgr_model m6off_only (
-      .vdda(vdda), .temp_c(temp_c), .tm(1'b1), .sel(2'b00), .m6off(1'b1), .chop(1'b0),
+      .vdda(vdda), .temp_c(temp_c), .tm(1'b1), .sel(2'b00), .m6off(1'b1), .chop(1'b0), .trim(5'd0),
       .vref(m6off_vref), .test(unused_test_m6off), .test_driven(unused_driven_m6off)
   );
 
   bgr_model chop_only (
-      .vdda(vdda), .temp_c(temp_c), .tm(1'b1), .sel(2'b00), .m6off(1'b0), .chop(1'b1),
+      .vdda(vdda), .temp_c(temp_c), .tm(1'b1), .sel(2'b00), .m6off(1'b0), .chop(1'b1), .trim(5'd0),
       .vref(chop_vref), .test(unused_test_chop), .test_driven(unused_driven_chop)
+  );
+
+  bgr_model trim_only (
+      .vdda(vdda), .temp_c(temp_c), .tm(1'b0), .sel(2'b00), .m6off(1'b0), .chop(1'b0), .trim(TRIM_CODE),
+      .vref(trim_vref), .test(unused_test_trim), .test_driven(unused_driven_trim)
   );
 
   // The decoded lines are inside the macro view, so they are read through its hierarchy.
   function automatic logic [6:0] dut_outputs();
     return {sdo, dut.tm, dut.sel_vref, dut.sel_vbe, dut.sel_vptat, dut.m6off, dut.chop};
+  endfunction
+
+  function automatic logic [4:0] dut_trim();
+    return dut.trim;
   endfunction
 
   // CHECKS
@@ -150,6 +165,7 @@ module tb_bgr_tar;
       failures++;
       $display("FAIL %s %s: VREF step %.4f mV, model %.4f mV (tm %b m6off %b chop %b)", test_case,
                where, step * 1e3, model_step * 1e3, ref_tm, ref_m6off, ref_chop);
+      $display("FAIL %s %s: trim %0d in the reference", test_case, where, $signed(ref_trim()));
     end
   endtask
 
@@ -161,21 +177,30 @@ module tb_bgr_tar;
       failures++;
       $display("FAIL %s %s: outputs %b, reference %b", test_case, where, got, want);
     end
+    if (dut_trim() !== ref_trim()) begin
+      failures++;
+      $display("FAIL %s %s: trim %b, reference %b", test_case, where, dut_trim(), ref_trim());
+    end
     check_pins(where);
   endtask
 
-  // A bench whose steps vanish or coincide cannot tell m6off from chop.
+  // A bench whose steps vanish or coincide cannot tell m6off from chop, nor see the trim.
   task automatic check_steps();
-    real m6off_step, chop_step;
+    real m6off_step, chop_step, trim_step;
     m6off_step = m6off_vref - normal_vref;
     chop_step = chop_vref - normal_vref;
-    $display("steps at %.1f C and %.2f V: m6off %.4f mV, chop %.4f mV", temp_c, vdda, m6off_step * 1e3,
-             chop_step * 1e3);
+    trim_step = trim_vref - normal_vref;
+    $display("steps at %.1f C and %.2f V: m6off %.4f mV, chop %.4f mV, trim %0d %.4f mV", temp_c, vdda,
+             m6off_step * 1e3, chop_step * 1e3, TRIM_CODE, trim_step * 1e3);
     if (magnitude(m6off_step) < LEAST_STEP_V || magnitude(chop_step) < LEAST_STEP_V ||
         magnitude(m6off_step - chop_step) < LEAST_STEP_V) begin
       failures++;
       $display("FAIL steps: m6off and chop steps must each exceed %.1f mV and differ by as much",
                LEAST_STEP_V * 1e3);
+    end
+    if (trim_step < LEAST_STEP_V) begin
+      failures++;
+      $display("FAIL steps: trim %0d must raise VREF by more than %.1f mV", TRIM_CODE, LEAST_STEP_V * 1e3);
     end
   endtask
 
@@ -189,13 +214,37 @@ module tb_bgr_tar;
     end
   endtask
 
+  task automatic expect_trim(input logic [4:0] want, input string where);
+    if (dut_trim() !== want) begin
+      failures++;
+      $display("FAIL %s %s: trim %b, expected %b", test_case, where, dut_trim(), want);
+    end
+  endtask
+
+  // VREF against the normal-mode model at code 0, which only the trim may move while tm is 0.
+  task automatic expect_vref_moved(input logic moved, input string where);
+    if ((magnitude(vref - normal_vref) > TOLERANCE_V) !== moved) begin
+      failures++;
+      $display("FAIL %s %s: VREF %.6f V, %.6f V at code 0, expected %s", test_case, where, vref,
+               normal_vref, moved ? "a step" : "no step");
+    end
+  endtask
+
   task automatic count_unknown(input string where);
     logic [6:0] got;
+    logic [4:0] code;
     got = dut_outputs();
+    code = dut_trim();
     for (int i = 0; i < 7; i++) begin
       if (got[i] === 1'bx || got[i] === 1'bz) begin
         unknown_outputs++;
         $display("UNKNOWN %s: output bit %0d is %b", where, 6 - i, got[i]);
+      end
+    end
+    for (int i = 0; i < 5; i++) begin
+      if (code[i] === 1'bx || code[i] === 1'bz) begin
+        unknown_outputs++;
+        $display("UNKNOWN %s: trim bit %0d is %b", where, i, code[i]);
       end
     end
     if (test_driven === 1'bx || test_driven === 1'bz) begin
@@ -300,6 +349,42 @@ module tb_bgr_tar;
     expect_outputs(7'b1_0_0_0_0_0_0, "tm 0 with sel 01");
     frame({8'h5a, 3'b010, 5'b10101}, 16);
     expect_outputs(7'b0_1_0_0_1_0_1, "trim and reserved ignored");
+    expect_trim(5'b11010, "trim decoded beside the test mode");
+
+    // One trim bit at a time, alone and beside a test-mode word: only its own line may move.
+    test_case = "trim_walk";
+    for (int bit_index = 8; bit_index <= 12; bit_index++) begin
+      frame(32'h1 << bit_index, 16);
+      expect_outputs(7'b0_0_0_0_0_0_0, $sformatf("bit %0d alone", bit_index));
+      expect_trim(5'b1 << (bit_index - 8), $sformatf("bit %0d alone", bit_index));
+      expect_vref_moved(1'b1, $sformatf("bit %0d alone", bit_index));
+      frame((32'h1 << bit_index) | word(2'b10, 1'b1, 1'b0), 16);
+      expect_outputs(7'b0_1_0_0_1_1_0, $sformatf("bit %0d with vptat and m6off", bit_index));
+      expect_trim(5'b1 << (bit_index - 8), $sformatf("bit %0d with vptat and m6off", bit_index));
+    end
+    frame({3'b000, TRIM_CODE, 8'h00}, 16);
+    expect_outputs(7'b0_0_0_0_0_0_0, "trim code in normal mode");
+    expect_trim(TRIM_CODE, "trim code in normal mode");
+    frame({3'b000, 5'b10000, 8'h00}, 16);
+    expect_trim(5'b10000, "lowest code");
+
+    test_case = "upper_bits";
+    for (int bit_index = 13; bit_index <= 15; bit_index++) begin
+      frame(32'h1 << bit_index, 16);
+      expect_outputs({bit_index == 15, 6'b00_0000}, $sformatf("bit %0d alone", bit_index));
+      expect_trim(5'b00000, $sformatf("bit %0d alone", bit_index));
+      expect_vref_moved(1'b0, $sformatf("bit %0d alone", bit_index));
+    end
+    frame({3'b111, 5'b00000, 8'h00}, 16);
+    expect_trim(5'b00000, "bits 15:13 together");
+    expect_vref_moved(1'b0, "bits 15:13 together");
+
+    test_case = "trim_reset";
+    frame({3'b111, 5'b11111, 8'h00}, 16);
+    expect_trim(5'b11111, "all trim bits set");
+    pulse_reset();
+    expect_trim(5'b00000, "reset clears the trim");
+    expect_vref_moved(1'b0, "reset clears the trim");
 
     test_case = "short15";
     frame(word(2'b10, 1'b0, 1'b0), 16);

@@ -1,6 +1,6 @@
 # Test-access register
 
-The test-access register (bgr_tar) is a 16-bit shift register with a 16-bit shadow register, written in SystemVerilog for sky130_fd_sc_hd and powered from vccd. The shift register takes serial data from the tester. The shadow register holds the word that sets the test mode, and its decoded outputs reach the analog blocks through six bgr_ls level shifters.
+The test-access register (bgr_tar) is a 16-bit shift register with a 16-bit shadow register, written in SystemVerilog for sky130_fd_sc_hd and powered from vccd. The shift register takes serial data from the tester. The shadow register holds the word that sets the test mode and the knee trim, and its outputs reach the analog blocks through eleven bgr_ls level shifters.
 
 ## Ports
 
@@ -15,6 +15,7 @@ The test-access register (bgr_tar) is a 16-bit shift register with a 16-bit shad
 | sel_vref, sel_vbe, sel_vptat | output | one-hot select of the tapped node |
 | m6off | output | correction current off |
 | chop | output | chopper phase |
+| trim[4:0] | output | knee trim code, two's complement |
 
 ## Register
 
@@ -25,9 +26,12 @@ The test-access register (bgr_tar) is a 16-bit shift register with a 16-bit shad
 | 3 | m6off | correction current off |
 | 4 | chop | chopper phase |
 | 7:5 | reserved | stored, no effect |
-| 15:8 | trim | reserved for the later resistor trim, no effect yet |
+| 12:8 | trim | knee trim code, -16 to +15 units of R4 |
+| 15:13 | reserved | stored, no effect |
 
-The outputs are decoded from the shadow register. While tm is 0 every output is at its normal level (sel_vref, sel_vbe, sel_vptat, m6off and chop all 0), whatever the other bits hold. While tm is 1 exactly one of the three selects is high.
+The outputs are decoded from the shadow register. While tm is 0 the test outputs are at their normal level (sel_vref, sel_vbe, sel_vptat, m6off and chop all 0), whatever the other bits hold. While tm is 1 exactly one of the three selects is high.
+
+The trim outputs carry bits 12:8 as they are, in normal mode and in test mode alike, since the code must hold after the test. Bit 12 is the sign. Each step of the code adds one unit of 107.53 um of res_generic_po to every copy of R4, whose 62 units at code 0 move to 46 at -16 and 77 at +15. A positive code raises I R4, so M6 turns on at a lower temperature. The trim is set once, as the procedure of the resistor trim note (Resistor trim, Procedure) describes, and the system writes the same code after every power-up, in a frame with tm at 0.
 
 ## Frames
 
@@ -46,11 +50,11 @@ A tester should therefore give one sclk with sen low before the first frame of a
 
 ## Reset
 
-rst_n clears the shift register, the shadow register and the count at once, without a clock, so the outputs return to normal mode. The flip-flops come back from a supply dip in a random state. The system's power-on and brown-out reset must therefore hold rst_n low whenever vccd is below 1.62 V. The level shifters give their normal-mode level while vccd is absent.
+rst_n clears the shift register, the shadow register and the count at once, without a clock, so the outputs return to normal mode and the trim to code 0. The flip-flops come back from a supply dip in a random state. The system's power-on and brown-out reset must therefore hold rst_n low whenever vccd is below 1.62 V. The level shifters give their normal-mode level while vccd is absent, which is also code 0.
 
 ## Behavioural view
 
-model/bgr_macro.sv is the pin-level view of the macro that a user simulates. It holds bgr_tar, the glue from the decoded lines to the model's inputs, and bgr_model, which takes its parameters from the package bgr_params. The glue forms the model's select code as {sel_vptat, sel_vbe}, so sel_vbe gives code 01 (VBE), sel_vptat code 10 (VPTAT), and sel_vref or no select gives code 00 (VREF). tm, m6off and chop go to the model as they are.
+model/bgr_macro.sv is the pin-level view of the macro that a user simulates. It holds bgr_tar, the glue from the decoded lines to the model's inputs, and bgr_model, which takes its parameters from the package bgr_params. The glue forms the model's select code as {sel_vptat, sel_vbe}, so sel_vbe gives code 01 (VBE), sel_vptat code 10 (VPTAT), and sel_vref or no select gives code 00 (VREF). tm, m6off, chop and the trim code go to the model as they are. The model reads the code in two's complement and adds one R4 unit a step to R4 at code 0.
 
 | Port | Direction | Type | Function |
 |---|---|---|---|
@@ -68,11 +72,11 @@ The Icarus testbench (tests/tar/tb_bgr_tar.sv) drives the macro view through dir
 
 - test_driven is 1 exactly while the reference register holds tm.
 - In test mode the test pin carries the model's VBE, VPTAT or VREF, as the reference register selects.
-- VREF differs from that of a model in normal mode by the model's step for the reference register's m6off and chop, which is zero while tm is 0.
+- VREF differs from that of a model in normal mode at code 0 by the model's step for the reference register's m6off, chop and trim code. The m6off and chop steps are zero while tm is 0, and the trim acts in either mode.
 
-The bench runs at 3.3 V and 85 C, with the parameter package tests/cases/bgr_params_offset.sv. It holds the values that the model bench fitted at the typical corner on the schematic, rounded, with 0.2 mV of amplifier offset added that the chopper reverses. The typical corner alone has no mismatch, and so no chop step. With this package the model gives an m6off step of -5.16 mV and a chop step of +4.13 mV at 85 C. A swapped select or a swapped m6off and chop line therefore moves the test pin or VREF by millivolts, and the bench counts a failure if either step falls under 1 mV or the two lie within 1 mV of each other.
+The bench runs at 3.3 V and 85 C, with the parameter package tests/cases/bgr_params_offset.sv. It holds the values that the model bench fitted at the typical corner on the schematic, rounded, with 0.2 mV of amplifier offset added that the chopper reverses. The typical corner alone has no mismatch, and so no chop step. With this package the model gives an m6off step of -5.16 mV and a chop step of +4.13 mV at 85 C. Code +15 raises VREF by 11.19 mV there. A swapped select or a swapped m6off and chop line therefore moves the test pin or VREF by millivolts, and the bench counts a failure if either step falls under 1 mV, the two lie within 1 mV of each other, or code +15 raises VREF by less than 1 mV. Every code gives its own VREF in the model, so a swapped or lost trim bit between the register and the model shows at the next check.
 
-The bench prints two figures: failures, the number of mismatches against the reference models and the expected outputs, and unknown_outputs, the number of X or Z output bits (the register's decoded lines, sdo and test_driven) and NaN pin voltages seen after a reset. `scripts/tar_bench.sh` builds it from source under build/tar and prints both figures, and it fails with no figure if Icarus is missing or the bench does not finish. The scripts that compute figures or write stimulus have their own tests (`python3 -m unittest tests.test_tar_flow tests.test_tar_frames`). `signoff sim signoff/bgr.toml tar --corner tt` printed failures = 0 and unknown_outputs = 0 from the RTL and the model in about 1 s of wall time.
+The bench prints two figures: failures, the number of mismatches against the reference models and the expected outputs, and unknown_outputs, the number of X or Z output bits (the register's decoded lines, the five trim bits, sdo and test_driven) and NaN pin voltages seen after a reset. `scripts/tar_bench.sh` builds it from source under build/tar and prints both figures, and it fails with no figure if Icarus is missing or the bench does not finish. The scripts that compute figures or write stimulus have their own tests (`python3 -m unittest tests.test_tar_flow tests.test_tar_frames`). `signoff sim signoff/bgr.toml tar --corner tt` printed failures = 0 and unknown_outputs = 0 from the RTL and the model in about 1 s of wall time.
 
 The planted fault tests/faults/macro_select_swapped.patch swaps sel_vbe and sel_vptat in the view's glue. With it applied to a copy of the project, the same command printed failures = 5482.
 
@@ -86,6 +90,10 @@ The planted fault tests/faults/macro_select_swapped.patch swaps sel_vbe and sel_
 | 8 bits, unclocked sen pulse, 8 bits | loaded |
 | 32-bit pattern on sdi | appears on sdo 15 clocks later |
 | reset in mid-frame and while clocked | everything cleared, no unknown output |
+| a one walked through bits 12:8, with tm 0 and with a test-mode word | only its own trim bit high, VREF moved, test outputs as decoded |
+| code +15 and code -16 in normal mode | trim outputs carry the code, test outputs normal |
+| bits 15:13, one at a time and together | no output moves but sdo, VREF at its code-0 value |
+| reset after trim 11111 | trim 00000, VREF at its code-0 value |
 | every check | test pin and VREF as the model gives them |
 
 ## Implementation
@@ -97,15 +105,15 @@ The register goes through the stock OpenROAD-flow-scripts flow for sky130hd (flo
 | slow | ss, -40 C, 1.60 V | slower than ss at 100 C in the kit's tables at this supply |
 | fast | ff, -40 C, 1.95 V | the kit's fastest library, which sets hold |
 
-The kit has no library at the 1.62 V and 1.98 V ends of vccd. Synthesis removes the shadow bits that nothing reads (5 to 15), so the routed block holds 26 flip-flops until the trim uses them. The script prints the worst setup and hold slack over both corners, from the routed layout with extracted parasitics, and the detailed-routing DRC and antenna violations. It fails with no figure if a tool or report is missing, a report line cannot be read, check_setup finds an unconstrained path, or the final SDC has lost the derate.
+The kit has no library at the 1.62 V and 1.98 V ends of vccd. Synthesis removes the shadow bits that nothing reads (5 to 7 and 13 to 15), so the routed block holds 31 flip-flops. The script prints the worst setup and hold slack over both corners, from the routed layout with extracted parasitics, and the detailed-routing DRC and antenna violations. It fails with no figure if a tool or report is missing, a report line cannot be read, check_setup finds an unconstrained path, or the final SDC has lost the derate.
 
 | Figure | Value | Limit |
 |---|---|---|
-| setup_slack_ns | 30.36 | at least 0 |
-| hold_slack_ns | 0.103 | at least 0 |
+| setup_slack_ns | 30.32 | at least 0 |
+| hold_slack_ns | 0.102 | at least 0 |
 | route_violations | 0 | 0 |
 
-These figures come from one `signoff sim` run of the tar_flow bench on the routed layout, which took between 64 and 79 s of wall time over two runs. The hold slack is the flow's repair margin (0.1 ns), reached with delay buffers on the inputs, because the tester's inputs may change right at the sclk edge.
+These figures come from one `signoff sim` run of the tar_flow bench on the routed layout with the trim outputs, which took 67 s of wall time. The hold slack is the flow's repair margin (0.1 ns), reached with delay buffers on the inputs, because the tester's inputs may change right at the sclk edge.
 
 ## Co-simulation in ngspice
 
