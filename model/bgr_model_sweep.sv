@@ -1,4 +1,4 @@
-// Temperature sweep of the bgr model, -40 to 105 C in 5 C steps, at the supply given by +vdd and the knee code given by +trim.
+// Temperature sweep of the bgr model, -40 to 105 C in 5 C steps, at the supply of +vdd and the knee code of +trim.
 `timescale 1ns / 1ps
 
 module bgr_model_sweep;

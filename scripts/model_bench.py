@@ -20,6 +20,14 @@ GATE_STEPS = [-0.02, 0.02]  # about the estimated gate voltage; the offset is li
 BLOCK_TEMPS = fit.sweep_temperatures(-40.0, 100.0, 10.0) + [105.0]
 SPICE_TIMEOUT_S = 600
 SUPPLY_TOLERANCE_V = 5e-3  # covers the drop on the 1 Ohm in series with the supply
+# Knee trim switches by gate net: the units that each bypasses, and its gate level at code 0.
+# trim0 to trim3 carry their bits and bypass while low; trim4b carries bit 4 inverted.
+TRIM_SPANS = {"trim0": 1, "trim1": 2, "trim2": 4, "trim3": 8, "trim4b": 16}
+CODE_ZERO = {"trim0": "vss", "trim1": "vss", "trim2": "vss", "trim3": "vss", "trim4b": "vdda"}
+CODES = (-16, 15)
+KNEE_MARGIN_V = 0.05  # beyond the gate range of the lowest and highest code
+R4_DROP_V = 1.0  # about I R4 at 27 C, so the switches sit near their operating point
+SWITCH_SHARE_MAX = 0.01  # four switches of 360 Ohm add 0.4 %, a unit more or less 1.6 %
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -180,8 +188,11 @@ class Core:
         self.r1 = self.chain(self.rb, self.qe2, "R1")
         self.r2 = self.chain("vref", "vptat", "R2")
         self.r3 = self.chain("vptat", "vbe", "R3")
-        self.r4_core = self.chain("vdda", self.m1.nodes[2], "R4 of M1")
-        self.r4_out = self.chain("vdda", self.m3.nodes[2], "R4 of M3")
+        self.r4_core, self.r4_core_switches = self.trimmed_chain("vdda", self.m1.nodes[2], "R4 of M1")
+        self.r4_out, self.r4_out_switches = self.trimmed_chain("vdda", self.m3.nodes[2], "R4 of M3")
+        self.r4_unit = self.r4_out[-1]
+        self.r4_code_zero = len(self.r4_out) - sum(TRIM_SPANS[self.gate(device)]
+                                                   for device in self.r4_out_switches if self.on_at_zero(device))
         self.m6 = self.stack(pmos, "vptat", self.m3.nodes[2])
         m6_source = self.m6[-1].nodes[2]
         stack = {device.name for device in self.m6}
@@ -242,6 +253,73 @@ class Core:
             raise BenchError(f"found {len(found)} devices for {label}, expected one")
         return found[0]
 
+    @staticmethod
+    def gate(device):
+        return device.nodes[1]
+
+    @staticmethod
+    def on_at_zero(device):
+        return CODE_ZERO[device.nodes[1]] == "vss"
+
+    @staticmethod
+    def code_zero(mapping):
+        """The trim gates tied to their code-0 levels, through the deck's own names for vss and vdda."""
+        return {gate: mapping.get(level, level) for gate, level in CODE_ZERO.items()}
+
+    def trimmed_chain(self, start, end, label):
+        """R4 units in series from start to end, and the trim switches that bypass segments of it.
+
+        A node inside the chain touches two units and at most the channel ends of switches, and
+        each switch spans as many units as its code bit weighs."""
+        others = {}
+        for device in self.instances:
+            if device in self.resistors:
+                continue
+            for index, node in enumerate(device.nodes):
+                channel_end = "fet" in device.model and index in (0, 2)
+                others.setdefault(node, []).append((device, channel_end))
+        paths = []
+        for first in [device for device in self.resistors if start in device.nodes[:2]]:
+            path, nodes = [first], [start]
+            node = first.nodes[1] if first.nodes[0] == start else first.nodes[0]
+            while node != end and len(path) < 500:
+                nodes.append(node)
+                units = [device for device in self.resistors if node in device.nodes[:2]]
+                if len(units) != 2 or not all(channel_end for _, channel_end in others.get(node, [])):
+                    break
+                step = [device for device in units if device is not path[-1]]
+                path.append(step[0])
+                node = step[0].nodes[1] if step[0].nodes[0] == node else step[0].nodes[0]
+            if node == end:
+                paths.append((path, nodes))
+        if len(paths) != 1:
+            raise BenchError(f"{label}: {len(paths)} resistor chains from {start} to {end}, expected one")
+        path, nodes = paths[0]
+        if any(device.model != path[0].model or device.params != path[0].params for device in path):
+            raise BenchError(f"{label}: the units of the chain differ")
+
+        # SWITCHES
+        position = {node: index for index, node in enumerate(nodes)}
+        touching = {id(device): device for node in nodes[1:] for device, _ in others.get(node, [])}
+        switches = list(touching.values())
+        found = {}
+        for device in switches:
+            ends = channel(device)
+            if not all(node in position for node in ends):
+                raise BenchError(f"{label}: {device.name} leaves the chain")
+            gate = self.gate(device)
+            if gate not in TRIM_SPANS or gate in found:
+                raise BenchError(f"{label}: switch {device.name} on gate {gate}")
+            span = abs(position[ends[0]] - position[ends[1]])
+            if span != TRIM_SPANS[gate]:
+                raise BenchError(f"{label}: {device.name} on {gate} spans {span} units, "
+                                 f"expected {TRIM_SPANS[gate]}")
+            found[gate] = device
+        if sorted(found) != sorted(TRIM_SPANS):
+            missing = ", ".join(sorted(set(TRIM_SPANS) - set(found)))
+            raise BenchError(f"{label}: no trim switch on {missing}")
+        return path, [found[gate] for gate in sorted(found)]
+
     def chain(self, start, end, label):
         """Resistor instances in series from start to end, through nodes that touch nothing else."""
         touches = {}
@@ -265,6 +343,15 @@ class Core:
         if len(paths) != 1:
             raise BenchError(f"{label}: {len(paths)} resistor chains from {start} to {end}, expected one")
         return paths[0]
+
+
+def switch_share(r4_ohm, unit_ohm, units):
+    """Share of R4 at code 0 that the switches on at code 0 add to the units left in the path."""
+    share = r4_ohm / (units * unit_ohm) - 1
+    if not 0 < share < SWITCH_SHARE_MAX:
+        raise BenchError(f"resistors: R4 at code 0 is {share:+.2%} off its {units} units, "
+                         "so the trim switches are not at their code-0 levels")
+    return share
 
 
 # RUNNING
@@ -354,22 +441,33 @@ class Bench:
     # BLOCK DECKS
 
     def resistors(self):
+        """R1 to R3, R4 of M3 at code 0 with its switches, and one R4 unit, each under 1 V."""
         core = self.core
-        lines = []
-        chains = {"r1": core.r1, "r2": core.r2, "r3": core.r3, "r4": core.r4_out}
-        ends = {"r1": (core.rb, core.qe2), "r2": ("vref", "vptat"), "r3": ("vptat", "vbe"),
-                "r4": ("vdda", core.m3.nodes[2])}
+        lines = [f"vsup vdda 0 {self.vdd}"]
+        chains = {"r1": core.r1, "r2": core.r2, "r3": core.r3}
+        ends = {"r1": (core.rb, core.qe2), "r2": ("vref", "vptat"), "r3": ("vptat", "vbe")}
         for label, chain in chains.items():
             start, end = ends[label]
             mapping = {start: f"{label}_top", end: "0", "vss": "0"}
             lines.append(f"v{label} {label}_top 0 1")
             lines += [device.place(mapping, label) for device in chain]
+
+        # The chain hangs from vdda, so its switches see the gate drive that they have in the core.
+        mapping = {"vdda": "vdda", core.m3.nodes[2]: "r4_bottom", "vss": "0"}
+        mapping.update(core.code_zero(mapping))
+        lines.append(f"vr4 vdda r4_bottom {R4_DROP_V}")
+        lines += [device.place(mapping, "r4") for device in core.r4_out + core.r4_out_switches]
+        unit = core.r4_unit
+        lines.append("vr4_unit r4_unit_top 0 1")
+        lines.append(unit.place({unit.nodes[0]: "r4_unit_top", unit.nodes[1]: "0"}, "r4_unit"))
+        chains.update(r4=core.r4_out, r4_unit=[unit])
+
         body = "\n".join(lines) + """
 .control
 set wr_singlescale
 set wr_vecnames
 dc temp -40 105 5
-wrdata resistors.txt i(vr1) i(vr2) i(vr3) i(vr4)
+wrdata resistors.txt i(vr1) i(vr2) i(vr3) i(vr4) i(vr4_unit)
 .endc"""
         path, = self.spice("resistors", body, ["resistors.txt"])
         columns = ["temp-sweep"] + [f"i(v{label})" for label in chains]
@@ -378,12 +476,16 @@ wrdata resistors.txt i(vr1) i(vr2) i(vr3) i(vr4)
         fits = {}
         for label in chains:
             ohms = []
+            volts = R4_DROP_V if label == "r4" else 1.0
             for current in table[f"i(v{label})"]:
                 if current >= 0:
-                    raise BenchError(f"resistors: {label} carries no current from its 1 V source")
-                ohms.append(-1.0 / current)
+                    raise BenchError(f"resistors: {label} carries no current from its source")
+                ohms.append(-volts / current)
             fits[label] = fit.fit_resistor(table["temp-sweep"], ohms)
             self.note(f"{label}: {fits[label]}")
+
+        share = switch_share(fits["r4"]["ohm"], fits["r4_unit"]["ohm"], core.r4_code_zero)
+        self.note(f"r4: {len(core.r4_out)} units, {core.r4_code_zero} at code 0, switches {share:.3%} at 27 C")
         return fits
 
     def bipolar(self):
@@ -436,8 +538,9 @@ wrdata bipolar.txt {vectors}
             core.m1.place(mapping, "m1"),
             core.m3.place(mapping, "m3"),
         ]
-        lines += [device.place(mapping, "m1") for device in core.r4_core]
-        lines += [device.place(mapping, "m3") for device in core.r4_out]
+        mapping.update(core.code_zero(mapping))
+        lines += [device.place(mapping, "m1") for device in core.r4_core + core.r4_core_switches]
+        lines += [device.place(mapping, "m3") for device in core.r4_out + core.r4_out_switches]
         control = ["set wr_singlescale", "set wr_vecnames", "set appendwrite"]
         for supply in self.supplies:
             control.append(f"alter vsup dc={supply:.6f}")
@@ -529,8 +632,8 @@ wrdata bipolar.txt {vectors}
                 raise BenchError(f"amplifier at {point[2]:g} C: no balance within 20 mV ({error})")
         return offsets
 
-    def correction(self, estimate):
-        """M6 with its switch and clamp, gate swept about the operating I R4 at each temperature."""
+    def correction(self, estimate, resistors):
+        """M6 with its switch and clamp, gate swept over the I R4 of every trim code at each temperature."""
         core = self.core
         gate = core.m3.nodes[2]
         mapping = {"vdda": "vdda", "vss": "0", gate: "g6", "vptat": "d6", "m6off": "off6",
@@ -540,8 +643,10 @@ wrdata bipolar.txt {vectors}
         control = ["set wr_singlescale", "set wr_vecnames", "set appendwrite"]
         for temp in TEMPS:
             centre = estimate[temp]["vsg6"]
+            unit = fit.resistor(resistors["r4_unit"], temp) / fit.resistor(resistors["r4"], temp)
+            low, high = (centre * (1 + code * unit) for code in CODES)
             control += [f"option temp={temp:g}", f"alter vd6 dc={estimate[temp]['vptat']:.6f}",
-                        f"dc vsg {centre - 0.15:.4f} {centre + 0.15:.4f} 0.005",
+                        f"dc vsg {low - KNEE_MARGIN_V:.4f} {high + KNEE_MARGIN_V:.4f} 0.005",
                         "wrdata correction.txt i(vd6)"]
         body = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc"
         path, = self.spice("correction", body, ["correction.txt"])
@@ -701,7 +806,7 @@ wrdata bipolar.txt {vectors}
     def parameters(self, resistors, bipolar, knee, fits):
         vbe_fit, delta_fit = bipolar
         values = [("VDD_BLOCKS", self.vdd)]
-        for label in ("r1", "r2", "r3", "r4"):
+        for label in ("r1", "r2", "r3", "r4", "r4_unit"):
             name = label.upper()
             values += [(f"{name}_OHM", resistors[label]["ohm"]), (f"{name}_TC1", resistors[label]["tc1"]),
                        (f"{name}_TC2", resistors[label]["tc2"])]
@@ -825,7 +930,7 @@ def main(argv=None):
         resistors = bench.resistors()
         bipolar = bench.bipolar()
         fits = bench.characterise(bench.balance(resistors, bipolar))
-        knee = bench.correction(bench.estimate(resistors, bipolar, fits))
+        knee = bench.correction(bench.estimate(resistors, bipolar, fits), resistors)
         parameters = bench.parameters(resistors, bipolar, knee, fits)
 
         # corner's supply

@@ -33,8 +33,11 @@ class DeviceFinder(unittest.TestCase):
         self.assertEqual([device.name for device in found.r1], ["xr1_1", "xr1_2"])
         self.assertEqual([device.name for device in found.r2], ["xr2_1", "xr2_2", "xr2_3"])
         self.assertEqual([device.name for device in found.r3], ["xr3_1", "xr3_2"])
-        self.assertEqual([device.name for device in found.r4_out], ["xr4c"])
-        self.assertEqual([device.name for device in found.r4_core], ["xr4a"])
+        self.assertEqual(names(found.r4_out), [f"xr4c_{unit}" for unit in range(1, 33)])
+        self.assertEqual(names(found.r4_core), [f"xr4a_{unit}" for unit in range(1, 33)])
+        self.assertEqual(names(found.r4_out_switches), ["xtsc1", "xtsc2", "xtsc4", "xtsc8", "xtsc16"])
+        self.assertEqual(names(found.r4_core_switches), ["xtsa1", "xtsa2", "xtsa4", "xtsa8", "xtsa16"])
+        self.assertEqual(found.r4_unit.name, "xr4c_32")
         self.assertEqual(names(found.m6), ["xm6"])
         self.assertEqual(sorted(device.name for device in found.m6_switches), ["xm6clamp", "xm6sw"])
         self.assertEqual(sorted(device.name for device in found.chopper), ["xsa1", "xsa2", "xsb1", "xsb2"])
@@ -54,6 +57,14 @@ class DeviceFinder(unittest.TestCase):
     def test_missing_device_fails(self):
         with self.assertRaises(bench.BenchError):
             core("core_no_m6.spice")
+
+    def test_units_at_code_zero(self):
+        # 32 units less the 1, 2, 4 and 8-unit segments that their switches bypass at code 0
+        self.assertEqual(core("core_small.spice").r4_code_zero, 17)
+
+    def test_code_zero_levels(self):
+        self.assertEqual(bench.Core.code_zero({"vss": "0", "vdda": "vdda"}),
+                         {"trim0": "0", "trim1": "0", "trim2": "0", "trim3": "0", "trim4b": "vdda"})
 
     def test_missing_subcircuit_fails(self):
         with self.assertRaises(bench.BenchError):
@@ -81,9 +92,44 @@ class DrawnCore(unittest.TestCase):
 
     def test_r4_copies_are_chains_of_units(self):
         found = core("core_drawn.spice")
-        self.assertEqual(names(found.r4_core), ["x8", "x28", "x19"])
-        self.assertEqual(names(found.r4_out), ["x23", "x33", "x1"])
-        self.assertTrue(all(device.params == ["w=1", "l=2222.33"] for device in found.r4_out))
+        self.assertEqual(names(found.r4_core), [f"x{number}" for number in range(47, 79)])
+        self.assertEqual(names(found.r4_out), [f"x{number}" for number in range(121, 153)])
+        self.assertTrue(all(device.params == ["w=1", "l=107.53"] for device in found.r4_out))
+
+    def test_trim_switches_found_by_span(self):
+        found = core("core_drawn.spice")
+        self.assertEqual(names(found.r4_core_switches), ["x83", "x82", "x81", "x80", "x79"])
+        self.assertEqual(names(found.r4_out_switches), ["x158", "x157", "x156", "x155", "x153"])
+        self.assertEqual(names(found.r4_out_switches[3].parts), ["x155", "x154"])
+        self.assertEqual([device.nodes[1] for device in found.r4_out_switches],
+                         ["trim0", "trim1", "trim2", "trim3", "trim4b"])
+
+    def test_switch_over_the_wrong_span_fails(self):
+        with self.assertRaisesRegex(bench.BenchError, "spans 5 units, expected 4"):
+            self.edited("X156 x3_n28 trim2 x3_n24", "X156 x3_n29 trim2 x3_n24")
+
+    def test_switch_on_the_wrong_gate_fails(self):
+        with self.assertRaisesRegex(bench.BenchError, "switch x156 on gate m6off"):
+            self.edited("X156 x3_n28 trim2 x3_n24", "X156 x3_n28 m6off x3_n24")
+
+    def test_swapped_gates_fail(self):
+        text = self.text.replace("X156 x3_n28 trim2", "X156 x3_n28 trim1")
+        text = text.replace("X157 x3_n28 trim1", "X157 x3_n28 trim2")
+        with self.assertRaisesRegex(bench.BenchError, "x15[67] on trim[12] spans [24] units, expected [24]"):
+            bench.Core(bench.read_subckt(text, "bgr_core"))
+
+    def test_missing_switch_fails(self):
+        with self.assertRaisesRegex(bench.BenchError, "no trim switch on trim0"):
+            self.edited("X158 x3_n31 trim0 x3_n30 vdda", "* X158 x3_n31 trim0 x3_n30 vdda")
+
+    def test_switch_off_the_chain_fails(self):
+        with self.assertRaisesRegex(bench.BenchError, "x156 leaves the chain"):
+            self.edited("X156 x3_n28 trim2 x3_n24", "X156 x3_n28 trim2 vref")
+
+    def test_unequal_units_fail(self):
+        with self.assertRaisesRegex(bench.BenchError, "units of the chain differ"):
+            self.edited("X60 x1_n13 x1_n14 sky130_fd_pr__res_generic_po w=1 l=107.53",
+                        "X60 x1_n13 x1_n14 sky130_fd_pr__res_generic_po w=1 l=100")
 
     def test_quad_pair_grouped_by_drain(self):
         found = core("core_drawn.spice")
@@ -124,7 +170,7 @@ class DrawnCore(unittest.TestCase):
 
     def test_broken_r4_chain_fails(self):
         with self.assertRaises(bench.BenchError):
-            self.edited("X28 x1_n1 x1_n2", "X28 x1_n1 x1_n9")
+            self.edited("X60 x1_n13 x1_n14", "X60 x1_n13 x1_n19")
 
 
 class Fingers(unittest.TestCase):
@@ -180,10 +226,28 @@ class ProjectCore(unittest.TestCase):
             found = bench.Core(bench.read_subckt(handle.read(), "bgr_core"))
         self.assertEqual((found.m1.name, found.m2.name, found.m3.name), ("xm1", "xm2", "xm3"))
         self.assertEqual((len(found.r1), len(found.r2), len(found.r3)), (3, 14, 14))
-        self.assertEqual(names(found.r4_out), [f"xr4c_{unit}" for unit in range(1, 63)])
+        self.assertEqual(names(found.r4_out), [f"xr4c_{unit}" for unit in range(1, 78)])
+        self.assertEqual(names(found.r4_out_switches), ["xtsc1", "xtsc2", "xtsc4", "xtsc8", "xtsc16"])
+        self.assertEqual(found.r4_code_zero, 62)
         self.assertEqual((names(found.pair_sides["dp"][0].parts), names(found.pair_sides["dn"][0].parts)),
                          (["xma1", "xma2"], ["xmb1", "xmb2"]))
         self.assertEqual(names(found.m6), ["xm6a", "xm6b"])
+
+
+class SwitchShare(unittest.TestCase):
+    # 62 units of 5490 Ohm and four switches of 360 Ohm
+    UNIT, UNITS = 5490.0, 62
+
+    def test_four_switches_on(self):
+        share = bench.switch_share(self.UNITS * self.UNIT + 4 * 360.0, self.UNIT, self.UNITS)
+        self.assertAlmostEqual(share, 1440.0 / (62 * 5490.0), places=12)
+
+    def test_segment_left_in_or_out_fails(self):
+        for r4 in (63 * self.UNIT + 3 * 360.0, 61 * self.UNIT + 5 * 360.0, 46 * self.UNIT + 5 * 360.0,
+                   self.UNITS * self.UNIT):
+            with self.subTest(r4=r4):
+                with self.assertRaises(bench.BenchError):
+                    bench.switch_share(r4, self.UNIT, self.UNITS)
 
 
 class SupplyDeck(unittest.TestCase):

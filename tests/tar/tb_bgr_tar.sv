@@ -7,13 +7,13 @@ module tb_bgr_tar;
   localparam int RANDOM_STEPS = 4000;
   localparam logic [31:0] SDO_PATTERN = 32'ha5c3_0f96;
 
-  // The hot insertion temperature, where the m6off step (about -5 mV) and the chop step
+  // The hot insertion temperature, where the m6off step (about -4 mV) and the chop step
   // (about +4 mV) are both large and of opposite sign, so a swapped line or tap shows.
   localparam real SUPPLY_V = 3.3;
   localparam real TEMP_C = 85.0;
   localparam real TOLERANCE_V = 1e-9;
   localparam real LEAST_STEP_V = 1e-3;
-  localparam logic [4:0] TRIM_CODE = 5'd15;  // the largest knee shift, about +10 mV at 85 C
+  localparam logic [4:0] TRIM_CODE = 5'd15;  // the largest knee shift, about +9 mV at 85 C
 
   logic sclk = 1'b0;
   logic sdi = 1'b0;
