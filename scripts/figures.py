@@ -211,13 +211,18 @@ def post(bench):
         figures.append(("vn_1k_uv", density_at(table["frequency"], table["onoise_spectrum"], 1e3) * 1e6))
     elif bench == "system":
         table = read_table(in_run("system.txt"), SYSTEM_COLUMNS)
-        vref, problems = system_checks(table, float(os.environ.get("SIGNOFF_TEMP", "27")))
+        corner, temp, vdd = run_conditions()
+        model_step = model_trim_step(corner, temp, vdd)
+        vref, problems = system_checks(table, temp, model_step)
+        step, _ = trim_response(table)
         transients, late = mode_transients(table)
         problems += late
         for problem in problems:
             print(f"system check failed: {problem}")
         figures.append(("vref_v", vref))
         figures.append(("failures", len(problems)))
+        figures.append(("trim_step_mv", step * 1e3))
+        figures.append(("trim_model_step_mv", model_step * 1e3))
         figures += transients
     elif bench == "chop":
         vref = {(case, phase): read_value(in_run(f"vref_u{case}_c{phase}.txt")) for case in (0, 1) for phase in (0, 1)}
@@ -282,15 +287,19 @@ def chop_checks(vref):
 # SYSTEM SEQUENCE
 # End of each mode's settled window (s): the frames start 2 us after the previous window.
 SYSTEM_WINDOWS = {"normal": 60e-6, "vref": 100e-6, "vbe": 140e-6, "vptat": 180e-6, "m6off": 220e-6,
-                  "chop": 260e-6, "dropped": 300e-6, "back": 340e-6}
+                  "chop": 260e-6, "dropped": 300e-6, "back": 340e-6, "trim": 360e-6, "untrim": 380e-6}
 PIN_ERROR = 5e-3       # a mode works; the test-path row judges the 3 mV
 HOT = 85.0             # M6 carries its correction only at a hot insertion
 
-# Level of each shifted control line in each window
-CONTROL_LINES = ("tm", "sel_vref", "sel_vbe", "sel_vptat", "m6off", "chop")
-CONTROL_LEVELS = {"normal": (0, 0, 0, 0, 0, 0), "vref": (1, 1, 0, 0, 0, 0), "vbe": (1, 0, 1, 0, 0, 0),
-                  "vptat": (1, 0, 0, 1, 0, 0), "m6off": (1, 1, 0, 0, 1, 0), "chop": (1, 1, 0, 0, 0, 1),
-                  "dropped": (1, 1, 0, 0, 0, 1), "back": (0, 0, 0, 0, 0, 0)}
+# Level of each shifted control line in each window, the trim bits last
+CONTROL_LINES = ("tm", "sel_vref", "sel_vbe", "sel_vptat", "m6off", "chop", "trim0", "trim1", "trim2", "trim3",
+                 "trim4")
+CODE_ZERO = (0, 0, 0, 0, 0)
+CONTROL_LEVELS = {"normal": (0, 0, 0, 0, 0, 0) + CODE_ZERO, "vref": (1, 1, 0, 0, 0, 0) + CODE_ZERO,
+                  "vbe": (1, 0, 1, 0, 0, 0) + CODE_ZERO, "vptat": (1, 0, 0, 1, 0, 0) + CODE_ZERO,
+                  "m6off": (1, 1, 0, 0, 1, 0) + CODE_ZERO, "chop": (1, 1, 0, 0, 0, 1) + CODE_ZERO,
+                  "dropped": (1, 1, 0, 0, 0, 1) + CODE_ZERO, "back": (0, 0, 0, 0, 0, 0) + CODE_ZERO,
+                  "trim": (0, 0, 0, 0, 0, 0) + (1, 1, 1, 1, 0), "untrim": (0, 0, 0, 0, 0, 0) + CODE_ZERO}
 LINE_MARGIN = 0.1      # share of vdda
 VDDA_MIN = 2.7
 
@@ -301,13 +310,46 @@ PIN_RELEASED = 10e-9
 # Each mode change: the frame-end clock (16 bits of 100 ns and half a period
 # after the frame start) and the window that settles after it
 MODE_CHANGES = {"enter": (63.65e-6, "vref"), "vbe": (103.65e-6, "vbe"), "vptat": (143.65e-6, "vptat"),
-                "m6off": (183.65e-6, "m6off"), "chop": (223.65e-6, "chop"), "exit": (303.65e-6, "back")}
+                "m6off": (183.65e-6, "m6off"), "chop": (223.65e-6, "chop"), "exit": (303.65e-6, "back"),
+                "trim": (343.65e-6, "trim"), "untrim": (363.65e-6, "untrim")}
 FIRST_FRAME = 62e-6
 SETTLE_BAND = 0.01
 SETTLE_HOLD = 5e-6     # VREF must hold within the band this long before a window ends
 
 SYSTEM_COLUMNS = (["time", "v(vref)", "v(test)", "v(xdut.vbe)", "v(xdut.vptat)", "v(vdda)", "i(vpin)"]
                   + [f"v(xdut.{line}{suffix})" for line in CONTROL_LINES for suffix in ("_h", "_hb")])
+
+# KNEE TRIM
+# VREF step of code +15 in normal mode, from the model at each corner's temperature and supply, with the
+# parameters that the model bench fitted on the schematic of the trimmed core: (C, V, step in V)
+TRIM_CODE = 15
+TRIM_MODEL_STEP = {"tt": (27.0, 3.3, 3.065e-3), "ss_cold": (-40.0, 3.0, 0.010e-3), "ff_hot": (105.0, 3.6, 11.187e-3)}
+# The model leaves out that R4 also degenerates M1 to M3, which moves VREF by 0.2 to 0.3 mV at code +15
+# with M6 off, and it counts the switches at code 0 only. Its knee reads the hottest steps up to 13 % high.
+TRIM_TOLERANCE = (0.5e-3, 0.15)  # absolute, and relative to the model's step
+TRIM_RETURN = 0.2e-3  # code 0 written again against code 0 before
+
+
+def run_conditions():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise FigureError("SIGNOFF_CORNER is not set")
+    try:
+        return corner, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        raise FigureError(f"{error.args[0]} is not set")
+    except ValueError:
+        raise FigureError("SIGNOFF_TEMP or SIGNOFF_VDD is not a number")
+
+
+def model_trim_step(corner, temp, vdd):
+    if corner not in TRIM_MODEL_STEP:
+        raise FigureError(f"no model step of the trim at corner {corner}")
+    model_temp, model_vdd, step = TRIM_MODEL_STEP[corner]
+    if abs(temp - model_temp) > 0.01 or abs(vdd - model_vdd) > 0.001:
+        raise FigureError(f"the model step of the trim at {corner} is for {model_temp:g} C and {model_vdd:g} V, "
+                          f"not {temp:g} C and {vdd:g} V")
+    return step
 
 
 def sample(table, column, end, span=2e-6):
@@ -332,7 +374,14 @@ def line_problems(at, mode):
     return problems
 
 
-def system_checks(table, temp):
+def trim_response(table):
+    """VREF step of the trim code against code 0 just before, and what is left once code 0 is back."""
+    before = sample(table, "v(vref)", SYSTEM_WINDOWS["back"])
+    return (sample(table, "v(vref)", SYSTEM_WINDOWS["trim"]) - before,
+            sample(table, "v(vref)", SYSTEM_WINDOWS["untrim"]) - before)
+
+
+def system_checks(table, temp, trim_step):
     at = {name: {column: sample(table, column, end) for column in table if column != "time"}
           for name, end in SYSTEM_WINDOWS.items()}
     problems = []
@@ -363,7 +412,12 @@ def system_checks(table, temp):
     expect(abs(drift) < 0.5e-3, f"15-bit frame changed VREF by {drift * 1e3:.2f} mV")
     back = at["back"]["v(vref)"] - normal
     expect(abs(back) < 1e-3, f"VREF back in normal mode differs by {back * 1e3:.2f} mV")
-    for mode in ("normal", "back"):
+    step, back = trim_response(table)
+    allowed = TRIM_TOLERANCE[0] + TRIM_TOLERANCE[1] * abs(trim_step)
+    expect(abs(step - trim_step) <= allowed, f"trim {TRIM_CODE:+d} moved VREF by {step * 1e3:.3f} mV, "
+           f"the model {trim_step * 1e3:.3f} mV, allowed {allowed * 1e3:.2f} mV apart")
+    expect(abs(back) < TRIM_RETURN, f"VREF back at code 0 differs by {back * 1e3:.3f} mV")
+    for mode in ("normal", "back", "trim", "untrim"):
         current = at[mode]["i(vpin)"]
         expect(abs(current) < PIN_RELEASED, f"macro drives {current * 1e9:.1f} nA into the pin in mode {mode}")
     return normal, problems
@@ -371,7 +425,8 @@ def system_checks(table, temp):
 
 # MODE-CHANGE TRANSIENTS
 def recovery(table, start, end):
-    """Lowest VREF after a change at start, and the time until it stays within the band of its level at end."""
+    """Lowest and highest VREF after a change at start, and the time until it stays within the band of its
+    level at end."""
     rows = [(t, v) for t, v in zip(table["time"], table["v(vref)"]) if start <= t <= end]
     if len(rows) < 2:
         raise FigureError(f"no record from {start * 1e6:.2f} to {end * 1e6:.2f} us")
@@ -382,9 +437,10 @@ def recovery(table, start, end):
         if abs(value - settled) > SETTLE_BAND * settled:
             last_out = time
     low = min(value for _, value in rows)
+    high = max(value for _, value in rows)
     if last_out is None:
-        return low, 0.0, False
-    return low, last_out - start, last_out > end - SETTLE_HOLD
+        return low, high, 0.0, False
+    return low, high, last_out - start, last_out > end - SETTLE_HOLD
 
 
 def mode_transients(table):
@@ -395,8 +451,9 @@ def mode_transients(table):
     problems = []
     settles = []
     for name, (start, window) in MODE_CHANGES.items():
-        low, settle, late = recovery(table, start, SYSTEM_WINDOWS[window])
+        low, high, settle, late = recovery(table, start, SYSTEM_WINDOWS[window])
         figures.append((f"low_{name}_v", low))
+        figures.append((f"high_{name}_v", high))
         figures.append((f"settle_{name}_us", settle * 1e6))
         settles.append(settle * 1e6)
         if late:

@@ -4,6 +4,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import figures  # noqa: E402
@@ -168,14 +169,18 @@ class Noise(unittest.TestCase):
 
 # Frame-end clocks of the system sequence and the mode each one loads
 LOADS = [(63.65e-6, "vref"), (103.65e-6, "vbe"), (143.65e-6, "vptat"), (183.65e-6, "m6off"),
-         (223.65e-6, "chop"), (303.65e-6, "back")]
-# tm, sel_vref, sel_vbe, sel_vptat, m6off, chop
+         (223.65e-6, "chop"), (303.65e-6, "back"), (343.65e-6, "trim"), (363.65e-6, "untrim")]
+# tm, sel_vref, sel_vbe, sel_vptat, m6off, chop, then trim bits 0 to 4
 LEVELS = {"normal": (0, 0, 0, 0, 0, 0), "vref": (1, 1, 0, 0, 0, 0), "vbe": (1, 0, 1, 0, 0, 0),
           "vptat": (1, 0, 0, 1, 0, 0), "m6off": (1, 1, 0, 0, 1, 0), "chop": (1, 1, 0, 0, 0, 1),
-          "back": (0, 0, 0, 0, 0, 0)}
-LINES = ("tm", "sel_vref", "sel_vbe", "sel_vptat", "m6off", "chop")
-CHANGE_NAMES = {"vref": "enter", "vbe": "vbe", "vptat": "vptat", "m6off": "m6off", "chop": "chop", "back": "exit"}
+          "back": (0, 0, 0, 0, 0, 0), "trim": (0, 0, 0, 0, 0, 0), "untrim": (0, 0, 0, 0, 0, 0)}
+LEVELS = {mode: levels + ((1, 1, 1, 1, 0) if mode == "trim" else (0, 0, 0, 0, 0)) for mode, levels in LEVELS.items()}
+LINES = ("tm", "sel_vref", "sel_vbe", "sel_vptat", "m6off", "chop", "trim0", "trim1", "trim2", "trim3", "trim4")
+CHANGE_NAMES = {"vref": "enter", "vbe": "vbe", "vptat": "vptat", "m6off": "m6off", "chop": "chop", "back": "exit",
+                "trim": "trim", "untrim": "untrim"}
 VDDA = 3.3
+TRIM_STEP = 3.0e-3  # a step that the model could give at 27 C
+RELEASE = 303.65e-6
 
 
 def mode_at(time):
@@ -187,7 +192,7 @@ def mode_at(time):
 
 
 def system_table(pin_in_vbe_mode=None, m6off_step=5e-3, chop_step=2e-3, stuck=None, swapped=None,
-                 buffer_left_on=False, dips=None, peak=None, end=340e-6):
+                 buffer_left_on=False, dips=None, peak=None, end=380e-6, trim_step=TRIM_STEP, trim_left=0.0):
     """Record of the system bench. dips maps a change name to (depth, time constant) of VREF after it."""
     stuck = stuck or {}
     dips = dips or {}
@@ -204,6 +209,10 @@ def system_table(pin_in_vbe_mode=None, m6off_step=5e-3, chop_step=2e-3, stuck=No
             vref -= m6off_step
         if mode == "chop":
             vref += chop_step
+        if mode == "trim":
+            vref += trim_step
+        if mode == "untrim":
+            vref += trim_left
         if CHANGE_NAMES.get(mode) in dips:
             depth, constant = dips[CHANGE_NAMES[mode]]
             vref -= depth * math.exp(-(time - since) / constant)
@@ -211,9 +220,9 @@ def system_table(pin_in_vbe_mode=None, m6off_step=5e-3, chop_step=2e-3, stuck=No
         if mode == "vbe" and pin_in_vbe_mode is not None:
             pin = pin_in_vbe_mode
         current = pin / 10e6 if pin is not None else 0.0
-        if mode == "back":
+        if mode in ("back", "trim", "untrim"):
             # released: C dv/dt + v / R is zero on the 200 us decay
-            pin = 1.215 * math.exp(-(time - since) / 200e-6)
+            pin = 1.215 * math.exp(-(time - RELEASE) / 200e-6)
             current = 0.0
             if buffer_left_on:
                 pin, current = vref, vref / 10e6
@@ -287,62 +296,121 @@ class VccdOff(unittest.TestCase):
 
 class System(unittest.TestCase):
     def test_good_sequence_hot(self):
-        vref, problems = figures.system_checks(system_table(), 105.0)
+        vref, problems = figures.system_checks(system_table(), 105.0, TRIM_STEP)
         self.assertAlmostEqual(vref, 1.215)
         self.assertEqual(problems, [])
 
     def test_missing_correction_hot(self):
-        _, problems = figures.system_checks(system_table(m6off_step=0.0), 105.0)
+        _, problems = figures.system_checks(system_table(m6off_step=0.0), 105.0, TRIM_STEP)
         self.assertEqual(len(problems), 1)
 
     def test_reversed_correction_hot(self):
-        _, problems = figures.system_checks(system_table(m6off_step=-5e-3), 105.0)
+        _, problems = figures.system_checks(system_table(m6off_step=-5e-3), 105.0, TRIM_STEP)
         self.assertEqual(len(problems), 1)
 
     def test_early_knee_at_room(self):
-        _, problems = figures.system_checks(system_table(m6off_step=5e-3), 27.0)
+        _, problems = figures.system_checks(system_table(m6off_step=5e-3), 27.0, TRIM_STEP)
         self.assertEqual(len(problems), 1)
 
     def test_wrong_tap(self):
-        _, problems = figures.system_checks(system_table(pin_in_vbe_mode=0.90), 105.0)
+        _, problems = figures.system_checks(system_table(pin_in_vbe_mode=0.90), 105.0, TRIM_STEP)
         self.assertEqual(len(problems), 1)
 
     def test_chop_line_stuck_low(self):
         # chop_h low and chop_hb high in the chop and dropped-frame windows
-        _, problems = figures.system_checks(system_table(stuck={"chop": 0}), 105.0)
+        _, problems = figures.system_checks(system_table(stuck={"chop": 0}), 105.0, TRIM_STEP)
         self.assertEqual(len(problems), 4)
         self.assertTrue(all("chop_h" in problem for problem in problems))
 
     def test_test_mode_stuck_high(self):
-        # tm_h high and tm_hb low in the normal and back windows
-        _, problems = figures.system_checks(system_table(stuck={"tm": 1}), 105.0)
-        self.assertEqual(len(problems), 4)
+        # tm_h high and tm_hb low in the normal, back, trim and untrim windows
+        _, problems = figures.system_checks(system_table(stuck={"tm": 1}), 105.0, TRIM_STEP)
+        self.assertEqual(len(problems), 8)
 
     def test_swapped_complement(self):
-        _, problems = figures.system_checks(system_table(swapped="m6off"), 105.0)
-        self.assertEqual(len(problems), 16)
+        _, problems = figures.system_checks(system_table(swapped="m6off"), 105.0, TRIM_STEP)
+        self.assertEqual(len(problems), 20)
 
     def test_released_pin_still_high(self):
-        # 36 us after release the pin still reads about 1.0 V, but the macro drives nothing
+        # 76 us after release the pin still reads about 0.83 V, but the macro drives nothing
         table = system_table()
-        self.assertGreater(table["v(test)"][-1], 1.0)
-        self.assertEqual(figures.system_checks(table, 105.0)[1], [])
+        self.assertGreater(table["v(test)"][-1], 0.8)
+        self.assertEqual(figures.system_checks(table, 105.0, TRIM_STEP)[1], [])
 
     def test_buffer_left_on(self):
-        _, problems = figures.system_checks(system_table(buffer_left_on=True), 105.0)
-        self.assertEqual(len(problems), 1)
-        self.assertIn("into the pin in mode back", problems[0])
+        _, problems = figures.system_checks(system_table(buffer_left_on=True), 105.0, TRIM_STEP)
+        self.assertEqual(len(problems), 3)
+        for problem, mode in zip(problems, ("back", "trim", "untrim")):
+            self.assertIn(f"into the pin in mode {mode}", problem)
 
     def test_low_supply(self):
         table = system_table()
         table["v(vdda)"] = [2.0] * len(table["time"])
-        _, problems = figures.system_checks(table, 105.0)
-        self.assertEqual(len(problems), 8)
+        _, problems = figures.system_checks(table, 105.0, TRIM_STEP)
+        self.assertEqual(len(problems), 10)
 
     def test_short_record_fails(self):
         table = system_table(end=150e-6)
         with self.assertRaises(figures.FigureError):
-            figures.system_checks(table, 27.0)
+            figures.system_checks(table, 27.0, TRIM_STEP)
+
+
+class Trim(unittest.TestCase):
+    @staticmethod
+    def problems(model_step, **options):
+        return figures.system_checks(system_table(**options), 105.0, model_step)[1]
+
+    def test_step_as_the_model_gives(self):
+        self.assertEqual(self.problems(3.065e-3, trim_step=3.065e-3), [])
+
+    def test_step_at_both_edges_of_the_tolerance(self):
+        # 0.5 mV and 15 % of 3 mV allow 0.95 mV either way
+        self.assertEqual(self.problems(3e-3, trim_step=3.94e-3), [])
+        self.assertEqual(self.problems(3e-3, trim_step=2.06e-3), [])
+        self.assertEqual(len(self.problems(3e-3, trim_step=3.96e-3)), 1)
+        self.assertEqual(len(self.problems(3e-3, trim_step=2.04e-3)), 1)
+
+    def test_half_or_double_step_fails(self):
+        for model in (3.065e-3, 11.187e-3):
+            for measured in (model / 2, model * 2):
+                with self.subTest(model=model, measured=measured):
+                    problems = self.problems(model, trim_step=measured)
+                    self.assertEqual(len(problems), 1)
+                    self.assertIn("trim +15 moved VREF", problems[0])
+
+    def test_reversed_or_missing_step_fails(self):
+        self.assertEqual(len(self.problems(3.065e-3, trim_step=-3.065e-3)), 1)
+        self.assertEqual(len(self.problems(3.065e-3, trim_step=0.0)), 1)
+
+    def test_cold_step_near_zero(self):
+        self.assertEqual(self.problems(0.01e-3, trim_step=0.26e-3), [])
+        self.assertEqual(len(self.problems(0.01e-3, trim_step=1e-3)), 1)
+
+    def test_code_that_stays_fails(self):
+        self.assertEqual(self.problems(TRIM_STEP, trim_left=0.1e-3), [])
+        problems = self.problems(TRIM_STEP, trim_left=0.3e-3)
+        self.assertEqual(len(problems), 1)
+        self.assertIn("back at code 0", problems[0])
+
+    def test_trim_line_stuck_low(self):
+        problems = self.problems(TRIM_STEP, stuck={"trim2": 0})
+        self.assertEqual(len(problems), 2)
+        self.assertTrue(all("trim2_h" in problem and "mode trim" in problem for problem in problems))
+
+    def test_trim_line_stuck_high(self):
+        # trim4_h and trim4_hb wrong in all ten windows
+        self.assertEqual(len(self.problems(TRIM_STEP, stuck={"trim4": 1})), 20)
+
+    def test_model_step_of_each_corner(self):
+        self.assertEqual(figures.model_trim_step("tt", 27.0, 3.3), 3.065e-3)
+        self.assertEqual(figures.model_trim_step("ss_cold", -40.0, 3.0), 0.010e-3)
+        self.assertEqual(figures.model_trim_step("ff_hot", 105.0, 3.6), 11.187e-3)
+
+    def test_model_step_of_other_conditions_fails(self):
+        for corner, temp, vdd in (("nokit", 27.0, 3.3), ("tt", 105.0, 3.3), ("tt", 27.0, 3.6), ("ff_hot", 27.0, 3.3)):
+            with self.subTest(corner=corner, temp=temp, vdd=vdd):
+                with self.assertRaises(figures.FigureError):
+                    figures.model_trim_step(corner, temp, vdd)
 
 
 class Transients(unittest.TestCase):
@@ -395,11 +463,12 @@ class Transients(unittest.TestCase):
             figures.mode_transients(system_table(end=320e-6))
 
 
-def post(folder, bench):
-    environment = dict(os.environ, SIGNOFF_DIR=folder)
+def post(folder, bench, **conditions):
+    environment = dict(os.environ, SIGNOFF_DIR=folder, **conditions)
     return subprocess.run([sys.executable, SCRIPT, bench], capture_output=True, text=True, env=environment)
 
 
+TT = {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "3.3"}
 TC_ROWS = "temp-sweep v(vref) v(xdut.vg)\n-40 1.2 0.9\n32.5 1.2029 0.8\n105 1.2 0.7\n"
 
 
@@ -459,19 +528,43 @@ class Posts(unittest.TestCase):
     def test_system_figures(self):
         with tempfile.TemporaryDirectory() as folder:
             write_table(folder, "system.txt", system_table(m6off_step=0.5e-3, dips={"enter": (0.2, 2e-6)}))
-            result = post(folder, "system")
+            result = post(folder, "system", **TT)
             self.assertEqual(result.returncode, 0, result.stderr)
             values = dict(line.split(" = ") for line in result.stdout.splitlines())
             self.assertAlmostEqual(float(values["vref_v"]), 1.215, delta=1e-5)
             self.assertEqual(float(values["failures"]), 0)
             self.assertAlmostEqual(float(values["settle_enter_us"]), 5.60, delta=0.15)
+            self.assertAlmostEqual(float(values["trim_step_mv"]), 3.0, delta=1e-6)
+            self.assertAlmostEqual(float(values["trim_model_step_mv"]), 3.065, delta=1e-6)
+
+    def test_system_trim_judged_at_the_corner(self):
+        # a 3 mV step is the model's at 27 C, and a quarter of it at 105 C
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "system.txt", system_table(m6off_step=5e-3))
+            result = post(folder, "system", SIGNOFF_CORNER="ff_hot", SIGNOFF_TEMP="105", SIGNOFF_VDD="3.6")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+            self.assertEqual(float(values["failures"]), 1)
+            self.assertIn("trim +15", result.stdout)
+
+    def test_system_without_corner_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "system.txt", system_table())
+            for missing in TT:
+                with self.subTest(missing=missing):
+                    conditions = {name: value for name, value in TT.items() if name != missing}
+                    environment = {name: value for name, value in os.environ.items() if name != missing}
+                    with mock.patch.dict(os.environ, environment, clear=True):
+                        result = post(folder, "system", **conditions)
+                    self.assertNotEqual(result.returncode, 0)
+                    self.assertEqual(result.stdout, "")
 
     def test_system_missing_column_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             table = system_table()
             del table["i(vpin)"]
             write_table(folder, "system.txt", table)
-            result = post(folder, "system")
+            result = post(folder, "system", **TT)
             self.assertNotEqual(result.returncode, 0)
             self.assertEqual(result.stdout, "")
 
@@ -483,7 +576,7 @@ class Posts(unittest.TestCase):
             lines[500] = lines[500].replace("e-", "x-", 1)
             with open(path, "w") as handle:
                 handle.writelines(lines)
-            self.assertNotEqual(post(folder, "system").returncode, 0)
+            self.assertNotEqual(post(folder, "system", **TT).returncode, 0)
 
     def test_mismatch_two_phases(self):
         with tempfile.TemporaryDirectory() as folder:

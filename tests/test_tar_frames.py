@@ -104,15 +104,25 @@ class Frames(unittest.TestCase):
 
 
 class Committed(unittest.TestCase):
-    def test_demo_frames_are_current(self):
-        path = os.path.join(os.path.dirname(__file__), "..", "benches", "lib", "tar_demo_frames.sp")
+    def regenerated(self, name):
+        path = os.path.join(os.path.dirname(__file__), "..", "benches", "lib", name)
         with open(path) as handle:
             first, rest = handle.read().split("\n", 1)
         args = shlex.split(first.split("scripts/tar_frames.py", 1)[1])
         where = args.index("--output")
         result = run(*(args[:where] + args[where + 2:]))
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(result.stdout.split("\n", 1)[1], rest)
+        return args, result.stdout.split("\n", 1)[1], rest
+
+    def test_demo_frames_are_current(self):
+        _, written, committed = self.regenerated("tar_demo_frames.sp")
+        self.assertEqual(written, committed)
+
+    def test_system_frames_are_current(self):
+        args, written, committed = self.regenerated("system_frames.sp")
+        self.assertEqual(written, committed)
+        # the trim code in normal mode, then code 0 again, after the test modes
+        self.assertEqual(args[-2:], ["342u:0x0f00", "362u:0x0000"])
 
 
 class Refused(unittest.TestCase):

@@ -12,13 +12,22 @@ module bgr_tar_cosim (
     output logic sel_vbe,
     output logic sel_vptat,
     output logic m6off,
-    output logic chop
+    output logic chop,
+    output logic trim0,
+    output logic trim1,
+    output logic trim2,
+    output logic trim3,
+    output logic trim4
 );
 
   // The ivlng shim drives every input to 0 before the register waits on its edges, so a reset held low from
   // time 0 would be missed. Every input arrives one tick later, which turns that reset into an edge.
   logic sclk_late, sdi_late, sen_late, rst_n_late;
   assign #1 {sclk_late, sdi_late, sen_late, rst_n_late} = {sclk, sdi, sen, rst_n};
+
+  // The bridges take one bit a port, so the code leaves as five scalar outputs.
+  logic [4:0] trim;
+  assign {trim4, trim3, trim2, trim1, trim0} = trim;
 
   bgr_tar register (
       .sclk(sclk_late),
@@ -31,7 +40,8 @@ module bgr_tar_cosim (
       .sel_vbe(sel_vbe),
       .sel_vptat(sel_vptat),
       .m6off(m6off),
-      .chop(chop)
+      .chop(chop),
+      .trim(trim)
   );
 
 endmodule

@@ -1,4 +1,4 @@
-* Written by scripts/tar_frames.py --reset 15u --output benches/lib/system_frames.sp 62u:0x0001 102u:0x0003 142u:0x0005 182u:0x0009 222u:0x0011 262u:0x0003:15 302u:0x0000
+* Written by scripts/tar_frames.py --reset 15u --output benches/lib/system_frames.sp 62u:0x0001 102u:0x0003 142u:0x0005 182u:0x0009 222u:0x0011 262u:0x0003:15 302u:0x0000 342u:0x0f00 362u:0x0000
 vsclk sclk_drive 0 pwl(
 + 0p 0 62050000p 0 62051000p {vccd} 62100000p {vccd} 62101000p 0 62150000p 0 62151000p {vccd} 62200000p {vccd}
 + 62201000p 0 62250000p 0 62251000p {vccd} 62300000p {vccd} 62301000p 0 62350000p 0 62351000p {vccd} 62400000p {vccd}
@@ -59,22 +59,41 @@ vsclk sclk_drive 0 pwl(
 + 303101000p 0 303150000p 0 303151000p {vccd} 303200000p {vccd} 303201000p 0 303250000p 0 303251000p {vccd} 303300000p {vccd}
 + 303301000p 0 303350000p 0 303351000p {vccd} 303400000p {vccd} 303401000p 0 303450000p 0 303451000p {vccd} 303500000p {vccd}
 + 303501000p 0 303550000p 0 303551000p {vccd} 303600000p {vccd} 303601000p 0 303650000p 0 303651000p {vccd} 303700000p {vccd}
-+ 303701000p 0)
++ 303701000p 0 342050000p 0 342051000p {vccd} 342100000p {vccd} 342101000p 0 342150000p 0 342151000p {vccd} 342200000p {vccd}
++ 342201000p 0 342250000p 0 342251000p {vccd} 342300000p {vccd} 342301000p 0 342350000p 0 342351000p {vccd} 342400000p {vccd}
++ 342401000p 0 342450000p 0 342451000p {vccd} 342500000p {vccd} 342501000p 0 342550000p 0 342551000p {vccd} 342600000p {vccd}
++ 342601000p 0 342650000p 0 342651000p {vccd} 342700000p {vccd} 342701000p 0 342750000p 0 342751000p {vccd} 342800000p {vccd}
++ 342801000p 0 342850000p 0 342851000p {vccd} 342900000p {vccd} 342901000p 0 342950000p 0 342951000p {vccd} 343000000p {vccd}
++ 343001000p 0 343050000p 0 343051000p {vccd} 343100000p {vccd} 343101000p 0 343150000p 0 343151000p {vccd} 343200000p {vccd}
++ 343201000p 0 343250000p 0 343251000p {vccd} 343300000p {vccd} 343301000p 0 343350000p 0 343351000p {vccd} 343400000p {vccd}
++ 343401000p 0 343450000p 0 343451000p {vccd} 343500000p {vccd} 343501000p 0 343550000p 0 343551000p {vccd} 343600000p {vccd}
++ 343601000p 0 343650000p 0 343651000p {vccd} 343700000p {vccd} 343701000p 0 362050000p 0 362051000p {vccd} 362100000p {vccd}
++ 362101000p 0 362150000p 0 362151000p {vccd} 362200000p {vccd} 362201000p 0 362250000p 0 362251000p {vccd} 362300000p {vccd}
++ 362301000p 0 362350000p 0 362351000p {vccd} 362400000p {vccd} 362401000p 0 362450000p 0 362451000p {vccd} 362500000p {vccd}
++ 362501000p 0 362550000p 0 362551000p {vccd} 362600000p {vccd} 362601000p 0 362650000p 0 362651000p {vccd} 362700000p {vccd}
++ 362701000p 0 362750000p 0 362751000p {vccd} 362800000p {vccd} 362801000p 0 362850000p 0 362851000p {vccd} 362900000p {vccd}
++ 362901000p 0 362950000p 0 362951000p {vccd} 363000000p {vccd} 363001000p 0 363050000p 0 363051000p {vccd} 363100000p {vccd}
++ 363101000p 0 363150000p 0 363151000p {vccd} 363200000p {vccd} 363201000p 0 363250000p 0 363251000p {vccd} 363300000p {vccd}
++ 363301000p 0 363350000p 0 363351000p {vccd} 363400000p {vccd} 363401000p 0 363450000p 0 363451000p {vccd} 363500000p {vccd}
++ 363501000p 0 363550000p 0 363551000p {vccd} 363600000p {vccd} 363601000p 0 363650000p 0 363651000p {vccd} 363700000p {vccd}
++ 363701000p 0)
 rsclk sclk_drive sclk 1k
 vsdi sdi_drive 0 pwl(
 + 0p 0 63500000p 0 63501000p {vccd} 63600000p {vccd} 63601000p 0 103400000p 0 103401000p {vccd} 103600000p {vccd}
 + 103601000p 0 143300000p 0 143301000p {vccd} 143400000p {vccd} 143401000p 0 143500000p 0 143501000p {vccd} 143600000p {vccd}
 + 143601000p 0 183200000p 0 183201000p {vccd} 183300000p {vccd} 183301000p 0 183500000p 0 183501000p {vccd} 183600000p {vccd}
 + 183601000p 0 223100000p 0 223101000p {vccd} 223200000p {vccd} 223201000p 0 223500000p 0 223501000p {vccd} 223600000p {vccd}
-+ 223601000p 0 263300000p 0 263301000p {vccd} 263500000p {vccd} 263501000p 0)
++ 223601000p 0 263300000p 0 263301000p {vccd} 263500000p {vccd} 263501000p 0 342400000p 0 342401000p {vccd} 342800000p {vccd}
++ 342801000p 0)
 rsdi sdi_drive sdi 1k
 vsen sen_drive 0 pwl(
 + 0p 0 62000000p 0 62001000p {vccd} 63600000p {vccd} 63601000p 0 102000000p 0 102001000p {vccd} 103600000p {vccd}
 + 103601000p 0 142000000p 0 142001000p {vccd} 143600000p {vccd} 143601000p 0 182000000p 0 182001000p {vccd} 183600000p {vccd}
 + 183601000p 0 222000000p 0 222001000p {vccd} 223600000p {vccd} 223601000p 0 262000000p 0 262001000p {vccd} 263500000p {vccd}
-+ 263501000p 0 302000000p 0 302001000p {vccd} 303600000p {vccd} 303601000p 0)
++ 263501000p 0 302000000p 0 302001000p {vccd} 303600000p {vccd} 303601000p 0 342000000p 0 342001000p {vccd} 343600000p {vccd}
++ 343601000p 0 362000000p 0 362001000p {vccd} 363600000p {vccd} 363601000p 0)
 rsen sen_drive sen 1k
 vrst_n rst_n_drive 0 pwl(
 + 0p 0 15000000p 0 15001000p {vccd})
 rrst_n rst_n_drive rst_n 1k
-.param tar_frames_end=303800000p
+.param tar_frames_end=363800000p

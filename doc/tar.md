@@ -74,11 +74,11 @@ The Icarus testbench (tests/tar/tb_bgr_tar.sv) drives the macro view through dir
 - In test mode the test pin carries the model's VBE, VPTAT or VREF, as the reference register selects.
 - VREF differs from that of a model in normal mode at code 0 by the model's step for the reference register's m6off, chop and trim code. The m6off and chop steps are zero while tm is 0, and the trim acts in either mode.
 
-The bench runs at 3.3 V and 85 C, with the parameter package tests/cases/bgr_params_offset.sv. It holds the values that the model bench fitted at the typical corner on the schematic, rounded, with 0.2 mV of amplifier offset added that the chopper reverses. The typical corner alone has no mismatch, and so no chop step. With this package the model gives an m6off step of -5.16 mV and a chop step of +4.13 mV at 85 C. Code +15 raises VREF by 11.19 mV there. A swapped select or a swapped m6off and chop line therefore moves the test pin or VREF by millivolts, and the bench counts a failure if either step falls under 1 mV, the two lie within 1 mV of each other, or code +15 raises VREF by less than 1 mV. Every code gives its own VREF in the model, so a swapped or lost trim bit between the register and the model shows at the next check.
+The bench runs at 3.3 V and 85 C, with the parameter package tests/cases/bgr_params_offset.sv. It holds the values that the model bench fitted at the typical corner on the schematic, rounded, with 0.2 mV of amplifier offset added that the chopper reverses. The typical corner alone has no mismatch, and so no chop step. With this package the model gives an m6off step of -4.29 mV and a chop step of +4.10 mV at 85 C, and code +15 raises VREF by 9.40 mV there. A swapped select or a swapped m6off and chop line therefore moves the test pin or VREF by millivolts, and the bench counts a failure if either step falls under 1 mV, the two lie within 1 mV of each other, or code +15 raises VREF by less than 1 mV. Every code gives its own VREF in the model, so a swapped or lost trim bit between the register and the model shows at the next check.
 
 The bench prints two figures: failures, the number of mismatches against the reference models and the expected outputs, and unknown_outputs, the number of X or Z output bits (the register's decoded lines, the five trim bits, sdo and test_driven) and NaN pin voltages seen after a reset. `scripts/tar_bench.sh` builds it from source under build/tar and prints both figures, and it fails with no figure if Icarus is missing or the bench does not finish. The scripts that compute figures or write stimulus have their own tests (`python3 -m unittest tests.test_tar_flow tests.test_tar_frames`). `signoff sim signoff/bgr.toml tar --corner tt` printed failures = 0 and unknown_outputs = 0 from the RTL and the model in about 1 s of wall time.
 
-The planted fault tests/faults/macro_select_swapped.patch swaps sel_vbe and sel_vptat in the view's glue. With it applied to a copy of the project, the same command printed failures = 5482.
+The planted fault tests/faults/macro_select_swapped.patch swaps sel_vbe and sel_vptat in the view's glue. With it applied to a copy of the project, `scripts/tar_bench.sh` printed failures = 5567 with the trim in the bench.
 
 | Case | Expected |
 |---|---|
@@ -121,17 +121,19 @@ The system benches run the RTL itself inside ngspice. The XSPICE model d_cosim l
 
 | Subcircuit | Ports | Contents |
 |---|---|---|
-| tar_cosim | vccd vss sclk sdi sen rst_n sdo tm sel_vref sel_vbe sel_vptat m6off chop | input bridges, the register in d_cosim, output bridges |
-| ctrl_drive | vccd vss a1 a2 a3 a4 a5 a6 y1 y2 y3 y4 y5 y6 | six sky130_fd_sc_hd__buf_2 from the PDK, yN follows aN |
+| tar_cosim | vccd vss sclk sdi sen rst_n sdo tm sel_vref sel_vbe sel_vptat m6off chop trim0 trim1 trim2 trim3 trim4 | input bridges, the register in d_cosim, output bridges |
+| ctrl_drive | vccd vss a1 ... a11 y1 ... y11 | eleven sky130_fd_sc_hd__buf_2 from the PDK, yN follows aN |
+
+The co-simulation top gives the trim code as five scalar outputs, trim0 for bit 8 of the register up to trim4 for bit 12, since each bridge entry carries one bit. On ctrl_drive, a1 to a6 take the test lines and a7 to a11 the trim bits 0 to 4.
 
 A bench connects them as follows, with one bgr_ls on each yN:
 
 ```
 .include $ROOT/benches/lib/tar.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-xtar vccd vss sclk sdi sen rst_n sdo tm sel_vref sel_vbe sel_vptat m6off chop tar_cosim
-xdrive vccd vss tm sel_vref sel_vbe sel_vptat m6off chop
-+ tm_in sel_vref_in sel_vbe_in sel_vptat_in m6off_in chop_in ctrl_drive
+xtar vccd vss sclk sdi sen rst_n sdo tm sel_vref sel_vbe sel_vptat m6off chop trim0 trim1 trim2 trim3 trim4 tar_cosim
+xdrive vccd vss tm sel_vref sel_vbe sel_vptat m6off chop trim0 trim1 trim2 trim3 trim4
++ tm_in sel_vref_in sel_vbe_in sel_vptat_in m6off_in chop_in trim0_in trim1_in trim2_in trim3_in trim4_in ctrl_drive
 ```
 
 The following is needed to run it:
@@ -147,17 +149,43 @@ Note that the ivlng shim drives every input to 0 before the register waits on it
 
 ### Frames as PWL sources
 
-`scripts/tar_frames.py` writes the PWL sources for sclk, sdi, sen and rst_n from a list of events, each behind a 1 kOhm source resistor with 1 ns edges and levels of 0 and {vccd}. An event is START:WORD[:BITS] for a frame (16 bits unless given) or START:reset for a two-period reset pulse. rst_n is low from time 0 until --reset (1 us by default). Every bit takes one sclk period (100 ns by default). sdi and sen move at the start of the period and sclk rises in its middle, so data is stable for half a period on either side of the edge. The frame-end clock follows the last bit with sen low. The parameter tar_frames_end gives the time when the last event is over. For example, `scripts/tar_frames.py --output FILE 2u:0x0013 5u:0x000d:15 8u:0x800d` wrote benches/lib/tar_demo_frames.sp.
+`scripts/tar_frames.py` writes the PWL sources for sclk, sdi, sen and rst_n from a list of events, each behind a 1 kOhm source resistor with 1 ns edges and levels of 0 and {vccd}. An event is START:WORD[:BITS] for a frame (16 bits unless given) or START:reset for a two-period reset pulse. rst_n is low from time 0 until --reset (1 us by default). Every bit takes one sclk period (100 ns by default). sdi and sen move at the start of the period and sclk rises in its middle, so data is stable for half a period on either side of the edge. The frame-end clock follows the last bit with sen low. The parameter tar_frames_end gives the time when the last event is over. For example, `scripts/tar_frames.py --output FILE 2u:0x0013 5u:0x000d:15 8u:0x8b0d` wrote benches/lib/tar_demo_frames.sp. The first line of each generated file gives the command that wrote it, and a unit test checks that the committed frames of the demonstration and of the system bench are what that command writes.
 
 ### Demonstration
 
-benches/tar_demo.sp writes three frames through these sources into tar_cosim and reads the decoded outputs at the kit buffers (5 fF each) and sdo (1 pF). It counts every output that is not within 10 % of its rail at four points:
+benches/tar_demo.sp writes three frames through these sources into tar_cosim and reads the decoded outputs and the trim bits at the kit buffers (5 fF each) and sdo (1 pF). It counts every output that is not within 10 % of its rail at four points:
 
 | Point | Time | Expected |
 |---|---|---|
 | after reset | 1.5 us | every output low |
-| after 0x0013 | 4.5 us | tm, sel_vbe and chop high, sdo low |
+| after 0x0013 | 4.5 us | tm, sel_vbe and chop high, sdo and the trim bits low |
 | after a 15-bit 0x000d | 7.5 us | unchanged (frame dropped), sdo high |
-| after 0x800d | 10.4 us | tm, sel_vptat, m6off and sdo high |
+| after 0x8b0d | 10.4 us | tm, sel_vptat, m6off and sdo high, trim bits 0, 1 and 3 high (code +11) |
 
-Its own [[bench]] entry has no row. `signoff sim signoff/bgr.toml tar_demo --corner CORNER` printed tar_demo_failures = 0 at tt, ss_cold and ff_hot, in about 4 s of wall time at each corner. These are transistor-level buffers around the RTL in d_cosim, not the level shifters.
+Its own [[bench]] entry has no row. `signoff sim signoff/bgr.toml tar_demo --corner CORNER` printed tar_demo_failures = 0 at tt, ss_cold and ff_hot with the trim bits, in about 4 s of wall time at each corner. These are transistor-level buffers around the RTL in d_cosim, not the level shifters.
+
+### Trim through the whole circuit
+
+The system bench (benches/system.sp) carries the five trim bits through ctrl_drive to the trim inputs of bgr_analog. After the test modes and the return to normal mode, it writes 0x0f00 (code +15 with tm at 0) at 342 us and 0x0000 at 362 us, and the record ends at 380 us. VREF is read over the last 2 us of each 20 us window. The bench's figures script counts a failure if the step from code 0 just before differs from the model's step by more than 0.5 mV plus 15 % of the model's step, or if VREF at code 0 again differs from its value before by 0.2 mV or more. The eleven shifted lines are checked at their levels in every window, the trim lines among them.
+
+The model's steps are those of bgr_model with the parameters that the model bench fitted on the schematic of the trimmed core at each corner, taken at the corner's temperature and supply. The figures script holds them as constants, so they must be worked out again whenever the core or the model bench changes. At -40 C the knee lies far above the die, so no code moves VREF by more than a fraction of a millivolt there, and the check at ss_cold only holds that the code leaves VREF in place.
+
+The tolerance follows from the model against the transistors at codes +15 and -16 over -40 to 105 C on the schematic. These sweeps are the tc deck of each corner's model-bench run with trimcode set by alterparam, run by hand in ngspice, and are not a configured bench:
+
+| Corner | Model minus transistors, code +15 | Code -16 | Transistor step at -40 C, code +15 / -16 |
+|---|---|---|---|
+| tt | -0.18 to +1.34 mV | +0.29 to +0.39 mV | +0.17 / -0.30 mV |
+| ss_cold (3.0 V) | -0.28 to +1.51 mV up to 85 C, +5.5 mV at 105 C | +0.46 to +0.69 mV | +0.26 / -0.48 mV |
+| ff_hot | -0.17 to +1.19 mV | +0.28 to +0.38 mV | +0.18 / -0.30 mV |
+
+R4 also degenerates M1 to M3, so the code moves VREF by 0.2 to 0.5 mV where M6 carries nothing, and the model leaves this out. The model counts the switches at code 0 only, which puts R4 0.34 % high at code +15 and its hottest step about 0.25 mV high. Its knee reads the hottest steps up to 13 % high. The absolute part of the tolerance covers the first, and the relative part the other two, while a step of half or twice the model's fails at tt and ff_hot. At ss, 3.0 V and code +15, I R4 reaches 1.6 V at 105 C, vg falls to 0.41 V and M3 keeps 0.10 V across it, so above 85 C the transistors fall away from the model there.
+
+`signoff sim signoff/bgr.toml system --corner CORNER --schematic` printed failures = 0 at each corner, on the schematic, because the drawn core does not have the trim yet. Each run took 27 to 30 s of wall time.
+
+| Corner | Trim step, model | Trim step, circuit | Back at code 0 | Lowest and highest VREF after the trim frame | after the code-0 frame | Within 1 % after |
+|---|---|---|---|---|---|---|
+| tt | +3.065 mV | +3.154 mV | +0.031 mV | 1.159 / 1.223 V | 1.211 / 1.281 V | 5.45 / 4.95 us |
+| ss_cold | +0.010 mV | +0.211 mV | +0.032 mV | 1.172 / 1.224 V | 1.209 / 1.264 V | 5.25 / 4.75 us |
+| ff_hot | +11.187 mV | +9.937 mV | +0.027 mV | 1.144 / 1.224 V | 1.215 / 1.304 V | 5.55 / 5.05 us |
+
+Switching the four segment switches at once kicks VREF by up to 71 mV down and 90 mV up for about 5 us, which a system must wait out after it writes the code.
