@@ -85,23 +85,26 @@ resistor-study:
 # MONTE CARLO
 # Process and mismatch together at tt, 3.3 V, on the extracted core: the TC and VREF at
 # code 0, then the trim procedure and the TC after it. The one-source runs keep one group of
-# process parameters and matching constants at a time, at code 0.
+# process parameters and matching constants at a time, at code 0. signoff sim exits 1 when a
+# row misses, so its status is not the run's: the summary fails on any sample that gave no figure.
 MC_SAMPLES ?= 40
 MC_CORES ?= 6
 MC_RUNS := build/signoff/bgr.sim.trim_mc/spec/trim_mc
 MC_SOURCES := mos resistors bipolars
 
 montecarlo: layout
-	signoff sim signoff/bgr.toml trim_mc --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) \
-		-D spread=--untrimmed > /dev/null
-	@rm -rf build/montecarlo/all && mkdir -p build/montecarlo && cp -r $(MC_RUNS) build/montecarlo/all
+	@mkdir -p build/montecarlo
+	-signoff sim signoff/bgr.toml trim_mc --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) \
+		-D spread=--untrimmed > build/montecarlo/all.log
+	@rm -rf build/montecarlo/all && cp -r $(MC_RUNS) build/montecarlo/all
 	$(PYTHON) scripts/mc_summary.py build/montecarlo/all
 
 montecarlo-sources: layout
 	@for source in $(MC_SOURCES); do \
+		mkdir -p build/montecarlo; \
 		signoff sim signoff/bgr.toml trim_mc --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) \
-			-D spread="--no-trim --sources $$source" > /dev/null || exit 1; \
-		rm -rf build/montecarlo/$$source && mkdir -p build/montecarlo && \
+			-D spread="--no-trim --sources $$source" > build/montecarlo/$$source.log; \
+		rm -rf build/montecarlo/$$source && \
 		cp -r $(MC_RUNS) build/montecarlo/$$source; \
 		echo "== $$source"; $(PYTHON) scripts/mc_summary.py build/montecarlo/$$source || exit 1; \
 	done

@@ -167,9 +167,10 @@ class Bench:
         figures.check_valid("VREF", table["v(vref)"])
         return table["v(vref)"][0]
 
-    def pin(self, m6off, code):
+    def pin(self, m6off, code, chop=0):
         self.session.run(f"alterparam vdd={INSERTION_VDD:g}", "alterparam tmon=1",
-                         f"alterparam m6on={m6off}", f"alterparam trimcode={code}")
+                         f"alterparam m6on={m6off}", f"alterparam chopon={chop}",
+                         f"alterparam trimcode={code}")
         table = self.session.table(f"dc temp {INSERTION_TEMP_C:g} {INSERTION_TEMP_C:g} 1",
                                    ["v(test)", "v(vref)"], ["v(test)", "v(vref)"])
         figures.check_valid("VREF", table["v(vref)"])
@@ -234,10 +235,12 @@ def main(argv=None):
             code, steps = successive_approximation(lambda c: (bench.pin(0, c) - bench.pin(1, c)) * 1e3,
                                                    TARGET_STEP_MV)
             check_monotonic(steps)
+            chop = (bench.pin(0, 0, chop=1) - bench.pin(0, 0)) * 1e3
             bench.log.write("steps: " + " ".join(f"{c}:{s:.4f}" for c, s in sorted(steps.items())) + "\n")
             tc, vg = bench.tc(code)
             results = [("tc_ppm", f"{tc:.4f}"), ("vg_min_v", f"{vg:.4f}")] + results + [
-                ("code", str(code)), ("step_mv", f"{steps[code]:.4f}")]
+                ("code", str(code)), ("step_mv", f"{steps[code]:.4f}"), ("step0_mv", f"{steps[0]:.4f}"),
+                ("chop_mv", f"{chop:.4f}")]
         if args.process:
             sheets = bench.sheets()
             results += [("generic_po_ohm", f"{sheets[0]:.2f}"), ("high_po_ohm", f"{sheets[1]:.2f}")]
