@@ -1,6 +1,6 @@
 # bgr
 
-bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog rail of a SKY130 optical-link receiver. It delivers VREF of about 1.215 V into 5 pF with no DC load, from 3.0 to 3.6 V and from -40 to 105 C. A PTAT current through R4 (res_generic_po, whose TC exceeds that of R1 in res_high_po) forms a PTAT-squared node that turns on M6 above room temperature, and M6's current into R3 lifts the hot end of the curve. A serial test-access register on the 1.8 V logic supply switches the correction off, routes VBE, the PTAT node and VREF to a buffered test pin, and chops the error amplifier.
+bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog rail of a SKY130 optical-link receiver. It delivers VREF of about 1.215 V into 5 pF with no DC load, from 3.0 to 3.6 V and from -40 to 105 C. A PTAT current through R4 (res_generic_po, whose TC exceeds that of R1 in res_high_po) forms a PTAT-squared node that turns on M6 above room temperature, and M6's current into R3 lifts the hot end of the curve. A serial test-access register on the 1.8 V logic supply switches the correction off, routes VBE, the PTAT node and VREF to a buffered test pin, chops the error amplifier, and holds the code of a fuse-free trim of R4 that moves the knee. The datasheet is doc/datasheet.md, and the trim is described in doc/trim.md.
 
 ## Block diagram
 
@@ -16,7 +16,7 @@ bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog r
    │ input pair and input chopper                   │  vref vbe vptat
    └───────────────────┬────────────────────────────┘
                        └──► vref (5 pF)
- sclk sdi sen rst_n ──► bgr_tar (vccd) ──► 6 x bgr_ls ──► tm sel_* m6off chop (vdda)
+ sclk sdi sen rst_n ──► bgr_tar (vccd) ──► 11 x bgr_ls ──► tm sel_* m6off chop trim (vdda)
 ```
 
 | Pin | Direction | Domain | Function |
@@ -83,7 +83,7 @@ Seven planted faults are each caught by the check they aim at: a Q2 unit left op
 
 ## Layout
 
-bgr_core is drawn by a klayout.db script (layout/bgr_core.py) into build/layout/bgr_core.gds, which `make` builds and nothing commits. The cell is 232.84 by 194.75 um, 45,346 um2. `signoff run signoff/bgr_core.toml`, in `make check`, finds zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and holds the project's area row (60,000 um2 at most) and VREF of the extracted core alone (1.14 to 1.28 V). doc/layout.md gives the floor plan and the matching. The picture is made by `make layout-png` from the same GDS.
+bgr_core is drawn by a klayout.db script (layout/bgr_core.py) into build/layout/bgr_core.gds, which `make` builds and nothing commits. The cell is 287.29 by 196.38 um, 56,418 um2, with the trim's segments and switches. `signoff run signoff/bgr_core.toml`, in `make check`, finds zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and holds the project's area row (60,000 um2 at most) and VREF of the extracted core alone (1.14 to 1.28 V). doc/layout.md gives the floor plan and the matching. The picture is made by `make layout-png` from the same GDS.
 
 ![bgr_core, drawn](doc/bgr_core.png)
 
@@ -94,7 +94,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 - `make signoff` runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending.
 - `make check` runs the unit tests of our own measurement and stimulus scripts and then `make signoff`. This is the test command that CI (.ci/run) calls.
 
-Other targets are `make layout` (the core's GDS), `make layout-png` (doc/bgr_core.png), `make datasheet` (the datasheet's curves, from `signoff sim` runs of the extracted core, drawn with matplotlib installed from PyPI into build/venv-plots), `make resistor-study` (the R1 and R4 material study, doc/resistor_study.md) and `make cosim` (the register for ngspice's d_cosim). `make` builds the layout, the d_cosim register and the scaled cells of the spread runs. The layout script runs in the Python of `$PYTHON_EXE`, which must have the klayout module, and reads the kit's pnp from `$PDK_ROOT`.
+Other targets are `make layout` (the core's GDS), `make layout-png` (doc/bgr_core.png), `make datasheet` (the datasheet's curves, from `signoff sim` runs of the extracted core, drawn with matplotlib installed from PyPI into build/venv-plots), `make montecarlo` and `make montecarlo-sources` (the process and mismatch Monte Carlo of 40 samples, with and without the trim procedure, and one group of sources at a time, summarised by scripts/mc_summary.py), `make resistor-study` (the R1 and R4 material study, doc/resistor_study.md, from a run before the trim was added) and `make cosim` (the register for ngspice's d_cosim). `make` builds the layout, the d_cosim register and the scaled cells of the spread runs. The layout script runs in the Python of `$PYTHON_EXE`, which must have the klayout module, and reads the kit's pnp from `$PDK_ROOT`.
 
 ## Layout of the repository
 

@@ -1,6 +1,6 @@
 # bgr bandgap reference
 
-bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog rail of a SKY130 optical-link receiver. It delivers VREF of about 1.215 V into 5 pF with no DC load, from 3.0 to 3.6 V and from -40 to 105 C, with a box-method drift of about 6 ppm/C. VREF biases the TIA and the offset DAC of the limiting amplifier. A serial test-access register on the 1.8 V logic supply selects a production test mode that exposes the first-order curve, routes internal nodes to a buffered test pin and chops the error amplifier. Every figure in this datasheet is untrimmed.
+bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog rail of a SKY130 optical-link receiver. It delivers VREF of about 1.215 V into 5 pF with no DC load, from 3.0 to 3.6 V and from -40 to 105 C, with a box-method drift of about 5 ppm/C. VREF biases the TIA and the offset DAC of the limiting amplifier. A serial test-access register on the 1.8 V logic supply selects a production test mode that exposes the first-order curve, routes internal nodes to a buffered test pin and chops the error amplifier, and it holds a 5-bit code of a fuse-free trim of the correction's knee. Every figure in this datasheet is at code 0 (untrimmed) unless it is marked as trimmed.
 
 ## Description
 
@@ -16,7 +16,7 @@ bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog r
    │ input pair and input chopper                   │  vref vbe vptat
    └───────────────────┬────────────────────────────┘
                        └──► vref (5 pF)
- sclk sdi sen rst_n ──► bgr_tar (vccd) ──► 6 x bgr_ls ──► tm sel_* m6off chop (vdda)
+ sclk sdi sen rst_n ──► bgr_tar (vccd) ──► 11 x bgr_ls ──► tm sel_* m6off chop trim (vdda)
 ```
 
 Three matched PMOS sources M1 to M3 share the gate vg of the error amplifier. M1 feeds Q1, and M2 feeds R1 in series with Q2, which has eight times the emitter area. The amplifier holds the top of R1 at the emitter of Q1, so every branch carries VT ln 8 / R1. M3 drives the output string from vref through R2 to vptat and through R3 to vbe, the emitter of Q3. VREF is the sum of VBE and the PTAT drop across R2 and R3.
@@ -27,7 +27,9 @@ M6, two W=1 L=20 thick-oxide PMOS in series, has its gate on that node and its s
 
 The error amplifier is a folded cascode with a PMOS input pair, because its inputs sit at VBE. Its compensation capacitor returns from vg to vdda, so the sources see no supply ripple above the loop's bandwidth. The input pair and its chopper switches are drawn in bgr_core beside the bipolars. The chopper swaps the pair's inputs and, at the same time, the folded branches, so the loop stays negative in both phases and VREF moves by twice the amplifier's output-referred offset. bgr_ea also holds the start-up of the core loop, which pulls vg low until the core carries current.
 
-bgr_bias is a self-biased cascode reference that feeds bgr_ea and bgr_buf. The test path is a 3:1 transmission-gate mux (bgr_mux) onto vref, vbe and vptat, followed by a PMOS-input folded-cascode buffer in unity gain (bgr_buf) that drives the test pin. The buffer is powered only in test mode, and its output is high impedance otherwise. Six level shifters (bgr_ls) take the register's decoded outputs to vdda, and each gives its normal-mode level while vccd is absent.
+bgr_bias is a self-biased cascode reference that feeds bgr_ea and bgr_buf. The test path is a 3:1 transmission-gate mux (bgr_mux) onto vref, vbe and vptat, followed by a PMOS-input folded-cascode buffer in unity gain (bgr_buf) that drives the test pin. The buffer is powered only in test mode, and its output is high impedance otherwise. Eleven level shifters (bgr_ls) take the register's decoded outputs and the trim code to vdda, and each gives its normal-mode level while vccd is absent, which is also code 0.
+
+Each copy of R4 is a chain of 77 equal units. From vdda it holds a 16-unit segment, segments of 8, 4, 2 and 1 unit, and 46 fixed units. PMOS switches bypass the segments, so the trim code c (two's complement, -16 to +15) leaves 62 + c units in every copy. The three copies move together and keep their match. One code is one unit, 1.61 % of R4, and moves the knee by about 2.5 C. Code 0 is the design that every binding row judges, with four switches on in series (0.42 % of R4).
 
 ## Pins
 
@@ -52,12 +54,13 @@ The test-access register is a 16-bit shift register with a shadow register, time
 
 | Bits | Field | Reset | Function |
 |---|---|---|---|
-| 0 | tm | 0 | test mode, powers bgr_buf and enables bgr_mux. While tm is 0 every other field has no effect. |
+| 0 | tm | 0 | test mode, powers bgr_buf and enables bgr_mux. While tm is 0, sel, m6off and chop have no effect. |
 | 2:1 | sel | 00 | tapped node, 00 vref, 01 vbe, 10 vptat, 11 vref |
 | 3 | m6off | 0 | correction current off |
 | 4 | chop | 0 | chopper phase |
 | 7:5 | reserved | 000 | no effect |
-| 15:8 | trim | 0x00 | resistor trim, not written yet (see Trim). The bits have no effect. |
+| 12:8 | trim | 0 | knee trim code, two's complement, -16 to +15 units of R4 (see Trim). Acts in normal mode and in test mode. |
+| 15:13 | reserved | 000 | no effect |
 
 ## Operating conditions
 
@@ -134,15 +137,70 @@ The dip on leaving the test mode comes from the overlap of the chop lines at the
 
 ### Production test
 
-Not written yet.
+The production test runs at one hot insertion, 85 C, with vdda at 3.3 V and vccd at 1.8 V. It screens the amplifier and the correction and sets the trim code in the same pass. Every reading is taken on the test pin with VREF tapped (sel = 00), 25 us or more after the frame that set the mode, and with 0.1 mV of resolution or averaging. Settling to a tenth of a trim step takes 12 to 21 us after a frame that changes the code (design review TR-4), and 3.2 us at most after the other mode changes listed above.
+
+The first frame is preceded by one sclk with sen low. A word carries the trim code c in bits 12:8 (c + 32 for a negative code), so the words below are written with c in place.
+
+| Step | Word | Reading |
+|---|---|---|
+| 1 | 0x0001 | V_on at code 0 |
+| 2 | 0x0011 | V_chop, chopper phase 1 |
+| 3 | (c << 8) + 0x0009 for each trial code c | V_off, M6 off |
+| 4 | (c << 8) + 0x0001 for each trial code c | V_on, M6 on |
+| 5 | c << 8 | normal mode with the final code |
+
+The chop step is V_chop - V_on at code 0, twice the amplifier's offset referred to VREF. The m6off step at a code is V_on - V_off, both read at that code, because each code puts other units into the three R4 copies and moves VREF by a few tenths of a millivolt. The trim code is found by the procedure under Trim. The two screens separate the faults:
+
+- A chop step outside its window is an amplifier fault (the input pair, its chopper or the folded branches).
+- An m6off step under 1 mV at code +15, or a final step more than 0.5 mV from the target, is a curvature fault (M6, its switch or clamp, R4 or a trim switch). A step of several millivolts at 27 C shows a knee far below its place.
+
+| Reading at 85 C, 3.3 V | tt | ss, high resistors | ff, low resistors | Window |
+|---|---|---|---|---|
+| m6off step at code 0 | 4.46 mV | 5.21 mV | 4.66 mV | 1 to 10 mV |
+| m6off step at the final code | 4.46 mV (code 0) | 4.60 mV (code -1) | 4.66 mV (code 0) | 3.93 to 4.93 mV |
+| chop step | 0.0 mV | 0.0 mV | 0.0 mV | -60 to +60 mV |
+
+The corner values come from `signoff sim signoff/bgr.toml trim --corner tt,ss_cold,ff_hot` on the extracted core, with the process and resistors of each corner and the tester's 85 C and 3.3 V. They carry no mismatch, so their chop step is zero. Over mismatch the chop step has a sigma of CHOPSIGMA mV at 27 C (`signoff run signoff/bgr.toml`, mismatch bench, 30 samples, extracted core), so the window of +-60 mV is about four sigma. The step at code 0 spreads with R4/R1, which is what the trim takes out, and its window only catches a dead or stuck correction.
 
 ## Spread, untrimmed and trimmed
 
-Not written yet. The process Monte Carlo that this section will report has not been run.
+The spread was measured by a Monte Carlo of the kit's process statistics together with its mismatch, 40 fixed seeds at tt, 3.3 V, on the extracted core (`make montecarlo`, which runs `signoff sim signoff/bgr.toml trim_mc --corner tt --samples 40`). As shipped, the kit's process parameters do not move the sheet resistances, so the bench draws each parameter of the kit's statistics block once a sample (scripts/process_mc.py). Over the 40 samples one unit of res_generic_po has a sigma of 2.36 % and one unit of res_high_po 3.14 %, against the kit's 2.5 % and 3.5 % for the sheets alone, so both materials move and move apart.
+
+| 40 samples, tt, 3.3 V, extracted core | Mean | Sigma | Largest | Over 25 ppm/C | Over 40 ppm/C |
+|---|---|---|---|---|---|
+| Box TC at code 0 | 13.9 ppm/C | 8.4 ppm/C | 43.5 ppm/C | 2 | 1 |
+| Box TC after trim | 10.2 ppm/C | 5.5 ppm/C | 25.8 ppm/C | 1 | 0 |
+| VREF at 27 C, code 0 | 1.2133 V | 7.58 mV | 1.1974 to 1.2285 V | | |
+
+The trim codes chosen range from -7 to +5. The drift spreads through the knee (R4 against R1 and M6's threshold) and through the first-order slope. Runs with one group of sources at a time (`make montecarlo-sources`, same seeds, code 0) give the following.
+
+SOURCES_TABLE
+
+SOURCES_TEXT
 
 ## Trim
 
-Not written yet. The resistor trim on bits 15:8 is not built.
+The trim moves the knee of the correction. It is set once, at the production test's hot insertion, and it is volatile: the system must write the code after every power-up and every reset of the register, before VREF is used. Reset and a missing vccd give code 0. A change of code while the macro runs disturbs VREF by up to 9 % for about 10 us (design review TR-3), so the code is never changed while the receiver relies on VREF.
+
+The procedure sets the code whose m6off step at 85 C lies nearest 4.43 mV, the step of the typical design at code 0.
+
+1. Search by bisection over the offset code c + 16, from the top bit down, starting at code 0. Read the m6off step at each trial code (steps 3 and 4 of the table above). A step at or below 4.43 mV keeps the trial bit, a step above clears it. Five trials fix the code.
+2. Read the step at the next code up as well, unless the code is +15, and keep whichever of the two lies nearer 4.43 mV.
+3. Reject the die if the final step lies more than 0.5 mV from 4.43 mV.
+4. Write the code with tm at 0.
+
+The procedure sees the knee only. The first-order slope, which the bipolars' mismatch moves most, is invisible at one temperature, so the trim takes the spread of the drift down by less than the knee alone would suggest. With the best code of each die, found by sweeping the TC itself, the 40 dies would reach about 6 ppm/C mean and 16 ppm/C largest. A second insertion at 25 C, trimming VREF(85 C) - VREF(25 C) to its typical value, would come to about 8 ppm/C mean and 16 largest (design review TR-1, an estimate that was not built). The aim of every die under 10 ppm/C after trim is not met, and its rows stand on the project's pending list.
+
+| Trimmed TC | Conditions | Figure | Limit | Run | Netlist |
+|---|---|---|---|---|---|
+| tt, ss_cold, ff_hot | procedure at 85 C and 3.3 V, TC at the corner | TRIMTC | 10 max (project) | bgr.toml, trim_tc | extracted core |
+| Monte Carlo, largest | 40 samples, tt | 25.8 ppm/C | 10 max (project, pending) | bgr.toml, trim_mc_tc | extracted core |
+| Monte Carlo, mean | 40 samples, tt | 10.2 ppm/C | 10 max (project, pending) | bgr.toml, trim_mc_tc_mean | extracted core |
+| Monte Carlo, sigma | 40 samples, tt | 5.5 ppm/C | 5 max (project, pending) | bgr.toml, trim_mc_tc_sigma | extracted core |
+| Opposite spreads | R4 and R1 at opposite kit limits | SPREADTC | 40 max (project) | bgr_spreads.toml, spread_trim_tc | schematic |
+| Lowest vg, opposite spreads | after trim, -40 to 105 C | SPREADVG | 0.45 min (project) | bgr_spreads.toml, spread_trim_headroom | schematic |
+
+At R4 low and R1 high the knee needs +34 % of R4, beyond the range of +24 %, so the procedure ends at the top of the range. A 6-bit range would have taken the core past its 60000 um2.
 
 ## Typical curves
 
@@ -170,7 +228,7 @@ Figure 5. VREF over the 30 fixed-seed mismatch samples at tt, in both chopper ph
 
 ## Layout
 
-bgr_core is drawn by a klayout.db script as one flat cell of 232.84 by 194.75 um (45,346 um2). R4's three copies fill the top of the cell. M1 to M3 and M6 form a middle row, and the bottom row holds the input quad with its chopper switches, the R1 to R3 array and the 5 by 5 pnp array with Q1 in its centre. `signoff run signoff/bgr_core.toml` finds zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match. The floor plan and the matching are described in the note bgr_core layout.
+bgr_core is drawn by a klayout.db script as one flat cell of 287.29 by 196.38 um (56,418 um2). R4's three copies fill the top of the cell as one row of 231 strips with two dummies at each end, each segment of the trim laid out in A B C C B A blocks so that the three copies share its centre. The fifteen trim switches sit on one diffusion in an n-well on vdda under the vdda ends of R4. M1 to M3 and M6 form a middle row, and the bottom row holds the input quad with its chopper switches, the R1 to R3 array and the 5 by 5 pnp array with Q1 in its centre. `signoff run signoff/bgr_core.toml` finds zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match. The floor plan and the matching are described in the note bgr_core layout.
 
 ![bgr_core, drawn](bgr_core.png)
 

@@ -26,7 +26,7 @@ The kit's corners move res_generic_po and res_high_po together, so R4/R1 stays n
 - M6 at the minimum width with 15 R2 units gives 46 ppm/C nominal and 129 ppm/C for R4 high.
 - M6 injecting at a tap two to six units above vbe, with 15 R2 units, gives 24.7 to 29 ppm/C nominal, 53 to 83 ppm/C for R4 high and 23 to 26 ppm/C for R4 low.
 
-The knee follows VT ln 8 R4/R1 against M6's threshold, and a 30 % ratio error moves it by about 80 C, which no sizing of M6 absorbs. The design keeps 14 R2 units and M6 at W=0.5 L=20. The cure is the resistor trim that the test-access register will drive, and until then the crossing rows stay on the pending list.
+The knee follows VT ln 8 R4/R1 against M6's threshold, and a 30 % ratio error moves it by about 80 C, which no sizing of M6 absorbs. The design keeps 14 R2 units and M6 at W=0.5 L=20. The cure is the resistor trim on the test-access register, and the untrimmed rows stay on the pending list. With the knee trim set by its procedure the same spreads give the trimmed rows of bgr_spreads.toml (see the datasheet).
 
 ## Bias current spread of a beta multiplier
 
@@ -105,3 +105,22 @@ The M6 group was first placed from an estimated width, and its n-well came 1.64 
 ## Extracted core in the model bench
 
 On the extracted core the model bench stopped with two devices found for M3, because M1 to M3 are drawn as fingers, and Magic names either end of a channel first. The bench now merges transistors of one model on the same four nets, with the source taken as the end tied to the body, and follows M6's stack from either end. The model error at tt is 0.11 mV on the extracted core.
+
+## Trim step read against code 0
+
+The first trim bench read VREF with M6 off once, at code 0, and formed each trial's step against it. Each code puts other R4 units into the three copies, so their match changes and VREF with M6 off moves by up to 0.6 mV. On the first Monte Carlo sample the step fell from 4.56 mV at code -1 to 4.47 mV at code 0, and the bench stopped on the falling step. Both readings of a step are now taken at the same trial code.
+
+## Slow temperature sweeps in the trim bench
+
+With the kit's `set ngbehavior=hsa`, every point of a `dc temp` sweep starts its operating point afresh with gmin stepping, about 1.5 s a point on the extracted core, against 0.2 s without it. Without hsa the same sweep differs by under 1 uV. The bench keeps hsa, as every other bench runs with it, and takes its readings in one ngspice session a sample (pipe mode), so the circuit is read once. `.options gminsteps=0` was tried and rejected, because source stepping then lands some points on a wrong state 0.3 V away.
+
+## Trimmed TC over the Monte Carlo above its aim (open)
+
+The aim is every die under 10 ppm/C after trim. Three procedures at one insertion were tried on the same 40 dies (pre-trim extracted core, R4 scaled continuously in 5 % steps and interpolated):
+
+- The m6off step at 85 C trimmed to the typical design's 4.43 mV gives 12.6 ppm/C mean and 35.7 largest, against 14.8 and 43.3 untrimmed. On the built trim this procedure gives 10.2 mean, 5.5 sigma and 25.8 largest (`make montecarlo`).
+- The chopped mean of VREF at 85 C trimmed to its typical value gives 18.6 mean and 37.2 largest. VREF's level at one temperature follows the offset and the bipolars' saturation current more than the slope.
+- The step target moved from 3.5 to 6.0 mV gives 12.3 to 15.7 mean, no better than 4.43 mV.
+
+The best R4 for each die, found by sweeping the TC itself, gives 6.0 mean and 15.8 largest, so most of what is left is the first-order slope. Its largest part comes from the IS mismatch of Q1 against Q2, which the kit's model also applies to XTI, and no reading at one temperature sees it. A second insertion at 25 C would see it (design review TR-1). The rows trim_mc_tc, trim_mc_tc_mean and trim_mc_tc_sigma stay on the pending list with their best figures.
+

@@ -4,7 +4,7 @@
 
 The knee of the correction sits where I R4, about VT ln 8 (R4/R1), reaches the threshold of M6. R4 is res_generic_po and R1 is res_high_po, whose sheets move independently (2.5 % and 3.5 % sigma in the kit's statistics), so the knee moves with R4/R1 and with M6's threshold. The first-order slope, seen with M6 off, moves with three further sources: the amplifier's offset (part of which is PTAT, from the sink and load mismatch referred through a pair in weak inversion), the ratio of R2+R3 to R1 and of the R4 copies, and the mismatch of Q1 against Q2. In the kit's pnp model the IS mismatch also scales XTI, so a 0.2 % IS mismatch of Q1 against the eight units of Q2 tilts delta VBE by about 1 uV/K, and the core multiplies that by about 10.
 
-The Monte Carlo draws the kit's process statistics (global) and its mismatch together, with 40 fixed seeds at tt, 3.3 V, on the extracted core. The kit's own process section does not move the sheet resistances, so the draws are made by scripts/process_mc.py (see the datasheet's spread section). The one-source runs use the same seeds with only one group of process parameters and matching constants left in.
+The Monte Carlo draws the kit's process statistics (global) and its mismatch together, with 40 fixed seeds at tt, 3.3 V, on the extracted core. The table below and the correlations quoted here come from development runs of the same draws on the core before the trim was added, driven by a script that was not kept; `make montecarlo` and `make montecarlo-sources` repeat them on the trimmed core (see the datasheet). The kit's own process section does not move the sheet resistances, so the draws are made by scripts/process_mc.py (see the datasheet's spread section). The one-source runs use the same seeds with only one group of process parameters and matching constants left in.
 
 | Sources (40 samples, tt, 3.3 V, extracted core) | TC mean | TC sigma | TC max | over 25 ppm/C | over 40 ppm/C | VREF sigma | slope sigma, M6 off |
 |---|---|---|---|---|---|---|---|
@@ -38,6 +38,8 @@ Both readings of a step are taken at the same code. Each code puts other R4 unit
 
 The target is the step of the typical design at code 0 at 85 C, 4.43 mV. The chop step is read at the same insertion as the amplifier screen, and it does not enter the code.
 
-## Expected result
+## Result
 
-With R4 scaled continuously in the same 40 samples, the procedure gives a box TC of 12.6 ppm/C mean, 7.0 sigma and 35.7 largest. The best R4 for each die, found by sweeping TC itself, would give 6.0 mean and 15.8 largest, so most of what the procedure leaves is the slope that it cannot see.
+On the built trim, `make montecarlo` (40 seeds, extracted core with the trim drawn; the mismatch draws differ from those above, since the netlist gained devices) gives a box TC at code 0 of 13.9 ppm/C mean, 8.4 sigma and 43.5 largest, and after the procedure 10.2 mean, 5.5 sigma and 25.8 largest, with codes from -7 to +5. At the locked corners the procedure picks code 0, -1 and 0 and the TC after trim is 5.4, 5.1 and 5.9 ppm/C at tt, ss_cold and ff_hot (`signoff sim signoff/bgr.toml trim`, extracted core). The datasheet gives the figures of the last `signoff run`, the opposite spreads and the production-test windows.
+
+Before the trim was built, R4 was scaled continuously in the same 40 samples (pre-trim extracted core, 5 % steps). The procedure then gave 12.6 mean, 7.0 sigma and 35.7 largest, and the best R4 for each die, found by sweeping TC itself, 6.0 mean and 15.8 largest. Most of what the procedure leaves is the slope that it cannot see.
