@@ -152,15 +152,15 @@ The first frame is preceded by one sclk with sen low. A word carries the trim co
 The chop step is V_chop - V_on at code 0, twice the amplifier's offset referred to VREF. The m6off step at a code is V_on - V_off, both read at that code, because each code puts other units into the three R4 copies and moves VREF by a few tenths of a millivolt. The trim code is found by the procedure under Trim. The two screens separate the faults:
 
 - A chop step outside its window is an amplifier fault (the input pair, its chopper or the folded branches).
-- An m6off step under 1 mV at code +15, or a final step more than 0.5 mV from the target, is a curvature fault (M6, its switch or clamp, R4 or a trim switch). A step of several millivolts at 27 C shows a knee far below its place.
+- An m6off step under 1 mV at code +15, or a final step more than 1 mV from the target, is a curvature fault (M6, its switch or clamp, R4 or a trim switch). A step of several millivolts at 27 C shows a knee far below its place.
 
 | Reading at 85 C, 3.3 V | tt | ss, high resistors | ff, low resistors | Window |
 |---|---|---|---|---|
-| m6off step at code 0 | 4.46 mV | 5.21 mV | 4.66 mV | 1 to 10 mV |
-| m6off step at the final code | 4.46 mV (code 0) | 4.60 mV (code -1) | 4.66 mV (code 0) | 3.93 to 4.93 mV |
+| m6off step at code 0 | 4.46 mV | 5.21 mV | 4.66 mV | recorded |
+| m6off step at the final code | 4.46 mV (code 0) | 4.60 mV (code -1) | 4.66 mV (code 0) | 3.43 to 5.43 mV |
 | chop step | 0.0 mV | 0.0 mV | 0.0 mV | -60 to +60 mV |
 
-The corner values come from `signoff sim signoff/bgr.toml trim --corner tt,ss_cold,ff_hot` on the extracted core, with the process and resistors of each corner and the tester's 85 C and 3.3 V. They carry no mismatch, so their chop step is zero. Over mismatch the chop step has a sigma of CHOPSIGMA mV at 27 C (`signoff run signoff/bgr.toml`, mismatch bench, 30 samples, extracted core), so the window of +-60 mV is about four sigma. The step at code 0 spreads with R4/R1, which is what the trim takes out, and its window only catches a dead or stuck correction.
+The corner values come from `signoff sim signoff/bgr.toml trim --corner tt,ss_cold,ff_hot` on the extracted core, with the process and resistors of each corner and the tester's 85 C and 3.3 V. They carry no mismatch, so their chop step is zero. Over mismatch the chop step has a sigma of CHOPSIGMA mV at 27 C (`signoff run signoff/bgr.toml`, mismatch bench, 30 samples, extracted core), so the window of +-60 mV is about four sigma. The step at code 0 spreads with R4/R1, which is what the trim takes out: at the opposite kit spreads it is 0.58 mV (R4 low, R1 high) and 15.6 mV (R4 high, R1 low) at tt. The window of the final step is 1 mV either side of the target, about two codes, so that a die at the end of the range still passes (3.73 mV at code +15 with R4 low and R1 high).
 
 ## Spread, untrimmed and trimmed
 
@@ -186,19 +186,19 @@ The procedure sets the code whose m6off step at 85 C lies nearest 4.43 mV, the s
 
 1. Search by bisection over the offset code c + 16, from the top bit down, starting at code 0. Read the m6off step at each trial code (steps 3 and 4 of the table above). A step at or below 4.43 mV keeps the trial bit, a step above clears it. Five trials fix the code.
 2. Read the step at the next code up as well, unless the code is +15, and keep whichever of the two lies nearer 4.43 mV.
-3. Reject the die if the final step lies more than 0.5 mV from 4.43 mV.
+3. Reject the die if the final step lies more than 1 mV from 4.43 mV.
 4. Write the code with tm at 0.
 
 The procedure sees the knee only. The first-order slope, which the bipolars' mismatch moves most, is invisible at one temperature, so the trim takes the spread of the drift down by less than the knee alone would suggest. With the best code of each die, found by sweeping the TC itself, the 40 dies would reach about 6 ppm/C mean and 16 ppm/C largest. A second insertion at 25 C, trimming VREF(85 C) - VREF(25 C) to its typical value, would come to about 8 ppm/C mean and 16 largest (design review TR-1, an estimate that was not built). The aim of every die under 10 ppm/C after trim is not met, and its rows stand on the project's pending list.
 
 | Trimmed TC | Conditions | Figure | Limit | Run | Netlist |
 |---|---|---|---|---|---|
-| tt, ss_cold, ff_hot | procedure at 85 C and 3.3 V, TC at the corner | TRIMTC | 10 max (project) | bgr.toml, trim_tc | extracted core |
+| tt, ss_cold, ff_hot | procedure at 85 C and 3.3 V, TC at the corner | 5.4, 5.1, 5.9 ppm/C (codes 0, -1, 0) | 10 max (project) | bgr.toml, trim_tc | extracted core |
 | Monte Carlo, largest | 40 samples, tt | 25.8 ppm/C | 10 max (project, pending) | bgr.toml, trim_mc_tc | extracted core |
 | Monte Carlo, mean | 40 samples, tt | 10.2 ppm/C | 10 max (project, pending) | bgr.toml, trim_mc_tc_mean | extracted core |
 | Monte Carlo, sigma | 40 samples, tt | 5.5 ppm/C | 5 max (project, pending) | bgr.toml, trim_mc_tc_sigma | extracted core |
-| Opposite spreads | R4 and R1 at opposite kit limits | SPREADTC | 40 max (project) | bgr_spreads.toml, spread_trim_tc | schematic |
-| Lowest vg, opposite spreads | after trim, -40 to 105 C | SPREADVG | 0.45 min (project) | bgr_spreads.toml, spread_trim_headroom | schematic |
+| Opposite spreads | R4 and R1 at opposite kit limits | 7.6 to 28.6 ppm/C (untrimmed 23 to 100) | 40 max (project) | bgr_spreads.toml, spread_trim_tc | schematic |
+| Lowest vg, opposite spreads | after trim, -40 to 105 C | 0.68 V at ss, 3.0 V, R4 high, R1 low (untrimmed 0.31 V) | 0.45 min (project) | bgr_spreads.toml, spread_trim_headroom | schematic |
 
 At R4 low and R1 high the knee needs +34 % of R4, beyond the range of +24 %, so the procedure ends at the top of the range. A 6-bit range would have taken the core past its 60000 um2.
 
