@@ -122,5 +122,7 @@ The aim is every die under 10 ppm/C after trim. Three procedures at one insertio
 - The chopped mean of VREF at 85 C trimmed to its typical value gives 18.6 mean and 37.2 largest. VREF's level at one temperature follows the offset and the bipolars' saturation current more than the slope.
 - The step target moved from 3.5 to 6.0 mV gives 12.3 to 15.7 mean, no better than 4.43 mV.
 
+A fourth attempt went at the slope itself. Q1 and Q2 were taken to four and thirty-two units, which halves their IS and XTI mismatch, and an 8 by 8 pnp array was drawn for them. On the schematic the nominal TC at tt rose to 15.2 ppm/C (54.1 with M6 off), because at a quarter of the current density the kit's pnp loses gain to its non-ideal base current, which tilts delta VBE, and the first 18 Monte Carlo samples gave 15.0 ppm/C mean after trim. The change was not kept. It would need the PTAT gain and the knee centred again.
+
 The best R4 for each die, found by sweeping the TC itself, gives 6.0 mean and 15.8 largest, so most of what is left is the first-order slope. Its largest part comes from the IS mismatch of Q1 against Q2, which the kit's model also applies to XTI, and no reading at one temperature sees it. A second insertion at 25 C would see it (design review TR-1). The rows trim_mc_tc, trim_mc_tc_mean and trim_mc_tc_sigma stay on the pending list with their best figures.
 
