@@ -50,6 +50,31 @@ class Procedure(unittest.TestCase):
         trim_bench.check_monotonic({-8: 1.0, 0: 4.0, 4: 5.0})
 
 
+class Command(unittest.TestCase):
+    def quiet(self, argv, environment):
+        import contextlib
+        import io
+        from unittest import mock
+        with mock.patch.dict(os.environ, environment, clear=True), \
+                contextlib.redirect_stderr(io.StringIO()) as errors:
+            return trim_bench.main(argv), errors.getvalue()
+
+    def test_missing_environment_fails(self):
+        status, errors = self.quiet([], {})
+        self.assertEqual(status, 1)
+        self.assertIn("SIGNOFF_DIR is not set", errors)
+
+    def test_unknown_source_fails(self):
+        status, errors = self.quiet(["--process", "--sources", "nokit"], {})
+        self.assertEqual(status, 1)
+        self.assertIn("sources must be", errors)
+
+    def test_sources_need_the_process_draw(self):
+        status, errors = self.quiet(["--sources", "mos"], {})
+        self.assertEqual(status, 1)
+        self.assertIn("--sources needs --process", errors)
+
+
 class Statistics(unittest.TestCase):
     def setUp(self):
         with open(os.path.join(CASES, "process_mc", "continuous", "models_global.spice")) as handle:

@@ -75,11 +75,26 @@ The chop bench drives bgr_analog and unbalances one folding node of the amplifie
 | M6 off, chopper phase 1, VPTAT tapped | 1.200 V or more | 0.05 us at most |
 | Test mode off, chopper back to phase 0 | 1.168 / 1.175 / 1.151 V | 4.5 us at most |
 
-Seven planted faults are each caught by the check they aim at: a Q2 unit left open in the schematic and the drawing alike (tc), a dead chopper and a chop line cut inside bgr_analog (chop_function), swapped m6off shifter outputs (model), a register that loads long frames and swapped vbe and vptat selects in the glue to the model (logic_bench), and a Q2 unit drawn off the emitter net (LVS of the core).
+Eight planted faults are each caught by the check they aim at: a Q2 unit left open in the schematic and the drawing alike (tc), a dead chopper and a chop line cut inside bgr_analog (chop_function), swapped m6off shifter outputs (model), crossed trim lines 3 and 4 (function), a register that loads long frames and swapped vbe and vptat selects in the glue to the model (logic_bench), and a Q2 unit drawn off the emitter net (LVS of the core).
 
 `signoff run signoff/bgr_crossings.toml`, in the same `make check` and also on the extracted core, runs the tc, startup, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss: ss and ff at 3.0 V and 105 C with their own resistor corner, ff at 3.6 V and -40 C, and ss at 3.0 V and -40 C with low resistors. Every row holds there. PSRR is 60.7 dB at ss, 3.0 V and 105 C, where a project row asks for 60 dB, and 58.7 dB at ff, 3.0 V and 105 C. The lowest vg is 0.70 V and the longest settling 35.2 us.
 
-`signoff run signoff/bgr_spreads.toml` runs the same benches on the schematic with R1, R2 and R3 stretched alone to the opposite kit limit from R4, and with their ratio 10 % off either way. The 10 % cases hold (TC 23.3 and 25.8 ppm/C). The opposite kit limits do not: the TC reaches 94 to 100 ppm/C with R4 high and R1 low, where vg also falls to 0.31 V and the loop opens at ss, 3.0 V and 105 C (PSRR 12.9 dB), and 56 ppm/C with R4 low and R1 high. These rows are on the pending list (doc/failures.md, doc/resistor_study.md), with the parts not built yet: the production-test, spread and trim sections of the datasheet (doc/datasheet.md), the resistor trim and the load-side chopper check.
+`signoff run signoff/bgr_spreads.toml` runs the same benches on the schematic with R1, R2 and R3 stretched alone to the opposite kit limit from R4, and with their ratio 10 % off either way. At code 0 the 10 % cases hold (TC SPREAD10 ppm/C). The opposite kit limits do not: the TC reaches SPREADHI ppm/C with R4 high and R1 low, where vg also falls to SPREADVG V and the loop opens at ss, 3.0 V and 105 C (PSRR SPREADPSRR dB), and SPREADLO ppm/C with R4 low and R1 high. These untrimmed rows are on the pending list (doc/failures.md, doc/resistor_study.md).
+
+## Knee trim
+
+The register's bits 12:8 hold a 5-bit code that sets every copy of R4 to 62 + c units (doc/trim.md). The code is set once, at a hot insertion of 85 C, by a procedure that reads the m6off step through the test pin, and the system writes it after every power-up. The trim bench (scripts/trim_bench.py) applies that procedure through the sign-off's header and netlist, then sweeps the TC at the corner. Its rows:
+
+| Figure | Limit | Result | Worst at | Configuration |
+|---|---|---|---|---|
+| TC after trim, locked corners | 10 ppm/C | TRIMTC ppm/C | | bgr, trim_tc |
+| TC after trim, 40 process and mismatch samples at tt, largest | 10 ppm/C | 25.8 ppm/C (pending) | | bgr, trim_mc_tc |
+| the same, mean | 10 ppm/C | 10.2 ppm/C (pending) | | bgr, trim_mc_tc_mean |
+| the same, sigma | 5 ppm/C | 5.5 ppm/C (pending) | | bgr, trim_mc_tc_sigma |
+| TC after trim, opposite spreads | 40 ppm/C | 7.6 to 28.6 ppm/C | tt, R4 low and R1 high | bgr_spreads, spread_trim_tc |
+| lowest vg after trim, opposite spreads | 0.45 V | 0.68 V | ss, 3.0 V, R4 high and R1 low | bgr_spreads, spread_trim_headroom |
+
+The Monte Carlo draws the kit's process statistics itself (scripts/process_mc.py), because the kit's process section does not move the sheet resistances as shipped. The one-insertion procedure sees the knee but not the first-order slope, which the bipolars' mismatch moves most, so the trimmed Monte Carlo misses the aim of 10 ppm/C for every die (doc/failures.md). The system bench writes code +15 through the register at every corner and checks VREF against the model's step, and a planted fault that crosses two trim lines is caught there.
 
 ## Layout
 
