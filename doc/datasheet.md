@@ -174,9 +174,14 @@ The spread was measured by a Monte Carlo of the kit's process statistics togethe
 
 The trim codes chosen range from -7 to +5. The drift spreads through the knee (R4 against R1 and M6's threshold) and through the first-order slope. Runs with one group of sources at a time (`make montecarlo-sources`, same seeds, code 0) give the following.
 
-SOURCES_TABLE
+| Sources left in (40 samples, code 0) | TC mean | TC sigma | TC largest | VREF sigma |
+|---|---|---|---|---|
+| all | 13.9 ppm/C | 8.4 ppm/C | 43.5 ppm/C | 7.58 mV |
+| MOS (the amplifier's offset, M1 to M3, M6) | 7.6 ppm/C | 2.6 ppm/C | 16.0 ppm/C | 7.72 mV |
+| resistors (R4 against R1, R2 and R3 against R1) | 11.7 ppm/C | 5.8 ppm/C | 26.9 ppm/C | 1.85 mV |
+| bipolars (Q1 against Q2, Q3) | 9.6 ppm/C | 3.8 ppm/C | 20.2 ppm/C | 1.27 mV |
 
-SOURCES_TEXT
+Without variation the box TC at tt is 5.4 ppm/C. The resistors dominate the spread of the drift, through the knee that R4 against R1 sets, and the bipolars follow, through the first-order slope, since the kit's pnp model scales XTI with the IS mismatch of Q1 against Q2. The amplifier's offset moves the drift least but dominates the spread of VREF. The trim takes out the knee's part, and the bipolars' part stays.
 
 ## Trim
 

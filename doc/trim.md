@@ -13,7 +13,7 @@ The Monte Carlo draws the kit's process statistics (global) and its mismatch tog
 | resistors only | 11.5 | 5.6 | 27.7 | 1 | 0 | 1.92 mV | 6.3 uV/K |
 | bipolars only | 12.1 | 6.0 | 27.6 | 2 | 0 | 1.36 mV | 13.7 uV/K |
 
-TC figures are box-method, -40 to 105 C, in ppm/C. The amplifier's offset dominates the spread of VREF. The spread of the drift comes from the resistors (through the knee) and the bipolars (through the slope) in equal parts, and the offset adds less.
+TC figures are box-method, -40 to 105 C, in ppm/C. On the trimmed core at code 0, `make montecarlo-sources` gives 7.6 ppm/C mean for the MOS group alone, 11.7 for the resistors and 9.6 for the bipolars (datasheet, Spread), against 13.9 with every source. The amplifier's offset dominates the spread of VREF. The spread of the drift comes from the resistors (through the knee) and the bipolars (through the slope) in equal parts, and the offset adds less.
 
 ## What is trimmed
 
