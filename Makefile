@@ -89,12 +89,12 @@ resistor-study:
 # row misses, so its status is not the run's: the summary fails on any sample that gave no figure.
 MC_SAMPLES ?= 40
 MC_CORES ?= 6
-MC_RUNS := build/signoff/bgr.sim.trim_mc/spec/trim_mc
+MC_RUNS := build/signoff/bgr_montecarlo.sim.trim_mc/spec/trim_mc
 MC_SOURCES := mos resistors bipolars
 
 montecarlo: layout
 	@mkdir -p build/montecarlo
-	-signoff sim signoff/bgr.toml trim_mc --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) \
+	-signoff sim signoff/bgr_montecarlo.toml trim_mc --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) \
 		-D spread=--untrimmed > build/montecarlo/all.log
 	@rm -rf build/montecarlo/all && cp -r $(MC_RUNS) build/montecarlo/all
 	$(PYTHON) scripts/mc_summary.py build/montecarlo/all
@@ -102,7 +102,7 @@ montecarlo: layout
 montecarlo-sources: layout
 	@for source in $(MC_SOURCES); do \
 		mkdir -p build/montecarlo; \
-		signoff sim signoff/bgr.toml trim_mc --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) \
+		signoff sim signoff/bgr_montecarlo.toml trim_mc --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) \
 			-D spread="--no-trim --sources $$source" > build/montecarlo/$$source.log; \
 		rm -rf build/montecarlo/$$source && \
 		cp -r $(MC_RUNS) build/montecarlo/$$source; \

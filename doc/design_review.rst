@@ -121,7 +121,7 @@ The findings below come from two readings of the plan against the specification,
      - serious
      - The fixed 4.43 mV target picks a code 2 to 10 codes from the best one at the opposite spreads. R4 high and R1 low gets code -14 and 24.4 ppm/C at tt (-16 gives 17.0), R4 low and R1 high reaches the top of the range and gets 31.1 ppm/C. The knee trim sees nothing of the slope, so the Monte Carlo keeps a largest TC of about 36 ppm/C.
      - None within one insertion, which the trim is specified for. A second insertion at 25 C, trimming VREF(85 C) - VREF(25 C) to its typical value, would give 8.2 ppm/C mean and 16.1 largest on the same dies (an estimate on the R4 grid of the Monte Carlo, not built). The datasheet states both.
-     - bgr_spreads rows spread_trim_tc and spread_trim_headroom; bgr rows trim_mc_tc, trim_mc_tc_mean and trim_mc_tc_sigma, on the pending list where they miss
+     - bgr_spreads rows spread_trim_tc and spread_trim_headroom; bgr_montecarlo rows trim_mc_tc, trim_mc_tc_mean and trim_mc_tc_sigma, on the pending list where they miss
    * - TR-2
      - serious
      - With the trim decoded like the test fields, writing the code with tm = 0 would leave code 0 in operation, and the untrimmed R4-high die stays at 95 ppm/C.

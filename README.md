@@ -88,9 +88,9 @@ The register's bits 12:8 hold a 5-bit code that sets every copy of R4 to 62 + c 
 | Figure | Limit | Result | Worst at | Configuration |
 |---|---|---|---|---|
 | TC after trim, locked corners | 10 ppm/C | TRIMTC ppm/C | | bgr, trim_tc |
-| TC after trim, 40 process and mismatch samples at tt, largest | 10 ppm/C | 25.8 ppm/C (pending) | | bgr, trim_mc_tc |
-| the same, mean | 10 ppm/C | 10.2 ppm/C (pending) | | bgr, trim_mc_tc_mean |
-| the same, sigma | 5 ppm/C | 5.5 ppm/C (pending) | | bgr, trim_mc_tc_sigma |
+| TC after trim, 40 process and mismatch samples at tt, largest | 10 ppm/C | 25.8 ppm/C (pending) | | bgr_montecarlo, trim_mc_tc |
+| the same, mean | 10 ppm/C | 10.2 ppm/C (pending) | | bgr_montecarlo, trim_mc_tc_mean |
+| the same, sigma | 5 ppm/C | 5.5 ppm/C (pending) | | bgr_montecarlo, trim_mc_tc_sigma |
 | TC after trim, opposite spreads | 40 ppm/C | 7.6 to 28.6 ppm/C | tt, R4 low and R1 high | bgr_spreads, spread_trim_tc |
 | lowest vg after trim, opposite spreads | 0.45 V | 0.68 V | ss, 3.0 V, R4 high and R1 low | bgr_spreads, spread_trim_headroom |
 
@@ -104,7 +104,7 @@ bgr_core is drawn by a klayout.db script (layout/bgr_core.py) into build/layout/
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine. It judges every row of the specification's limits (signoff/bgr.limits.toml, an exact copy of the locked file) at the typical, slow-cold and fast-hot corners, with 30 fixed-seed mismatch samples and the planted faults. signoff/bgr_core.toml holds the drawn core to DRC, LVS and its own rows, and signoff/bgr_crossings.toml and signoff/bgr_spreads.toml hold the project's crossing and spread rows. Only its last line, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on the build machine. It judges every row of the specification's limits (signoff/bgr.limits.toml, an exact copy of the locked file) at the typical, slow-cold and fast-hot corners, with 30 fixed-seed mismatch samples and the planted faults. signoff/bgr_core.toml holds the drawn core to DRC, LVS and its own rows, signoff/bgr_crossings.toml and signoff/bgr_spreads.toml hold the project's crossing and spread rows, and signoff/bgr_montecarlo.toml the trim's Monte Carlo rows. Only its last line, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 - `make signoff` runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending.
 - `make check` runs the unit tests of our own measurement and stimulus scripts and then `make signoff`. This is the test command that CI (.ci/run) calls.

@@ -164,7 +164,7 @@ The corner values come from `signoff sim signoff/bgr.toml trim --corner tt,ss_co
 
 ## Spread, untrimmed and trimmed
 
-The spread was measured by a Monte Carlo of the kit's process statistics together with its mismatch, 40 fixed seeds at tt, 3.3 V, on the extracted core (`make montecarlo`, which runs `signoff sim signoff/bgr.toml trim_mc --corner tt --samples 40`). As shipped, the kit's process parameters do not move the sheet resistances, so the bench draws each parameter of the kit's statistics block once a sample (scripts/process_mc.py). Over the 40 samples one unit of res_generic_po has a sigma of 2.36 % and one unit of res_high_po 3.14 %, against the kit's 2.5 % and 3.5 % for the sheets alone, so both materials move and move apart.
+The spread was measured by a Monte Carlo of the kit's process statistics together with its mismatch, 40 fixed seeds at tt, 3.3 V, on the extracted core (`make montecarlo`, which runs `signoff sim signoff/bgr_montecarlo.toml trim_mc --corner tt --samples 40`). As shipped, the kit's process parameters do not move the sheet resistances, so the bench draws each parameter of the kit's statistics block once a sample (scripts/process_mc.py). Over the 40 samples one unit of res_generic_po has a sigma of 2.36 % and one unit of res_high_po 3.14 %, against the kit's 2.5 % and 3.5 % for the sheets alone, so both materials move and move apart.
 
 | 40 samples, tt, 3.3 V, extracted core | Mean | Sigma | Largest | Over 25 ppm/C | Over 40 ppm/C |
 |---|---|---|---|---|---|
@@ -199,9 +199,9 @@ The procedure sees the knee only. The first-order slope, which the bipolars' mis
 | Trimmed TC | Conditions | Figure | Limit | Run | Netlist |
 |---|---|---|---|---|---|
 | tt, ss_cold, ff_hot | procedure at 85 C and 3.3 V, TC at the corner | 5.4, 5.1, 5.9 ppm/C (codes 0, -1, 0) | 10 max (project) | bgr.toml, trim_tc | extracted core |
-| Monte Carlo, largest | 40 samples, tt | 25.8 ppm/C | 10 max (project, pending) | bgr.toml, trim_mc_tc | extracted core |
-| Monte Carlo, mean | 40 samples, tt | 10.2 ppm/C | 10 max (project, pending) | bgr.toml, trim_mc_tc_mean | extracted core |
-| Monte Carlo, sigma | 40 samples, tt | 5.5 ppm/C | 5 max (project, pending) | bgr.toml, trim_mc_tc_sigma | extracted core |
+| Monte Carlo, largest | 40 samples, tt | 25.8 ppm/C | 10 max (project, pending) | bgr_montecarlo.toml, trim_mc_tc | extracted core |
+| Monte Carlo, mean | 40 samples, tt | 10.2 ppm/C | 10 max (project, pending) | bgr_montecarlo.toml, trim_mc_tc_mean | extracted core |
+| Monte Carlo, sigma | 40 samples, tt | 5.5 ppm/C | 5 max (project, pending) | bgr_montecarlo.toml, trim_mc_tc_sigma | extracted core |
 | Opposite spreads | R4 and R1 at opposite kit limits | 7.6 to 28.6 ppm/C (untrimmed 23 to 100) | 40 max (project) | bgr_spreads.toml, spread_trim_tc | schematic |
 | Lowest vg, opposite spreads | after trim, -40 to 105 C | 0.68 V at ss, 3.0 V, R4 high, R1 low (untrimmed 0.31 V) | 0.45 min (project) | bgr_spreads.toml, spread_trim_headroom | schematic |
 
