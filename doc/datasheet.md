@@ -119,7 +119,7 @@ In normal mode (tm = 0) the buffer is off, the test pin is released and every ot
 
 The three taps separate a curvature fault from an amplifier fault. VREF minus VPTAT is the drop across R2, the first-order PTAT term, and VPTAT minus VBE carries the correction current through R3. The test path reads each tap within 3 mV at every corner.
 
-The m6off step is read at a hot insertion, 85 C or above, where M6 carries its whole correction. The tc curves (Figure 1) give a step of 4.3 to 5.1 mV at 85 C and 6.8 to 7.8 mV at 105 C over the three corners, and under 0.4 mV at 25 C. The system bench requires a step of 2 to 20 mV at ff_hot (105 C) and under 2 mV at 27 C and below. A step of several millivolts at room temperature shows a knee that has moved far below its place.
+The m6off step is read at a hot insertion, 85 C or above, where M6 carries its whole correction. The tc curves (Figure 1) give a step of 4.5 to 5.2 mV at 85 C and 6.9 to 8.0 mV at 105 C over the three corners, and under 0.4 mV at 25 C. The system bench requires a step of 2 to 20 mV at ff_hot (105 C) and under 2 mV at 27 C and below. A step of several millivolts at room temperature shows a knee that has moved far below its place.
 
 The chopper step is VREF in phase 1 minus VREF in phase 0. Half of it is the amplifier's offset referred to VREF. The mean of the two phases has a sigma of 1.58 mV over the mismatch samples, against 7.4 mV in phase 0 alone.
 
@@ -160,7 +160,7 @@ The chop step is V_chop - V_on at code 0, twice the amplifier's offset referred 
 | m6off step at the final code | 4.46 mV (code 0) | 4.60 mV (code -1) | 4.66 mV (code 0) | 3.43 to 5.43 mV |
 | chop step | 0.0 mV | 0.0 mV | 0.0 mV | -60 to +60 mV |
 
-The corner values come from `signoff sim signoff/bgr.toml trim --corner tt,ss_cold,ff_hot` on the extracted core, with the process and resistors of each corner and the tester's 85 C and 3.3 V. They carry no mismatch, so their chop step is zero. Over mismatch the chop step has a sigma of CHOPSIGMA mV at 27 C (`signoff run signoff/bgr.toml`, mismatch bench, 30 samples, extracted core), so the window of +-60 mV is about four sigma. The step at code 0 spreads with R4/R1, which is what the trim takes out: at the opposite kit spreads it is 0.58 mV (R4 low, R1 high) and 15.6 mV (R4 high, R1 low) at tt. The window of the final step is 1 mV either side of the target, about two codes, so that a die at the end of the range still passes (3.73 mV at code +15 with R4 low and R1 high).
+The corner values come from `signoff sim signoff/bgr.toml trim --corner tt,ss_cold,ff_hot` on the extracted core, with the process and resistors of each corner and the tester's 85 C and 3.3 V. They carry no mismatch, so their chop step is zero. Over mismatch the chop step has a sigma of 15.5 mV at 27 C, from -34.6 to +26.6 mV (`signoff sim signoff/bgr.toml mismatch --corner tt` in `make datasheet`, 30 samples, extracted core), so the window of +-60 mV is about four sigma. The step at code 0 spreads with R4/R1, which is what the trim takes out: at the opposite kit spreads it is 0.58 mV (R4 low, R1 high) and 15.6 mV (R4 high, R1 low) at tt. The window of the final step is 1 mV either side of the target, about two codes, so that a die at the end of the range still passes (3.73 mV at code +15 with R4 low and R1 high).
 
 ## Spread, untrimmed and trimmed
 
@@ -213,15 +213,15 @@ The curves are made by `make datasheet`. It runs `signoff sim signoff/bgr.toml` 
 
 ![VREF against temperature](vref_temperature.png)
 
-Figure 1. VREF against temperature from -40 to 105 C at tt, ss_cold and ff_hot, with M6 on and off. From `signoff sim signoff/bgr.toml tc --corner tt,ss_cold,ff_hot`, extracted core. The box TC is 6.08, 5.11 and 5.91 ppm/C with M6 on and 44.5, 45.6 and 42.6 ppm/C with M6 off, at tt, ss_cold and ff_hot. M6 adds 4.33, 5.06 and 4.54 mV at 85 C.
+Figure 1. VREF against temperature from -40 to 105 C at tt, ss_cold and ff_hot, with M6 on and off. From `signoff sim signoff/bgr.toml tc --corner tt,ss_cold,ff_hot`, extracted core. The box TC is 5.38, 5.13 and 5.93 ppm/C with M6 on and 44.5, 45.6 and 42.6 ppm/C with M6 off, at tt, ss_cold and ff_hot. M6 adds 4.46, 5.21 and 4.67 mV at 85 C.
 
 ![VREF against supply](vref_supply.png)
 
-Figure 2. VREF against vdda from 3.0 to 3.6 V at tt, at -40, 27 and 105 C. From `signoff sim signoff/bgr.toml line --corner tt`, extracted core. The slope is 0.15, 0.25 and 0.58 mV/V.
+Figure 2. VREF against vdda from 3.0 to 3.6 V at tt, at -40, 27 and 105 C. From `signoff sim signoff/bgr.toml line --corner tt`, extracted core. The slope is 0.15, 0.24 and 0.53 mV/V.
 
 ![PSRR against frequency](psrr.png)
 
-Figure 3. PSRR of VREF against frequency at tt, with the specification's limit from DC to 1 kHz. From `signoff sim signoff/bgr.toml psrr --corner tt`, extracted core. The worst value from DC to 1 kHz is 67.1 dB.
+Figure 3. PSRR of VREF against frequency at tt, with the specification's limit from DC to 1 kHz. From `signoff sim signoff/bgr.toml psrr --corner tt`, extracted core. The worst value from DC to 1 kHz is 67.2 dB.
 
 ![VREF after a 10 us supply ramp](startup.png)
 
@@ -229,7 +229,7 @@ Figure 4. VREF after a 10 us vdda ramp that starts at 1 us, at tt, with the 1 % 
 
 ![VREF over 30 mismatch samples](vref_mismatch.png)
 
-Figure 5. VREF over the 30 fixed-seed mismatch samples at tt, in both chopper phases, in 2 mV bins. From `signoff sim signoff/bgr.toml mismatch --corner tt`, extracted core. The sigma is 7.43 mV in phase 0, and 1.58 mV for the mean of the two phases.
+Figure 5. VREF over the 30 fixed-seed mismatch samples at tt, in both chopper phases, in 2 mV bins. From `signoff sim signoff/bgr.toml mismatch --corner tt`, extracted core. The sigma is 7.85 mV in phase 0, and 1.76 mV for the mean of the two phases.
 
 ## Layout
 
