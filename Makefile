@@ -36,13 +36,20 @@ spread-cells:
 		{ echo "spread-cells: bgr_core's R1 to R4 no longer match the scaling" >&2; exit 1; }
 
 # SIGN-OFF
+# The configurations run side by side, since the faults and the Monte Carlo leave cores idle
+# that the others fill. Each run's output is kept and printed whole once all have ended.
+SIGNOFF_LOGS := $(patsubst signoff/%.toml,build/signoff-logs/%.log,$(CONFIGS))
+
 signoff: build
+	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs
 	@status=0; \
-	for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
-	done; \
+	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) $(SIGNOFF_LOGS) || status=1; \
+	for log in $(SIGNOFF_LOGS); do cat $$log; done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+build/signoff-logs/%.log:
+	@signoff run signoff/$*.toml > $@ 2>&1 || { echo "signoff run signoff/$*.toml exited non-zero" >> $@; exit 1; }
 
 pending:
 	@echo "== signoff/pending"
