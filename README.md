@@ -36,24 +36,24 @@ bgr_core is drawn (doc/layout.md), and every figure of the locked configuration 
 | Figure | Specification | Result | Worst at | Bench |
 |---|---|---|---|---|
 | VREF, typical | 1.17 to 1.25 V | 1.2153 V | tt | system |
-| VREF, every corner | 1.14 to 1.28 V | 1.2143 to 1.2155 V | ff_hot | system |
+| VREF, every corner | 1.14 to 1.28 V | 1.2145 to 1.2155 V | ss_cold | system |
 | Test-access sequence, failed modes | 0 | 0 | | system |
-| Box TC, typical | 25 ppm/C (stretch 15) | 6.1 ppm/C | tt | tc |
-| Box TC, every corner | 40 ppm/C | 6.1 ppm/C | tt | tc |
+| Box TC, typical | 25 ppm/C (stretch 15) | 5.4 ppm/C | tt | tc |
+| Box TC, every corner | 40 ppm/C | 5.1 to 5.9 ppm/C | ff_hot | tc |
 | Box TC with M6 off (recorded, no limit) | | 42.6 to 45.6 ppm/C | | tc |
-| Lowest vg over -40 to 105 C (recorded, no limit) | | 0.74 V | ss_cold | tc |
-| VREF sigma, 30 mismatch samples | 15 mV | 7.4 mV | tt | mismatch |
-| PSRR, DC to 1 kHz | 50 dB min | 65.9 dB | ff_hot | psrr |
-| Settling after a 10 us ramp | 50 us | 33.6 us | ss_cold | startup |
-| VREF after a 1 ms ramp | 1.14 to 1.28 V | 1.2143 to 1.2155 V | | startup |
+| Lowest vg over -40 to 105 C (recorded, no limit) | | 0.73 V | ss_cold | tc |
+| VREF sigma, 30 mismatch samples | 15 mV | 7.8 mV | tt | mismatch |
+| PSRR, DC to 1 kHz | 50 dB min | 66.3 dB | ff_hot | psrr |
+| Settling after a 10 us ramp | 50 us | 33.7 us | ss_cold | startup |
+| VREF after a 1 ms ramp | 1.14 to 1.28 V | 1.2145 to 1.2155 V | | startup |
 | Supply current, test mode off | 40 uA | 19.8 uA | tt | idd |
 | Output noise at 1 kHz (estimate from .noise) | 2 uV/rtHz (stretch) | 1.37 uV/rtHz | ff_hot | noise |
-| Loop phase margin, both chopper phases | 45 deg min | 81.9 deg | tt | loop |
+| Loop phase margin, both chopper phases | 45 deg min | 82.1 deg | tt | loop |
 | Test buffer phase margin, 20 pF and 10 MOhm | 45 deg min | 71.0 deg | ff_hot | buffer |
 | Test-path error, every tap | 3 mV | 1.08 mV | ss_cold | testpath |
-| Model against transistors, -40 to 105 C | 2 mV | 0.16 mV | ss_cold | model |
+| Model against transistors, -40 to 105 C | 2 mV | 0.11 mV | ss_cold | model |
 | Register bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | tar |
-| Register setup and hold slack, routed, slow and fast, 5 % derate | 0 ns min | 30.4 ns, 0.10 ns | | tar_flow |
+| Register setup and hold slack, routed, slow and fast, 5 % derate | 0 ns min | 30.3 ns, 0.10 ns | | tar_flow |
 | Register routing violations | 0 | 0 | | tar_flow |
 
 The project adds rows of its own, in the same run:
@@ -62,24 +62,26 @@ The project adds rows of its own, in the same run:
 |---|---|---|---|---|
 | Chopper against a known folding-node unbalance, failed checks | 0 | 0 | | chop |
 | vdda ramped with vccd at 0 V, failed checks | 0 | 0 | | startup |
-| Model against transistors at the other end of 3.0 to 3.6 V | 2 mV | 0.23 mV | tt | model |
-| VREF sigma of the two chopper phases' mean, 30 samples | 5 mV | 1.58 mV | tt | mismatch |
+| Model against transistors at the other end of 3.0 to 3.6 V | 2 mV | 0.13 mV | ss_cold | model |
+| VREF sigma of the two chopper phases' mean, 30 samples | 5 mV | 1.76 mV | tt | mismatch |
 
 The chop bench drives bgr_analog and unbalances one folding node of the amplifier by a known current. The two chopper phases must move VREF in opposite directions, and the step must be twice the offset. The system bench also checks the twelve level-shifted control lines in every window of its frame sequence, and requires the current that the macro drives into the pin load to fall under 10 nA once the test mode is left. It records how far VREF moves after each mode change, which a tester must wait out:
 
 | Mode change | Lowest VREF (tt / ss_cold / ff_hot) | Back within 1 % after |
 |---|---|---|
-| Start-up (highest VREF) | 1.350 / 1.355 / 1.324 V | |
+| Start-up (highest VREF) | 1.349 / 1.354 / 1.322 V | |
 | Test mode on, VREF tapped | 1.184 / 1.191 / 1.172 V | 3.2 us at most |
 | VBE tapped | 1.178 / 1.186 / 1.175 V | 0.75 us at most |
 | M6 off, chopper phase 1, VPTAT tapped | 1.200 V or more | 0.05 us at most |
-| Test mode off, chopper back to phase 0 | 1.168 / 1.175 / 1.151 V | 4.5 us at most |
+| Test mode off, chopper back to phase 0 | 1.168 / 1.174 / 1.151 V | 4.5 us at most |
+| Trim code +15 written in normal mode | 1.160 / 1.173 / 1.145 V (highest 1.225 V) | 5.8 us at most |
+| Trim code 0 written again | 1.211 / 1.210 / 1.214 V (highest 1.280 / 1.263 / 1.304 V) | 5.2 us at most |
 
 Eight planted faults are each caught by the check they aim at: a Q2 unit left open in the schematic and the drawing alike (tc), a dead chopper and a chop line cut inside bgr_analog (chop_function), swapped m6off shifter outputs (model), crossed trim lines 3 and 4 (function), a register that loads long frames and swapped vbe and vptat selects in the glue to the model (logic_bench), and a Q2 unit drawn off the emitter net (LVS of the core).
 
-`signoff run signoff/bgr_crossings.toml`, in the same `make check` and also on the extracted core, runs the tc, startup, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss: ss and ff at 3.0 V and 105 C with their own resistor corner, ff at 3.6 V and -40 C, and ss at 3.0 V and -40 C with low resistors. Every row holds there. PSRR is 60.7 dB at ss, 3.0 V and 105 C, where a project row asks for 60 dB, and 58.7 dB at ff, 3.0 V and 105 C. The lowest vg is 0.70 V and the longest settling 35.2 us.
+`signoff run signoff/bgr_crossings.toml`, in the same `make check` and also on the extracted core, runs the tc, startup, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss: ss and ff at 3.0 V and 105 C with their own resistor corner, ff at 3.6 V and -40 C, and ss at 3.0 V and -40 C with low resistors. Every row holds there. PSRR is 60.9 dB at ss, 3.0 V and 105 C, where a project row asks for 60 dB, and 59.0 dB at ff, 3.0 V and 105 C. The lowest vg is 0.69 V and the longest settling 35.2 us.
 
-`signoff run signoff/bgr_spreads.toml` runs the same benches on the schematic with R1, R2 and R3 stretched alone to the opposite kit limit from R4, and with their ratio 10 % off either way. At code 0 the 10 % cases hold (TC SPREAD10 ppm/C). The opposite kit limits do not: the TC reaches SPREADHI ppm/C with R4 high and R1 low, where vg also falls to SPREADVG V and the loop opens at ss, 3.0 V and 105 C (PSRR SPREADPSRR dB), and SPREADLO ppm/C with R4 low and R1 high. These untrimmed rows are on the pending list (doc/failures.md, doc/resistor_study.md).
+`signoff run signoff/bgr_spreads.toml` runs the same benches on the schematic with R1, R2 and R3 stretched alone to the opposite kit limit from R4, and with their ratio 10 % off either way. At code 0 the 10 % cases hold (TC 24.5 and 25.1 ppm/C). The opposite kit limits do not: the TC reaches 95.8 to 110.0 ppm/C with R4 high and R1 low, where vg also falls to 0.30 V and the loop opens at ss, 3.0 V and 105 C (PSRR 12.7 dB), and 55.5 to 55.9 ppm/C with R4 low and R1 high. These untrimmed rows are on the pending list (doc/failures.md, doc/resistor_study.md).
 
 ## Knee trim
 
@@ -87,14 +89,14 @@ The register's bits 12:8 hold a 5-bit code that sets every copy of R4 to 62 + c 
 
 | Figure | Limit | Result | Worst at | Configuration |
 |---|---|---|---|---|
-| TC after trim, locked corners | 10 ppm/C | TRIMTC ppm/C | | bgr, trim_tc |
+| TC after trim, locked corners | 10 ppm/C | 5.1 to 5.9 ppm/C | ff_hot | bgr, trim_tc |
 | TC after trim, 40 process and mismatch samples at tt, largest | 10 ppm/C | 25.8 ppm/C (pending) | | bgr_montecarlo, trim_mc_tc |
 | the same, mean | 10 ppm/C | 10.2 ppm/C (pending) | | bgr_montecarlo, trim_mc_tc_mean |
 | the same, sigma | 5 ppm/C | 5.5 ppm/C (pending) | | bgr_montecarlo, trim_mc_tc_sigma |
 | TC after trim, opposite spreads | 40 ppm/C | 7.6 to 28.6 ppm/C | tt, R4 low and R1 high | bgr_spreads, spread_trim_tc |
 | lowest vg after trim, opposite spreads | 0.45 V | 0.68 V | ss, 3.0 V, R4 high and R1 low | bgr_spreads, spread_trim_headroom |
 
-The Monte Carlo draws the kit's process statistics itself (scripts/process_mc.py), because the kit's process section does not move the sheet resistances as shipped. The one-insertion procedure sees the knee but not the first-order slope, which the bipolars' mismatch moves most, so the trimmed Monte Carlo misses the aim of 10 ppm/C for every die (doc/failures.md). The system bench writes code +15 through the register at every corner and checks VREF against the model's step, and a planted fault that crosses two trim lines is caught there.
+The Monte Carlo draws the kit's process statistics itself (scripts/process_mc.py), because the kit's process section does not move the sheet resistances as shipped. The one-insertion procedure sees the knee but not the first-order slope, which the bipolars' mismatch moves most, so the trimmed Monte Carlo misses the aim of 10 ppm/C for every die (doc/failures.md). The system bench writes code +15 through the register at every corner and checks VREF against the model's step (3.13 mV against 3.07 at tt, 0.19 against 0.01 at ss_cold, where M6 carries nothing at -40 C, and 9.91 against 11.19 at ff_hot), and a planted fault that crosses two trim lines is caught there.
 
 ## Layout
 

@@ -74,39 +74,40 @@ The test-access register is a 16-bit shift register with a shadow register, time
 
 ## Electrical characteristics
 
-The figures come from `signoff run` on the extracted core (capacitance only) with the schematic of every other cell, at the three locked corners, except the line regulation, which comes from `make datasheet` on the same netlists. tt is tt process at 3.3 V and 27 C, ss_cold is ss at 3.0 V, -40 C and high resistors, and ff_hot is ff at 3.6 V, 105 C and low resistors. Typ is the tt figure, and min and max are taken over the three corners unless the conditions say otherwise. Where the run recorded only the worst corner, that figure stands alone in the min or max column with its corner in parentheses. The run column names the configuration of `signoff run` and its row, or the make target and bench. The limits are the specification's, except those marked as the project's own.
+The figures come from `signoff run` on the extracted core (capacitance only) with the schematic of every other cell, at the three locked corners, except the line regulation, which comes from `make datasheet` on the same netlists. tt is tt process at 3.3 V and 27 C, ss_cold is ss at 3.0 V, -40 C and high resistors, and ff_hot is ff at 3.6 V, 105 C and low resistors. Typ is the tt figure, and min and max are taken over the three corners unless the conditions say otherwise. The run column names the configuration of `signoff run` and its row, or the make target and bench. The limits are the specification's, except those marked as the project's own.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Run | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| VREF | normal mode | 1.2143 | 1.2153 | 1.2155 | 1.17 to 1.25 at tt, 1.14 to 1.28 | V | bgr.toml, vref_typ and vref | extracted core |
-| Box TC | -40 to 105 C, M6 on | | 6.1 | 6.1 (tt) | 25 max at tt (15 stretch), 40 max | ppm/C | bgr.toml, tc_typ and tc | extracted core |
-| Box TC, M6 off | -40 to 105 C | 42.6 | | 45.6 | recorded, no limit | ppm/C | bgr.toml, tc bench | extracted core |
-| Line regulation | tt, 3.0 to 3.6 V, at -40, 27 and 105 C | 0.15 | 0.25 | 0.58 | recorded, no limit | mV/V | `make datasheet`, line bench | extracted core |
-| PSRR | DC to 1 kHz, worst in band | 65.9 (ff_hot) | | | 50 min | dB | bgr.toml, psrr | extracted core |
-| VREF sigma | 30 mismatch samples at tt | | 7.4 | | 15 max | mV | bgr.toml, vref_sigma | extracted core |
-| VREF sigma, mean of both chopper phases | 30 mismatch samples at tt | | 1.58 | | 5 max (project) | mV | bgr.toml, vref_sigma_chopped | extracted core |
-| Settling | 10 us vdda ramp, to within 1 % | | | 33.6 (ss_cold) | 50 max | us | bgr.toml, settling | extracted core |
-| VREF after a slow start | 1 ms vdda ramp | 1.2143 | | 1.2155 | 1.14 to 1.28 | V | bgr.toml, startup_slow | extracted core |
+| VREF | normal mode | 1.2145 | 1.2153 | 1.2155 | 1.17 to 1.25 at tt, 1.14 to 1.28 | V | bgr.toml, vref_typ and vref | extracted core |
+| Box TC | -40 to 105 C, M6 on | 5.1 | 5.4 | 5.9 | 25 max at tt (15 stretch), 40 max | ppm/C | bgr.toml, tc_typ and tc | extracted core |
+| Box TC, M6 off | -40 to 105 C | 42.6 | 44.5 | 45.6 | recorded, no limit | ppm/C | bgr.toml, tc bench | extracted core |
+| Line regulation | tt, 3.0 to 3.6 V, at -40, 27 and 105 C | 0.15 | 0.24 | 0.53 | recorded, no limit | mV/V | `make datasheet`, line bench | extracted core |
+| PSRR | DC to 1 kHz, worst in band | 66.3 | 67.2 | 67.6 | 50 min | dB | bgr.toml, psrr | extracted core |
+| VREF sigma | 30 mismatch samples at tt | | 7.8 | | 15 max | mV | bgr.toml, vref_sigma | extracted core |
+| VREF sigma, mean of both chopper phases | 30 mismatch samples at tt | | 1.76 | | 5 max (project) | mV | bgr.toml, vref_sigma_chopped | extracted core |
+| Settling | 10 us vdda ramp, to within 1 % | 26.8 | 29.6 | 33.7 | 50 max | us | bgr.toml, settling | extracted core |
+| VREF after a slow start | 1 ms vdda ramp | 1.2145 | | 1.2155 | 1.14 to 1.28 | V | bgr.toml, startup_slow | extracted core |
 | Test-access sequence | whole circuit with the register in d_cosim, modes that misbehave | | 0 | 0 | 0 | | bgr.toml, function | extracted core |
 | Start-up without vccd | vdda ramped, vccd at 0 V, failed checks | | 0 | 0 | 0 (project) | | bgr.toml, vccd_absent | extracted core |
 | Supply current | tt, test mode off | | 19.8 | | 40 max at tt | uA | bgr.toml, supply_current | extracted core |
-| Output noise | 1 kHz, estimate from .noise | | | 1.37 (ff_hot) | 2 max (stretch) | uV/rtHz | bgr.toml, noise | extracted core |
-| Loop phase margin | both chopper phases | 81.9 (tt) | | | 45 min | deg | bgr.toml, loop_stability | extracted core |
-| Lowest vg | -40 to 105 C | 0.74 (ss_cold) | | | recorded, no limit | V | bgr.toml, tc bench | extracted core |
-| Test buffer phase margin | 20 pF and 10 MOhm | 71.0 (ff_hot) | | | 45 min | deg | bgr.toml, buffer_stability | extracted core |
-| Test-path error | every tap, no mismatch | | | 1.08 (ss_cold) | 3 max | mV | bgr.toml, test_path | extracted core |
-| Model against transistors | -40 to 105 C, corner supply | | | 0.16 (ss_cold) | 2 max | mV | bgr.toml, model | model against extracted core |
-| Model against transistors | -40 to 105 C, other end of 3.0 to 3.6 V, tt | | 0.23 | | 2 max (project) | mV | bgr.toml, model_supply | model against extracted core |
-| Register setup slack | routed, worst of slow and fast corners, 5 % derate | 30.4 | | | 0 min | ns | bgr.toml, logic_setup | routed register |
+| Output noise | 1 kHz, estimate from .noise | 1.24 | 1.29 | 1.37 | 2 max (stretch) | uV/rtHz | bgr.toml, noise | extracted core |
+| Loop phase margin | both chopper phases | 82.1 | 82.1 | 82.3 | 45 min | deg | bgr.toml, loop_stability | extracted core |
+| Lowest vg | -40 to 105 C | 0.73 | 1.12 | 1.46 | recorded, no limit | V | bgr.toml, tc bench | extracted core |
+| Test buffer phase margin | 20 pF and 10 MOhm | 71.0 | | 71.8 | 45 min | deg | bgr.toml, buffer_stability | extracted core |
+| Test-path error | every tap, no mismatch | 0.81 | 0.95 | 1.08 | 3 max | mV | bgr.toml, test_path | extracted core |
+| Model against transistors | -40 to 105 C, corner supply | 0.10 | | 0.11 | 2 max | mV | bgr.toml, model | model against extracted core |
+| Model against transistors | -40 to 105 C, other end of 3.0 to 3.6 V | 0.08 | | 0.13 | 2 max (project) | mV | bgr.toml, model_supply | model against extracted core |
+| Register setup slack | routed, worst of slow and fast corners, 5 % derate | 30.3 | | | 0 min | ns | bgr.toml, logic_setup | routed register |
 | Register hold slack | routed, worst of slow and fast corners, 5 % derate | 0.10 | | | 0 min | ns | bgr.toml, logic_hold | routed register |
+| Box TC after trim | procedure at 85 C and 3.3 V, then -40 to 105 C at the corner | 5.1 | 5.4 | 5.9 | 10 max (project) | ppm/C | bgr.toml, trim_tc | extracted core |
 
-The line regulation is the change of VREF between 3.0 and 3.6 V divided by 0.6 V, computed by scripts/datasheet_plots.py from the line bench. `signoff run signoff/bgr_crossings.toml` runs the tc, startup, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss, also on the extracted core. Every row holds there. PSRR falls to 60.7 dB at ss, 3.0 V and 105 C with high resistors, and to 58.7 dB at ff, 3.0 V and 105 C with low resistors. The lowest vg there is 0.70 V and the longest settling 35.2 us.
+The line regulation is the change of VREF between 3.0 and 3.6 V divided by 0.6 V, computed by scripts/datasheet_plots.py from the line bench. `signoff run signoff/bgr_crossings.toml` runs the tc, startup, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss, also on the extracted core. Every row holds there. PSRR falls to 60.9 dB at ss, 3.0 V and 105 C with high resistors, and to 59.0 dB at ff, 3.0 V and 105 C with low resistors. The lowest vg there is 0.69 V and the longest settling 35.2 us.
 
-The kit's corners move res_generic_po and res_high_po together. With R1 to R3 stretched alone to the opposite kit limit from R4 (`signoff run signoff/bgr_spreads.toml`, schematic), the box TC reaches 94 to 100 ppm/C with R4 high and R1 low, where vg also falls to 0.31 V and the loop opens at ss, 3.0 V and 105 C (PSRR 12.9 dB). With R4 low and R1 high it is 56 ppm/C. These rows are not met and stand on the project's pending list until the resistor trim is built.
+The kit's corners move res_generic_po and res_high_po together. With R1 to R3 stretched alone to the opposite kit limit from R4 (`signoff run signoff/bgr_spreads.toml`, schematic), the box TC at code 0 reaches 95.8 to 110.0 ppm/C with R4 high and R1 low, where vg also falls to 0.30 V and the loop opens at ss, 3.0 V and 105 C (PSRR 12.7 dB). With R4 low and R1 high it is 55.5 to 55.9 ppm/C. These untrimmed rows are not met and stand on the project's pending list. After the knee trim the same spreads give 7.6 to 28.6 ppm/C and a lowest vg of 0.68 V (see Trim).
 
 ## Test modes
 
-In normal mode (tm = 0) the buffer is off, the test pin is released and every other field of the register is ignored. A tester enters a test mode by writing a word with tm set. The words below cover the usual steps.
+In normal mode (tm = 0) the buffer is off, the test pin is released and every field of the register but the trim code is ignored. A tester enters a test mode by writing a word with tm set. The words below cover the usual steps.
 
 | Word | Mode | Test pin |
 |---|---|---|
@@ -121,17 +122,19 @@ The three taps separate a curvature fault from an amplifier fault. VREF minus VP
 
 The m6off step is read at a hot insertion, 85 C or above, where M6 carries its whole correction. The tc curves (Figure 1) give a step of 4.5 to 5.2 mV at 85 C and 6.9 to 8.0 mV at 105 C over the three corners, and under 0.4 mV at 25 C. The system bench requires a step of 2 to 20 mV at ff_hot (105 C) and under 2 mV at 27 C and below. A step of several millivolts at room temperature shows a knee that has moved far below its place.
 
-The chopper step is VREF in phase 1 minus VREF in phase 0. Half of it is the amplifier's offset referred to VREF. The mean of the two phases has a sigma of 1.58 mV over the mismatch samples, against 7.4 mV in phase 0 alone.
+The chopper step is VREF in phase 1 minus VREF in phase 0. Half of it is the amplifier's offset referred to VREF. The mean of the two phases has a sigma of 1.76 mV over the mismatch samples, against 7.8 mV in phase 0 alone.
 
 VREF moves after each mode change, and a tester must wait this out before reading. The figures below come from the system bench of `signoff run signoff/bgr.toml` on the extracted core.
 
 | Mode change | Lowest VREF (tt / ss_cold / ff_hot) | Back within 1 % after |
 |---|---|---|
-| Start-up (highest VREF) | 1.350 / 1.355 / 1.324 V | |
+| Start-up (highest VREF) | 1.349 / 1.354 / 1.322 V | |
 | Test mode on, VREF tapped | 1.184 / 1.191 / 1.172 V | 3.2 us at most |
 | VBE tapped | 1.178 / 1.186 / 1.175 V | 0.75 us at most |
 | M6 off, chopper phase 1, VPTAT tapped | 1.200 V or more | 0.05 us at most |
-| Test mode off, chopper back to phase 0 | 1.168 / 1.175 / 1.151 V | 4.5 us at most |
+| Test mode off, chopper back to phase 0 | 1.168 / 1.174 / 1.151 V | 4.5 us at most |
+| Trim code +15 written in normal mode | 1.160 / 1.173 / 1.145 V (highest 1.225 V) | 5.8 us at most |
+| Trim code 0 written again | 1.211 / 1.210 / 1.214 V (highest 1.280 / 1.263 / 1.304 V) | 5.2 us at most |
 
 The dip on leaving the test mode comes from the overlap of the chop lines at the amplifier's branch switches. A non-overlapping chop drive would remove it and is not built.
 
@@ -202,7 +205,7 @@ The procedure sees the knee only. The first-order slope, which the bipolars' mis
 | Monte Carlo, largest | 40 samples, tt | 25.8 ppm/C | 10 max (project, pending) | bgr_montecarlo.toml, trim_mc_tc | extracted core |
 | Monte Carlo, mean | 40 samples, tt | 10.2 ppm/C | 10 max (project, pending) | bgr_montecarlo.toml, trim_mc_tc_mean | extracted core |
 | Monte Carlo, sigma | 40 samples, tt | 5.5 ppm/C | 5 max (project, pending) | bgr_montecarlo.toml, trim_mc_tc_sigma | extracted core |
-| Opposite spreads | R4 and R1 at opposite kit limits | 7.6 to 28.6 ppm/C (untrimmed 23 to 100) | 40 max (project) | bgr_spreads.toml, spread_trim_tc | schematic |
+| Opposite spreads | R4 and R1 at opposite kit limits | 7.6 to 28.6 ppm/C (untrimmed 24.5 to 110.0) | 40 max (project) | bgr_spreads.toml, spread_trim_tc | schematic |
 | Lowest vg, opposite spreads | after trim, -40 to 105 C | 0.68 V at ss, 3.0 V, R4 high, R1 low (untrimmed 0.31 V) | 0.45 min (project) | bgr_spreads.toml, spread_trim_headroom | schematic |
 
 At R4 low and R1 high the knee needs +34 % of R4, beyond the range of +24 %, so the procedure ends at the top of the range. A 6-bit range would have taken the core past its 60000 um2.
