@@ -4,7 +4,7 @@
 
 The knee of the correction sits where I R4, about VT ln 8 (R4/R1), reaches the threshold of M6. R4 is res_generic_po and R1 is res_high_po, whose sheets move independently (2.5 % and 3.5 % sigma in the kit's statistics), so the knee moves with R4/R1 and with M6's threshold. The first-order slope, seen with M6 off, moves with three further sources: the amplifier's offset (part of which is PTAT, from the sink and load mismatch referred through a pair in weak inversion), the ratio of R2+R3 to R1 and of the R4 copies, and the mismatch of Q1 against Q2. In the kit's pnp model the IS mismatch also scales XTI, so a 0.2 % IS mismatch of Q1 against the eight units of Q2 tilts delta VBE by about 1 uV/K, and the core multiplies that by about 10.
 
-The Monte Carlo draws the kit's process statistics (global) and its mismatch together, with 40 fixed seeds at tt, 3.3 V, on the extracted core. The table below and the correlations quoted here come from development runs of the same draws on the core before the trim was added, driven by a script that was not kept; `make montecarlo` and `make montecarlo-sources` repeat them on the trimmed core (see the datasheet). The kit's own process section does not move the sheet resistances, so the draws are made by scripts/process_mc.py (see the datasheet's spread section). The one-source runs use the same seeds with only one group of process parameters and matching constants left in.
+The Monte Carlo draws the kit's process statistics (global) and its mismatch together, with 40 fixed seeds at tt, 3.3 V, on the extracted core. The table below and the correlations quoted here come from development runs with the same seeds on the core before the trim was added, driven by a script that was not kept; `make montecarlo` and `make montecarlo-sources` repeat them on the trimmed core (see the datasheet). The kit's own process section does not move the sheet resistances, so the draws are made by scripts/process_mc.py (see the datasheet's spread section). The one-source runs use the same seeds with only one group of process parameters and matching constants left in.
 
 | Sources (40 samples, tt, 3.3 V, extracted core) | TC mean | TC sigma | TC max | over 25 ppm/C | over 40 ppm/C | VREF sigma | slope sigma, M6 off |
 |---|---|---|---|---|---|---|---|
@@ -13,11 +13,11 @@ The Monte Carlo draws the kit's process statistics (global) and its mismatch tog
 | resistors only | 11.5 | 5.6 | 27.7 | 1 | 0 | 1.92 mV | 6.3 uV/K |
 | bipolars only | 12.1 | 6.0 | 27.6 | 2 | 0 | 1.36 mV | 13.7 uV/K |
 
-TC figures are box-method, -40 to 105 C, in ppm/C. On the trimmed core at code 0, `make montecarlo-sources` gives 7.6 ppm/C mean for the MOS group alone, 11.7 for the resistors and 9.6 for the bipolars (datasheet, Spread), against 13.9 with every source. The amplifier's offset dominates the spread of VREF. The spread of the drift comes from the resistors (through the knee) and the bipolars (through the slope) in equal parts, and the offset adds less.
+TC figures are box-method, -40 to 105 C, in ppm/C. On the trimmed core at code 0, `make montecarlo-sources` gives 7.6 ppm/C mean for the MOS group alone, 11.7 for the resistors and 9.6 for the bipolars (datasheet, Spread), against 13.9 with every source. The amplifier's offset dominates the spread of VREF. The spread of the drift comes mostly from the resistors (through the knee), then from the bipolars (through the slope), and the offset adds least.
 
 ## What is trimmed
 
-Only the knee is trimmed, by R4. A second trim of the slope (R2 against R1) was considered and left out, because no reading at one temperature predicts the slope. In the Monte Carlo above, the slope with M6 off correlates with the chop step by 0.39, and with the chopped mean of VREF at 85 C by 0.62, so a trim set from either would add as much error as it removes. The m6off step at 85 C correlates with R4/R1 by 0.89.
+Only the knee is trimmed, by R4. A second trim of the slope (R2 against R1) was considered and left out, because no reading at one temperature predicts the slope. In the Monte Carlo above, the slope with M6 off correlates with the chop step by 0.39, and with the chopped mean of VREF at 85 C by 0.62, so either reading explains a small part of its spread. Trimming the chopped mean of VREF at 85 C to its typical value, which bends the knee against the slope, gave 18.6 ppm/C mean against 12.6 for the step alone (failure log). The m6off step at 85 C correlates with R4/R1 by 0.89.
 
 - All three copies of R4 are trimmed alike, since the source node of each copy follows vg and only the copy in M2's lead sets I R4. The copies keep their match.
 - The code is 5 bits in two's complement, in bits 12:8 of the register. One LSB is one R4 unit (107.53 um of res_generic_po, 1.61 % of R4), so the range is -16 to +15 units, -26 % to +24 %. The Monte Carlo needs -12 % to +8 % for the procedure's codes. The opposite kit spreads need -25 % (R4 high, R1 low), which the range covers, and +34 % (R4 low, R1 high), which it does not: a 6-bit range needs 93 units a copy, and the core would grow to about 67000 um2 (design review estimate), past its 60000 um2. The trimmed core is 56418 um2.
@@ -36,7 +36,7 @@ The trim is set once, at a hot insertion of 85 C, at 3.3 V, from the test pin (t
 
 Both readings of a step are taken at the same code. Each code puts other R4 units into the three copies, which changes their match and moves VREF by a few tenths of a millivolt, so a step formed against a V_off read at code 0 is not monotonic in the code (a first version of the bench stopped on this, see the failure log).
 
-The target is the step of the typical design at code 0 at 85 C, 4.43 mV. The chop step is read at the same insertion as the amplifier screen, and it does not enter the code.
+The target is the step of the typical design at code 0 at 85 C, 4.43 mV. The chop step, read at the same insertion, screens the amplifier and does not enter the code. The datasheet's production-test section gives the frames, the waits and the reject rules.
 
 ## Result
 
