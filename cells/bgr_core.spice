@@ -241,9 +241,9 @@ xr4c_77 r4c76 s3 sky130_fd_pr__res_generic_po w=1 l=107.53
 
 * KNEE TRIM
 * The segment switches sit at the vdda end, so each sees VSG of 2.5 V or more.
-* W=20 L=0.5 gives 360 ohm at 27 C (6.6 % of a unit); the four on at code 0
-* add 0.4 % to R4. trim4b bypasses the 16-unit segment when bit 4 is set, the
-* others insert their segment when their bit is set.
+* W=20 L=0.5 gives 360 ohm at 27 C, 6.6 % of a unit, and the four on at code 0
+* add 0.4 % to R4. trim4b bypasses the 16-unit segment when bit 4 is set, and
+* the others insert their segment when their bit is set.
 xtsa16 r4a16 trim4b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xtsa8 r4a24 trim3 r4a16 vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xtsa4 r4a28 trim2 r4a24 vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
