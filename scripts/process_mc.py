@@ -20,7 +20,7 @@ CORNER_PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*cor
                           r"([-+0-9.eE]+)\s*\}(.*)$", re.IGNORECASE)
 
 # continuation line of a .param block, for example "+ sw_pw_rs_mc = 1"
-BLOCK_PARAM = re.compile(r"^\+\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*(;.*)?$")
+BLOCK_PARAM = re.compile(r"^\+\s*(\w+)\s*=\s*(\{[^}]*\}|[-+0-9.eE]+)\s*(;.*)?$")
 
 
 class DrawError(Exception):
@@ -128,6 +128,8 @@ def rewrite_global(text, picks, sources):
             name, value, comment = match.groups()
             key = name.lower()
             if key in picks:
+                if value.startswith("{"):
+                    raise DrawError(f"{name}: drawn about an expression, {value}")
                 variation, z = picks[key]
                 number = variation.apply(float(value), z)
                 written[key] = number

@@ -156,9 +156,19 @@ class Rewrite(unittest.TestCase):
                 self.header(folder, ["parameters_fet_tt.spice", "parameters_res_nom.spice",
                                      "models_global.spice"]), folder, 3, ("mos",))
             self.assertEqual(values["sw_mm_sky130_fd_pr__res_generic_po"], 0.0)
+            self.assertNotIn("sw_mm_tox_hv", values)
             self.assertEqual(values["sw_mm_sky130_fd_pr__pnp_05v5_w0p68l0p68_is"], 0.0)
             self.assertNotIn("sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5", values)
             self.assertAlmostEqual(values["sw_rp1"], 48.2)
+
+    def test_expression_constants_of_left_out_sources_are_zeroed(self):
+        with tempfile.TemporaryDirectory() as folder:
+            _, values = process_mc.drawn_header(
+                self.header(folder, ["parameters_fet_tt.spice", "parameters_res_nom.spice",
+                                     "models_global.spice"]), folder, 3, ("resistors",))
+            self.assertEqual(values["sw_mm_tox_hv"], 0.0)
+            with open(os.path.join(folder, "drawn_models_global.spice")) as handle:
+                self.assertIn("+ sw_mm_tox_hv = 0", handle.read())
 
     def test_header_without_models_global_fails(self):
         with tempfile.TemporaryDirectory() as folder:
