@@ -197,7 +197,7 @@ The procedure sets the code whose m6off step at 85 C lies nearest 4.43 mV, the s
 3. Reject the die if the final step lies more than 1 mV from 4.43 mV.
 4. Write the code with tm at 0.
 
-The procedure sees the knee only. The first-order slope, which the bipolars' mismatch moves most, is invisible at one temperature, so the trim takes the spread of the drift down by less than the knee alone would suggest. With the best code of each die, found by sweeping the TC itself, the 40 dies would reach about 6 ppm/C mean and 16 ppm/C largest. A second insertion at 25 C, trimming VREF(85 C) - VREF(25 C) to its typical value, would come to about 8 ppm/C mean and 16 largest (design review TR-1, an estimate that was not built). The aim of every die under 10 ppm/C after trim is not met, and its rows stand on the project's pending list.
+The procedure sees the knee only. The first-order slope, which the bipolars' mismatch moves most, is invisible at one temperature, so the trim takes the spread of the drift down by less than the knee alone would suggest. On 40 dies of the core before the trim was added, with R4 scaled continuously, the best R4 of each die, found by sweeping the TC itself, would reach about 6 ppm/C mean and 16 ppm/C largest, where the procedure gives 12.6 and 35.7. A second insertion at 25 C, trimming VREF(85 C) - VREF(25 C) to its typical value, would come to about 8 ppm/C mean and 16 largest on the same dies (design review TR-1, an estimate that was not built). The aim of every die under 10 ppm/C after trim is not met, and its rows stand on the project's pending list.
 
 | Trimmed TC | Conditions | Figure | Limit | Run | Netlist |
 |---|---|---|---|---|---|
@@ -206,7 +206,7 @@ The procedure sees the knee only. The first-order slope, which the bipolars' mis
 | Monte Carlo, mean | 40 samples, tt | 10.2 ppm/C | 10 max (project, pending) | bgr_montecarlo.toml, trim_mc_tc_mean | extracted core |
 | Monte Carlo, sigma | 40 samples, tt | 5.5 ppm/C | 5 max (project, pending) | bgr_montecarlo.toml, trim_mc_tc_sigma | extracted core |
 | Opposite spreads | R4 and R1 at opposite kit limits | 7.6 to 28.6 ppm/C (untrimmed 24.5 to 110.0) | 40 max (project) | bgr_spreads.toml, spread_trim_tc | schematic |
-| Lowest vg, opposite spreads | after trim, -40 to 105 C | 0.68 V at ss, 3.0 V, R4 high, R1 low (untrimmed 0.31 V) | 0.45 min (project) | bgr_spreads.toml, spread_trim_headroom | schematic |
+| Lowest vg, opposite spreads | after trim, -40 to 105 C | 0.68 V at ss, 3.0 V, R4 high, R1 low (untrimmed 0.30 V) | 0.45 min (project) | bgr_spreads.toml, spread_trim_headroom | schematic |
 
 At R4 low and R1 high the knee needs +34 % of R4, beyond the range of +24 %, so the procedure ends at the top of the range. A 6-bit range would have taken the core past its 60000 um2.
 
