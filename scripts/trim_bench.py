@@ -124,7 +124,6 @@ class Bench:
         except ValueError:
             raise BenchError("SIGNOFF_VDD is not a number")
         self.process = process
-        self.drawn = {}
         header = self.header
         if process:
             try:
@@ -138,7 +137,7 @@ class Bench:
                 raise BenchError(f"{self.header}: {error.strerror}")
             if "MC_MM_SWITCH=1" not in text.replace(" ", ""):
                 raise BenchError("the header draws no mismatch; run this bench with samples")
-            text, self.drawn = process_mc.drawn_header(text, self.folder, seed, sources)
+            text, _ = process_mc.drawn_header(text, self.folder, seed, sources)
             header = os.path.join(self.folder, "drawn_header.spice")
             with open(header, "w") as handle:
                 handle.write(text)
@@ -155,14 +154,14 @@ class Bench:
     def tc(self, code):
         """Box TC at the corner's supply, and the lowest vg of the sweep."""
         self.session.run(f"alterparam vdd={self.vdd:g}", "alterparam tmon=0", "alterparam m6on=0",
-                         f"alterparam trimcode={code}")
+                         "alterparam chopon=0", f"alterparam trimcode={code}")
         table = self.session.table("dc temp -40 105 5", ["v(vref)", "v(xdut.vg)"],
                                    ["temp-sweep", "v(vref)", "v(xdut.vg)"])
         return figures.box_tc_ppm(table["temp-sweep"], table["v(vref)"]), min(table["v(xdut.vg)"])
 
     def vref(self):
         self.session.run(f"alterparam vdd={self.vdd:g}", "alterparam tmon=0", "alterparam m6on=0",
-                         "alterparam trimcode=0")
+                         "alterparam chopon=0", "alterparam trimcode=0")
         table = self.session.table("dc temp 27 27 1", ["v(vref)"], ["v(vref)"])
         figures.check_valid("VREF", table["v(vref)"])
         return table["v(vref)"][0]
