@@ -57,6 +57,13 @@ def source_of(name):
     return "other"
 
 
+def kept(name, sources):
+    """Whether a parameter moves in a run that keeps these sources. Capacitances and the
+    like belong to no group and move only when every group does."""
+    group = source_of(name)
+    return group in sources or (group == "other" and set(sources) == set(SOURCES))
+
+
 def read_statistics(text):
     """The process variations that the kit's commented statistics block lists."""
     variations = []
@@ -91,7 +98,7 @@ def draw(variations, seed, sources):
     picks = {}
     for variation in variations:
         z = generator.gauss(0.0, 1.0)
-        if source_of(variation.name) in sources:
+        if kept(variation.name, sources):
             picks[variation.name] = (variation, z)
     return picks
 
@@ -135,7 +142,7 @@ def rewrite_global(text, picks, sources):
                 written[key] = number
                 lines.append(f"+ {name} = {number:.8g}")
                 continue
-            if key.startswith("sw_mm_") and source_of(key) not in sources:
+            if key.startswith("sw_mm_") and not kept(key, sources):
                 written[key] = 0.0
                 lines.append(f"+ {name} = 0 {comment or ''}".rstrip())
                 continue

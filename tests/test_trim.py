@@ -127,6 +127,12 @@ class Statistics(unittest.TestCase):
         with self.assertRaises(process_mc.DrawError):
             process_mc.draw(variations, 7, ("nokit",))
 
+    def test_capacitances_move_only_with_every_group(self):
+        self.assertTrue(process_mc.kept("sw_cap_mim_ca", process_mc.SOURCES))
+        self.assertFalse(process_mc.kept("sw_cap_mim_ca", ("mos", "resistors")))
+        self.assertTrue(process_mc.kept("sw_rp1", ("resistors",)))
+        self.assertFalse(process_mc.kept("sw_rp1", ("mos",)))
+
 
 class Rewrite(unittest.TestCase):
     def header(self, folder, files):
