@@ -108,7 +108,7 @@ bgr_core is drawn by a klayout.db script (layout/bgr_core.py) into build/layout/
 
 The project needs `signoff`, the sign-off command installed on the build machine. It judges every row of the specification's limits (signoff/bgr.limits.toml, an exact copy of the locked file) at the typical, slow-cold and fast-hot corners, with 30 fixed-seed mismatch samples and the planted faults. signoff/bgr_core.toml holds the drawn core to DRC, LVS and its own rows, signoff/bgr_crossings.toml and signoff/bgr_spreads.toml hold the project's crossing and spread rows, and signoff/bgr_montecarlo.toml the trim's Monte Carlo rows. Only its last line, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
-- `make signoff` runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending.
+- `make signoff` runs `signoff run` whole on each configuration in signoff/, the five side by side, prints each run's output once all have ended, and prints signoff/pending.
 - `make check` runs the unit tests of our own measurement and stimulus scripts and then `make signoff`. This is the test command that CI (.ci/run) calls.
 
 Other targets are `make layout` (the core's GDS), `make layout-png` (doc/bgr_core.png), `make datasheet` (the datasheet's curves, from `signoff sim` runs of the extracted core, drawn with matplotlib installed from PyPI into build/venv-plots), `make montecarlo` and `make montecarlo-sources` (the process and mismatch Monte Carlo of 40 samples, with and without the trim procedure, and one group of sources at a time, summarised by scripts/mc_summary.py), `make resistor-study` (the R1 and R4 material study, doc/resistor_study.md, from a run before the trim was added) and `make cosim` (the register for ngspice's d_cosim). `make` builds the layout, the d_cosim register and the scaled cells of the spread runs. The layout script runs in the Python of `$PYTHON_EXE`, which must have the klayout module, and reads the kit's pnp from `$PDK_ROOT`.
