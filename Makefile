@@ -48,8 +48,15 @@ signoff: build
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
+# The make flags of this level are cleared, so that the stock flow's own make under the
+# logic bench does not join this jobserver. Every configuration but the locked one runs at a
+# lower priority, because the locked one's faults run after its rows and set the total time.
+build/signoff-logs/bgr.log: PRIORITY :=
+build/signoff-logs/%.log: PRIORITY ?= nice -n 10
+
 build/signoff-logs/%.log:
-	@signoff run signoff/$*.toml > $@ 2>&1 || { echo "signoff run signoff/$*.toml exited non-zero" >> $@; exit 1; }
+	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(PRIORITY) signoff run signoff/$*.toml > $@ 2>&1 || \
+		{ echo "signoff run signoff/$*.toml exited non-zero" >> $@; exit 1; }
 
 pending:
 	@echo "== signoff/pending"

@@ -234,12 +234,15 @@ def main(argv=None):
             code, steps = successive_approximation(lambda c: (bench.pin(0, c) - bench.pin(1, c)) * 1e3,
                                                    TARGET_STEP_MV)
             check_monotonic(steps)
-            chop = (bench.pin(0, 0, chop=1) - bench.pin(0, 0)) * 1e3
             bench.log.write("steps: " + " ".join(f"{c}:{s:.4f}" for c, s in sorted(steps.items())) + "\n")
             tc, vg = bench.tc(code)
             results = [("tc_ppm", f"{tc:.4f}"), ("vg_min_v", f"{vg:.4f}")] + results + [
-                ("code", str(code)), ("step_mv", f"{steps[code]:.4f}"), ("step0_mv", f"{steps[0]:.4f}"),
-                ("chop_mv", f"{chop:.4f}")]
+                ("code", str(code)), ("step_mv", f"{steps[code]:.4f}"), ("step0_mv", f"{steps[0]:.4f}")]
+            # The chop step is the amplifier screen of the production test. The Monte Carlo
+            # leaves it out to save two operating points a sample.
+            if not args.process:
+                chop = (bench.pin(0, 0, chop=1) - bench.pin(0, 0)) * 1e3
+                results.append(("chop_mv", f"{chop:.4f}"))
         if args.process:
             sheets = bench.sheets()
             results += [("generic_po_ohm", f"{sheets[0]:.2f}"), ("high_po_ohm", f"{sheets[1]:.2f}")]

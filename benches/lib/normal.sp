@@ -21,7 +21,6 @@ rm6 m6_in m6off 1k
 vch ch_in 0 {chopon*vccd}
 rch ch_in chop 1k
 
-
 * TRIM
 * trimcode is the knee code, -16 to 15, written to the shifters' inputs in two's complement
 .param trimcode=0
