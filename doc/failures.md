@@ -112,7 +112,7 @@ The first trim bench read VREF with M6 off once, at code 0, and formed each tria
 
 ## Slow temperature sweeps in the trim bench
 
-With the kit's `set ngbehavior=hsa`, every point of a `dc temp` sweep starts its operating point afresh with gmin stepping, about 1.5 s a point on the extracted core, against 0.2 s without it. Without hsa the same sweep differs by under 1 uV. The bench keeps hsa, as every other bench runs with it, and takes its readings in one ngspice session a sample (pipe mode), so the circuit is read once. `.options gminsteps=0` was tried and rejected, because source stepping then lands some points on a wrong state 0.3 V away.
+With the kit's `set ngbehavior=hsa`, every point of a `dc temp` sweep starts its operating point afresh with gmin stepping, about 1.5 s a point on the extracted core, against 0.2 s without it. Without hsa the nominal sweep differs by under 1 uV, but on Monte Carlo samples VREF moved by up to 73 uV and the box TC by up to 0.8 ppm/C, so the bench keeps hsa, as every other bench runs with it, and takes its readings in one ngspice session a sample (pipe mode), so the circuit is read once. `.options gminsteps=0` was tried and rejected, because source stepping then lands some points on a wrong state 0.3 V away.
 
 ## Trimmed TC over the Monte Carlo above its aim (open)
 
@@ -126,3 +126,7 @@ A fourth attempt went at the slope itself. Q1 and Q2 were taken to four and thir
 
 The best R4 for each die, found by sweeping the TC itself, gives 6.0 mean and 15.8 largest, so most of what is left is the first-order slope. Its largest part comes from the IS mismatch of Q1 against Q2, which the kit's model also applies to XTI, and no reading at one temperature sees it. A second insertion at 25 C would see it (design review TR-1). The rows trim_mc_tc, trim_mc_tc_mean and trim_mc_tc_sigma stay on the pending list with their best figures.
 
+
+## Sign-off time with the trim's Monte Carlo
+
+With the trim bench at nine corners and its 40-sample Monte Carlo, `.ci/run` took 28.7 minutes on a clean clone with the configurations run one after another, of which 14.4 went to the locked configuration and 8.5 to the Monte Carlo. Run side by side at equal priority it took 31.4 minutes, and the stock flow under the logic bench failed: its make inherited the parent make's job-server flags and lost the order of its floorplan steps. The parent's make flags are now cleared for every `signoff run`, the locked configuration runs at normal priority and the others at a lower one, since its faults run after its rows and set the total time, and the Monte Carlo leaves out the chop step, which the production-test windows take from the corner runs.
