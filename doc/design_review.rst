@@ -145,5 +145,5 @@ The findings below come from two readings of the plan against the specification,
    * - TR-6
      - minor
      - Forty samples of the trim procedure add 41 to 80 CPU-minutes to CI, against 78 today.
-     - The readings run in one ngspice session a sample, and CI's time is measured on a clean clone.
+     - The readings run in one ngspice session a sample, the Monte Carlo leaves out the chop step, and the configurations run side by side with the locked one first. ``.ci/run`` took 26.7 minutes on a clean clone (failure log).
      - CI log time

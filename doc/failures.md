@@ -129,4 +129,4 @@ The best R4 for each die, found by sweeping the TC itself, gives 6.0 mean and 15
 
 ## Sign-off time with the trim's Monte Carlo
 
-With the trim bench at nine corners and its 40-sample Monte Carlo, `.ci/run` took 28.7 minutes on a clean clone with the configurations run one after another, of which 14.4 went to the locked configuration and 8.5 to the Monte Carlo. Run side by side at equal priority it took 31.4 minutes, and the stock flow under the logic bench failed: its make inherited the parent make's job-server flags and lost the order of its floorplan steps. The parent's make flags are now cleared for every `signoff run`, the locked configuration runs at normal priority and the others at a lower one, since its faults run after its rows and set the total time, and the Monte Carlo leaves out the chop step, which the production-test windows take from the corner runs.
+With the trim bench at nine corners and its 40-sample Monte Carlo, `.ci/run` took 28.7 minutes on a clean clone with the configurations run one after another, of which 14.4 went to the locked configuration and 8.5 to the Monte Carlo. Run side by side at equal priority it took 31.4 minutes, and the stock flow under the logic bench failed: its make inherited the parent make's job-server flags and lost the order of its floorplan steps. The parent's make flags are now cleared for every `signoff run`, the locked configuration runs at normal priority and the others at a lower one, since its faults run after its rows and set the total time, and the Monte Carlo leaves out the chop step, which the production-test windows take from the corner runs. `.ci/run` then took 26.7 minutes on a clean clone, with the locked configuration done after 16.5.
