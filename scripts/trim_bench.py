@@ -124,6 +124,7 @@ class Bench:
         except ValueError:
             raise BenchError("SIGNOFF_VDD is not a number")
         self.process = process
+        self.readings = {}
         header = self.header
         if process:
             try:
@@ -167,6 +168,13 @@ class Bench:
         return table["v(vref)"][0]
 
     def pin(self, m6off, code, chop=0):
+        """The test pin at the insertion. A reading already taken is not simulated again."""
+        key = (m6off, code, chop)
+        if key not in self.readings:
+            self.readings[key] = self.read_pin(m6off, code, chop)
+        return self.readings[key]
+
+    def read_pin(self, m6off, code, chop):
         self.session.run(f"alterparam vdd={INSERTION_VDD:g}", "alterparam tmon=1",
                          f"alterparam m6on={m6off}", f"alterparam chopon={chop}",
                          f"alterparam trimcode={code}")
