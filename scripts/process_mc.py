@@ -150,7 +150,7 @@ def rewrite_global(text, picks, sources):
     return "\n".join(lines) + "\n", written
 
 
-def drawn_header(header_text, folder, seed, sources, process=True):
+def drawn_header(header_text, folder, seed, sources):
     """The sign-off header with the kit's parameter files replaced by drawn copies
     in folder. Returns the new header text and every value written."""
     include = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -178,7 +178,7 @@ def drawn_header(header_text, folder, seed, sources, process=True):
     if not any(name.startswith("parameters_fet") for name in seen) or \
             not any(name.startswith("parameters_res") for name in seen):
         raise DrawError("the header includes no fet or resistor parameter file")
-    picks = draw(statistics, seed, sources if process else ())
+    picks = draw(statistics, seed, sources)
     lines = []
     for item in out:
         if isinstance(item, str):
