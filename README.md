@@ -85,7 +85,7 @@ Eight planted faults are each caught by the check they aim at: a Q2 unit left op
 
 ## Knee trim
 
-The register's bits 12:8 hold a 5-bit code that sets every copy of R4 to 62 + c units (doc/trim.md). The code is set once, at a hot insertion of 85 C, by a procedure that reads the m6off step through the test pin, and the system writes it after every power-up. The trim bench (scripts/trim_bench.py) applies that procedure through the sign-off's header and netlist, then sweeps the TC at the corner. Its rows:
+The register's bits 12:8 hold a 5-bit code that sets every copy of R4 to 62 + c units (doc/trim.md). The code is set once, at a hot insertion of 85 C, by a procedure that reads the m6off step through the test pin, and the system writes it after every power-up. The trim bench (scripts/trim_bench.py) applies that procedure through the sign-off's header and netlist, then sweeps the TC at the corner. Its rows, from the last `signoff run` of each configuration, on the extracted core unless marked:
 
 | Figure | Limit | Result | Worst at | Configuration |
 |---|---|---|---|---|
@@ -93,8 +93,8 @@ The register's bits 12:8 hold a 5-bit code that sets every copy of R4 to 62 + c 
 | TC after trim, 40 process and mismatch samples at tt, largest | 10 ppm/C | 25.8 ppm/C (pending) | | bgr_montecarlo, trim_mc_tc |
 | the same, mean | 10 ppm/C | 10.2 ppm/C (pending) | | bgr_montecarlo, trim_mc_tc_mean |
 | the same, sigma | 5 ppm/C | 5.5 ppm/C (pending) | | bgr_montecarlo, trim_mc_tc_sigma |
-| TC after trim, opposite spreads | 40 ppm/C | 7.6 to 28.6 ppm/C | tt, R4 low and R1 high | bgr_spreads, spread_trim_tc |
-| lowest vg after trim, opposite spreads | 0.45 V | 0.68 V | ss, 3.0 V, R4 high and R1 low | bgr_spreads, spread_trim_headroom |
+| TC after trim, opposite spreads | 40 ppm/C | 7.6 to 28.6 ppm/C | tt, R4 low and R1 high | bgr_spreads, spread_trim_tc (schematic) |
+| lowest vg after trim, opposite spreads | 0.45 V | 0.68 V | ss, 3.0 V, R4 high and R1 low | bgr_spreads, spread_trim_headroom (schematic) |
 
 The Monte Carlo draws the kit's process statistics itself (scripts/process_mc.py), because the kit's process section does not move the sheet resistances as shipped. The one-insertion procedure sees the knee but not the first-order slope, which the bipolars' mismatch moves most, so the trimmed Monte Carlo misses the aim of 10 ppm/C for every die (doc/failures.md). The system bench writes code +15 through the register at every corner and checks VREF against the model's step (3.13 mV against 3.07 at tt, 0.19 against 0.01 at ss_cold, where M6 carries nothing at -40 C, and 9.91 against 11.19 at ff_hot), and a planted fault that crosses two trim lines is caught there.
 
