@@ -41,12 +41,13 @@ CELL_NAMES := bgr_bias bgr_core bgr_ea bgr_mux bgr_buf bgr_ls
 spread-cells:
 	@rm -rf build/spreads && mkdir -p build/spreads
 	@for cell in $(CELL_NAMES); do cp cells/$$cell.spice build/spreads/; done
-	sed -e 's/res_generic_po w=1 l=104.85 r=139$$/res_generic_po w=1 l={104.85*r4scale} r=139/' \
+	sed -e 's/res_generic_po w=1 l=111.68 r=139$$/res_generic_po w=1 l={111.68*r4scale} r=139/' \
 		-e 's/res_high_po w=2 l=36.7$$/res_high_po w=2 l={36.7*r1scale}/' \
+		-e 's/res_high_po w=0.69 l=1$$/res_high_po w=0.69 l={1*r1scale}/' \
 		cells/bgr_core.spice > build/spreads/bgr_core.spice
 	@test "$$(grep -c 'r4scale' build/spreads/bgr_core.spice)" -eq 231 && \
-		test "$$(grep -c 'r1scale' build/spreads/bgr_core.spice)" -eq 31 && \
-		test "$$(grep -c '^x.*res_' build/spreads/bgr_core.spice)" -eq 262 || \
+		test "$$(grep -c 'r1scale' build/spreads/bgr_core.spice)" -eq 98 && \
+		test "$$(grep -c '^x.*res_' build/spreads/bgr_core.spice)" -eq 329 || \
 		{ echo "spread-cells: bgr_core's R1 to R4 no longer match the scaling" >&2; exit 1; }
 
 # SIGN-OFF

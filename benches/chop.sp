@@ -19,7 +19,7 @@ vch ch_in 0 {chopon*vccd}
 rch ch_in chop 1k
 
 * MACRO
-xdut vdda vccd 0 vref test tm sel_vref sel_vbe sel_vptat m6off chop 0 0 0 0 0 bgr_analog
+xdut vdda vccd 0 vref test tm sel_vref sel_vbe sel_vptat m6off chop 0 0 0 0 0 0 0 0 0 0 0 bgr_analog
 
 * UNBALANCE
 * A narrow sink on the vbn line adds about 20 nA to the folding node dp, an

@@ -17,7 +17,7 @@ rsp ctl_in sel_vptat 1k
 rm6 ctl_in m6off 1k
 rch ctl_in chop 1k
 
-xdut vdda vccd 0 vref test tm sel_vref sel_vbe sel_vptat m6off chop 0 0 0 0 0 bgr_analog
+xdut vdda vccd 0 vref test tm sel_vref sel_vbe sel_vptat m6off chop 0 0 0 0 0 0 0 0 0 0 0 bgr_analog
 
 * LOADS
 cref vref 0 5p

@@ -18,7 +18,7 @@ rch ch_in chop 1k
 
 * MACRO
 * the operating point, which must agree with the opened copy below
-xdut vdda vccd 0 macro_vref macro_test tm sel sel sel m6off chop 0 0 0 0 0 bgr_analog
+xdut vdda vccd 0 macro_vref macro_test tm sel sel sel m6off chop 0 0 0 0 0 0 0 0 0 0 0 bgr_analog
 cmacro_ref macro_vref 0 5p
 cmacro_pin macro_test 0 20p
 rmacro_pin macro_test 0 10meg
@@ -26,7 +26,8 @@ rmacro_pin macro_test 0 10meg
 * COPY OPENED AT VG
 * bgr_analog wired out by hand, because the probe must cut vg between bgr_ea and bgr_core
 xbias vdda 0 vbp vbpc vbn vbnc bgr_bias
-xcore vdda 0 vg tail dp dn vref vbe vptat m6off_h m6off_hb chop_h chop_hb 0 0 0 0 vdda bgr_core
+xcore vdda 0 vg tail dp dn vref vbe vptat m6off_h m6off_hb chop_h chop_hb 0 0 0 0 vdda
++ 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 bgr_core
 xea vdda 0 vbp vbpc vbn vbnc tail dp dn vge chop_h chop_hb bgr_ea
 vprobe vg vge dc 0 ac {vinj}
 iprobe 0 vg dc 0 ac {iinj}

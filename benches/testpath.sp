@@ -29,7 +29,7 @@ xdm6 m6_a 0 0 vccd vccd m6off sky130_fd_sc_hd__buf_2
 rch low_in ch_a 1k
 xdch ch_a 0 0 vccd vccd chop sky130_fd_sc_hd__buf_2
 
-xdut vdda vccd 0 vref test tm sel_vref sel_vbe sel_vptat m6off chop 0 0 0 0 0 bgr_analog
+xdut vdda vccd 0 vref test tm sel_vref sel_vbe sel_vptat m6off chop 0 0 0 0 0 0 0 0 0 0 0 bgr_analog
 
 * LOADS
 cref vref 0 5p

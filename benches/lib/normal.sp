@@ -36,7 +36,25 @@ rt2 t2_in trim2 1k
 rt3 t3_in trim3 1k
 rt4 t4_in trim4 1k
 
-xdut vdda vccd 0 vref test tm sel_vref sel_vbe sel_vptat m6off chop trim0 trim1 trim2 trim3 trim4 bgr_analog
+* SLOPE
+* slopecode is the PTAT-gain code, -32 to 31, in two's complement like the knee code
+.param slopecode=0
+.param slopeword={slopecode < 0 ? slopecode + 64 : slopecode}
+vs0 s0_in 0 {(floor(slopeword/1) - 2*floor(slopeword/2))*vccd}
+vs1 s1_in 0 {(floor(slopeword/2) - 2*floor(slopeword/4))*vccd}
+vs2 s2_in 0 {(floor(slopeword/4) - 2*floor(slopeword/8))*vccd}
+vs3 s3_in 0 {(floor(slopeword/8) - 2*floor(slopeword/16))*vccd}
+vs4 s4_in 0 {(floor(slopeword/16) - 2*floor(slopeword/32))*vccd}
+vs5 s5_in 0 {(floor(slopeword/32) - 2*floor(slopeword/64))*vccd}
+rs0 s0_in slope0 1k
+rs1 s1_in slope1 1k
+rs2 s2_in slope2 1k
+rs3 s3_in slope3 1k
+rs4 s4_in slope4 1k
+rs5 s5_in slope5 1k
+
+xdut vdda vccd 0 vref test tm sel_vref sel_vbe sel_vptat m6off chop trim0 trim1 trim2 trim3 trim4
++ slope0 slope1 slope2 slope3 slope4 slope5 bgr_analog
 
 * LOADS
 cref vref 0 5p
