@@ -3,32 +3,59 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import figures  # noqa: E402
 import process_mc  # noqa: E402
+import solver  # noqa: E402
 
-# INSERTION
+# INSERTIONS
 # The tester's conditions, whatever the corner that the die is judged at afterwards.
-INSERTION_TEMP_C = 85.0
 INSERTION_VDD = 3.3
-# The m6off step of the typical design at code 0 and 85 C (tt, extracted core).
-TARGET_STEP_MV = 4.43
-CODES = (-16, 15)
-# The two temperatures of a second insertion, at which the study reads VREF at every code.
-DRIFT_TEMPS_C = (25.0, 85.0)
+HOT_C = 85.0
+COLD_C = 25.0
+KNEE_CODES = (-16, 15)
+SLOPE_CODES = (-32, 31)
+# The slope readings take the bottom code and code 0, which differ in one line, since the
+# ladder's taps are equal steps and the line between them holds for every code.
+SLOPE_CODES_READ = (-32, 0)
+# A reading at the chosen slope code must lie within this many code steps of the line.
+SLOPE_CHECK_STEPS = 2.0
+# Resolution of the tester's readings: the knee flow reads to 0.1 mV, the slope readings
+# are averaged to 10 uV, since one slope code moves VREF(85 C) - VREF(25 C) by about 50 uV.
+KNEE_RESOLUTION_V = 1e-4
+SLOPE_RESOLUTION_V = 1e-5
+
+# CONSTANTS OF THE PROCEDURES
+# Set on the nominal die and the tuning dies (seeds 1 to 40, `make trim-study`), never on the
+# judging dies that the Monte Carlo rows and the datasheet quote (doc/trim.md).
+STEP_TARGET_MV = 6.38        # m6off step at 85 C, both flows
+SLOPE_TARGET = -0.1088       # VREF(85 C) - VREF(25 C) over the thermometer's change, M6 off
+SLOPE_PER_STEP_MV = 0.0      # change of the slope target for each mV of knee step left over
+# Judging dies are drawn with the sample number plus this offset as their seed.
+JUDGING_SEEDS = 1000
+
 SPICE_TIMEOUT_S = 600
-MARK = "@@bgr-trim@@"
+SWEEP = [-40.0 + 5.0 * index for index in range(30)]
+# A temperature sweep solved from a nodeset must stay smooth: a jump of its second difference
+# beyond this shows a wrong operating point, and the sweep is solved again without the nodeset.
+SMOOTH_V = 2e-3
+SELECTS = {"vref": (1, 0, 0), "vbe": (0, 1, 0), "vptat": (0, 0, 1)}
 
 
 class BenchError(Exception):
     pass
 
 
-# PROCEDURE
-def successive_approximation(step_at, target, codes=CODES):
+# PROCEDURES
+def quantize(value, resolution):
+    return round(value / resolution) * resolution
+
+
+def successive_approximation(step_at, target, codes=KNEE_CODES):
     """The code whose m6off step lies nearest the target, found as a tester would:
     bisection over the offset-binary code, then the nearer of the two codes that
     bracket the target. step_at(code) reads the step in mV; it must rise with the code."""
@@ -65,8 +92,47 @@ def check_monotonic(steps, name="the m6off step"):
                              f"to {steps[upper]:.3f} mV at code {upper}")
 
 
+def thermometer(readings):
+    """The PTAT drop V(vref) - V(vptat) at the upper slope code read, mean of both chopper phases."""
+    return ((readings["top0"] - readings["ptat0"]) + (readings["top1"] - readings["ptat1"])) / 2
+
+
+def slope_ratios(cold, hot):
+    """dV / dP at the two slope codes read: VREF with M6 off, hot minus cold, over the change of
+    the thermometer between the insertions."""
+    change = thermometer(hot) - thermometer(cold)
+    if change <= 0:
+        raise BenchError(f"the thermometer falls from the cold to the hot insertion ({change * 1e3:.3f} mV)")
+    return (hot["bottom"] - cold["bottom"]) / change, (hot["top0"] - cold["top0"]) / change
+
+
+def slope_line(bottom, top, code, read=SLOPE_CODES_READ):
+    """The value at a slope code on the line through the values at the two codes read."""
+    low, high = read
+    return bottom + (code - low) / (high - low) * (top - bottom)
+
+
+def slope_code(cold, hot, target, codes=SLOPE_CODES, read=SLOPE_CODES_READ):
+    """The slope code whose ratio lies nearest the target. The taps are equal steps of one
+    ladder, so the ratio is a straight line in the code. Returns the code and the code before
+    rounding and clamping, which tells a saturated code."""
+    bottom, top = slope_ratios(cold, hot)
+    if top == bottom:
+        raise BenchError("the slope code does not move the ratio")
+    low, high = read
+    exact = low + (target - bottom) / (top - bottom) * (high - low)
+    return min(codes[1], max(codes[0], int(math.floor(exact + 0.5)))), exact
+
+
+def slope_check(readings, code, reading, read=SLOPE_CODES_READ, steps=SLOPE_CHECK_STEPS):
+    """Whether a reading at the chosen code lies on the line of the two codes read, within the
+    given number of code steps. An open ladder element or a stuck line of the tree fails it."""
+    step = (readings["top0"] - readings["bottom"]) / (read[1] - read[0])
+    return abs(reading - slope_line(readings["bottom"], readings["top0"], code, read)) <= steps * abs(step)
+
+
 # STUDY
-def lowest_tc_code(tc_at, start, codes=CODES):
+def lowest_tc_code(tc_at, start, codes=KNEE_CODES):
     """The code of lowest TC, found by walking from start to the lower neighbour until
     neither neighbour is lower. It assumes that TC is close to convex in the code."""
     low, high = codes
@@ -82,20 +148,6 @@ def lowest_tc_code(tc_at, start, codes=CODES):
         code = min(lower, key=tc_at)
 
 
-def nearest_code(values, target):
-    """The code whose value lies nearest the target. Every code must have been read, because
-    the value need not be monotonic in the code."""
-    if not values:
-        raise BenchError("no code was read")
-    return min(values, key=lambda code: (abs(values[code] - target), code))
-
-
-def falls(values):
-    """How many times the value falls from one code to the next."""
-    codes = sorted(values)
-    return sum(values[upper] < values[lower] for lower, upper in zip(codes, codes[1:]))
-
-
 def line_slope(xs, ys):
     """Least-squares slope of ys against xs."""
     if len(xs) != len(ys) or len(xs) < 2:
@@ -108,208 +160,149 @@ def line_slope(xs, ys):
     return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
 
 
-def value_at(temps, values, temp, tolerance=0.01):
-    hits = [value for at, value in zip(temps, values) if abs(at - temp) <= tolerance]
-    if len(hits) != 1:
-        raise BenchError(f"the sweep holds {len(hits)} points at {temp:g} C, not one")
-    return hits[0]
+def check_smooth(temps, values, limit=SMOOTH_V):
+    for index in range(1, len(values) - 1):
+        bend = values[index - 1] - 2 * values[index] + values[index + 1]
+        if abs(bend) > limit:
+            raise BenchError(f"VREF bends by {bend * 1e3:.2f} mV at {temps[index]:g} C")
 
 
-def drift_mv(temps, vref, temps_c=DRIFT_TEMPS_C):
-    """VREF at the hot temperature minus VREF at the cold one, in mV."""
-    cold, hot = temps_c
-    return (value_at(temps, vref, hot) - value_at(temps, vref, cold)) * 1e3
-
-
-# SIMULATOR
-class Session:
-    """One ngspice process in pipe mode, so that the circuit is read once and the
-    procedure can choose each reading from the last."""
-
-    def __init__(self, deck, folder, log):
-        self.folder = folder
-        self.log = log
-        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                        bufsize=1)
-        self.count = 0
-
-    def run(self, *commands):
-        text = "".join(command + "\n" for command in commands) + f"echo {MARK}\n"
-        try:
-            self.process.stdin.write(text)
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise BenchError("ngspice exited")
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise BenchError("ngspice exited before the end of its commands")
-            self.log.write(line)
-            stripped = line.strip().lower()
-            if stripped == MARK.lower():
-                return
-            if stripped.startswith(("error", "doanalyses:")) or "aborted" in stripped \
-                    or "interrupted" in stripped or "no such vector" in stripped:
-                raise BenchError(line.strip())
-
-    def table(self, analysis, columns, names):
-        self.count += 1
-        path = os.path.join(self.folder, f"trim_{self.count}.txt")
-        if os.path.exists(path):
-            os.remove(path)
-        self.run(analysis, f"wrdata {path} {' '.join(columns)}")
-        return figures.read_table(path, names)
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-                self.process.wait(timeout=60)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
-
-
+# BENCH
 class Bench:
-    def __init__(self, process, sources=process_mc.SOURCES, typical=False):
+    def __init__(self, process, sources=process_mc.SOURCES, typical=False, seed_offset=0):
         self.root = os.getcwd()
         self.folder = environment("SIGNOFF_DIR")
-        self.header = environment("SIGNOFF_HEADER")
-        self.netlist = environment("SIGNOFF_NETLIST")
-        try:
-            self.vdd = float(environment("SIGNOFF_VDD"))
-        except ValueError:
-            raise BenchError("SIGNOFF_VDD is not a number")
-        self.process = process
-        try:
-            self.vccd = float(environment("SIGNOFF_VCCD"))
-        except ValueError:
-            raise BenchError("SIGNOFF_VCCD is not a number")
+        netlist = environment("SIGNOFF_NETLIST")
+        self.vdd = number("SIGNOFF_VDD")
+        self.vccd = number("SIGNOFF_VCCD")
         self.readings = {}
         self.sweeps = {}
-        self.drifts = {}
-        header = self.header
-        if typical:
-            try:
-                with open(self.header) as handle:
-                    text = handle.read()
-            except OSError as error:
-                raise BenchError(f"{self.header}: {error.strerror}")
-            if "MC_MM_SWITCH=0" not in text.replace(" ", ""):
-                raise BenchError("the header draws mismatch; run the typical die with --samples 0")
+        self.process = process
+        header_path = environment("SIGNOFF_HEADER")
+        try:
+            with open(header_path) as handle:
+                header = handle.read()
+        except OSError as error:
+            raise BenchError(f"{header_path}: {error.strerror}")
+        compact = header.replace(" ", "")
+        if typical and "MC_MM_SWITCH=0" not in compact:
+            raise BenchError("the header draws mismatch; run the typical die with --samples 0")
+        self.seed = None
         if process:
-            try:
-                seed = int(environment("SIGNOFF_SEED"))
-            except ValueError:
-                raise BenchError("SIGNOFF_SEED is not a number")
-            try:
-                with open(self.header) as handle:
-                    text = handle.read()
-            except OSError as error:
-                raise BenchError(f"{self.header}: {error.strerror}")
-            if "MC_MM_SWITCH=1" not in text.replace(" ", ""):
+            if "MC_MM_SWITCH=1" not in compact:
                 raise BenchError("the header draws no mismatch; run this bench with samples")
-            text, _ = process_mc.drawn_header(text, self.folder, seed, sources)
-            header = os.path.join(self.folder, "drawn_header.spice")
-            with open(header, "w") as handle:
-                handle.write(text)
-        self.deck = os.path.join(self.folder, "trim.sp")
-        with open(self.deck, "w") as handle:
-            handle.write(f"* bgr knee trim\n.include {header}\n.include {self.netlist}\n"
-                         f".include {self.root}/cells/bgr_analog.spice\n"
-                         f".include {self.root}/benches/lib/normal.sp\n.end\n")
-        with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\nset ngbehavior=hsa\nset wr_singlescale\nset wr_vecnames\n")
+            self.seed = int(number("SIGNOFF_SEED")) + seed_offset
+            header = reseeded(header, self.seed)
+            header, _ = process_mc.drawn_header(header, self.folder, self.seed, sources)
+        self.header = os.path.join(self.folder, "robust_header.spice")
         self.log = open(os.path.join(self.folder, "trim.log"), "w")
-        self.session = Session(self.deck, self.folder, self.log)
+        families = {"normal": ((-10.0, 70.0), self.controls(self.vdd)),
+                    "test": ((COLD_C, HOT_C), self.controls(INSERTION_VDD, 1))}
+        self.circuit = solver.Circuit(self.folder, header, netlist, self.root, self.log, families)
 
-    def controls(self, vdd, test_mode, m6off, chop, code):
+    def controls(self, vdd, test_mode=0, select="vref", m6off=0, chop=0, knee=0, slope=0):
         """The supply and the control lines of benches/lib/normal.sp, set at their sources. A source
         takes its new value without the re-read of the deck that a parameter needs."""
-        if not CODES[0] <= code <= CODES[1]:
-            raise BenchError(f"code {code} lies outside {CODES[0]} to {CODES[1]}")
-        word = code % 32
-        levels = {"vtm": test_mode, "vsr": test_mode, "vm6": m6off, "vch": chop}
-        levels.update({f"vt{bit}": (word >> bit) & 1 for bit in range(5)})
+        if not KNEE_CODES[0] <= knee <= KNEE_CODES[1]:
+            raise BenchError(f"knee code {knee} lies outside {KNEE_CODES[0]} to {KNEE_CODES[1]}")
+        if not SLOPE_CODES[0] <= slope <= SLOPE_CODES[1]:
+            raise BenchError(f"slope code {slope} lies outside {SLOPE_CODES[0]} to {SLOPE_CODES[1]}")
+        if select not in SELECTS:
+            raise BenchError(f"no tap {select}")
+        levels = {"vtm": test_mode, "vm6": m6off, "vch": chop}
+        levels.update(zip(("vsr", "vsb", "vsp"), (test_mode * bit for bit in SELECTS[select])))
+        levels.update({f"vt{bit}": (knee % 32 >> bit) & 1 for bit in range(5)})
+        levels.update({f"vs{bit}": (slope % 64 >> bit) & 1 for bit in range(6)})
         return [f"alter vdda_src dc={vdd:g}"] + [f"alter {name} dc={level * self.vccd:g}"
                                                   for name, level in levels.items()]
 
-    def sweep(self, code, m6off=0):
-        """VREF and vg from -40 to 105 C at the corner's supply. A sweep already run is not run again."""
-        key = (code, m6off)
-        if key not in self.sweeps:
-            self.session.run(*self.controls(self.vdd, 0, m6off, 0, code))
-            self.sweeps[key] = self.session.table("dc temp -40 105 5", ["v(vref)", "v(xdut.vg)"],
-                                                  ["temp-sweep", "v(vref)", "v(xdut.vg)"])
-        return self.sweeps[key]
-
-    def tc(self, code, m6off=0):
-        """Box TC at the corner's supply, and the lowest vg of the sweep."""
-        table = self.sweep(code, m6off)
-        return figures.box_tc_ppm(table["temp-sweep"], table["v(vref)"]), min(table["v(xdut.vg)"])
-
-    def slope_uv_k(self, code, m6off=0):
-        table = self.sweep(code, m6off)
-        figures.check_valid("VREF", table["v(vref)"])
-        return line_slope(table["temp-sweep"], table["v(vref)"]) * 1e6
-
-    def drift(self, code):
-        """VREF(85 C) - VREF(25 C) at the corner's supply, from those two temperatures alone."""
-        if code not in self.drifts:
-            cold, hot = DRIFT_TEMPS_C
-            self.session.run(*self.controls(self.vdd, 0, 0, 0, code))
-            table = self.session.table(f"dc temp {cold:g} {hot:g} {hot - cold:g}", ["v(vref)"],
-                                       ["temp-sweep", "v(vref)"])
-            figures.check_valid("VREF", table["v(vref)"])
-            self.drifts[code] = drift_mv(table["temp-sweep"], table["v(vref)"])
-        return self.drifts[code]
-
-    def vref(self):
-        self.session.run(*self.controls(self.vdd, 0, 0, 0, 0))
-        table = self.session.table("dc temp 27 27 1", ["v(vref)"], ["v(vref)"])
-        figures.check_valid("VREF", table["v(vref)"])
-        return table["v(vref)"][0]
-
-    def pin(self, m6off, code, chop=0):
-        """The test pin at the insertion. A reading already taken is not simulated again."""
-        key = (m6off, code, chop)
+    # READINGS
+    def pin(self, temp, select="vref", m6off=0, chop=0, knee=0, slope=0):
+        """The test pin at an insertion. A reading already taken is not simulated again."""
+        key = (temp, select, m6off, chop, knee, slope)
         if key not in self.readings:
-            self.readings[key] = self.read_pin(m6off, code, chop)
+            controls = self.controls(INSERTION_VDD, 1, select, m6off, chop, knee, slope)
+            point = self.circuit.point("test", controls, temp, ["v(test)", "v(vref)", "v(xdut.vptat)", "v(xdut.vbe)"])
+            figures.check_valid("VREF", [point["v(vref)"]])
+            node = {"vref": "v(vref)", "vbe": "v(xdut.vbe)", "vptat": "v(xdut.vptat)"}[select]
+            error = point["v(test)"] - point[node]
+            if abs(error) > 5e-3:
+                raise BenchError(f"the test pin is {error * 1e3:.2f} mV from {select} at {temp:g} C")
+            self.readings[key] = point["v(test)"]
         return self.readings[key]
 
-    def read_pin(self, m6off, code, chop):
-        self.session.run(*self.controls(INSERTION_VDD, 1, m6off, chop, code))
-        table = self.session.table(f"dc temp {INSERTION_TEMP_C:g} {INSERTION_TEMP_C:g} 1",
-                                   ["v(test)", "v(vref)"], ["v(test)", "v(vref)"])
-        figures.check_valid("VREF", table["v(vref)"])
-        figures.check_valid("the test pin", table["v(test)"])
-        return table["v(test)"][0]
+    def step_mv(self, temp, knee, resolution):
+        on = quantize(self.pin(temp, knee=knee), resolution)
+        off = quantize(self.pin(temp, m6off=1, knee=knee), resolution)
+        return (on - off) * 1e3
+
+    def slope_readings(self, temp, knee):
+        """VREF with M6 off at both slope codes that the procedure reads, and the thermometer's
+        four readings, at the knee code already chosen."""
+        low, high = SLOPE_CODES_READ
+        reading = {"bottom": self.pin(temp, m6off=1, knee=knee, slope=low),
+                   "top0": self.pin(temp, m6off=1, knee=knee, slope=high),
+                   "ptat0": self.pin(temp, "vptat", m6off=1, knee=knee, slope=high),
+                   "top1": self.pin(temp, m6off=1, chop=1, knee=knee, slope=high),
+                   "ptat1": self.pin(temp, "vptat", m6off=1, chop=1, knee=knee, slope=high)}
+        return {name: quantize(value, SLOPE_RESOLUTION_V) for name, value in reading.items()}
+
+    # SWEEPS
+    def sweep(self, knee=0, slope=0, m6off=0):
+        """VREF and vg from -40 to 105 C at the corner's supply, and VREF at 27 C. A sweep already
+        run is not run again."""
+        key = (knee, slope, m6off)
+        if key not in self.sweeps:
+            controls = self.controls(self.vdd, 0, "vref", m6off, 0, knee, slope)
+            points = [self.circuit.point("normal", controls, temp, ["v(vref)", "v(xdut.vg)"]) for temp in SWEEP]
+            table = {"temp-sweep": list(SWEEP), "v(vref)": [point["v(vref)"] for point in points],
+                     "v(xdut.vg)": [point["v(xdut.vg)"] for point in points]}
+            figures.check_valid("VREF", table["v(vref)"])
+            check_smooth(table["temp-sweep"], table["v(vref)"])
+            room = self.circuit.point("normal", controls, 27.0, ["v(vref)"])
+            figures.check_valid("VREF", [room["v(vref)"]])
+            table["vref27"] = room["v(vref)"]
+            self.sweeps[key] = table
+        return self.sweeps[key]
+
+    def tc(self, knee=0, slope=0, m6off=0):
+        """Box TC at the corner's supply, the lowest vg of the sweep and VREF at 27 C."""
+        table = self.sweep(knee, slope, m6off)
+        tc = figures.box_tc_ppm(table["temp-sweep"], table["v(vref)"])
+        return tc, min(table["v(xdut.vg)"]), table["vref27"]
 
     def sheets(self):
         """One unit of each poly material at 27 C under this sample's draws."""
-        deck = os.path.join(self.folder, "sheets.sp")
-        with open(deck, "w") as handle:
-            handle.write(f"* sheet resistances\n.include {os.path.join(self.folder, 'drawn_header.spice')}\n"
-                         ".param MC_MM_SWITCH=0\n"
-                         "vgp gp 0 1\nxgp gp 0 sky130_fd_pr__res_generic_po w=1 l=104.85\n"
+        path = os.path.join(self.folder, "sheets.sp")
+        with open(path, "w") as handle:
+            handle.write(f"* sheet resistances\n.include {self.header}\n.param MC_MM_SWITCH=0\n"
+                         "vgp gp 0 1\nxgp gp 0 sky130_fd_pr__res_generic_po w=1 l=111.68\n"
                          "vhp hp 0 1\nxhp hp 0 0 sky130_fd_pr__res_high_po w=2 l=36.7\n"
-                         ".control\nop\nlet rgp = -1/i(vgp)\nlet rhp = -1/i(vhp)\nwrdata sheets.txt rgp rhp\n.endc\n.end\n")
-        path = os.path.join(self.folder, "sheets.txt")
-        if os.path.exists(path):
-            os.remove(path)
-        result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True,
+                         ".control\nop\nlet rgp = -1/i(vgp)\nlet rhp = -1/i(vhp)\nwrdata sheets.txt rgp rhp\n"
+                         ".endc\n.end\n")
+        table_path = os.path.join(self.folder, "sheets.txt")
+        if os.path.exists(table_path):
+            os.remove(table_path)
+        result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, capture_output=True, text=True,
                                 timeout=SPICE_TIMEOUT_S)
         self.log.write(result.stdout + result.stderr)
         if result.returncode != 0:
             raise BenchError(f"sheets: ngspice exited {result.returncode}")
-        table = figures.read_table(path, ["rgp", "rhp"])
+        table = figures.read_table(table_path, ["rgp", "rhp"])
         return table["rgp"][0], table["rhp"][0]
 
     def close(self):
-        self.session.close()
+        self.log.write(f"points solved again with gmin stepping: {self.circuit.fallbacks}\n")
+        self.circuit.close()
         self.log.close()
+
+
+def reseeded(header, seed):
+    """The header with its mismatch seed replaced, so that a die's mismatch follows its own seed."""
+    header, count = re.subn(r"^(\.option\s.*\bseed=)\d+", rf"\g<1>{seed}", header, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError("the header sets no seed, or more than one")
+    return header
 
 
 def environment(name):
@@ -319,107 +312,152 @@ def environment(name):
     return value
 
 
-def typical(bench):
-    """The figures of the typical die at code 0 that the study compares its dies with."""
-    tc, _ = bench.tc(0)
-    step = (bench.pin(0, 0) - bench.pin(1, 0)) * 1e3
-    return [("tc_untrimmed_ppm", f"{tc:.4f}"), ("vref_v", f"{bench.vref():.6f}"),
-            ("drift0_mv", f"{bench.drift(0):.4f}"), ("step0_mv", f"{step:.4f}")]
+def number(name):
+    try:
+        return float(environment(name))
+    except ValueError:
+        raise BenchError(f"{name} is not a number")
 
 
-def study(bench, code, drift_target):
-    """The study's readings after the procedure has chosen code: the chopped mean at the
-    insertion, the slope with M6 off, the code of lowest TC and the code of a second insertion."""
-    mean = (bench.pin(0, 0, chop=1) + bench.pin(0, 0)) / 2
-    tc_off, _ = bench.tc(0, m6off=1)
-    slope = bench.slope_uv_k(0, m6off=1)
-    best = lowest_tc_code(lambda c: bench.tc(c)[0], code)
+# FLOWS
+def knee_flow(bench, temp=HOT_C, resolution=KNEE_RESOLUTION_V):
+    """The knee code from the m6off step at the hot insertion, with the slope code at 0. The step
+    does not depend on the slope code, since M6's current flows through R3 alone."""
+    code, steps = successive_approximation(lambda c: bench.step_mv(temp, c, resolution), STEP_TARGET_MV)
+    check_monotonic(steps)
+    bench.log.write(f"steps at {temp:g} C: " + " ".join(f"{c}:{s:.4f}" for c, s in sorted(steps.items())) + "\n")
+    return code, steps
 
-    # A step of the code can swap every segment of the three R4 copies, which changes their
-    # match and so the slope, so VREF(85 C) - VREF(25 C) is read at every code, not searched.
-    low, high = CODES
-    drifts = {c: bench.drift(c) for c in range(low, high + 1)}
-    bench.log.write("drift: " + " ".join(f"{c}:{value:.4f}" for c, value in sorted(drifts.items())) + "\n")
-    second = nearest_code(drifts, drift_target)
-    return [("chop_mean_v", f"{mean:.6f}"), ("tc_m6off_ppm", f"{tc_off:.4f}"),
-            ("slope_m6off_uv_k", f"{slope:.4f}"), ("best_code", str(best)),
-            ("tc_best_ppm", f"{bench.tc(best)[0]:.4f}"), ("drift0_mv", f"{bench.drift(0):.4f}"),
-            ("drift_target_mv", f"{drift_target:.4f}"), ("drift_falls", str(falls(drifts))),
-            ("second_code", str(second)),
-            ("drift_second_mv", f"{bench.drift(second):.4f}"), ("tc_second_ppm", f"{bench.tc(second)[0]:.4f}")]
+
+def two_insertion_flow(bench, cold=COLD_C, hot=HOT_C):
+    """The hot insertion first: the knee code, then VREF with M6 off at two slope codes and the
+    die's own thermometer at that knee code, since the knee code moves the PTAT gain a little.
+    Then the same readings at the cold insertion, the slope code, and a check reading at that
+    code. cold and hot are the die's temperatures, which the procedure never uses."""
+    knee, steps = knee_flow(bench, hot, SLOPE_RESOLUTION_V)
+    hot_readings = bench.slope_readings(hot, knee)
+    cold_readings = bench.slope_readings(cold, knee)
+    target = SLOPE_TARGET + SLOPE_PER_STEP_MV * (steps[knee] - STEP_TARGET_MV)
+    slope, exact = slope_code(cold_readings, hot_readings, target)
+    check = quantize(bench.pin(cold, m6off=1, knee=knee, slope=slope), SLOPE_RESOLUTION_V)
+    bench.log.write(f"slope at {cold:g} and {hot:g} C: code {slope} ({exact:.2f}), "
+                    f"ratios {slope_ratios(cold_readings, hot_readings)}\n")
+    return knee, slope, exact, steps, slope_check(cold_readings, slope, check)
 
 
 def trimmed(bench, args):
-    """The procedure and the TC after it, with the figures at code 0 and the study's readings as asked."""
+    """Both flows and the TC after each, with the figures at code 0 and the study's readings as asked."""
     results = []
-    if args.untrimmed or args.no_trim or args.study:
-        results += [("tc_untrimmed_ppm", f"{bench.tc(0)[0]:.4f}"), ("vref_v", f"{bench.vref():.6f}")]
-    if not args.no_trim:
-        # Each code puts other R4 units in the three copies, which moves their match and so
-        # VREF by a few tenths of a mV, so the step is read with both readings at the same code.
-        code, steps = successive_approximation(lambda c: (bench.pin(0, c) - bench.pin(1, c)) * 1e3,
-                                               TARGET_STEP_MV)
-        check_monotonic(steps)
-        bench.log.write("steps: " + " ".join(f"{c}:{s:.4f}" for c, s in sorted(steps.items())) + "\n")
-        tc, vg = bench.tc(code)
-        results = [("tc_ppm", f"{tc:.4f}"), ("vg_min_v", f"{vg:.4f}")] + results + [
-            ("code", str(code)), ("step_mv", f"{steps[code]:.4f}"), ("step0_mv", f"{steps[0]:.4f}")]
-        # The chop step is the amplifier screen of the production test. The Monte Carlo
-        # reads it only for the study, to save two operating points a sample.
-        if not args.process or args.study:
-            chop = (bench.pin(0, 0, chop=1) - bench.pin(0, 0)) * 1e3
-            results.append(("chop_mv", f"{chop:.4f}"))
-        if args.study:
-            results += study(bench, code, args.drift_target)
-    if args.process:
+    tc0, vg0, vref0 = bench.tc()
+    results += [("tc_untrimmed_ppm", tc0), ("vref_v", vref0)]
+    if args.no_trim:
+        return results
+
+    # ONE INSERTION
+    knee1, steps1 = knee_flow(bench)
+    tc1, vg1, vref1 = bench.tc(knee1)
+    results += [("tc_ppm", tc1), ("vg_min_v", vg1), ("vref1_v", vref1), ("code", knee1),
+                ("step_mv", steps1[knee1]), ("step0_mv", steps1[0]), ("worse1", int(tc1 > tc0))]
+
+    # TWO INSERTIONS
+    knee2, slope2, exact, steps2, on_line = two_insertion_flow(bench)
+    tc2, vg2, vref2 = bench.tc(knee2, slope2)
+    results += [("tc2_ppm", tc2), ("vg2_min_v", vg2), ("vref2_v", vref2), ("knee2", knee2),
+                ("slope2", slope2), ("slope2_exact", exact), ("step2_mv", steps2[knee2]),
+                ("worse2", int(tc2 > tc0)), ("slope_check_failures", int(not on_line))]
+
+    # AMPLIFIER SCREEN
+    chop = (bench.pin(HOT_C, chop=1) - bench.pin(HOT_C)) * 1e3
+    results.append(("chop_mv", chop))
+
+    if args.insertion_error:
+        worst = 0.0
+        # Both insertions off in the same direction move the chord of the first-order curve
+        # along its curvature, which the thermometer does not take out.
+        for cold, hot in ((COLD_C + 1, HOT_C + 1), (COLD_C - 1, HOT_C - 1)):
+            knee, slope, _, _, _ = two_insertion_flow(bench, cold, hot)
+            worst = max(worst, bench.tc(knee, slope)[0])
+            bench.log.write(f"insertions at {cold:g} and {hot:g} C: knee {knee}, slope {slope}\n")
+        results.append(("tc2_off_ppm", worst))
+
+    if args.study:
+        results += study(bench, knee2, slope2)
+    if bench.process:
         sheets = bench.sheets()
-        results += [("generic_po_ohm", f"{sheets[0]:.2f}"), ("high_po_ohm", f"{sheets[1]:.2f}")]
+        results += [("generic_po_ohm", sheets[0]), ("high_po_ohm", sheets[1])]
     return results
 
 
+def study(bench, knee, slope):
+    """The readings that set the procedures' constants: the slope with M6 off, the ratio at both
+    slope codes read, and the TC of every slope code at the chosen knee, from the sweeps at the
+    two slope codes read, on whose line VREF lies at every code."""
+    sweep_off = bench.sweep(m6off=1)
+    slope_off = line_slope(sweep_off["temp-sweep"], sweep_off["v(vref)"]) * 1e6
+    bottom, top = slope_ratios(bench.slope_readings(COLD_C, knee), bench.slope_readings(HOT_C, knee))
+    ends = [bench.sweep(knee, code)["v(vref)"] for code in SLOPE_CODES_READ]
+    tcs = {}
+    for code in range(SLOPE_CODES[0], SLOPE_CODES[1] + 1):
+        vref = [slope_line(a, b, code) for a, b in zip(*ends)]
+        tcs[code] = figures.box_tc_ppm(SWEEP, vref)
+    best = min(tcs, key=tcs.get)
+    bench.log.write("tc by slope code: " + " ".join(f"{c}:{t:.3f}" for c, t in sorted(tcs.items())) + "\n")
+    return [("slope_m6off_uv_k", slope_off), ("tc_m6off_ppm", figures.box_tc_ppm(SWEEP, sweep_off["v(vref)"])),
+            ("ratio_bottom", bottom), ("ratio_top", top), ("best_slope", best), ("tc_best_ppm", tcs[best]),
+            ("tc2_line_ppm", tcs[slope])]
+
+
+def typical(bench):
+    """The figures of the nominal die at code 0 that set the procedures' targets."""
+    tc, _, vref = bench.tc()
+    step = bench.step_mv(HOT_C, 0, SLOPE_RESOLUTION_V)
+    _, ratio = slope_ratios(bench.slope_readings(COLD_C, 0), bench.slope_readings(HOT_C, 0))
+    return [("tc_untrimmed_ppm", tc), ("vref_v", vref), ("step0_mv", step), ("ratio0", ratio)]
+
+
+def formatted(name, value):
+    if isinstance(value, int):
+        return f"{name} = {value}"
+    return f"{name} = {value:.6g}"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="the knee trim procedure, and the TC before and after it")
+    parser = argparse.ArgumentParser(description="the trim procedures, and the TC before and after each")
     parser.add_argument("--process", action="store_true",
                         help="draw the kit's process statistics for this sample as well")
-    parser.add_argument("--untrimmed", action="store_true", help="also the TC and VREF at code 0")
+    parser.add_argument("--judging", action="store_true",
+                        help=f"draw the judging dies, seeds {JUDGING_SEEDS + 1} on, instead of the tuning dies")
     parser.add_argument("--no-trim", action="store_true", help="the figures at code 0 alone")
     parser.add_argument("--sources", default=",".join(process_mc.SOURCES),
                         help="process and mismatch groups left in, with --process")
+    parser.add_argument("--insertion-error", action="store_true",
+                        help="also the two-insertion flow with each insertion 1 C off, and the TC after it")
     parser.add_argument("--study", action="store_true",
-                        help="also the readings of the trim study: chop step, slope with M6 off, best code "
-                             "and the code of a second insertion")
-    parser.add_argument("--drift-target", type=float, metavar="MV",
-                        help="with --study, the typical die's VREF(85 C) - VREF(25 C) at code 0, "
-                             "which a second insertion trims to")
+                        help="also the readings that set the procedures' constants")
     parser.add_argument("--typical", action="store_true",
-                        help="the typical die, without the process draw that --process asks for (run with "
-                             "--samples 0): its TC, VREF, m6off step and VREF(85 C) - VREF(25 C) at code 0")
+                        help="the nominal die, without the process draw (run with --samples 0): "
+                             "its TC, VREF, m6off step and slope ratio at code 0")
     args = parser.parse_args(argv)
     sources = tuple(name for name in args.sources.split(",") if name)
-    results = []
     bench = None
     try:
         if set(sources) - set(process_mc.SOURCES) or not sources:
             raise BenchError(f"sources must be some of {', '.join(process_mc.SOURCES)}")
         if sources != process_mc.SOURCES and not args.process:
             raise BenchError("--sources needs --process")
-        if args.typical and (args.study or args.untrimmed or args.no_trim or sources != process_mc.SOURCES):
+        if args.judging and not args.process:
+            raise BenchError("--judging needs --process")
+        if args.typical and (args.judging or args.study or args.no_trim or args.insertion_error):
             raise BenchError("--typical takes no other figures")
-        if args.study and args.no_trim:
-            raise BenchError("--study needs the trim")
-        if args.study and args.drift_target is None:
-            raise BenchError("--study needs --drift-target")
-        if args.drift_target is not None and not args.study:
-            raise BenchError("--drift-target needs --study")
-        if args.drift_target is not None and not math.isfinite(args.drift_target):
-            raise BenchError("--drift-target is not a number")
+        if args.no_trim and (args.study or args.insertion_error):
+            raise BenchError("--study and --insertion-error need the trim")
         if args.typical:
             bench = Bench(False, typical=True)
             results = typical(bench)
         else:
-            bench = Bench(args.process, sources)
+            bench = Bench(args.process, sources, seed_offset=JUDGING_SEEDS if args.judging else 0)
             results = trimmed(bench, args)
-    except (BenchError, figures.FigureError, process_mc.DrawError, OSError,
+    except (BenchError, solver.SolverError, figures.FigureError, process_mc.DrawError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
@@ -427,7 +465,7 @@ def main(argv=None):
         if bench is not None:
             bench.close()
     for name, value in results:
-        print(f"{name} = {value}")
+        print(formatted(name, value))
     return 0
 
 

@@ -8,6 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import mc_summary  # noqa: E402
 import process_mc  # noqa: E402
+import solver  # noqa: E402
 import trim_bench  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -233,28 +234,154 @@ class Summary(unittest.TestCase):
 
 
 class Controls(unittest.TestCase):
-    def controls(self, *args):
+    def controls(self, *args, **kwargs):
         bench = object.__new__(trim_bench.Bench)
         bench.vccd = 1.8
-        return trim_bench.Bench.controls(bench, *args)
+        return dict(line.split()[1:] for line in trim_bench.Bench.controls(bench, *args, **kwargs))
+
+    def bits(self, levels, stem, count):
+        return "".join("1" if levels[f"{stem}{bit}"] == "dc=1.8" else "0" for bit in range(count))
 
     def test_code_bits_and_lines(self):
-        lines = self.controls(3.3, 1, 0, 1, 5)
-        self.assertEqual(lines[0], "alter vdda_src dc=3.3")
-        levels = dict(line.split()[1:] for line in lines[1:])
-        self.assertEqual(levels, {"vtm": "dc=1.8", "vsr": "dc=1.8", "vm6": "dc=0", "vch": "dc=1.8",
-                                  "vt0": "dc=1.8", "vt1": "dc=0", "vt2": "dc=1.8", "vt3": "dc=0", "vt4": "dc=0"})
+        levels = self.controls(3.3, 1, "vref", 0, 1, 5, -3)
+        self.assertEqual(levels.pop("vdda_src"), "dc=3.3")
+        self.assertEqual({name: levels[name] for name in ("vtm", "vsr", "vsb", "vsp", "vm6", "vch")},
+                         {"vtm": "dc=1.8", "vsr": "dc=1.8", "vsb": "dc=0", "vsp": "dc=0", "vm6": "dc=0",
+                          "vch": "dc=1.8"})
+        self.assertEqual(self.bits(levels, "vt", 5), "10100")
+        self.assertEqual(self.bits(levels, "vs", 6), "101111")
+
+    def test_selects_only_in_test_mode(self):
+        levels = self.controls(3.3, 1, "vptat")
+        self.assertEqual([levels[name] for name in ("vsr", "vsb", "vsp")], ["dc=0", "dc=0", "dc=1.8"])
+        levels = self.controls(3.3, 1, "vbe")
+        self.assertEqual([levels[name] for name in ("vsr", "vsb", "vsp")], ["dc=0", "dc=1.8", "dc=0"])
+        levels = self.controls(3.3, 0, "vptat")
+        self.assertEqual([levels[name] for name in ("vsr", "vsb", "vsp")], ["dc=0", "dc=0", "dc=0"])
 
     def test_negative_codes_in_twos_complement(self):
         for code, bits in ((-1, "11111"), (-16, "00001"), (15, "11110")):
-            levels = dict(line.split()[1:] for line in self.controls(3.0, 0, 1, 0, code)[1:])
-            self.assertEqual("".join("1" if levels[f"vt{bit}"] == "dc=1.8" else "0" for bit in range(5)), bits)
+            levels = self.controls(3.0, 0, "vref", 1, 0, code)
+            self.assertEqual(self.bits(levels, "vt", 5), bits)
             self.assertEqual(levels["vm6"], "dc=1.8")
+        for code, bits in ((-1, "111111"), (-32, "000001"), (31, "111110"), (1, "100000")):
+            self.assertEqual(self.bits(self.controls(3.0, slope=code), "vs", 6), bits)
 
     def test_code_out_of_range_fails(self):
         for code in (-17, 16):
             with self.assertRaises(trim_bench.BenchError):
-                self.controls(3.3, 0, 0, 0, code)
+                self.controls(3.3, knee=code)
+        for code in (-33, 32):
+            with self.assertRaises(trim_bench.BenchError):
+                self.controls(3.3, slope=code)
+        with self.assertRaises(trim_bench.BenchError):
+            self.controls(3.3, 1, "nokit")
+
+
+class SlopeProcedure(unittest.TestCase):
+    # A die whose VREF with M6 off moves by (a + b k) mV from 25 to 85 C at slope code k,
+    # and whose thermometer rises by 60 mV.
+    def readings(self, hot, a=-6.0, b=0.05, offset=0.0):
+        def at(code):
+            return 1.2 + offset + (0.001 * (a + b * code) if hot else 0.0)
+        thermo = 0.310 if hot else 0.250
+        return {"bottom": at(-32), "top0": at(0), "ptat0": at(0) - thermo, "top1": at(0) + 0.002,
+                "ptat1": at(0) + 0.002 - thermo}
+
+    def test_known_code(self):
+        # ratio = (a + b k) / 60; the target -0.1 asks for a + b k = -6, so k = 0 when a = -6
+        code, exact = trim_bench.slope_code(self.readings(False), self.readings(True), -0.1)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(exact, 0.0, places=6)
+        code, _ = trim_bench.slope_code(self.readings(False, a=-5.0), self.readings(True, a=-5.0), -0.1)
+        self.assertEqual(code, -20)
+
+    def test_twice_the_code_step_halves_the_code(self):
+        code, _ = trim_bench.slope_code(self.readings(False, a=-5.0, b=0.1), self.readings(True, a=-5.0, b=0.1),
+                                        -0.1)
+        self.assertEqual(code, -10)
+
+    def test_offset_of_the_test_path_cancels(self):
+        plain = trim_bench.slope_code(self.readings(False, a=-5.5), self.readings(True, a=-5.5), -0.1)
+        shifted = trim_bench.slope_code(self.readings(False, a=-5.5, offset=0.003),
+                                        self.readings(True, a=-5.5, offset=0.003), -0.1)
+        self.assertEqual(plain, shifted)
+
+    def test_thermometer_is_the_mean_of_both_phases(self):
+        reading = {"top0": 1.2, "ptat0": 0.95, "top1": 1.21, "ptat1": 0.94}
+        self.assertAlmostEqual(trim_bench.thermometer(reading), 0.26)
+
+    def test_saturated_codes_keep_their_exact_value(self):
+        code, exact = trim_bench.slope_code(self.readings(False, a=-9.0), self.readings(True, a=-9.0), -0.1)
+        self.assertEqual(code, 31)
+        self.assertGreater(exact, 31.5)
+        code, exact = trim_bench.slope_code(self.readings(False, a=-2.0), self.readings(True, a=-2.0), -0.1)
+        self.assertEqual(code, -32)
+        self.assertLess(exact, -32.5)
+
+    def test_falling_thermometer_fails(self):
+        with self.assertRaises(trim_bench.BenchError):
+            trim_bench.slope_code(self.readings(True), self.readings(False), -0.1)
+
+    def test_flat_ratio_fails(self):
+        with self.assertRaises(trim_bench.BenchError):
+            trim_bench.slope_code(self.readings(False, b=0.0), self.readings(True, b=0.0), -0.1)
+
+    def test_check_reading_on_the_line(self):
+        readings = {"bottom": 1.2000, "top0": 1.2080}
+        self.assertAlmostEqual(trim_bench.slope_line(1.2, 1.208, 16), 1.212)
+        self.assertTrue(trim_bench.slope_check(readings, 16, 1.2120))
+        self.assertTrue(trim_bench.slope_check(readings, 16, 1.2120 + 0.00049))
+        self.assertFalse(trim_bench.slope_check(readings, 16, 1.2120 + 0.00051))
+        self.assertFalse(trim_bench.slope_check(readings, 16, 1.2120 - 0.00051))
+        # a falling line checks the same way
+        self.assertTrue(trim_bench.slope_check({"bottom": 1.208, "top0": 1.2}, 16, 1.196))
+        self.assertFalse(trim_bench.slope_check({"bottom": 1.208, "top0": 1.2}, 16, 1.2))
+
+    def test_seed_of_the_header_is_replaced(self):
+        header = "* tt\n.param MC_MM_SWITCH=1\n.option seed=3 noopiter itl2=20\n.temp 27\n"
+        self.assertIn(".option seed=1003 noopiter itl2=20\n", trim_bench.reseeded(header, 1003))
+        self.assertNotIn("seed=3 ", trim_bench.reseeded(header, 1003))
+        for text in ("* tt\n.temp 27\n", ".option seed=1\n.option seed=2\n"):
+            with self.assertRaises(trim_bench.BenchError):
+                trim_bench.reseeded(text, 1001)
+
+    def test_quantize(self):
+        self.assertAlmostEqual(trim_bench.quantize(1.2345678, 1e-5), 1.23457)
+        self.assertAlmostEqual(trim_bench.quantize(1.23449, 1e-4), 1.2345)
+        self.assertAlmostEqual(trim_bench.quantize(-0.00004, 1e-4), 0.0)
+
+
+class Sweeps(unittest.TestCase):
+    def test_smooth_curve_passes(self):
+        temps = [-40 + 5 * i for i in range(30)]
+        trim_bench.check_smooth(temps, [1.2 + 1e-6 * (t - 30) ** 2 / 10 for t in temps])
+
+    def test_jump_fails_either_way(self):
+        temps = [-40 + 5 * i for i in range(30)]
+        for jump in (0.05, -0.05):
+            values = [1.2] * 30
+            values[20] += jump
+            with self.assertRaises(trim_bench.BenchError):
+                trim_bench.check_smooth(temps, values)
+
+    def test_nodeset_of_an_operating_point(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "boot.txt")
+            with open(path, "w") as handle:
+                handle.write("temp-sweep vref xdut.vg vdda_src#branch m.x1#body\n-1.0e1 1.21 7.5e-1 -2e-5 0.1\n")
+            self.assertEqual(solver.nodeset(path), ".nodeset v(vref)=1.21\n.nodeset v(xdut.vg)=0.75\n")
+
+    def test_garbled_operating_point_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "boot.txt")
+            for text in ("vref xdut.vg\n1.21 x\n", "vref xdut.vg\n1.21\n", "vref\n1.2\n1.3\n", ""):
+                with open(path, "w") as handle:
+                    handle.write(text)
+                with self.assertRaises(solver.SolverError):
+                    solver.nodeset(path)
+            with self.assertRaises(solver.SolverError):
+                solver.nodeset(os.path.join(folder, "absent.txt"))
 
 
 if __name__ == "__main__":
