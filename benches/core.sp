@@ -5,7 +5,9 @@ vsup vdda 0 {vdd}
 vgate vg 0 1.5
 * chop and m6off low, so rb drives ga, qe1 drives gb and M6 is on
 * the pair is held off
-xcore vdda 0 vg 0 0 0 vref vbe vptat 0 vdda 0 vdda 0 0 0 0 vdda bgr_core
+* slope code 0: tap lines 0 to 4 low, tap5 high
+xcore vdda 0 vg 0 0 0 vref vbe vptat 0 vdda 0 vdda 0 0 0 0 vdda
++ 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 bgr_core
 
 .control
 * vg falls from off toward full current, so the first crossing is the loop's balance

@@ -2,6 +2,7 @@
 import math
 import os
 import sys
+from collections import namedtuple
 
 import klayout.db as db
 
@@ -32,7 +33,7 @@ PNP_LAYERS = [NWELL, DIFF, TAP, LICON, LI, MCON, MET1, NSDM, PSDM, (82, 44)]
 
 # DEVICE SIZES
 R4_SEGMENTS = (16, 8, 4, 2, 1, 46)   # trim segments from vdda, then the fixed units
-R4_UNIT_L = 104.85     # 77 units make 8073.5 um a copy
+R4_UNIT_L = 111.68     # 77 units make 8599.4 um a copy
 R4_HEAD = 0.69         # contact rows and 0.1 um of poly between the end and the marker
 R4_W = 1.0
 R1_W = 2.0
@@ -51,6 +52,12 @@ CHOP_W = 1.0
 CHOP_L = 0.5
 TRIM_W = 10.0          # two fingers a switch, W = 20
 TRIM_L = 0.5
+LADDER_W = 0.69
+LADDER_L = 1.0
+LADDER_UNITS = 32      # a row of the two
+TREE_W = 1.0
+TREE_L = 0.5
+TREE_LEVELS = 6
 
 # RULES AND PITCHES
 GRID = 0.005
@@ -63,6 +70,10 @@ TRACK = 0.32
 TRACK_PITCH = 0.62
 M3_TRACK = 0.4
 M3_PITCH = 0.8
+HIGH_HEAD = 2.08       # the kit's res_high_po head, slot contacts 2 um long
+LADDER_SPACE = 0.48
+TREE_ROW = 2.5         # row pitch of the switch tree
+TREE_TRACK_PITCH = 0.7
 
 
 def snap(value):
@@ -174,13 +185,30 @@ class Drawing:
 
 
 # RESISTOR ARRAYS
-def strip_array(d, x0, y0, high, width, length, space, slots, groups, start_top):
-    """Straight poly strips side by side, each group chained in order, dummies (None) tied to the ring.
+Group = namedtuple("Group", "name start_top reverse chained", defaults=(False, False, True))
 
-    Links alternate between the two ends, each group on its own track outside the ring.
+
+def high_po_head(d, x, width, end, body, sign, metal=True):
+    """The head of the kit's res_high_po: poly under li, slot contacts 2 um long up to the marker."""
+    d.box(LI, x, end, x + width, body + sign * 0.08)
+    slot_count = int(math.floor((width + 0.1 - 0.19) / 0.71 + 1e-6)) + 1
+    span = 0.19 + (slot_count - 1) * 0.71
+    sx = x + (width - span) / 2
+    for k in range(slot_count):
+        d.box(LICON, sx + k * 0.71, end + sign * 0.08, sx + k * 0.71 + 0.19, body)
+    if metal:
+        d.box(MET1, x + 0.05, end + sign * 0.03, x + width - 0.05, body + sign * 0.055)
+        d.mcons(x + 0.06, min(end, body) + 0.12, x + width - 0.06, max(end, body) - 0.12)
+
+
+def strip_array(d, x0, y0, high, width, length, space, slots, groups):
+    """Straight poly strips side by side, each chained group in order, dummies (None) tied to the ring.
+
+    Links alternate between the two ends, each group on its own track outside the ring. A group that is
+    not chained gets its two tracks only, for the caller to connect.
     """
     pitch = width + space
-    head = 2.08 if high else R4_HEAD
+    head = HIGH_HEAD if high else R4_HEAD
     count = len(slots)
     x_right = x0 + (count - 1) * pitch + width
     y_body = y0 + head
@@ -193,15 +221,7 @@ def strip_array(d, x0, y0, high, width, length, space, slots, groups, start_top)
         d.box(POLYRES, x, y_body, x + width, y_body_top)
         for end, body, sign in ((y0, y_body, 1), (y_top, y_body_top, -1)):
             if high:
-                # whole head under li, slot contacts 2 um long
-                d.box(LI, x, end, x + width, body + sign * 0.08)
-                slot_count = int(math.floor((width - 0.51 - 0.19) / 0.71 + 1e-6)) + 1
-                span = 0.19 + (slot_count - 1) * 0.71
-                sx = x + (width - span) / 2
-                for k in range(slot_count):
-                    d.box(LICON, sx + k * 0.71, end + sign * 0.08, sx + k * 0.71 + 0.19, body)
-                d.box(MET1, x + 0.05, end + sign * 0.03, x + width - 0.05, body + sign * 0.055)
-                d.mcons(x + 0.06, min(end, body) + 0.12, x + width - 0.06, max(end, body) - 0.12)
+                high_po_head(d, x, width, end, body, sign)
             else:
                 # two rows of contacts, the inner one 0.1 um short of the marker, where the NPC ends
                 for near, far in ((0.08, 0.25), (0.42, 0.59)):
@@ -231,34 +251,51 @@ def strip_array(d, x0, y0, high, width, length, space, slots, groups, start_top)
             d.box(LI, left, lo, right, hi)
 
     # CHAINS
-    bottom_tracks = [ring[1] - 0.5 - i * TRACK_PITCH for i in range(len(groups))]
-    top_tracks = [ring[3] + 0.5 + i * TRACK_PITCH for i in range(len(groups))]
-    y_out_bottom = bottom_tracks[-1] - TRACK_PITCH
-    y_out_top = top_tracks[-1] + TRACK_PITCH
+    bottom_tracks = {group.name: ring[1] - 0.5 - i * TRACK_PITCH for i, group in enumerate(groups)}
+    top_tracks = {group.name: ring[3] + 0.5 + i * TRACK_PITCH for i, group in enumerate(groups)}
+    y_out_bottom = min(bottom_tracks.values()) - TRACK_PITCH
+    y_out_top = max(top_tracks.values()) + TRACK_PITCH
     pins = {}
     links = {}
-    for index, group in enumerate(groups):
-        units = [i for i, slot in enumerate(slots) if slot == group]
+    for group in groups:
+        if not group.chained:
+            continue
+        units = [i for i, slot in enumerate(slots) if slot == group.name]
+        if group.reverse:
+            units.reverse()
         centres = [xs[i] + width / 2 for i in units]
         for k in range(len(units) - 1):
-            top = (k % 2 == 1) == start_top
-            y_track = top_tracks[index] if top else bottom_tracks[index]
+            top = (k % 2 == 1) == group.start_top
+            y_track = top_tracks[group.name] if top else bottom_tracks[group.name]
             y_head = y_top - 0.3 if top else y0 + 0.3
             for x in (centres[k], centres[k + 1]):
                 d.m1([(x, y_head), (x, y_track)])
                 d.via1(x, y_track)
             d.m2([(centres[k], y_track), (centres[k + 1], y_track)], TRACK)
-            links[(group, k + 1)] = (centres[k], centres[k + 1], y_track)
-        end_top = ((len(units) - 1) % 2 == 1) == start_top
-        exits = (("start", centres[0], start_top), ("end", centres[-1], end_top))
+            links[(group.name, k + 1)] = (centres[k], centres[k + 1], y_track)
+        end_top = ((len(units) - 1) % 2 == 1) == group.start_top
+        exits = (("start", centres[0], group.start_top), ("end", centres[-1], end_top))
         for name, x, top in exits:
-            y_head = y_top - 0.3 if top else y0 + 0.3
-            y_out = y_out_top if top else y_out_bottom
-            d.m1([(x, y_head), (x, y_out)])
-            d.via1(x, y_out)
-            pins[(group, name)] = (x, y_out)
+            pins[(group.name, name)] = (x, y_top - 0.3 if top else y0 + 0.3)
+    geometry = {
+        "centres": [x + width / 2 for x in xs],
+        "head_bottom": y0 + 0.3,
+        "head_top": y_top - 0.3,
+        "bottom_tracks": bottom_tracks,
+        "top_tracks": top_tracks,
+        "out_bottom": y_out_bottom,
+        "out_top": y_out_top,
+    }
     bbox = (ring[0], y_out_bottom - 0.2, ring[2], y_out_top + 0.2)
-    return pins, links, bbox, ring
+    return pins, links, bbox, ring, geometry
+
+
+def exit_to(d, pin, y):
+    """met1 from a head to height y, and a via there."""
+    x, y_head = pin
+    d.m1([(x, y_head), (x, y)])
+    d.via1(x, y)
+    return (x, y)
 
 
 def dummy_runs(slots):
@@ -283,15 +320,22 @@ def r4_slots():
 
 
 def r1_slots():
-    """R1 at the centre and a quarter in from each end, R2 and R3 alternating, mirrored."""
+    """R1 at the centre and a quarter in from each end, R2 and R3 alternating, mirrored.
+
+    R1 and R2's third of a unit (three units in parallel) are odd in number, so the centre holds one of
+    each and the halves mirror the rest. The ladder unit takes the place of an R2 unit in the right half.
+    """
     half = []
-    for p in range(15):
-        if p == 7:
+    for p in range(16):
+        if p == 8:
             half.append("R1")
+        elif p == 15:
+            half.append("R2t")
         else:
-            rank = p if p < 7 else p - 1
+            rank = p if p < 8 else p - 1
             half.append("R2" if rank % 2 == 0 else "R3")
-    order = half + ["R1"] + half[::-1]
+    order = half + ["R1", "R2t"] + half[::-1]
+    order[len(order) - 1 - 13] = "R2l"
     return [None, None] + order + [None, None]
 
 
@@ -639,6 +683,231 @@ def pnp_array(d, x0, y0, roles):
     return centres
 
 
+# SLOPE TRIM
+TREE_STRIP = 3 * SD_W + 2 * TREE_L
+
+
+def ladder_gap(x0, g):
+    """Centre of the gap between ladder strips g and g + 1."""
+    return x0 + g * (LADDER_W + LADDER_SPACE) + LADDER_W + LADDER_SPACE / 2
+
+
+def ladder(d, x0, y0, ring):
+    """The 64 tap elements in two rows of 32 with two dummies at each end.
+
+    Row A runs from sl0 at its top left to sl32 at its top right, row B above it from sl32 back to top at
+    its bottom left. Each row's even taps link on the side that faces the other row and cross their own
+    row on met2, the odd ones link on the far side, so each row's taps leave on one side only.
+    """
+    pitch = LADDER_W + LADDER_SPACE
+    count = LADDER_UNITS + 4
+    length = 2 * HIGH_HEAD + LADDER_L
+    xs = [x0 + i * pitch for i in range(count)]
+    rows = (y0, y0 + length + 0.5)
+    for y in rows:
+        for i, x in enumerate(xs):
+            dummy = i < 2 or i >= count - 2
+            d.box(POLY, x, y, x + LADDER_W, y + length)
+            d.box(POLYRES, x, y + HIGH_HEAD, x + LADDER_W, y + HIGH_HEAD + LADDER_L)
+            high_po_head(d, x, LADDER_W, y, y + HIGH_HEAD, 1, not dummy)
+            high_po_head(d, x, LADDER_W, y + length, y + HIGH_HEAD + LADDER_L, -1, not dummy)
+        for end, sign in ((y, 1), (y + length, -1)):
+            lo, hi = sorted((end + sign * 0.08, end + sign * 0.45))
+            d.box(LI, ring[0] + 0.06, lo, xs[1] + LADDER_W, hi)
+            d.box(LI, xs[-2], lo, ring[2] - 0.06, hi)
+    x_right = xs[-1] + LADDER_W
+    y_top = rows[1] + length
+    d.box(RPM, x0 - 0.2, y0 - 0.2, x_right + 0.2, y_top + 0.2)
+    d.box(NPC, x0 - 0.095, y0 - 0.095, x_right + 0.095, y_top + 0.095)
+    d.box(PSDM, x0 - 0.4, y0 - 0.4, x_right + 0.4, y_top + 0.4)
+
+    def link(i, end, sign):
+        lo, hi = sorted((end + sign * 0.03, end + sign * (HIGH_HEAD + 0.055)))
+        d.box(MET1, xs[i] + 0.05, lo, xs[i + 1] + LADDER_W - 0.05, hi)
+
+    def stub(i, g, y):
+        """A tap on strip i alone, brought to the gap g beside it."""
+        d.box(MET1, min(xs[i] + 0.05, ladder_gap(x0, g) - 0.16), y - 0.16,
+              max(xs[i] + LADDER_W - 0.05, ladder_gap(x0, g) + 0.16), y + 0.16)
+        return (ladder_gap(x0, g), y)
+
+    a_bottom, a_top = rows[0], rows[0] + length
+    b_bottom, b_top = rows[1], y_top
+    taps = {}
+    # row A: element k on strip k + 1
+    taps[0] = stub(2, 1, a_top - 1.0)
+    for k in range(1, LADDER_UNITS):
+        strip = k + 1
+        if k % 2:
+            link(strip, a_bottom, 1)
+            taps[k] = (ladder_gap(x0, strip), a_bottom + 1.0)
+        else:
+            link(strip, a_top, -1)
+            taps[k] = (ladder_gap(x0, strip), a_top - 1.0)
+    # sl32 between the rows, on the last strip of both
+    last = count - 3
+    d.box(MET1, xs[last] + 0.05, a_top - 0.5, xs[last] + LADDER_W - 0.05, b_bottom + 0.5)
+    taps[LADDER_UNITS] = stub(last, last, b_bottom + 1.0)
+    # row B: element 32 + m on strip 34 - m
+    for m in range(1, LADDER_UNITS):
+        strip = count - 3 - m
+        if m % 2:
+            link(strip, b_top, -1)
+            taps[LADDER_UNITS + m] = (ladder_gap(x0, strip), b_top - 1.0)
+        else:
+            link(strip, b_bottom, 1)
+            taps[LADDER_UNITS + m] = (ladder_gap(x0, strip), b_bottom + 1.0)
+    top = stub(2, 1, b_bottom + 1.0)
+    for point in list(taps.values()) + [top]:
+        d.via1(*point)
+    return taps, top
+
+
+def tree_strip(d, x, y):
+    """A pair of switches on one diffusion W = 1 um, under the row's two gate lines; returns the heights of
+    its bottom, middle and top source-drain rows."""
+    d.box(DIFF, x, y, x + TREE_W, y + TREE_STRIP)
+    rows = [y + SD_W / 2 + k * (SD_W + TREE_L) for k in range(3)]
+    for yc in rows:
+        d.box(LI, x, yc - 0.085, x + TREE_W, yc + 0.085)
+        d.licons(x + 0.08, yc - 0.085, x + TREE_W - 0.08, yc + 0.085)
+        d.mcons(x + 0.06, yc - 0.085, x + TREE_W - 0.06, yc + 0.085)
+        d.box(MET1, x, yc - 0.115, x + TREE_W, yc + 0.115)
+    return rows
+
+
+def tree_row(d, strips, y, x_contact):
+    """Implant and the two gate lines across a row of strips, contacted at x_contact; returns the contact
+    heights of the lower and upper line."""
+    d.box(NSDM, min(strips) - IMPLANT, y - IMPLANT, max(strips) + TREE_W + IMPLANT, y + TREE_STRIP + IMPLANT)
+    heights = []
+    for k in range(2):
+        lo = y + SD_W + k * (TREE_L + SD_W)
+        yc = lo + TREE_L / 2
+        d.box(POLY, min(strips) - 0.3, lo, x_contact + 0.3, lo + TREE_L)
+        d.box(LICON, x_contact - 0.085, yc - 0.085, x_contact + 0.085, yc + 0.085)
+        d.box(NPC, x_contact - 0.185, yc - 0.185, x_contact + 0.185, yc + 0.185)
+        d.box(LI, x_contact - 0.25, yc - 0.085, x_contact + 0.25, yc + 0.085)
+        d.mcon_pad(x_contact, yc)
+        heights.append(yc)
+    return heights
+
+
+def switch_tree(d, pairs, y1, upward, x_contact):
+    """Levels 1 to 5 of one half of the tree, a row a level, from y1 away from the ladder.
+
+    pairs holds the level-1 inputs as (even point, odd point). Each strip sits on its even input, so that
+    input and the strip's output share one met2 line; the odd input comes down a met2 line beside the
+    strip to the far source-drain row. Returns the output of the last level and the gate contacts.
+    """
+    contacts = []
+    for level in range(1, TREE_LEVELS):
+        y = y1 + (level - 1) * TREE_ROW * (1 if upward else -1)
+        outputs, strips = [], []
+        for (x_even, y_even), (x_odd, y_odd) in pairs:
+            x = x_even - 0.33 if x_odd > x_even else x_even - TREE_W + 0.33
+            bottom, middle, top = tree_strip(d, x, y)
+            near, far = (bottom, top) if upward else (top, bottom)
+            d.m2([(x_even, y_even), (x_even, near)])
+            d.via1(x_even, near)
+            d.via1(x_even, middle)
+            d.m2([(x_odd, y_odd), (x_odd, far)])
+            d.via1(x_odd, far)
+            d.box(MET1, min(x_odd, x + 0.5), far - 0.115, max(x_odd, x + 0.5), far + 0.115)
+            outputs.append((x_even, middle))
+            strips.append(x)
+        lower, upper = tree_row(d, strips, y, x_contact)
+        bit = level - 1
+        if upward:
+            contacts += [(f"tap{bit}b", lower), (f"tap{bit}", upper)]
+        else:
+            contacts += [(f"tap{bit}", lower), (f"tap{bit}b", upper)]
+        pairs = [(outputs[2 * i], outputs[2 * i + 1]) for i in range(len(outputs) // 2)]
+    return outputs[0], contacts
+
+
+def slope_trim(d, x_left, y_floor):
+    """The tap ladder with the two halves of the switch tree below and above it, the root at the top, in
+    one p-tap ring; the gate lines leave on the right to met2 tracks that end at the cell's bottom edge."""
+    x0 = x_left + TAP_W + 0.5
+    pitch = LADDER_W + LADDER_SPACE
+    ladder_right = x0 + (LADDER_UNITS + 3) * pitch + LADDER_W
+    x_contact = ladder_right + 0.76
+    ring_right = x_contact + 0.8
+    nets = [f"tap{bit}{suffix}" for bit in range(TREE_LEVELS) for suffix in ("b", "")] + ["st5_0"]
+    tracks = {net: ring_right + TAP_W + 0.7 + i * TREE_TRACK_PITCH for i, net in enumerate(nets)}
+
+    # HEIGHTS
+    ring_bottom = y_floor + 0.35 + TAP_W
+    st5_y = ring_bottom + 0.6
+    a_level5 = st5_y + 0.8
+    a_level1 = a_level5 + (TREE_LEVELS - 2) * TREE_ROW
+    tap_a = a_level1 + TREE_STRIP + 0.9
+    ladder_y = tap_a + TAP_W + 0.5
+    ladder_top = ladder_y + 2 * (2 * HIGH_HEAD + LADDER_L) + 0.5
+    tap_b = ladder_top + 0.5
+    b_level1 = tap_b + TAP_W + 0.9
+    root_y = b_level1 + (TREE_LEVELS - 1) * TREE_ROW
+    ring_top = root_y + TREE_STRIP + 0.6
+
+    # RING
+    ring = d.tap_ring(x_left + TAP_W, ring_bottom, ring_right, ring_top, False, "t")
+    for y in (tap_a, tap_b):
+        d.box(TAP, ring[0], y, ring[2], y + TAP_W)
+        d.box(PSDM, ring[0], y - IMPLANT, ring[2], y + TAP_W + IMPLANT)
+        d.box(LI, ring[0] + 0.06, y + 0.06, ring[2] - 0.06, y + TAP_W - 0.06)
+        d.licons(ring[0] + 0.4, y + 0.06, ring[2] - 0.4, y + TAP_W - 0.06)
+    # one thick-oxide marker over the whole ring, since a ring partly under it reads as two kinds of tap
+    d.box(HVI, ring[0], ring[1], ring[2], ring[3])
+
+    # LADDER
+    taps, top = ladder(d, x0, ladder_y, ring)
+
+    # TREE
+    half = LADDER_UNITS // 2
+    below = [(taps[2 * j], taps[2 * j + 1]) for j in range(half)]
+    above = [(taps[LADDER_UNITS + 2 * j], taps[LADDER_UNITS + 2 * j + 1]) for j in range(half)]
+    st5_0, contacts = switch_tree(d, below, a_level1, False, x_contact)
+    st5_1, more = switch_tree(d, above, b_level1, True, x_contact)
+    contacts += more
+
+    # ROOT
+    # st5_1 comes up from below and st5_0 in from its track on met1, so the gates swap
+    x_root = st5_1[0] - 0.33
+    bottom, middle, top_row = tree_strip(d, x_root, root_y)
+    d.m2([st5_1, (st5_1[0], bottom)])
+    d.via1(st5_1[0], bottom)
+    d.via1(st5_1[0], middle)
+    lower, upper = tree_row(d, [x_root], root_y, x_contact)
+    contacts += [("tap5", lower), ("tap5b", upper)]
+    d.m2([st5_0, (st5_0[0], st5_y)])
+    d.via1(st5_0[0], st5_y)
+    d.m1([(st5_0[0], st5_y), (tracks["st5_0"], st5_y)])
+    d.via1(tracks["st5_0"], st5_y)
+    # on the upper edge of the top row, clear of the upper gate's vias on the tracks
+    y_in = top_row + 0.1
+    d.m2([(tracks["st5_0"], st5_y), (tracks["st5_0"], y_in)])
+    d.via1(tracks["st5_0"], y_in)
+    d.m1([(x_root + 0.5, y_in), (tracks["st5_0"], y_in)], 0.2)
+
+    # GATE TRACKS
+    highest = {}
+    for net, y in contacts:
+        d.m1([(x_contact, y), (tracks[net], y)], 0.23)
+        d.via1(tracks[net], y)
+        highest[net] = max(highest.get(net, y), y)
+    for net, y in highest.items():
+        d.m2([(tracks[net], y_floor), (tracks[net], y)], TRACK)
+        d.label(MET2, tracks[net], y_floor + 0.2, net)
+
+    return {
+        "sl0": taps[0],
+        "top": top,
+        "vref": (st5_1[0], middle),
+        "vss": (ring[0] + 1.5, ring[3] - TAP_W / 2),
+    }
+
+
 # CHANNEL
 class Channel:
     """met3 tracks between the middle and bottom rows, reached by met2 drops."""
@@ -659,8 +928,15 @@ class Channel:
         low, high = self.spans.get(net, (x, x))
         self.spans[net] = (min(low, x), max(high, x))
 
+    def cross(self, net, x, y1, y2):
+        """A met2 wire of a net with no track, which passes the channel."""
+        self.drops.append((net, x, min(y1, y2), max(y1, y2)))
+
     def finish(self):
         for net, (low, high) in self.spans.items():
+            if high - low < 1.0:
+                # a track with one drop, long enough for the minimum metal area
+                low, high = low - 0.5, high + 0.5
             self.d.m3([(low, self.tracks[net]), (high, self.tracks[net])])
         for i, (net, x, low, high) in enumerate(self.drops):
             for other, x2, low2, high2 in self.drops[i + 1:]:
@@ -679,21 +955,40 @@ def main():
     chop = chopper(d, pair["gb"][0] + 2.5, 19.0, pair["ga"], pair["gb"])
     d.box(HVI, pair["well"][0] - 0.5, pair["well"][1] - 0.5, chop["ring"][2] + 0.6, pair["well"][3] + 0.5)
 
-    r_slots = r1_slots()
-    r_x0 = chop["ring"][2] + 2.0 + 0.65
-    r_pins, _, r_box, r_ring = strip_array(d, r_x0, 4.0, True, R1_W, R1_L, R1_SPACE, r_slots,
-                                           ["R1", "R2", "R3"], True)
-
     roles = [[None] * 5 for _ in range(5)]
     for r in (1, 2, 3):
         for c in (1, 2, 3):
             roles[r][c] = "Q2"
     roles[2][2] = "Q1"
     roles[4][2] = "Q3"
-    pnp_x0 = r_ring[2] + 2.0
+    pnp_x0 = chop["ring"][2] + 2.0
     pnp = pnp_array(d, pnp_x0, 10.0, roles)
     for a, b in (((1, 1), (1, 3)), ((3, 1), (3, 3)), ((1, 1), (3, 1)), ((1, 3), (3, 3))):
         d.m2([pnp[a], pnp[b]])
+
+    # R1 TO R3
+    # R2's third of a unit joins r2n1 on its bottom track and sl0 on its top track, which the ladder
+    # unit and the start of R2 reach on met1
+    r_x0 = pnp_x0 + 4 * PNP_PITCH + 6.7 + 2.0 + TAP_W + 0.5
+    r_groups = [Group("R1", True, True), Group("R2"), Group("R3", True), Group("R2t", chained=False)]
+    r_pins, _, r_box, r_ring, r_geometry = strip_array(d, r_x0, 4.0, True, R1_W, R1_L, R1_SPACE, r1_slots(),
+                                                       r_groups)
+    r_out = {}
+    for group, name in (("R1", "start"), ("R2", "end"), ("R3", "start"), ("R3", "end")):
+        r_out[(group, name)] = exit_to(d, r_pins[(group, name)], r_geometry["out_top"])
+    r_out[("R1", "end")] = exit_to(d, r_pins[("R1", "end")], r_geometry["out_bottom"])
+    centres = r_geometry["centres"]
+    parallel = [centres[i] for i, slot in enumerate(r1_slots()) if slot == "R2t"]
+    ladder_unit = centres[r1_slots().index("R2l")]
+    sl0_y = r_geometry["top_tracks"]["R2t"]
+    r2n1_y = r_geometry["bottom_tracks"]["R2t"]
+    for x in parallel:
+        exit_to(d, (x, r_geometry["head_top"]), sl0_y)
+        exit_to(d, (x, r_geometry["head_bottom"]), r2n1_y)
+    exit_to(d, (ladder_unit, r_geometry["head_top"]), sl0_y)
+    exit_to(d, r_pins[("R2", "start")], r2n1_y)
+    d.m2([(r_pins[("R2", "start")][0], r2n1_y), (max(parallel), r2n1_y)], TRACK)
+    top_start = exit_to(d, (ladder_unit, r_geometry["head_bottom"]), r_geometry["out_bottom"])
 
     # CHANNEL
     channel_y = max(r_box[3], pair["well"][3]) + 0.5
@@ -714,14 +1009,39 @@ def main():
     d.box(HVI, corr["well"][0] - 0.5, min(s["well"][1] for s in sources) - 0.5,
           m1["well"][2] + 0.5, max(s["well"][3] for s in sources) + 0.5)
 
+    # SLOPE TRIM
+    # top comes down from M3's drain past the end of R1 to R3; the ladder and the tree sit between it
+    # and the right edge, and sl0 crosses it on met3
+    x_top = m3["drain"][0]
+    if x_top - r_ring[2] < 1.6:
+        raise ValueError(f"M3's drain at x {x_top:.2f} leaves no room beside R1 to R3")
+    slope = slope_trim(d, x_top + 0.5, r_box[1])
+    d.m2([top_start, (x_top, top_start[1]), m3["drain"]])
+    d.m2([slope["top"], (x_top, slope["top"][1])])
+    channel.cross("top", x_top, top_start[1], m3["drain"][1])
+    x_sl0 = (r_ring[2] + x_top) / 2
+    jumper_y = slope["sl0"][1] + 0.55
+    d.m2([(min(parallel), sl0_y), (x_sl0, sl0_y), (x_sl0, jumper_y)], TRACK)
+    d.via2(x_sl0, jumper_y)
+    d.m3([(x_sl0, jumper_y), (slope["sl0"][0], jumper_y)])
+    d.via2(slope["sl0"][0], jumper_y)
+    d.m2([slope["sl0"], (slope["sl0"][0], jumper_y)])
+    d.via1(*slope["vss"])
+    channel.drop("vss", *slope["vss"])
+    channel.drop("vref", *slope["vref"])
+
     # R4
     # r4X31 to r4X16 and vdda run on met2 tracks between R4 and the switches
     nodes = [f"r4{copy}{node}" for node in TRIM_NODES[::-1] for copy in "abc"] + ["vdda"]
     exit_depth = 1.0 + TAP_W + 3 * TRACK_PITCH
     switch_depth = (len(nodes) + 1) * TRACK_PITCH + 2 * TAP_W + 2.4 + TRIM_W
     r4_y0 = max(mid_y + 8.0, channel.top + 0.3 + switch_depth + exit_depth)
-    r4_pins, r4_links, r4_box, r4_ring = strip_array(d, r4_x0, r4_y0, False, R4_W, R4_UNIT_L, R4_SPACE,
-                                                     r4_slots(), ["A", "B", "C"], False)
+    r4_groups = [Group(name) for name in "ABC"]
+    r4_pins, r4_links, r4_box, r4_ring, r4_geometry = strip_array(d, r4_x0, r4_y0, False, R4_W, R4_UNIT_L,
+                                                                  R4_SPACE, r4_slots(), r4_groups)
+    for group in "ABC":
+        r4_pins[(group, "start")] = exit_to(d, r4_pins[(group, "start")], r4_geometry["out_bottom"])
+        r4_pins[(group, "end")] = exit_to(d, r4_pins[(group, "end")], r4_geometry["out_top"])
     starts = [r4_pins[(group, "start")] for group in "ABC"]
     node_y = {net: starts[0][1] - (i + 1) * TRACK_PITCH for i, net in enumerate(nodes)}
 
@@ -800,15 +1120,15 @@ def main():
     d.label(MET3, vdda_x + 2.0, vdda_y, "vdda")
 
     # CHANNEL DROPS
-    for device, net in ((m1, "qe1"), (m2, "rb"), (m3, "vref")):
+    for device, net in ((m1, "qe1"), (m2, "rb")):
         channel.drop(net, *device["drain"])
+    for device in sources:
         channel.drop("vg", *device["gate"])
     channel.drop("vptat", *corr["vptat"])
-    channel.drop("rb", *r_pins[("R1", "start")])
-    channel.drop("vref", *r_pins[("R2", "start")])
-    channel.drop("vptat", *r_pins[("R2", "end")])
-    channel.drop("vptat", *r_pins[("R3", "start")])
-    channel.drop("vbe", *r_pins[("R3", "end")])
+    channel.drop("rb", *r_out[("R1", "start")])
+    channel.drop("vptat", *r_out[("R2", "end")])
+    channel.drop("vptat", *r_out[("R3", "start")])
+    channel.drop("vbe", *r_out[("R3", "end")])
     for pin in chop["rb"]:
         channel.drop("rb", *pin)
     channel.drop("qe1", *chop["qe1"])
@@ -822,7 +1142,7 @@ def main():
     channel.drop("qe1", q1[0] + 1.5, pnp_top + 1.0)
 
     # QE2 ALONG THE BOTTOM
-    xq, yq = r_pins[("R1", "end")]
+    xq, yq = r_out[("R1", "end")]
     q2 = pnp[(1, 1)]
     d.m2([q2, (q2[0], yq), (xq, yq)])
 

@@ -93,9 +93,9 @@ The Monte Carlo draws the kit's process statistics itself (scripts/process_mc.py
 
 ## Layout
 
-bgr_core is drawn by a klayout.db script (layout/bgr_core.py) into build/layout/bgr_core.gds, which `make` builds and nothing commits. The cell is 287.29 by 190.78 um, 54,809 um2, with the trim's segments and switches. `signoff run signoff/bgr_core.toml`, in `make check`, finds zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and holds the project's area row (60,000 um2 at most) and VREF of the extracted core alone (1.2148 to 1.2156 V, against 1.14 to 1.28 V). doc/layout.md gives the floor plan and the matching. The picture is made by `make layout-png` from the same GDS.
+bgr_core is drawn by a klayout.db script (layout/bgr_core.py) into build/layout/bgr_core.gds, which `make` builds and nothing commits. The cell is 287.29 by 198.44 um, 57,010 um2, with the knee trim's segments and switches and the slope trim's tap ladder and switch tree. `signoff run signoff/bgr_core.toml`, in `make check`, finds zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and holds the project's area row (60,000 um2 at most) and VREF of the extracted core alone (1.2120 to 1.2126 V on its last run, against 1.14 to 1.28 V). doc/layout.md gives the floor plan and the matching. The picture is made by `make layout-png` from the same GDS.
 
-Capacitance-only extraction sees no resistance, and the kit's res_generic_po model holds the body under the resistor marker only. R4's heads are contacted up to the marker, and what remains of them (139 Ohm a unit, from Magic's resistance extraction of the drawing) is the r of every R4 unit in cells/bgr_core.spice. `make layout` adds the same r to Magic's capacitance extraction (scripts/core_extraction.py), and every configuration simulates that netlist, which `signoff run signoff/bgr_core.toml` checks against the schematic. `make core-wires` balances the core alone on Magic's resistance extraction against it at -40, 27 and 105 C: VREF differs by 0.23 to 0.29 mV, which could move the box TC by 0.34 ppm/C at most (doc/layout.md).
+Capacitance-only extraction sees no resistance, and the kit's res_generic_po model holds the body under the resistor marker only. R4's heads are contacted up to the marker, and what remains of them (139 Ohm a unit, from Magic's resistance extraction of the drawing) is the r of every R4 unit in cells/bgr_core.spice. `make layout` adds the same r to Magic's capacitance extraction (scripts/core_extraction.py), and every configuration simulates that netlist, which `signoff run signoff/bgr_core.toml` checks against the schematic. `make core-wires` balances the core alone on Magic's resistance extraction against it at -40, 27 and 105 C: VREF differs by 0.22 to 0.28 mV, which could move the box TC by 0.34 ppm/C at most (doc/layout.md).
 
 ![bgr_core, drawn](doc/bgr_core.png)
 
