@@ -124,6 +124,7 @@ class Circuit:
         self.root = root
         self.write(".spiceinit", "set num_threads=1\nset ngbehavior=hsa\nset wr_singlescale\nset wr_vecnames\n")
         self.robust = Session(self.write("robust.sp", self.deck(self.robust_header)), folder, log)
+        self.decks = {}
         self.fast = {}
         self.fallbacks = 0
 
@@ -143,28 +144,33 @@ class Circuit:
         boots, controls = self.families[family]
         boot = min(boots, key=lambda value: (abs(value - temp), value))
         key = (family, boot)
-        if key not in self.fast:
+        if key not in self.decks:
             self.robust.run(*controls)
             path = self.robust.path("boot")
             self.robust.run(f"dc temp {boot:g} {boot:g} 1", f"wrdata {path} all")
             name = f"nodeset_{family}_{boot:g}".replace("-", "m")
             self.write(name + ".spice", nodeset(path))
-            deck = self.write(name + ".sp", self.deck(self.fast_header, f".include {name}.spice\n"))
-            self.fast[key] = Session(deck, self.folder, self.log)
-        return self.fast[key]
+            self.decks[key] = self.write(name + ".sp", self.deck(self.fast_header, f".include {name}.spice\n"))
+        if key not in self.fast:
+            self.fast[key] = Session(self.decks[key], self.folder, self.log)
+        return key, self.fast[key]
 
     def point(self, family, controls, temp, columns):
         """The columns at one temperature under the controls, as a dict of single values."""
         analysis = f"dc temp {temp:g} {temp:g} 1"
         names = ["temp-sweep"] + columns
         if family is not None:
-            session = self.session(family, temp)
+            key, session = self.session(family, temp)
             session.run(*controls)
             table, used = session.table(analysis, columns, names)
             if used <= NEWTON_LIMIT:
                 return {name: table[name][0] for name in columns}
+            # A session whose stepping failed can keep a wrong state into its next points, so it
+            # is closed, and the next point of its family starts a new one from the same nodeset.
             self.fallbacks += 1
             self.log.write(f"plain Newton took {used} iterations at {temp:g} C; solved with gmin stepping\n")
+            session.close()
+            del self.fast[key]
         self.robust.run(*controls)
         table, _ = self.robust.table(analysis, columns, names)
         return {name: table[name][0] for name in columns}

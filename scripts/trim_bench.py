@@ -196,8 +196,11 @@ class Bench:
             header, _ = process_mc.drawn_header(header, self.folder, self.seed, sources)
         self.header = os.path.join(self.folder, "robust_header.spice")
         self.log = open(os.path.join(self.folder, "trim.log"), "w")
-        families = {"normal": ((-10.0, 70.0), self.controls(self.vdd)),
-                    "test": ((COLD_C, HOT_C), self.controls(INSERTION_VDD, 1))}
+        # Plain Newton converges from a nodeset of the same controls within about 20 C in normal
+        # mode and at the same temperature in test mode, where the chopper's phase must match too.
+        families = {"normal": ((-25.0, 15.0, 55.0, 95.0), self.controls(self.vdd)),
+                    "test": ((COLD_C, HOT_C), self.controls(INSERTION_VDD, 1)),
+                    "test_chop": ((COLD_C, HOT_C), self.controls(INSERTION_VDD, 1, m6off=1, chop=1))}
         self.circuit = solver.Circuit(self.folder, header, netlist, self.root, self.log, families)
 
     def controls(self, vdd, test_mode=0, select="vref", m6off=0, chop=0, knee=0, slope=0):
@@ -222,7 +225,8 @@ class Bench:
         key = (temp, select, m6off, chop, knee, slope)
         if key not in self.readings:
             controls = self.controls(INSERTION_VDD, 1, select, m6off, chop, knee, slope)
-            point = self.circuit.point("test", controls, temp, ["v(test)", "v(vref)", "v(xdut.vptat)", "v(xdut.vbe)"])
+            point = self.circuit.point("test_chop" if chop else "test", controls, temp,
+                                       ["v(test)", "v(vref)", "v(xdut.vptat)", "v(xdut.vbe)"])
             figures.check_valid("VREF", [point["v(vref)"]])
             node = {"vref": "v(vref)", "vbe": "v(xdut.vbe)", "vptat": "v(xdut.vptat)"}[select]
             error = point["v(test)"] - point[node]
@@ -258,7 +262,16 @@ class Bench:
             table = {"temp-sweep": list(SWEEP), "v(vref)": [point["v(vref)"] for point in points],
                      "v(xdut.vg)": [point["v(xdut.vg)"] for point in points]}
             figures.check_valid("VREF", table["v(vref)"])
-            check_smooth(table["temp-sweep"], table["v(vref)"])
+            try:
+                check_smooth(table["temp-sweep"], table["v(vref)"])
+            except BenchError as error:
+                # A wrong state that plain Newton reached shows as a bend, so the sweep is solved
+                # again with gmin stepping alone, which must then be smooth.
+                self.log.write(f"{error}; sweep solved again with gmin stepping\n")
+                points = [self.circuit.point(None, controls, temp, ["v(vref)", "v(xdut.vg)"]) for temp in SWEEP]
+                table["v(vref)"] = [point["v(vref)"] for point in points]
+                table["v(xdut.vg)"] = [point["v(xdut.vg)"] for point in points]
+                check_smooth(table["temp-sweep"], table["v(vref)"])
             room = self.circuit.point("normal", controls, 27.0, ["v(vref)"])
             figures.check_valid("VREF", [room["v(vref)"]])
             table["vref27"] = room["v(vref)"]
