@@ -8,9 +8,12 @@ vsupply vccd_source 0 {vccd}
 rsupply vccd_source vccd 1
 
 * REGISTER AND DRIVERS
-xtar vccd 0 sclk sdi sen rst_n sdo tm sel_vref sel_vbe sel_vptat m6off chop trim0 trim1 trim2 trim3 trim4 tar_cosim
+xtar vccd 0 sclk sdi sen rst_n sdo tm sel_vref sel_vbe sel_vptat m6off chop trim0 trim1 trim2 trim3 trim4
++ slope0 slope1 slope2 slope3 slope4 slope5 tar_cosim
 xdrive vccd 0 tm sel_vref sel_vbe sel_vptat m6off chop trim0 trim1 trim2 trim3 trim4
-+ y_tm y_sel_vref y_sel_vbe y_sel_vptat y_m6off y_chop y_trim0 y_trim1 y_trim2 y_trim3 y_trim4 ctrl_drive
++ slope0 slope1 slope2 slope3 slope4 slope5
++ y_tm y_sel_vref y_sel_vbe y_sel_vptat y_m6off y_chop y_trim0 y_trim1 y_trim2 y_trim3 y_trim4
++ y_slope0 y_slope1 y_slope2 y_slope3 y_slope4 y_slope5 ctrl_drive
 
 * LOADS
 * Each driver output carries about the input of one level shifter.
@@ -25,11 +28,18 @@ cy_trim1 y_trim1 0 5f
 cy_trim2 y_trim2 0 5f
 cy_trim3 y_trim3 0 5f
 cy_trim4 y_trim4 0 5f
+cy_slope0 y_slope0 0 5f
+cy_slope1 y_slope1 0 5f
+cy_slope2 y_slope2 0 5f
+cy_slope3 y_slope3 0 5f
+cy_slope4 y_slope4 0 5f
+cy_slope5 y_slope5 0 5f
 csdo sdo 0 1p
 
 .control
 save v(vccd) v(sdo) v(y_tm) v(y_sel_vref) v(y_sel_vbe) v(y_sel_vptat) v(y_m6off) v(y_chop)
 save v(y_trim0) v(y_trim1) v(y_trim2) v(y_trim3) v(y_trim4)
+save v(y_slope0) v(y_slope1) v(y_slope2) v(y_slope3) v(y_slope4) v(y_slope5)
 tran 1n 10.5u
 
 * Samples after reset (a), after the first frame (b), after the dropped 15-bit frame (c) and after the last frame (d)
@@ -49,6 +59,12 @@ meas tran trim1_a find v(y_trim1) at=1.5u
 meas tran trim2_a find v(y_trim2) at=1.5u
 meas tran trim3_a find v(y_trim3) at=1.5u
 meas tran trim4_a find v(y_trim4) at=1.5u
+meas tran slope0_a find v(y_slope0) at=1.5u
+meas tran slope1_a find v(y_slope1) at=1.5u
+meas tran slope2_a find v(y_slope2) at=1.5u
+meas tran slope3_a find v(y_slope3) at=1.5u
+meas tran slope4_a find v(y_slope4) at=1.5u
+meas tran slope5_a find v(y_slope5) at=1.5u
 
 meas tran tm_b find v(y_tm) at=4.5u
 meas tran vref_b find v(y_sel_vref) at=4.5u
@@ -62,6 +78,12 @@ meas tran trim1_b find v(y_trim1) at=4.5u
 meas tran trim2_b find v(y_trim2) at=4.5u
 meas tran trim3_b find v(y_trim3) at=4.5u
 meas tran trim4_b find v(y_trim4) at=4.5u
+meas tran slope0_b find v(y_slope0) at=4.5u
+meas tran slope1_b find v(y_slope1) at=4.5u
+meas tran slope2_b find v(y_slope2) at=4.5u
+meas tran slope3_b find v(y_slope3) at=4.5u
+meas tran slope4_b find v(y_slope4) at=4.5u
+meas tran slope5_b find v(y_slope5) at=4.5u
 
 meas tran tm_c find v(y_tm) at=7.5u
 meas tran vref_c find v(y_sel_vref) at=7.5u
@@ -75,6 +97,12 @@ meas tran trim1_c find v(y_trim1) at=7.5u
 meas tran trim2_c find v(y_trim2) at=7.5u
 meas tran trim3_c find v(y_trim3) at=7.5u
 meas tran trim4_c find v(y_trim4) at=7.5u
+meas tran slope0_c find v(y_slope0) at=7.5u
+meas tran slope1_c find v(y_slope1) at=7.5u
+meas tran slope2_c find v(y_slope2) at=7.5u
+meas tran slope3_c find v(y_slope3) at=7.5u
+meas tran slope4_c find v(y_slope4) at=7.5u
+meas tran slope5_c find v(y_slope5) at=7.5u
 
 meas tran tm_d find v(y_tm) at=10.4u
 meas tran vref_d find v(y_sel_vref) at=10.4u
@@ -88,6 +116,12 @@ meas tran trim1_d find v(y_trim1) at=10.4u
 meas tran trim2_d find v(y_trim2) at=10.4u
 meas tran trim3_d find v(y_trim3) at=10.4u
 meas tran trim4_d find v(y_trim4) at=10.4u
+meas tran slope0_d find v(y_slope0) at=10.4u
+meas tran slope1_d find v(y_slope1) at=10.4u
+meas tran slope2_d find v(y_slope2) at=10.4u
+meas tran slope3_d find v(y_slope3) at=10.4u
+meas tran slope4_d find v(y_slope4) at=10.4u
+meas tran slope5_d find v(y_slope5) at=10.4u
 
 * EXPECTED LEVELS
 let miss_a = (tm_a gt low) + (vref_a gt low) + (vbe_a gt low) + (vptat_a gt low)
@@ -104,6 +138,16 @@ let miss_a = miss_a + (trim0_a gt low) + (trim1_a gt low) + (trim2_a gt low) + (
 let miss_b = miss_b + (trim0_b gt low) + (trim1_b gt low) + (trim2_b gt low) + (trim3_b gt low) + (trim4_b gt low)
 let miss_c = miss_c + (trim0_c gt low) + (trim1_c gt low) + (trim2_c gt low) + (trim3_c gt low) + (trim4_c gt low)
 let miss_d = miss_d + (trim0_d lt high) + (trim1_d lt high) + (trim2_d gt low) + (trim3_d lt high) + (trim4_d gt low)
+
+* slope code 0 until the last frame writes 101010 (-22)
+let miss_a = miss_a + (slope0_a gt low) + (slope1_a gt low) + (slope2_a gt low)
+let miss_a = miss_a + (slope3_a gt low) + (slope4_a gt low) + (slope5_a gt low)
+let miss_b = miss_b + (slope0_b gt low) + (slope1_b gt low) + (slope2_b gt low)
+let miss_b = miss_b + (slope3_b gt low) + (slope4_b gt low) + (slope5_b gt low)
+let miss_c = miss_c + (slope0_c gt low) + (slope1_c gt low) + (slope2_c gt low)
+let miss_c = miss_c + (slope3_c gt low) + (slope4_c gt low) + (slope5_c gt low)
+let miss_d = miss_d + (slope0_d gt low) + (slope1_d lt high) + (slope2_d gt low)
+let miss_d = miss_d + (slope3_d lt high) + (slope4_d gt low) + (slope5_d lt high)
 let failures = miss_a + miss_b + miss_c + miss_d
 echo "tar_demo_failures = $&failures"
 .endc

@@ -17,11 +17,12 @@ module bgr_macro (
   // REGISTER
   logic tm, sel_vref, sel_vbe, sel_vptat, m6off, chop;
   logic [4:0] trim;
+  logic [5:0] slope;
 
   bgr_tar register (
     .sclk(sclk), .sdi(sdi), .sen(sen), .rst_n(rst_n), .sdo(sdo),
     .tm(tm), .sel_vref(sel_vref), .sel_vbe(sel_vbe), .sel_vptat(sel_vptat),
-    .m6off(m6off), .chop(chop), .trim(trim)
+    .m6off(m6off), .chop(chop), .trim(trim), .slope(slope)
   );
 
   // SELECT CODE
@@ -32,7 +33,7 @@ module bgr_macro (
   // ANALOG
   bgr_model analog (
     .vdda(vdda), .temp_c(temp_c), .tm(tm), .sel(sel), .m6off(m6off), .chop(chop), .trim(trim),
-    .vref(vref), .test(test), .test_driven(test_driven)
+    .slope(slope), .vref(vref), .test(test), .test_driven(test_driven)
   );
 
 endmodule

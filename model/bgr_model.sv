@@ -11,6 +11,7 @@ module bgr_model
   input  logic       m6off,
   input  logic       chop,
   input  logic signed [4:0] trim,  // knee code, R4 units
+  input  logic signed [5:0] slope, // PTAT-gain code, taps of R2
   output real        vref,         // V
   output real        test,         // V, 0 while not driven
   output logic       test_driven   // 0: test pin high impedance
@@ -23,7 +24,7 @@ module bgr_model
 
   // INTERNAL NODES
   real r1, r2, r3, r4;
-  real code;
+  real code, tap;
   real offset;
   real i_core, i_out, i6;
   real vbe, vptat;
@@ -81,8 +82,11 @@ module bgr_model
 
   // RESISTORS
   assign r1 = resistor(R1_OHM, R1_TC1, R1_TC2, temp_c);
-  assign r2 = resistor(R2_OHM, R2_TC1, R2_TC2, temp_c);
   assign r3 = resistor(R3_OHM, R3_TC1, R3_TC2, temp_c);
+
+  // R2_OHM is the string from vref to vptat at the middle tap, and each slope code step moves the tap by one element.
+  assign tap = slope;
+  assign r2 = resistor(R2_OHM, R2_TC1, R2_TC2, temp_c) + tap * resistor(R2_STEP_OHM, R2_STEP_TC1, R2_STEP_TC2, temp_c);
 
   // R4_OHM is the chain at code 0 with its four switches on, and each code step adds or removes one unit.
   assign code = trim;

@@ -1,4 +1,4 @@
-// Temperature sweep of the bgr model, -40 to 105 C in 5 C steps, at the supply of +vdd and the knee code of +trim.
+// Temperature sweep of the bgr model, -40 to 105 C in 5 C steps, at the supply of +vdd, the knee code of +trim and the slope code of +slope.
 `timescale 1ns / 1ps
 
 module bgr_model_sweep;
@@ -10,14 +10,16 @@ module bgr_model_sweep;
   logic       m6off;
   logic       chop;
   logic signed [4:0] trim;
+  logic signed [5:0] slope;
   real        vref;
   real        test;
   logic       test_driven;
   int         code;
+  int         tap;
 
   bgr_model dut (
     .vdda(vdda), .temp_c(temp_c), .tm(tm), .sel(sel), .m6off(m6off), .chop(chop), .trim(trim),
-    .vref(vref), .test(test), .test_driven(test_driven)
+    .slope(slope), .vref(vref), .test(test), .test_driven(test_driven)
   );
 
   initial begin
@@ -29,6 +31,9 @@ module bgr_model_sweep;
     if (!$value$plusargs("trim=%d", code)) code = 0;
     if (code < -16 || code > 15) $fatal(1, "+trim=%0d lies outside -16 to 15", code);
     trim = code;
+    if (!$value$plusargs("slope=%d", tap)) tap = 0;
+    if (tap < -32 || tap > 31) $fatal(1, "+slope=%0d lies outside -32 to 31", tap);
+    slope = tap;
     for (int step = 0; step <= 29; step++) begin
       temp_c = -40.0 + 5.0 * step;
       #1;

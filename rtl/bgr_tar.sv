@@ -13,7 +13,8 @@ module bgr_tar (
     output logic sel_vptat,
     output logic m6off,
     output logic chop,
-    output logic [4:0] trim
+    output logic [4:0] trim,
+    output logic [5:0] slope
 );
 
   localparam int unsigned WIDTH = 16;
@@ -21,7 +22,7 @@ module bgr_tar (
   localparam logic [4:0] OVER = 5'd17;
 
   logic [WIDTH-1:0] shift;
-  logic [WIDTH-1:0] shadow;  // bits 7:5 and 15:13 are stored but not read
+  logic [WIDTH-1:0] shadow;
   logic [4:0] count;  // bits since the last frame end, held at OVER
 
   // SHIFT AND COUNT
@@ -55,7 +56,8 @@ module bgr_tar (
   assign m6off     = tm && shadow[3];
   assign chop      = tm && shadow[4];
 
-  // The knee trim acts in normal mode as well, so tm does not gate it.
+  // Both trims act in normal mode as well, so tm gates neither.
   assign trim      = shadow[12:8];
+  assign slope     = {shadow[15:13], shadow[7:5]};
 
 endmodule

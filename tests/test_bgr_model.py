@@ -14,16 +14,18 @@ R1, R2, R3, R4 = 18000.0, 84000.0, 84000.0, 330000.0
 VBE0, I0 = 0.65, 2e-6
 # R4 rises 800 ppm/K and its unit 1000 ppm/K, so at 87 C they are 1.048 and 1.06 times their 27 C values
 R4_UNIT, R4_HOT, R4_UNIT_HOT = 5000.0, 345840.0, 5300.0
+# R2 has no TC and its tap step rises 1000 ppm/K, so the step is 84.8 Ohm at 87 C
+R2_STEP, R2_STEP_HOT = 80.0, 84.8
 
 
-def hand_vref(offset, m6_on=True, r4=R4):
+def hand_vref(offset, m6_on=True, r4=R4, r2=R2):
     """VREF, VBE and VPTAT at 27 C worked out from the model's equations."""
     current = (THERMAL * math.log(8) - offset) / R1
     knee = math.log(1 + math.exp((current * r4 - 1.0) / (2 * 1.5 * THERMAL)))
     i6 = 1e-8 * knee * knee if m6_on else 0.0
     vbe = VBE0 + THERMAL * math.log((current + i6) / I0)
     vptat = vbe + (current + i6) * R3
-    return vbe + current * (R2 + R3) + i6 * R3, vbe, vptat, current, i6
+    return vbe + current * (r2 + R3) + i6 * R3, vbe, vptat, current, i6
 
 
 class Model(unittest.TestCase):
@@ -44,7 +46,7 @@ class Model(unittest.TestCase):
             if fields and fields[0] == "mode":
                 cls.modes[fields[1]] = {"vref": float(fields[2]), "test": float(fields[3]),
                                         "driven": int(fields[4]), "i_core": float(fields[5]),
-                                        "i6": float(fields[6]), "r4": float(fields[7])}
+                                        "i6": float(fields[6]), "r4": float(fields[7]), "r2": float(fields[8])}
         shutil.rmtree(folder)
 
     def test_vref_known_answer(self):
@@ -108,6 +110,38 @@ class Model(unittest.TestCase):
     def test_positive_code_raises_the_correction(self):
         self.assertGreater(self.modes["trim_high"]["i6"], 2 * self.modes["normal"]["i6"])
         self.assertLess(self.modes["trim_low"]["i6"], 0.5 * self.modes["normal"]["i6"])
+
+
+    def test_slope_code_moves_the_tap_of_r2(self):
+        self.assertAlmostEqual(self.modes["normal"]["r2"], R2, places=6)
+        self.assertAlmostEqual(self.modes["slope_high"]["r2"], R2 + 31 * R2_STEP, places=6)
+        self.assertAlmostEqual(self.modes["slope_low"]["r2"], R2 - 32 * R2_STEP, places=6)
+        self.assertAlmostEqual(self.modes["hot_slope_zero"]["r2"], R2, places=6)
+        self.assertAlmostEqual(self.modes["hot_slope_high"]["r2"], R2 + 31 * R2_STEP_HOT, places=6)
+        self.assertAlmostEqual(self.modes["hot_slope_low"]["r2"], R2 - 32 * R2_STEP_HOT, places=6)
+
+    def test_vref_known_answer_at_both_slope_ends(self):
+        for name, code in (("slope_high", 31), ("slope_low", -32)):
+            with self.subTest(name=name):
+                vref, _, _, current, i6 = hand_vref(1e-3, r2=R2 + code * R2_STEP)
+                self.assertAlmostEqual(self.modes[name]["i_core"] / current, 1.0, places=9)
+                self.assertAlmostEqual(self.modes[name]["i6"] / i6, 1.0, places=9)
+                self.assertAlmostEqual(self.modes[name]["vref"], vref, places=9)
+
+    def test_slope_step_is_linear_in_the_code(self):
+        # the output current times one tap step: about 7.3 mV at +31
+        _, _, _, current, _ = hand_vref(1e-3)
+        high = self.modes["slope_high"]["vref"] - self.modes["normal"]["vref"]
+        low = self.modes["slope_low"]["vref"] - self.modes["normal"]["vref"]
+        self.assertAlmostEqual(high, 31 * R2_STEP * current, places=9)
+        self.assertAlmostEqual(low, -32 * R2_STEP * current, places=9)
+        self.assertGreater(high, 7e-3)
+        self.assertLess(high, 7.5e-3)
+
+    def test_slope_leaves_vbe_and_vptat(self):
+        _, _, vptat, _, _ = hand_vref(1e-3)
+        self.assertAlmostEqual(self.modes["slope_high_vptat"]["test"], vptat, places=9)
+        self.assertEqual(self.modes["slope_high"]["i6"], self.modes["normal"]["i6"])
 
 
 if __name__ == "__main__":

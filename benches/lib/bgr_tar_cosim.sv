@@ -17,7 +17,13 @@ module bgr_tar_cosim (
     output logic trim1,
     output logic trim2,
     output logic trim3,
-    output logic trim4
+    output logic trim4,
+    output logic slope0,
+    output logic slope1,
+    output logic slope2,
+    output logic slope3,
+    output logic slope4,
+    output logic slope5
 );
 
   // The ivlng shim drives every input to 0 before the register waits on its edges, so a reset held low from
@@ -25,9 +31,11 @@ module bgr_tar_cosim (
   logic sclk_late, sdi_late, sen_late, rst_n_late;
   assign #1 {sclk_late, sdi_late, sen_late, rst_n_late} = {sclk, sdi, sen, rst_n};
 
-  // The bridges take one bit a port, so the code leaves as five scalar outputs.
+  // The bridges take one bit a port, so each code leaves as scalar outputs.
   logic [4:0] trim;
+  logic [5:0] slope;
   assign {trim4, trim3, trim2, trim1, trim0} = trim;
+  assign {slope5, slope4, slope3, slope2, slope1, slope0} = slope;
 
   bgr_tar register (
       .sclk(sclk_late),
@@ -41,7 +49,8 @@ module bgr_tar_cosim (
       .sel_vptat(sel_vptat),
       .m6off(m6off),
       .chop(chop),
-      .trim(trim)
+      .trim(trim),
+      .slope(slope)
   );
 
 endmodule

@@ -1,4 +1,4 @@
-* Written by scripts/tar_frames.py --output benches/lib/tar_demo_frames.sp 2u:0x0013 5u:0x000d:15 8u:0x8b0d
+* Written by scripts/tar_frames.py --output benches/lib/tar_demo_frames.sp 2u:0x0013 5u:0x000d:15 8u:0xab4d
 vsclk sclk_drive 0 pwl(
 + 0p 0 2050000p 0 2051000p {vccd} 2100000p {vccd} 2101000p 0 2150000p 0 2151000p {vccd} 2200000p {vccd}
 + 2201000p 0 2250000p 0 2251000p {vccd} 2300000p {vccd} 2301000p 0 2350000p 0 2351000p {vccd} 2400000p {vccd}
@@ -30,8 +30,9 @@ rsclk sclk_drive sclk 1k
 vsdi sdi_drive 0 pwl(
 + 0p 0 3100000p 0 3101000p {vccd} 3200000p {vccd} 3201000p 0 3400000p 0 3401000p {vccd} 3600000p {vccd}
 + 3601000p 0 6100000p 0 6101000p {vccd} 6300000p {vccd} 6301000p 0 6400000p 0 6401000p {vccd} 6500000p {vccd}
-+ 6501000p 0 8000000p 0 8001000p {vccd} 8100000p {vccd} 8101000p 0 8400000p 0 8401000p {vccd} 8500000p {vccd}
-+ 8501000p 0 8600000p 0 8601000p {vccd} 8800000p {vccd} 8801000p 0 9200000p 0 9201000p {vccd} 9400000p {vccd}
++ 6501000p 0 8000000p 0 8001000p {vccd} 8100000p {vccd} 8101000p 0 8200000p 0 8201000p {vccd} 8300000p {vccd}
++ 8301000p 0 8400000p 0 8401000p {vccd} 8500000p {vccd} 8501000p 0 8600000p 0 8601000p {vccd} 8800000p {vccd}
++ 8801000p 0 8900000p 0 8901000p {vccd} 9000000p {vccd} 9001000p 0 9200000p 0 9201000p {vccd} 9400000p {vccd}
 + 9401000p 0 9500000p 0 9501000p {vccd} 9600000p {vccd} 9601000p 0)
 rsdi sdi_drive sdi 1k
 vsen sen_drive 0 pwl(

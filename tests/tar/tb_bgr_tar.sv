@@ -14,6 +14,7 @@ module tb_bgr_tar;
   localparam real TOLERANCE_V = 1e-9;
   localparam real LEAST_STEP_V = 1e-3;
   localparam logic [4:0] TRIM_CODE = 5'd15;  // the largest knee shift, about +9 mV at 85 C
+  localparam logic [5:0] SLOPE_CODE = 6'd31;  // the highest tap, about +9 mV at 85 C
 
   logic sclk = 1'b0;
   logic sdi = 1'b0;
@@ -67,6 +68,10 @@ module tb_bgr_tar;
     return ref_shadow[12:8];
   endfunction
 
+  function automatic logic [5:0] ref_slope();
+    return {ref_shadow[15:13], ref_shadow[7:5]};
+  endfunction
+
   function automatic logic [6:0] ref_outputs();
     logic [6:0] word;  // sdo tm sel_vref sel_vbe sel_vptat m6off chop
     word = '0;
@@ -98,32 +103,39 @@ module tb_bgr_tar;
 
   bgr_model expected (
       .vdda(vdda), .temp_c(temp_c), .tm(ref_tm), .sel(ref_sel), .m6off(ref_m6off), .chop(ref_chop),
-      .trim(ref_shadow[12:8]), .vref(expected_vref), .test(expected_test), .test_driven(expected_driven)
+      .trim(ref_shadow[12:8]), .slope({ref_shadow[15:13], ref_shadow[7:5]}), .vref(expected_vref),
+      .test(expected_test), .test_driven(expected_driven)
   );
 
   bgr_model normal (
       .vdda(vdda), .temp_c(temp_c), .tm(1'b0), .sel(2'b00), .m6off(1'b0), .chop(1'b0), .trim(5'd0),
-      .vref(normal_vref), .test(normal_test), .test_driven(normal_driven)
+      .slope(6'd0), .vref(normal_vref), .test(normal_test), .test_driven(normal_driven)
   );
 
-  // Test mode with m6off alone and with chop alone, and normal mode with the trim, for the bench's
+  // Test mode with m6off alone and with chop alone, and normal mode with each trim, for the bench's
   // own check of its steps.
-  real m6off_vref, chop_vref, trim_vref, unused_test_m6off, unused_test_chop, unused_test_trim;
-  logic unused_driven_m6off, unused_driven_chop, unused_driven_trim;
+  real m6off_vref, chop_vref, trim_vref, slope_vref;
+  real unused_test_m6off, unused_test_chop, unused_test_trim, unused_test_slope;
+  logic unused_driven_m6off, unused_driven_chop, unused_driven_trim, unused_driven_slope;
 
   bgr_model m6off_only (
       .vdda(vdda), .temp_c(temp_c), .tm(1'b1), .sel(2'b00), .m6off(1'b1), .chop(1'b0), .trim(5'd0),
-      .vref(m6off_vref), .test(unused_test_m6off), .test_driven(unused_driven_m6off)
+      .slope(6'd0), .vref(m6off_vref), .test(unused_test_m6off), .test_driven(unused_driven_m6off)
   );
 
   bgr_model chop_only (
       .vdda(vdda), .temp_c(temp_c), .tm(1'b1), .sel(2'b00), .m6off(1'b0), .chop(1'b1), .trim(5'd0),
-      .vref(chop_vref), .test(unused_test_chop), .test_driven(unused_driven_chop)
+      .slope(6'd0), .vref(chop_vref), .test(unused_test_chop), .test_driven(unused_driven_chop)
   );
 
   bgr_model trim_only (
       .vdda(vdda), .temp_c(temp_c), .tm(1'b0), .sel(2'b00), .m6off(1'b0), .chop(1'b0), .trim(TRIM_CODE),
-      .vref(trim_vref), .test(unused_test_trim), .test_driven(unused_driven_trim)
+      .slope(6'd0), .vref(trim_vref), .test(unused_test_trim), .test_driven(unused_driven_trim)
+  );
+
+  bgr_model slope_only (
+      .vdda(vdda), .temp_c(temp_c), .tm(1'b0), .sel(2'b00), .m6off(1'b0), .chop(1'b0), .trim(5'd0),
+      .slope(SLOPE_CODE), .vref(slope_vref), .test(unused_test_slope), .test_driven(unused_driven_slope)
   );
 
   // The decoded lines are inside the macro view, so they are read through its hierarchy.
@@ -133,6 +145,10 @@ module tb_bgr_tar;
 
   function automatic logic [4:0] dut_trim();
     return dut.trim;
+  endfunction
+
+  function automatic logic [5:0] dut_slope();
+    return dut.slope;
   endfunction
 
   // CHECKS
@@ -165,7 +181,8 @@ module tb_bgr_tar;
       failures++;
       $display("FAIL %s %s: VREF step %.4f mV, model %.4f mV (tm %b m6off %b chop %b)", test_case,
                where, step * 1e3, model_step * 1e3, ref_tm, ref_m6off, ref_chop);
-      $display("FAIL %s %s: trim %0d in the reference", test_case, where, $signed(ref_trim()));
+      $display("FAIL %s %s: trim %0d and slope %0d in the reference", test_case, where, $signed(ref_trim()),
+               $signed(ref_slope()));
     end
   endtask
 
@@ -181,17 +198,23 @@ module tb_bgr_tar;
       failures++;
       $display("FAIL %s %s: trim %b, reference %b", test_case, where, dut_trim(), ref_trim());
     end
+    if (dut_slope() !== ref_slope()) begin
+      failures++;
+      $display("FAIL %s %s: slope %b, reference %b", test_case, where, dut_slope(), ref_slope());
+    end
     check_pins(where);
   endtask
 
-  // A bench whose steps vanish or coincide cannot tell m6off from chop, nor see the trim.
+  // A bench whose steps vanish or coincide cannot tell m6off from chop, nor see either trim.
   task automatic check_steps();
-    real m6off_step, chop_step, trim_step;
+    real m6off_step, chop_step, trim_step, slope_step;
     m6off_step = m6off_vref - normal_vref;
     chop_step = chop_vref - normal_vref;
     trim_step = trim_vref - normal_vref;
-    $display("steps at %.1f C and %.2f V: m6off %.4f mV, chop %.4f mV, trim %0d %.4f mV", temp_c, vdda,
-             m6off_step * 1e3, chop_step * 1e3, TRIM_CODE, trim_step * 1e3);
+    slope_step = slope_vref - normal_vref;
+    $display("steps at %.1f C and %.2f V: m6off %.4f mV, chop %.4f mV, trim %0d %.4f mV, slope %0d %.4f mV",
+             temp_c, vdda, m6off_step * 1e3, chop_step * 1e3, TRIM_CODE, trim_step * 1e3, SLOPE_CODE,
+             slope_step * 1e3);
     if (magnitude(m6off_step) < LEAST_STEP_V || magnitude(chop_step) < LEAST_STEP_V ||
         magnitude(m6off_step - chop_step) < LEAST_STEP_V) begin
       failures++;
@@ -201,6 +224,10 @@ module tb_bgr_tar;
     if (trim_step < LEAST_STEP_V) begin
       failures++;
       $display("FAIL steps: trim %0d must raise VREF by more than %.1f mV", TRIM_CODE, LEAST_STEP_V * 1e3);
+    end
+    if (slope_step < LEAST_STEP_V) begin
+      failures++;
+      $display("FAIL steps: slope %0d must raise VREF by more than %.1f mV", SLOPE_CODE, LEAST_STEP_V * 1e3);
     end
   endtask
 
@@ -221,7 +248,14 @@ module tb_bgr_tar;
     end
   endtask
 
-  // VREF against the normal-mode model at code 0, which only the trim may move while tm is 0.
+  task automatic expect_slope(input logic [5:0] want, input string where);
+    if (dut_slope() !== want) begin
+      failures++;
+      $display("FAIL %s %s: slope %b, expected %b", test_case, where, dut_slope(), want);
+    end
+  endtask
+
+  // VREF against the normal-mode model at both codes 0, which only the trims may move while tm is 0.
   task automatic expect_vref_moved(input logic moved, input string where);
     if ((magnitude(vref - normal_vref) > TOLERANCE_V) !== moved) begin
       failures++;
@@ -233,8 +267,10 @@ module tb_bgr_tar;
   task automatic count_unknown(input string where);
     logic [6:0] got;
     logic [4:0] code;
+    logic [5:0] tap;
     got = dut_outputs();
     code = dut_trim();
+    tap = dut_slope();
     for (int i = 0; i < 7; i++) begin
       if (got[i] === 1'bx || got[i] === 1'bz) begin
         unknown_outputs++;
@@ -245,6 +281,12 @@ module tb_bgr_tar;
       if (code[i] === 1'bx || code[i] === 1'bz) begin
         unknown_outputs++;
         $display("UNKNOWN %s: trim bit %0d is %b", where, i, code[i]);
+      end
+    end
+    for (int i = 0; i < 6; i++) begin
+      if (tap[i] === 1'bx || tap[i] === 1'bz) begin
+        unknown_outputs++;
+        $display("UNKNOWN %s: slope bit %0d is %b", where, i, tap[i]);
       end
     end
     if (test_driven === 1'bx || test_driven === 1'bz) begin
@@ -348,8 +390,9 @@ module tb_bgr_tar;
     frame({8'ha5, 3'b101, 5'b11010}, 16);
     expect_outputs(7'b1_0_0_0_0_0_0, "tm 0 with sel 01");
     frame({8'h5a, 3'b010, 5'b10101}, 16);
-    expect_outputs(7'b0_1_0_0_1_0_1, "trim and reserved ignored");
+    expect_outputs(7'b0_1_0_0_1_0_1, "trim and slope beside the test mode");
     expect_trim(5'b11010, "trim decoded beside the test mode");
+    expect_slope(6'b010_010, "slope decoded beside the test mode");
 
     // One trim bit at a time, alone and beside a test-mode word: only its own line may move.
     test_case = "trim_walk";
@@ -357,6 +400,7 @@ module tb_bgr_tar;
       frame(32'h1 << bit_index, 16);
       expect_outputs(7'b0_0_0_0_0_0_0, $sformatf("bit %0d alone", bit_index));
       expect_trim(5'b1 << (bit_index - 8), $sformatf("bit %0d alone", bit_index));
+      expect_slope(6'b000000, $sformatf("bit %0d alone", bit_index));
       expect_vref_moved(1'b1, $sformatf("bit %0d alone", bit_index));
       frame((32'h1 << bit_index) | word(2'b10, 1'b1, 1'b0), 16);
       expect_outputs(7'b0_1_0_0_1_1_0, $sformatf("bit %0d with vptat and m6off", bit_index));
@@ -368,23 +412,43 @@ module tb_bgr_tar;
     frame({3'b000, 5'b10000, 8'h00}, 16);
     expect_trim(5'b10000, "lowest code");
 
-    test_case = "upper_bits";
-    for (int bit_index = 13; bit_index <= 15; bit_index++) begin
+    // Bits 7:5 carry slope bits 0 to 2 and bits 15:13 slope bits 3 to 5; sdo shows bit 15.
+    test_case = "slope_walk";
+    for (int slope_bit = 0; slope_bit < 6; slope_bit++) begin
+      int bit_index;
+      bit_index = slope_bit < 3 ? slope_bit + 5 : slope_bit + 10;
       frame(32'h1 << bit_index, 16);
       expect_outputs({bit_index == 15, 6'b00_0000}, $sformatf("bit %0d alone", bit_index));
+      expect_slope(6'b1 << slope_bit, $sformatf("bit %0d alone", bit_index));
       expect_trim(5'b00000, $sformatf("bit %0d alone", bit_index));
-      expect_vref_moved(1'b0, $sformatf("bit %0d alone", bit_index));
+      expect_vref_moved(1'b1, $sformatf("bit %0d alone", bit_index));
+      frame((32'h1 << bit_index) | word(2'b01, 1'b0, 1'b1), 16);
+      expect_outputs({bit_index == 15, 6'b1_0_1_0_0_1}, $sformatf("bit %0d with vbe and chop", bit_index));
+      expect_slope(6'b1 << slope_bit, $sformatf("bit %0d with vbe and chop", bit_index));
+      expect_trim(5'b00000, $sformatf("bit %0d with vbe and chop", bit_index));
     end
-    frame({3'b111, 5'b00000, 8'h00}, 16);
-    expect_trim(5'b00000, "bits 15:13 together");
-    expect_vref_moved(1'b0, "bits 15:13 together");
+    frame({3'b011, 5'b00000, 3'b111, 5'b00000}, 16);
+    expect_outputs(7'b0_0_0_0_0_0_0, "slope +31 in normal mode");
+    expect_slope(6'b011_111, "slope +31 in normal mode");
+    expect_vref_moved(1'b1, "slope +31 in normal mode");
+    frame({3'b100, 5'b00000, 3'b000, 5'b00000}, 16);
+    expect_outputs(7'b1_0_0_0_0_0_0, "slope -32 in normal mode");
+    expect_slope(6'b100_000, "slope -32 in normal mode");
+    expect_vref_moved(1'b1, "slope -32 in normal mode");
+    frame({3'b101, 5'b00000, 3'b010, 5'b00000}, 16);
+    expect_slope(6'b101_010, "slope -22 in normal mode");
+    frame({3'b000, 5'b00000, 3'b000, 5'b00000}, 16);
+    expect_slope(6'b000_000, "slope 0 written back");
+    expect_vref_moved(1'b0, "slope 0 written back");
 
     test_case = "trim_reset";
-    frame({3'b111, 5'b11111, 8'h00}, 16);
+    frame({3'b111, 5'b11111, 3'b111, 5'b00000}, 16);
     expect_trim(5'b11111, "all trim bits set");
+    expect_slope(6'b111_111, "all slope bits set");
     pulse_reset();
     expect_trim(5'b00000, "reset clears the trim");
-    expect_vref_moved(1'b0, "reset clears the trim");
+    expect_slope(6'b000_000, "reset clears the slope");
+    expect_vref_moved(1'b0, "reset clears both codes");
 
     test_case = "short15";
     frame(word(2'b10, 1'b0, 1'b0), 16);
