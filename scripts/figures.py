@@ -234,8 +234,10 @@ def post(bench):
         table = read_table(in_run("system.txt"), SYSTEM_COLUMNS)
         corner, temp, vdd = run_conditions()
         model_step = model_trim_step(corner, temp, vdd)
-        vref, problems = system_checks(table, temp, model_step)
+        slope_model = model_slope_step(corner, temp, vdd)
+        vref, problems = system_checks(table, temp, model_step, slope_model)
         step, _ = trim_response(table)
+        slope_steps = slope_response(table)
         transients, late = mode_transients(table)
         problems += late
         for problem in problems:
@@ -244,6 +246,9 @@ def post(bench):
         figures.append(("failures", len(problems)))
         figures.append(("trim_step_mv", step * 1e3))
         figures.append(("trim_model_step_mv", model_step * 1e3))
+        for window in SLOPE_CODES:
+            figures.append((f"{window}_mv", slope_steps[window] * 1e3))
+        figures.append(("slope_model_step_mv", slope_model * 1e3))
         figures += transients
     elif bench == "chop":
         vref = {(case, phase): read_value(in_run(f"vref_u{case}_c{phase}.txt")) for case in (0, 1) for phase in (0, 1)}
@@ -306,28 +311,37 @@ def chop_checks(vref):
 
 
 # SYSTEM SEQUENCE
-# End of each mode's settled window (s): the frames start 2 us after the previous window.
+# End of each mode's settled window (s): the frames start 2 us after the previous window. The slope
+# frames follow every 15 us, because the tap moves VREF at once.
 SYSTEM_WINDOWS = {"normal": 60e-6, "vref": 100e-6, "vbe": 140e-6, "vptat": 180e-6, "m6off": 220e-6,
                   "chop": 260e-6, "dropped": 300e-6, "back": 340e-6, "trim": 380e-6, "untrim": 420e-6,
-                  "trim_minus16": 460e-6, "untrim_minus16": 500e-6, "trim_minus1": 540e-6, "untrim_minus1": 580e-6}
+                  "trim_minus16": 460e-6, "untrim_minus16": 500e-6, "trim_minus1": 540e-6, "untrim_minus1": 580e-6,
+                  "slope_plus31": 595e-6, "slope_back_plus31": 610e-6, "slope_minus32": 625e-6,
+                  "slope_back_minus32": 640e-6, "slope_minus22": 655e-6, "slope_back_minus22": 670e-6}
 PIN_ERROR = 5e-3       # a mode works; the test-path row judges the 3 mV
 HOT = 85.0             # M6 carries its correction only at a hot insertion
 
-# Level of each shifted control line in each window, the trim bits last
+# Level of each shifted control line in each window: the test lines, then the knee code's five bits and
+# the slope code's six, each from bit 0
 CONTROL_LINES = ("tm", "sel_vref", "sel_vbe", "sel_vptat", "m6off", "chop", "trim0", "trim1", "trim2", "trim3",
-                 "trim4")
-CODE_ZERO = (0, 0, 0, 0, 0)
-CONTROL_LEVELS = {"normal": (0, 0, 0, 0, 0, 0) + CODE_ZERO, "vref": (1, 1, 0, 0, 0, 0) + CODE_ZERO,
-                  "vbe": (1, 0, 1, 0, 0, 0) + CODE_ZERO, "vptat": (1, 0, 0, 1, 0, 0) + CODE_ZERO,
-                  "m6off": (1, 1, 0, 0, 1, 0) + CODE_ZERO, "chop": (1, 1, 0, 0, 0, 1) + CODE_ZERO,
-                  "dropped": (1, 1, 0, 0, 0, 1) + CODE_ZERO, "back": (0, 0, 0, 0, 0, 0) + CODE_ZERO,
-                  "trim": (0, 0, 0, 0, 0, 0) + (1, 1, 1, 1, 0), "untrim": (0, 0, 0, 0, 0, 0) + CODE_ZERO,
-                  "trim_minus16": (0, 0, 0, 0, 0, 0) + (0, 0, 0, 0, 1),
-                  "untrim_minus16": (0, 0, 0, 0, 0, 0) + CODE_ZERO,
-                  "trim_minus1": (0, 0, 0, 0, 0, 0) + (1, 1, 1, 1, 1),
-                  "untrim_minus1": (0, 0, 0, 0, 0, 0) + CODE_ZERO}
-NORMAL_WINDOWS = ("normal", "back", "trim", "untrim", "trim_minus16", "untrim_minus16", "trim_minus1",
-                  "untrim_minus1")
+                 "trim4", "slope0", "slope1", "slope2", "slope3", "slope4", "slope5")
+TEST_LEVELS = {"normal": (0, 0, 0, 0, 0, 0), "vref": (1, 1, 0, 0, 0, 0), "vbe": (1, 0, 1, 0, 0, 0),
+               "vptat": (1, 0, 0, 1, 0, 0), "m6off": (1, 1, 0, 0, 1, 0), "chop": (1, 1, 0, 0, 0, 1),
+               "dropped": (1, 1, 0, 0, 0, 1)}
+KNEE_CODES = {"trim": 15, "trim_minus16": -16, "trim_minus1": -1}
+SLOPE_CODES = {"slope_plus31": 31, "slope_minus32": -32, "slope_minus22": -22}
+
+
+def code_bits(code, width):
+    """Two's-complement bits of a code, bit 0 first."""
+    if not -(1 << (width - 1)) <= code < 1 << (width - 1):
+        raise FigureError(f"code {code} does not fit in {width} bits")
+    return tuple((code >> bit) & 1 for bit in range(width))
+
+
+CONTROL_LEVELS = {mode: TEST_LEVELS.get(mode, (0, 0, 0, 0, 0, 0)) + code_bits(KNEE_CODES.get(mode, 0), 5)
+                  + code_bits(SLOPE_CODES.get(mode, 0), 6) for mode in SYSTEM_WINDOWS}
+NORMAL_WINDOWS = tuple(mode for mode in SYSTEM_WINDOWS if not CONTROL_LEVELS[mode][0])  # tm low
 LINE_MARGIN = 0.1      # share of vdda
 VDDA_MIN = 2.7
 
@@ -341,7 +355,12 @@ MODE_CHANGES = {"enter": (63.65e-6, "vref"), "vbe": (103.65e-6, "vbe"), "vptat":
                 "m6off": (183.65e-6, "m6off"), "chop": (223.65e-6, "chop"), "exit": (303.65e-6, "back"),
                 "trim": (343.65e-6, "trim"), "untrim": (383.65e-6, "untrim"),
                 "trim_minus16": (423.65e-6, "trim_minus16"), "untrim_minus16": (463.65e-6, "untrim_minus16"),
-                "trim_minus1": (503.65e-6, "trim_minus1"), "untrim_minus1": (543.65e-6, "untrim_minus1")}
+                "trim_minus1": (503.65e-6, "trim_minus1"), "untrim_minus1": (543.65e-6, "untrim_minus1"),
+                "slope_plus31": (583.65e-6, "slope_plus31"), "slope_back_plus31": (598.65e-6, "slope_back_plus31"),
+                "slope_minus32": (613.65e-6, "slope_minus32"),
+                "slope_back_minus32": (628.65e-6, "slope_back_minus32"),
+                "slope_minus22": (643.65e-6, "slope_minus22"),
+                "slope_back_minus22": (658.65e-6, "slope_back_minus22")}
 FIRST_FRAME = 62e-6
 SETTLE_BAND = 0.01
 FINE_BAND = 0.1e-3     # V, the resolution at which a tester reads VREF
@@ -352,16 +371,32 @@ SYSTEM_COLUMNS = (["time", "v(vref)", "v(test)", "v(xdut.vbe)", "v(xdut.vptat)",
 
 # KNEE TRIM
 # VREF step of code +15 in normal mode, from the model at each corner's temperature and supply, with the
-# parameters that the model bench fitted on the extracted core (signoff sim signoff/bgr.toml model), 27 C
-# taken between the sweep's 25 and 30 C points: (C, V, step in V)
+# parameters that the model bench fitted on the schematic core (trim_step_mv of signoff sim
+# signoff/bgr.toml model --schematic): (C, V, step in V)
 TRIM_CODE = 15
-TRIM_MODEL_STEP = {"tt": (27.0, 3.3, 3.081e-3), "ss_cold": (-40.0, 3.0, 0.0095e-3), "ff_hot": (105.0, 3.6, 11.340e-3)}
+TRIM_MODEL_STEP = {"tt": (27.0, 3.3, 4.5642e-3), "ss_cold": (-40.0, 3.0, 0.0449e-3), "ff_hot": (105.0, 3.6, 13.4297e-3)}
 # The model leaves out that R4 also degenerates M1 to M3, which moves VREF by 0.2 to 0.3 mV at code +15
 # with M6 off, and it counts the switches at code 0 only. Its knee reads the hottest steps up to 13 % high.
 TRIM_TOLERANCE = (0.5e-3, 0.15)  # absolute, and relative to the model's step
 TRIM_RETURN = 0.2e-3  # code 0 written again against code 0 before
 # Window of each code written back to 0, and the code that it follows
-CODE_ZERO_AGAIN = {"untrim": TRIM_CODE, "untrim_minus16": -16, "untrim_minus1": -1}
+CODE_ZERO_AGAIN = {"untrim": "knee code +15", "untrim_minus16": "knee code -16", "untrim_minus1": "knee code -1",
+                   "slope_back_plus31": "slope code +31", "slope_back_minus32": "slope code -32",
+                   "slope_back_minus22": "slope code -22"}
+
+# SLOPE TRIM
+# VREF step of slope code +31 in normal mode, from the model at each corner's temperature and supply
+# (slope_step_mv of signoff sim signoff/bgr.toml model --schematic): (C, V, step in V). The model's
+# step is linear in the code.
+SLOPE_CODE = 31
+SLOPE_MODEL_STEP = {"tt": (27.0, 3.3, 8.0029e-3), "ss_cold": (-40.0, 3.0, 6.2049e-3),
+                    "ff_hot": (105.0, 3.6, 10.1136e-3)}
+SLOPE_TOLERANCE = (0.1e-3, 0.03)  # absolute, and relative to the model's step
+# Each code is read against code 0 in the window before the first of them.
+SLOPE_REFERENCE = "untrim_minus1"
+# Code -22 (101010) differs from both neighbours in every bit, so two crossed bits move it by one code
+# or more from the line through the run's own steps of +31 and -32.
+SLOPE_LINEARITY = 0.4  # code steps
 
 
 def run_conditions():
@@ -376,14 +411,22 @@ def run_conditions():
         raise FigureError("SIGNOFF_TEMP or SIGNOFF_VDD is not a number")
 
 
-def model_trim_step(corner, temp, vdd):
-    if corner not in TRIM_MODEL_STEP:
-        raise FigureError(f"no model step of the trim at corner {corner}")
-    model_temp, model_vdd, step = TRIM_MODEL_STEP[corner]
+def model_step(steps, name, corner, temp, vdd):
+    if corner not in steps:
+        raise FigureError(f"no model step of the {name} at corner {corner}")
+    model_temp, model_vdd, step = steps[corner]
     if abs(temp - model_temp) > 0.01 or abs(vdd - model_vdd) > 0.001:
-        raise FigureError(f"the model step of the trim at {corner} is for {model_temp:g} C and {model_vdd:g} V, "
+        raise FigureError(f"the model step of the {name} at {corner} is for {model_temp:g} C and {model_vdd:g} V, "
                           f"not {temp:g} C and {vdd:g} V")
     return step
+
+
+def model_trim_step(corner, temp, vdd):
+    return model_step(TRIM_MODEL_STEP, "trim", corner, temp, vdd)
+
+
+def model_slope_step(corner, temp, vdd):
+    return model_step(SLOPE_MODEL_STEP, "slope", corner, temp, vdd)
 
 
 def sample(table, column, end, span=2e-6):
@@ -416,7 +459,33 @@ def trim_response(table):
     return sample(table, "v(vref)", SYSTEM_WINDOWS["trim"]) - before, left
 
 
-def system_checks(table, temp, trim_step):
+def slope_response(table):
+    """VREF step of each slope code against code 0 before the slope codes."""
+    before = sample(table, "v(vref)", SYSTEM_WINDOWS[SLOPE_REFERENCE])
+    return {window: sample(table, "v(vref)", SYSTEM_WINDOWS[window]) - before for window in SLOPE_CODES}
+
+
+def slope_problems(steps, model_step):
+    """Each slope code's step against the model's, and code -22 against the line through codes +31 and -32."""
+    problems = []
+    per_code = model_step / SLOPE_CODE
+    for window, code in SLOPE_CODES.items():
+        model = code * per_code
+        allowed = SLOPE_TOLERANCE[0] + SLOPE_TOLERANCE[1] * abs(model)
+        if abs(steps[window] - model) > allowed:
+            problems.append(f"slope code {code:+d} moved VREF by {steps[window] * 1e3:.3f} mV, the model "
+                            f"{model * 1e3:.3f} mV, allowed {allowed * 1e3:.2f} mV apart")
+    # Differences between the codes leave out the reading at code 0.
+    line = (steps["slope_plus31"] - steps["slope_minus32"]) / 63
+    miss = steps["slope_minus22"] - steps["slope_minus32"] - 10 * line
+    if line <= 0 or abs(miss) > SLOPE_LINEARITY * line:
+        problems.append(f"slope code -22 moved VREF by {steps['slope_minus22'] * 1e3:.3f} mV, "
+                        f"{miss * 1e3:+.3f} mV off the line through codes +31 and -32 "
+                        f"({line * 1e3:.4f} mV a code)")
+    return problems
+
+
+def system_checks(table, temp, trim_step, slope_step):
     at = {name: {column: sample(table, column, end) for column in table if column != "time"}
           for name, end in SYSTEM_WINDOWS.items()}
     problems = []
@@ -453,7 +522,8 @@ def system_checks(table, temp, trim_step):
            f"the model {trim_step * 1e3:.3f} mV, allowed {allowed * 1e3:.2f} mV apart")
     for window, code in CODE_ZERO_AGAIN.items():
         back = left[window]
-        expect(abs(back) < TRIM_RETURN, f"VREF back at code 0 after code {code:+d} differs by {back * 1e3:.3f} mV")
+        expect(abs(back) < TRIM_RETURN, f"VREF back at code 0 after {code} differs by {back * 1e3:.3f} mV")
+    problems += slope_problems(slope_response(table), slope_step)
     for mode in NORMAL_WINDOWS:
         current = at[mode]["i(vpin)"]
         expect(abs(current) < PIN_RELEASED, f"macro drives {current * 1e9:.1f} nA into the pin in mode {mode}")

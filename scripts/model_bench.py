@@ -37,6 +37,16 @@ CODES = (-16, 15)
 KNEE_MARGIN_V = 0.05  # beyond the gate range of the lowest and highest code
 R4_DROP_V = 1.0  # about I R4 at 27 C, so the switches sit near their operating point
 SWITCH_SHARE_MAX = 0.01  # four switches of 360 Ohm add 0.4 %, a unit more or less 1.6 %
+# SLOPE TRIM
+# R2 is read at the macro's pins, with M6 off, as R3 times (VREF - VPTAT) / (VPTAT - VBE) at the lowest,
+# middle and highest taps. R2 and R3 are of one material, so three temperatures carry their ratio.
+SLOPE_CODES = (-32, 0, 31)
+SLOPE_SWEEP = "dc temp -40 105 72.5"
+SLOPE_TEMPS = [-40.0, 32.5, 105.0]
+SLOPE_STEP_SHARE = (0.0005, 0.002)  # of R2 at code 0; the ladder steps by 0.10 %
+SLOPE_LINEARITY = 0.25  # code 0 against the line through the end codes, in steps
+TRIM_CODE = 15  # the knee code and slope code whose model steps are printed
+SLOPE_CODE = 31
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -229,9 +239,12 @@ class Core:
         self.resistors = [device for device in instances if "res_" in device.model]
         sources = [device for device in pmos if device.nodes[1] == "vg"]
         emitters = {device.nodes[2] for device in pnps}
-        self.m3 = self.one([device for device in sources if device.nodes[0] == "vref"], "M3")
-        self.m1 = self.one([device for device in sources if device.nodes[0] in emitters
-                            and device is not self.m3], "M1")
+        self.m1 = self.one([device for device in sources if device.nodes[0] in emitters], "M1")
+        # M3's drain feeds the slope trim's ladder, whose taps only the slope deck reads, so M3 is
+        # told by its source, which drives M6's gate.
+        m6_gates = {device.nodes[1] for device in pmos if "vptat" in channel(device)}
+        self.m3 = self.one([device for device in sources if device is not self.m1
+                            and device.nodes[2] in m6_gates], "M3")
         self.m2 = self.one([device for device in sources if device not in (self.m1, self.m3)], "M2")
         self.q_unit = self.one([device for device in pnps if device.nodes[2] == "vbe"], "Q3")
         self.qe1 = self.m1.nodes[0]
@@ -243,7 +256,6 @@ class Core:
         if sum(device.nodes[2] == self.qe2 for device in pnps) != 8:
             raise BenchError("Q2 is not eight units")
         self.r1 = self.chain(self.rb, self.qe2, "R1")
-        self.r2 = self.chain("vref", "vptat", "R2")
         self.r3 = self.chain("vptat", "vbe", "R3")
         self.r4_core, self.r4_core_switches = self.trimmed_chain("vdda", self.m1.nodes[2], "R4 of M1")
         self.r4_out, self.r4_out_switches = self.trimmed_chain("vdda", self.m3.nodes[2], "R4 of M3")
@@ -413,6 +425,46 @@ def switch_share(r4_ohm, unit_ohm, units):
 
 # RUNNING
 
+def tap_string(temps, drops, r3):
+    """Fits of R2 at code 0 and of its step a code, and the worst departure of code 0 from the line through
+    the end codes, in steps. drops maps each code of SLOPE_CODES to (VREF - VPTAT, VPTAT - VBE) lists over
+    temps, read with M6 off, and r3 is R3's fit."""
+    if sorted(drops) != sorted(SLOPE_CODES):
+        raise BenchError(f"slope: codes {sorted(drops)}, expected {list(SLOPE_CODES)}")
+    low, high = min(SLOPE_CODES), max(SLOPE_CODES)
+    strings = {}
+    for code, (upper, lower) in drops.items():
+        if len(upper) != len(temps) or len(lower) != len(temps):
+            raise BenchError(f"slope: code {code} has {len(upper)} and {len(lower)} points, expected {len(temps)}")
+        if min(upper) <= 0 or min(lower) <= 0:
+            raise BenchError(f"slope: code {code} has VREF under VPTAT or VPTAT under VBE")
+        strings[code] = [a / b * fit.resistor(r3, temp) for a, b, temp in zip(upper, lower, temps)]
+    steps = [(b - a) / (high - low) for a, b in zip(strings[low], strings[high])]
+    if min(steps) <= 0:
+        raise BenchError("slope: the highest code does not raise R2 above the lowest")
+    shares = [step / middle for step, middle in zip(steps, strings[0])]
+    if not SLOPE_STEP_SHARE[0] <= min(shares) <= max(shares) <= SLOPE_STEP_SHARE[1]:
+        raise BenchError(f"slope: a step is {min(shares):.3%} to {max(shares):.3%} of R2, expected "
+                         f"{SLOPE_STEP_SHARE[0]:.2%} to {SLOPE_STEP_SHARE[1]:.2%}")
+    departure = max(abs(middle - (first - low * step)) / step
+                    for middle, first, step in zip(strings[0], strings[low], steps))
+    if departure > SLOPE_LINEARITY:
+        raise BenchError(f"slope: code 0 lies {departure:.2f} steps off the line through codes {low} and {high}")
+    return fit.fit_resistor(temps, strings[0]), fit.fit_resistor(temps, steps), departure
+
+
+def tap_levels(code):
+    """Gate levels of the tap tree at the core's ports, as (tap, complement) a bit, 1 for vdda. The tree
+    reads code + 32, which bgr_analog forms by crossing the sign bit's lines."""
+    word = code + 32
+    return [((word >> bit) & 1, 1 - ((word >> bit) & 1)) for bit in range(6)]
+
+
+def step_at(temps, base, moved, temp):
+    """VREF step between two model sweeps at one temperature, interpolated between sweep points."""
+    return fit.interpolate(temps, [b - a for a, b in zip(base, moved)], temp)
+
+
 class Bench:
     def __init__(self, development):
         self.development = development
@@ -423,8 +475,9 @@ class Bench:
         self.corner = self.environment("SIGNOFF_CORNER")
         try:
             self.vdd = float(self.environment("SIGNOFF_VDD"))
+            self.temp = float(self.environment("SIGNOFF_TEMP"))
         except ValueError:
-            raise BenchError("SIGNOFF_VDD is not a number")
+            raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number")
         # the corner's supply first; the range's other ends give the line terms and the second figure
         self.supplies = fit.supply_points(self.vdd)
         for tool in ("ngspice", "iverilog", "vvp"):
@@ -499,11 +552,12 @@ class Bench:
     # BLOCK DECKS
 
     def resistors(self):
-        """R1 to R3, R4 of M3 at code 0 with its switches, and one R4 unit, each under 1 V."""
+        """R1, R3, R4 of M3 at code 0 with its switches, and one R4 unit, each under 1 V. R2 comes from
+        the slope deck."""
         core = self.core
         lines = [f"vsup vdda 0 {self.vdd}"]
-        chains = {"r1": core.r1, "r2": core.r2, "r3": core.r3}
-        ends = {"r1": (core.rb, core.qe2), "r2": ("vref", "vptat"), "r3": ("vptat", "vbe")}
+        chains = {"r1": core.r1, "r3": core.r3}
+        ends = {"r1": (core.rb, core.qe2), "r3": ("vptat", "vbe")}
         for label, chain in chains.items():
             start, end = ends[label]
             mapping = {start: f"{label}_top", end: "0", "vss": "0"}
@@ -525,7 +579,7 @@ class Bench:
 set wr_singlescale
 set wr_vecnames
 dc temp -40 105 5
-wrdata resistors.txt i(vr1) i(vr2) i(vr3) i(vr4) i(vr4_unit)
+wrdata resistors.txt i(vr1) i(vr3) i(vr4) i(vr4_unit)
 .endc"""
         path, = self.spice("resistors", body, ["resistors.txt"])
         columns = ["temp-sweep"] + [f"i(v{label})" for label in chains]
@@ -545,6 +599,51 @@ wrdata resistors.txt i(vr1) i(vr2) i(vr3) i(vr4) i(vr4_unit)
         share = switch_share(fits["r4"]["ohm"], fits["r4_unit"]["ohm"], core.r4_code_zero)
         self.note(f"r4: {len(core.r4_out)} units, {core.r4_code_zero} at code 0, switches {share:.3%} at 27 C")
         return fits
+
+    def slope(self, r3):
+        """R2 at code 0 and its step a code, from the whole circuit at the lowest, middle and highest slope
+        codes with M6 off."""
+        control = ["set wr_singlescale", "set wr_vecnames", "set appendwrite"]
+        if self.development:
+            lines = [f"vdda_src vdda_in 0 {self.vdd}", "rdda vdda_in vdda 1"] + self.bias_lines() + [
+                f"vm6 m6off 0 {self.vdd}", "vm6b m6offb 0 0", "vch chop 0 0", f"vchb chopb 0 {self.vdd}",
+                "xcore vdda 0 vg tail dp dn vref vbe vptat m6off m6offb chop chopb 0 0 0 0 vdda",
+                "+ " + " ".join(f"tap{bit} tap{bit}b" for bit in range(6)) + " bgr_core",
+                "xea vdda 0 vbp vbpc vbn vbnc tail dp dn vg chop chopb bgr_ea",
+                "cref vref 0 5p"]
+            lines += [f"vtap{bit}{suffix} tap{bit}{suffix} 0 0" for bit in range(6) for suffix in ("", "b")]
+            probes = "v(vref) v(vptat) v(vbe)"
+            for code in SLOPE_CODES:
+                for bit, (level, complement) in enumerate(tap_levels(code)):
+                    control += [f"alter vtap{bit} dc={level * self.vdd:g}",
+                                f"alter vtap{bit}b dc={complement * self.vdd:g}"]
+                control += [SLOPE_SWEEP, f"wrdata slope.txt {probes}"]
+        else:
+            if not has_subckt(self.netlist, "bgr_bias"):
+                raise BenchError("bgr_bias is not in the netlist")
+            lines = [".include cells/bgr_analog.spice", ".include benches/lib/normal.sp"]
+            probes = "v(vref) v(xdut.vptat) v(xdut.vbe)"
+            control.append("alterparam m6on = 1")
+            for code in SLOPE_CODES:
+                control += [f"alterparam slopecode = {code}", "reset", SLOPE_SWEEP, f"wrdata slope.txt {probes}"]
+        body = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc"
+        path, = self.spice("slope", body, ["slope.txt"])
+        columns = ["temp-sweep"] + probes.split()
+        sweeps = self.sweeps(path, columns, len(SLOPE_CODES))
+        drops = {}
+        for code, sweep in zip(SLOPE_CODES, sweeps):
+            temps = sweep["temp-sweep"]
+            if len(temps) != len(SLOPE_TEMPS) or any(abs(a - b) > 1e-6 for a, b in zip(temps, SLOPE_TEMPS)):
+                raise BenchError(f"slope: code {code} swept {temps}, expected {SLOPE_TEMPS}")
+            vref, vptat, vbe = (sweep[name] for name in probes.split())
+            bench_figures.check_valid(f"slope code {code:+d} VREF", vref)
+            drops[code] = ([a - b for a, b in zip(vref, vptat)], [a - b for a, b in zip(vptat, vbe)])
+            self.note(f"slope {code:+d}: VREF " + " ".join(f"{value:.6f}" for value in vref))
+        r2, step, departure = tap_string(SLOPE_TEMPS, drops, r3)
+        self.note(f"r2: {r2}")
+        self.note(f"r2_step: {step} ({step['ohm'] / r2['ohm']:.4%} of R2), code 0 {departure:.3f} steps "
+                  "off the line through the end codes")
+        return {"r2": r2, "r2_step": step}
 
     def bipolar(self):
         unit = self.core.q_unit
@@ -589,7 +688,7 @@ wrdata bipolar.txt {vectors}
         SOURCE_WINDOW times the estimated core current, and the fine sweep covers only that part
         of the same grid, which is all that the balance reads."""
         core = self.core
-        mapping = {"vdda": "vdda", "vg": "vg", "vss": "0", core.qe1: "d1", "vref": "d3"}
+        mapping = {"vdda": "vdda", "vg": "vg", "vss": "0", core.qe1: "d1", core.m3.nodes[0]: "d3"}
         lines = [
             f"vsup vdda 0 {self.vdd}",
             "vgs vg 0 0",
@@ -887,7 +986,7 @@ wrdata bipolar.txt {vectors}
     def parameters(self, resistors, bipolar, knee, fits):
         vbe_fit, delta_fit = bipolar
         values = [("VDD_BLOCKS", self.vdd)]
-        for label in ("r1", "r2", "r3", "r4", "r4_unit"):
+        for label in ("r1", "r2", "r2_step", "r3", "r4", "r4_unit"):
             name = label.upper()
             values += [(f"{name}_OHM", resistors[label]["ohm"]), (f"{name}_TC1", resistors[label]["tc1"]),
                        (f"{name}_TC2", resistors[label]["tc2"])]
@@ -918,7 +1017,7 @@ wrdata bipolar.txt {vectors}
             raise BenchError("iverilog: " + (compile_run.stderr.strip() or "failed"))
         run = subprocess.run(["vvp", "-n", binary, f"+vdd={supply}"] + [f"+{flag}" for flag in flags],
                              capture_output=True, text=True, timeout=120)
-        label = "_".join(flags) or "normal"
+        label = "_".join(flag.replace("=", "") for flag in flags) or "normal"
         if supply != self.vdd:
             label += f"_{supply:g}v"
         with open(os.path.join(self.folder, f"model_{label}.log"), "w") as handle:
@@ -937,7 +1036,8 @@ wrdata bipolar.txt {vectors}
         if self.development:
             lines = [f"vdda_src vdda_in 0 {supply}", "rdda vdda_in vdda 1"] + self.bias_lines() + [
                 "vm6 m6off 0 0", f"vm6b m6offb 0 {supply}", "vch chop 0 0", f"vchb chopb 0 {supply}",
-                "xcore vdda 0 vg tail dp dn vref vbe vptat m6off m6offb chop chopb 0 0 0 0 vdda bgr_core",
+                "xcore vdda 0 vg tail dp dn vref vbe vptat m6off m6offb chop chopb 0 0 0 0 vdda",
+                "+ 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 bgr_core",
                 "xea vdda 0 vbp vbpc vbn vbnc tail dp dn vg chop chopb bgr_ea",
                 "cref vref 0 5p"]
             body = "\n".join(lines) + """
@@ -1016,6 +1116,7 @@ def main(argv=None):
         # The transistor sweeps need no fit and take longest, so they run beside the block decks.
         sweeps = [bench.start_transistors(supply) for supply in bench.supplies]
         resistors = bench.resistors()
+        resistors.update(bench.slope(resistors["r3"]))
         bipolar = bench.bipolar()
         fits = bench.characterise(bench.balance(resistors, bipolar))
         knee = bench.correction(bench.estimate(resistors, bipolar, fits), resistors)
@@ -1046,6 +1147,11 @@ def main(argv=None):
         supply_error, worst_supply = fit.worst_supply_error_mv(model_sweeps, transistor_sweeps)
         bench.note(f"supply error {supply_error:.4f} mV at {worst_supply:g} V")
         figures.append(("supply_error_mv", supply_error))
+
+        # model steps at the corner, which the system bench holds its codes to
+        for name, flag in (("trim_step_mv", f"trim={TRIM_CODE}"), ("slope_step_mv", f"slope={SLOPE_CODE}")):
+            temps, moved = bench.model(parameters, bench.vdd, flag)
+            figures.append((name, step_at(temps, model_on, moved, bench.temp) * 1e3))
     except (BenchError, fit.FitError, bench_figures.FigureError) as error:
         for sweep in sweeps:
             if sweep["process"].poll() is None:

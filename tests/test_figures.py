@@ -203,22 +203,34 @@ class Noise(unittest.TestCase):
 LOADS = [(63.65e-6, "vref"), (103.65e-6, "vbe"), (143.65e-6, "vptat"), (183.65e-6, "m6off"),
          (223.65e-6, "chop"), (303.65e-6, "back"), (343.65e-6, "trim"), (383.65e-6, "untrim"),
          (423.65e-6, "trim_minus16"), (463.65e-6, "untrim_minus16"), (503.65e-6, "trim_minus1"),
-         (543.65e-6, "untrim_minus1")]
-# tm, sel_vref, sel_vbe, sel_vptat, m6off, chop, then trim bits 0 to 4 (+15, -16 and -1 in two's complement)
+         (543.65e-6, "untrim_minus1"), (583.65e-6, "slope_plus31"), (598.65e-6, "slope_back_plus31"),
+         (613.65e-6, "slope_minus32"), (628.65e-6, "slope_back_minus32"), (643.65e-6, "slope_minus22"),
+         (658.65e-6, "slope_back_minus22")]
+SLOPE_MODES = ("slope_plus31", "slope_back_plus31", "slope_minus32", "slope_back_minus32", "slope_minus22",
+               "slope_back_minus22")
+# tm, sel_vref, sel_vbe, sel_vptat, m6off, chop, then trim bits 0 to 4 (+15, -16 and -1 in two's complement),
+# then slope bits 0 to 5 (+31, -32 and -22)
 LEVELS = {"normal": (0, 0, 0, 0, 0, 0), "vref": (1, 1, 0, 0, 0, 0), "vbe": (1, 0, 1, 0, 0, 0),
           "vptat": (1, 0, 0, 1, 0, 0), "m6off": (1, 1, 0, 0, 1, 0), "chop": (1, 1, 0, 0, 0, 1),
           "back": (0, 0, 0, 0, 0, 0), "trim": (0, 0, 0, 0, 0, 0), "untrim": (0, 0, 0, 0, 0, 0),
           "trim_minus16": (0, 0, 0, 0, 0, 0), "untrim_minus16": (0, 0, 0, 0, 0, 0),
-          "trim_minus1": (0, 0, 0, 0, 0, 0), "untrim_minus1": (0, 0, 0, 0, 0, 0)}
+          "trim_minus1": (0, 0, 0, 0, 0, 0), "untrim_minus1": (0, 0, 0, 0, 0, 0),
+          **{mode: (0, 0, 0, 0, 0, 0) for mode in SLOPE_MODES}}
 CODES = {"trim": (1, 1, 1, 1, 0), "trim_minus16": (0, 0, 0, 0, 1), "trim_minus1": (1, 1, 1, 1, 1)}
-LEVELS = {mode: levels + CODES.get(mode, (0, 0, 0, 0, 0)) for mode, levels in LEVELS.items()}
-LINES = ("tm", "sel_vref", "sel_vbe", "sel_vptat", "m6off", "chop", "trim0", "trim1", "trim2", "trim3", "trim4")
+SLOPES = {"slope_plus31": (1, 1, 1, 1, 1, 0), "slope_minus32": (0, 0, 0, 0, 0, 1),
+          "slope_minus22": (0, 1, 0, 1, 0, 1)}
+LEVELS = {mode: levels + CODES.get(mode, (0, 0, 0, 0, 0)) + SLOPES.get(mode, (0, 0, 0, 0, 0, 0))
+          for mode, levels in LEVELS.items()}
+LINES = ("tm", "sel_vref", "sel_vbe", "sel_vptat", "m6off", "chop", "trim0", "trim1", "trim2", "trim3", "trim4",
+         "slope0", "slope1", "slope2", "slope3", "slope4", "slope5")
 CHANGE_NAMES = {"vref": "enter", "vbe": "vbe", "vptat": "vptat", "m6off": "m6off", "chop": "chop", "back": "exit",
                 **{mode: mode for _, mode in LOADS[6:]}}
-NORMAL_MODES = ("back", "trim", "untrim", "trim_minus16", "untrim_minus16", "trim_minus1", "untrim_minus1")
-END = 580e-6
+NORMAL_MODES = ("back", "trim", "untrim", "trim_minus16", "untrim_minus16", "trim_minus1", "untrim_minus1") + SLOPE_MODES
+END = 670e-6
 VDDA = 3.3
-TRIM_STEP = 3.0e-3  # a step that the model could give at 27 C
+TRIM_STEP = 4.5e-3  # a step that the model could give at 27 C
+SLOPE_STEP = 8.0e-3  # a step of code +31 that the model could give at 27 C
+SLOPE_CODE_OF = {"slope_plus31": 31, "slope_minus32": -32, "slope_minus22": -22}
 RELEASE = 303.65e-6
 
 
@@ -232,14 +244,17 @@ def mode_at(time):
 
 def system_table(pin_in_vbe_mode=None, m6off_step=5e-3, chop_step=2e-3, stuck=None, swapped=None,
                  buffer_left_on=False, dips=None, peak=None, end=END, trim_step=TRIM_STEP, trim_left=None,
-                 other_steps=(-8e-3, -0.1e-3)):
+                 other_steps=(-8e-3, -0.1e-3), slope_step=SLOPE_STEP, slope_steps=None):
     """Record of the system bench. dips maps a change name to (depth, time constant) of VREF after it,
-    trim_left a window at code 0 written back to what is left of the code before, and other_steps gives
-    the steps of codes -16 and -1."""
+    trim_left a window at code 0 written back to what is left of the code before, other_steps gives
+    the steps of codes -16 and -1, and the slope codes step by slope_step / 31 a code unless slope_steps
+    gives a window's own step."""
     stuck = stuck or {}
     dips = dips or {}
     trim_left = trim_left or {}
     steps = {"trim": trim_step, "trim_minus16": other_steps[0], "trim_minus1": other_steps[1]}
+    steps.update({mode: code * slope_step / 31 for mode, code in SLOPE_CODE_OF.items()})
+    steps.update(slope_steps or {})
     times = [k * 0.1e-6 for k in range(round(end / 0.1e-6) + 1)]
     columns = ["v(vref)", "v(test)", "v(xdut.vbe)", "v(xdut.vptat)", "v(vdda)", "i(vpin)"]
     columns += [f"v(xdut.{line}{suffix})" for line in LINES for suffix in ("_h", "_hb")]
@@ -337,69 +352,69 @@ class VccdOff(unittest.TestCase):
 
 class System(unittest.TestCase):
     def test_good_sequence_hot(self):
-        vref, problems = figures.system_checks(system_table(), 105.0, TRIM_STEP)
+        vref, problems = figures.system_checks(system_table(), 105.0, TRIM_STEP, SLOPE_STEP)
         self.assertAlmostEqual(vref, 1.215)
         self.assertEqual(problems, [])
 
     def test_missing_correction_hot(self):
-        _, problems = figures.system_checks(system_table(m6off_step=0.0), 105.0, TRIM_STEP)
+        _, problems = figures.system_checks(system_table(m6off_step=0.0), 105.0, TRIM_STEP, SLOPE_STEP)
         self.assertEqual(len(problems), 1)
 
     def test_reversed_correction_hot(self):
-        _, problems = figures.system_checks(system_table(m6off_step=-5e-3), 105.0, TRIM_STEP)
+        _, problems = figures.system_checks(system_table(m6off_step=-5e-3), 105.0, TRIM_STEP, SLOPE_STEP)
         self.assertEqual(len(problems), 1)
 
     def test_early_knee_at_room(self):
-        _, problems = figures.system_checks(system_table(m6off_step=5e-3), 27.0, TRIM_STEP)
+        _, problems = figures.system_checks(system_table(m6off_step=5e-3), 27.0, TRIM_STEP, SLOPE_STEP)
         self.assertEqual(len(problems), 1)
 
     def test_wrong_tap(self):
-        _, problems = figures.system_checks(system_table(pin_in_vbe_mode=0.90), 105.0, TRIM_STEP)
+        _, problems = figures.system_checks(system_table(pin_in_vbe_mode=0.90), 105.0, TRIM_STEP, SLOPE_STEP)
         self.assertEqual(len(problems), 1)
 
     def test_chop_line_stuck_low(self):
         # chop_h low and chop_hb high in the chop and dropped-frame windows
-        _, problems = figures.system_checks(system_table(stuck={"chop": 0}), 105.0, TRIM_STEP)
+        _, problems = figures.system_checks(system_table(stuck={"chop": 0}), 105.0, TRIM_STEP, SLOPE_STEP)
         self.assertEqual(len(problems), 4)
         self.assertTrue(all("chop_h" in problem for problem in problems))
 
     def test_test_mode_stuck_high(self):
-        # tm_h high and tm_hb low in the eight normal-mode windows
-        _, problems = figures.system_checks(system_table(stuck={"tm": 1}), 105.0, TRIM_STEP)
-        self.assertEqual(len(problems), 16)
-
-    def test_swapped_complement(self):
-        _, problems = figures.system_checks(system_table(swapped="m6off"), 105.0, TRIM_STEP)
+        # tm_h high and tm_hb low in the fourteen normal-mode windows
+        _, problems = figures.system_checks(system_table(stuck={"tm": 1}), 105.0, TRIM_STEP, SLOPE_STEP)
         self.assertEqual(len(problems), 28)
 
+    def test_swapped_complement(self):
+        _, problems = figures.system_checks(system_table(swapped="m6off"), 105.0, TRIM_STEP, SLOPE_STEP)
+        self.assertEqual(len(problems), 40)
+
     def test_released_pin_still_high(self):
-        # 276 us after release the pin still reads about 0.3 V, but the macro drives nothing
+        # 366 us after release the pin still reads about 0.2 V, but the macro drives nothing
         table = system_table()
-        self.assertGreater(table["v(test)"][-1], 0.3)
-        self.assertEqual(figures.system_checks(table, 105.0, TRIM_STEP)[1], [])
+        self.assertGreater(table["v(test)"][-1], 0.15)
+        self.assertEqual(figures.system_checks(table, 105.0, TRIM_STEP, SLOPE_STEP)[1], [])
 
     def test_buffer_left_on(self):
-        _, problems = figures.system_checks(system_table(buffer_left_on=True), 105.0, TRIM_STEP)
-        self.assertEqual(len(problems), 7)
+        _, problems = figures.system_checks(system_table(buffer_left_on=True), 105.0, TRIM_STEP, SLOPE_STEP)
+        self.assertEqual(len(problems), 13)
         for problem, mode in zip(problems, NORMAL_MODES):
             self.assertIn(f"into the pin in mode {mode}", problem)
 
     def test_low_supply(self):
         table = system_table()
         table["v(vdda)"] = [2.0] * len(table["time"])
-        _, problems = figures.system_checks(table, 105.0, TRIM_STEP)
-        self.assertEqual(len(problems), 14)
+        _, problems = figures.system_checks(table, 105.0, TRIM_STEP, SLOPE_STEP)
+        self.assertEqual(len(problems), 20)
 
     def test_short_record_fails(self):
         table = system_table(end=150e-6)
         with self.assertRaises(figures.FigureError):
-            figures.system_checks(table, 27.0, TRIM_STEP)
+            figures.system_checks(table, 27.0, TRIM_STEP, SLOPE_STEP)
 
 
 class Trim(unittest.TestCase):
     @staticmethod
     def problems(model_step, **options):
-        return figures.system_checks(system_table(**options), 105.0, model_step)[1]
+        return figures.system_checks(system_table(**options), 105.0, model_step, SLOPE_STEP)[1]
 
     def test_step_as_the_model_gives(self):
         self.assertEqual(self.problems(3.065e-3, trim_step=3.065e-3), [])
@@ -428,17 +443,24 @@ class Trim(unittest.TestCase):
         self.assertEqual(len(self.problems(0.01e-3, trim_step=1e-3)), 1)
 
     def test_code_that_stays_fails(self):
-        for window, code in (("untrim", "+15"), ("untrim_minus16", "-16"), ("untrim_minus1", "-1")):
+        for window, code in (("untrim", "knee code +15"), ("untrim_minus16", "knee code -16"),
+                             ("untrim_minus1", "knee code -1"), ("slope_back_plus31", "slope code +31"),
+                             ("slope_back_minus32", "slope code -32"), ("slope_back_minus22", "slope code -22")):
             for left in (0.3e-3, -0.3e-3):
                 with self.subTest(window=window, left=left):
                     self.assertEqual(self.problems(TRIM_STEP, trim_left={window: left / 2}), [])
+                    # code 0 before the slope codes is also their reference, so a slope check may fail too
                     problems = self.problems(TRIM_STEP, trim_left={window: left})
-                    self.assertEqual(len(problems), 1)
-                    self.assertIn(f"back at code 0 after code {code} ", problems[0])
+                    back = [problem for problem in problems if "back at code 0" in problem]
+                    self.assertEqual(len(back), 1)
+                    self.assertIn(f"back at code 0 after {code} ", back[0])
+                    self.assertTrue(all(problem.startswith("slope code") for problem in problems
+                                        if problem not in back))
 
     def test_every_code_that_stays_counts(self):
-        left = {"untrim": 0.3e-3, "untrim_minus16": -0.3e-3, "untrim_minus1": 0.25e-3}
-        self.assertEqual(len(self.problems(TRIM_STEP, trim_left=left)), 3)
+        left = {"untrim": 0.3e-3, "untrim_minus16": -0.3e-3, "untrim_minus1": 0.25e-3, "slope_back_plus31": 0.3e-3,
+                "slope_back_minus32": -0.25e-3, "slope_back_minus22": 0.3e-3}
+        self.assertEqual(len(self.problems(TRIM_STEP, trim_left=left)), 6)
 
     def test_large_steps_of_the_other_codes_pass(self):
         # only code +15 has a model step, so -16 and -1 are judged by their return to code 0
@@ -452,9 +474,9 @@ class Trim(unittest.TestCase):
         self.assertTrue(all("trim2_h" in problem and "mode trim" in problem for problem in problems))
 
     def test_trim_line_stuck_high(self):
-        # trim4_h and trim4_hb wrong in the twelve windows where the code is not -16 or -1
+        # trim4_h and trim4_hb wrong in the eighteen windows where the code is not -16 or -1
         problems = self.problems(TRIM_STEP, stuck={"trim4": 1})
-        self.assertEqual(len(problems), 24)
+        self.assertEqual(len(problems), 36)
         self.assertFalse(any("mode trim_minus" in problem for problem in problems))
 
     def test_sign_line_stuck_low(self):
@@ -464,15 +486,88 @@ class Trim(unittest.TestCase):
         self.assertEqual(sum("mode trim_minus16" in problem for problem in problems), 2)
 
     def test_model_step_of_each_corner(self):
-        self.assertEqual(figures.model_trim_step("tt", 27.0, 3.3), 3.081e-3)
-        self.assertEqual(figures.model_trim_step("ss_cold", -40.0, 3.0), 0.0095e-3)
-        self.assertEqual(figures.model_trim_step("ff_hot", 105.0, 3.6), 11.340e-3)
+        self.assertEqual(figures.model_trim_step("tt", 27.0, 3.3), 4.5642e-3)
+        self.assertEqual(figures.model_trim_step("ss_cold", -40.0, 3.0), 0.0449e-3)
+        self.assertEqual(figures.model_trim_step("ff_hot", 105.0, 3.6), 13.4297e-3)
 
     def test_model_step_of_other_conditions_fails(self):
         for corner, temp, vdd in (("nokit", 27.0, 3.3), ("tt", 105.0, 3.3), ("tt", 27.0, 3.6), ("ff_hot", 27.0, 3.3)):
             with self.subTest(corner=corner, temp=temp, vdd=vdd):
                 with self.assertRaises(figures.FigureError):
                     figures.model_trim_step(corner, temp, vdd)
+                with self.assertRaises(figures.FigureError):
+                    figures.model_slope_step(corner, temp, vdd)
+
+
+class Slope(unittest.TestCase):
+    @staticmethod
+    def problems(model_step=SLOPE_STEP, **options):
+        return figures.system_checks(system_table(**options), 105.0, TRIM_STEP, model_step)[1]
+
+    def test_steps_as_the_model_gives(self):
+        self.assertEqual(self.problems(), [])
+        self.assertEqual(self.problems(6.2049e-3, slope_step=6.2049e-3), [])
+
+    def test_step_at_both_edges_of_the_tolerance(self):
+        # 0.1 mV and 3 % of 8 mV allow 0.34 mV either way at code +31
+        for offset, count in ((0.33e-3, 0), (-0.33e-3, 0), (0.35e-3, 1), (-0.35e-3, 1)):
+            with self.subTest(offset=offset):
+                problems = self.problems(slope_steps={"slope_plus31": SLOPE_STEP + offset})
+                self.assertEqual(len([problem for problem in problems if "+31 moved VREF" in problem]), count)
+
+    def test_half_double_or_reversed_step_fails(self):
+        for measured in (SLOPE_STEP / 2, SLOPE_STEP * 2, -SLOPE_STEP, 0.0):
+            with self.subTest(measured=measured):
+                problems = self.problems(slope_step=measured)
+                self.assertGreaterEqual(len(problems), 3)
+                self.assertTrue(all(problem.startswith("slope code") for problem in problems))
+
+    def test_model_step_of_each_corner(self):
+        self.assertEqual(figures.model_slope_step("tt", 27.0, 3.3), 8.0029e-3)
+        self.assertEqual(figures.model_slope_step("ss_cold", -40.0, 3.0), 6.2049e-3)
+        self.assertEqual(figures.model_slope_step("ff_hot", 105.0, 3.6), 10.1136e-3)
+
+    def test_crossed_bits_move_code_minus22(self):
+        # 101010 reads 101100 (-20) with bits 1 and 2 crossed and 101001 (-23) with bits 0 and 1 crossed
+        code = SLOPE_STEP / 31
+        problems = self.problems(slope_steps={"slope_minus22": -20 * code})
+        self.assertEqual(len(problems), 2)
+        self.assertIn("code -22 moved VREF", problems[0])
+        self.assertIn("off the line", problems[1])
+        problems = self.problems(slope_steps={"slope_minus22": -23 * code})
+        self.assertEqual(len(problems), 1)
+        self.assertIn("off the line through codes +31 and -32", problems[0])
+
+    def test_line_ignores_the_reading_at_code_zero(self):
+        # the three codes are read against code 0 before them, which the line check leaves out
+        self.assertEqual(self.problems(trim_left={"untrim_minus1": 0.15e-3}), [])
+
+    def test_slope_line_stuck_low(self):
+        # slope3 is set by codes +31 and -22
+        problems = self.problems(stuck={"slope3": 0})
+        self.assertEqual(len(problems), 4)
+        self.assertEqual(sum("mode slope_plus31" in problem for problem in problems), 2)
+        self.assertEqual(sum("mode slope_minus22" in problem for problem in problems), 2)
+
+    def test_sign_line_stuck_high(self):
+        # slope5_h and slope5_hb wrong in the eighteen windows where the code is not -32 or -22
+        problems = self.problems(stuck={"slope5": 1})
+        self.assertEqual(len(problems), 36)
+        self.assertFalse(any("mode slope_minus" in problem for problem in problems))
+
+
+class CodeBits(unittest.TestCase):
+    def test_twos_complement(self):
+        self.assertEqual(figures.code_bits(15, 5), (1, 1, 1, 1, 0))
+        self.assertEqual(figures.code_bits(-16, 5), (0, 0, 0, 0, 1))
+        self.assertEqual(figures.code_bits(-22, 6), (0, 1, 0, 1, 0, 1))
+        self.assertEqual(figures.code_bits(31, 6), (1, 1, 1, 1, 1, 0))
+
+    def test_code_outside_the_width_fails(self):
+        for code, width in ((16, 5), (-17, 5), (32, 6), (-33, 6)):
+            with self.subTest(code=code):
+                with self.assertRaises(figures.FigureError):
+                    figures.code_bits(code, width)
 
 
 class Transients(unittest.TestCase):
@@ -524,7 +619,7 @@ class Transients(unittest.TestCase):
         self.assertIn("0.1 mV", problems[1])
 
     def test_short_record_fails(self):
-        for end in (320e-6, 570e-6):
+        for end in (320e-6, 660e-6):
             with self.subTest(end=end):
                 with self.assertRaises(figures.FigureError):
                     figures.mode_transients(system_table(end=end))
@@ -716,13 +811,25 @@ class Posts(unittest.TestCase):
                     self.assertIn(f"{figure}_{change}_v", values)
                 self.assertIn(f"settle_fine_{change}_us", values)
             self.assertAlmostEqual(float(values["low_trim_minus16_v"]), 1.207, delta=1e-6)
-            self.assertAlmostEqual(float(values["trim_step_mv"]), 3.0, delta=1e-6)
-            self.assertAlmostEqual(float(values["trim_model_step_mv"]), 3.081, delta=1e-6)
+            self.assertAlmostEqual(float(values["trim_step_mv"]), 4.5, delta=1e-6)
+            self.assertAlmostEqual(float(values["trim_model_step_mv"]), 4.5642, delta=1e-6)
+            for change in ("slope_plus31", "slope_back_plus31", "slope_minus32", "slope_back_minus32", "slope_minus22",
+                           "slope_back_minus22"):
+                for figure in ("low", "high"):
+                    self.assertIn(f"{figure}_{change}_v", values)
+                self.assertIn(f"settle_{change}_us", values)
+                self.assertIn(f"settle_fine_{change}_us", values)
+            self.assertAlmostEqual(float(values["slope_plus31_mv"]), 8.0, delta=1e-6)
+            self.assertAlmostEqual(float(values["slope_minus32_mv"]), -8.0 * 32 / 31, delta=1e-5)
+            self.assertAlmostEqual(float(values["slope_minus22_mv"]), -8.0 * 22 / 31, delta=1e-5)
+            self.assertAlmostEqual(float(values["slope_model_step_mv"]), 8.0029, delta=1e-6)
+            self.assertAlmostEqual(float(values["low_slope_minus32_v"]), 1.215 - 8e-3 * 32 / 31, delta=1e-5)
 
     def test_system_trim_judged_at_the_corner(self):
-        # a 3 mV step is the model's at 27 C, and a quarter of it at 105 C
+        # a 4.5 mV step is the model's at 27 C, and a third of it at 105 C
         with tempfile.TemporaryDirectory() as folder:
-            write_table(folder, "system.txt", system_table(m6off_step=5e-3))
+            write_table(folder, "system.txt", system_table(m6off_step=5e-3,
+                                                           slope_step=figures.SLOPE_MODEL_STEP["ff_hot"][2]))
             result = post(folder, "system", SIGNOFF_CORNER="ff_hot", SIGNOFF_TEMP="105", SIGNOFF_VDD="3.6")
             self.assertEqual(result.returncode, 0, result.stderr)
             values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
@@ -758,7 +865,7 @@ class Posts(unittest.TestCase):
 
     def test_system_short_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            write_table(folder, "system.txt", system_table(end=560e-6))
+            write_table(folder, "system.txt", system_table(end=660e-6))
             result = post(folder, "system", **TT)
             self.assertNotEqual(result.returncode, 0)
             self.assertEqual(result.stdout, "")

@@ -31,7 +31,6 @@ class DeviceFinder(unittest.TestCase):
         self.assertEqual((found.m1.name, found.m2.name, found.m3.name), ("xm1", "xm2", "xm3"))
         self.assertEqual((found.qe1, found.rb, found.qe2), ("qe1", "rb", "qe2"))
         self.assertEqual([device.name for device in found.r1], ["xr1_1", "xr1_2"])
-        self.assertEqual([device.name for device in found.r2], ["xr2_1", "xr2_2", "xr2_3"])
         self.assertEqual([device.name for device in found.r3], ["xr3_1", "xr3_2"])
         self.assertEqual(names(found.r4_out), [f"xr4c_{unit}" for unit in range(1, 33)])
         self.assertEqual(names(found.r4_core), [f"xr4a_{unit}" for unit in range(1, 33)])
@@ -57,6 +56,17 @@ class DeviceFinder(unittest.TestCase):
     def test_missing_device_fails(self):
         with self.assertRaises(bench.BenchError):
             core("core_no_m6.spice")
+
+    def test_m3_found_by_its_source_whatever_its_drain(self):
+        text = read("core_small.spice").replace("xm3 vref vg", "xm3 top vg").replace("xr2_1 vref", "xr2_1 top")
+        found = bench.Core(bench.read_subckt(text, "bgr_core"))
+        self.assertEqual((found.m1.name, found.m2.name, found.m3.name), ("xm1", "xm2", "xm3"))
+        self.assertEqual(found.m3.nodes[0], "top")
+
+    def test_m3_without_m6_on_its_source_fails(self):
+        text = read("core_small.spice").replace("xm6 vptat s3", "xm6 vptat s1")
+        with self.assertRaisesRegex(bench.BenchError, "for M3"):
+            bench.Core(bench.read_subckt(text, "bgr_core"))
 
     def test_units_at_code_zero(self):
         # 32 units less the 1, 2, 4 and 8-unit segments that their switches bypass at code 0
@@ -84,7 +94,6 @@ class DrawnCore(unittest.TestCase):
         self.assertEqual((found.m1.name, found.m2.name, found.m3.name), ("x17", "x35", "x5"))
         self.assertEqual((found.qe1, found.rb, found.qe2, found.q_unit.name), ("qe1", "rb", "qe2", "x24"))
         self.assertEqual(names(found.r1), ["x29", "x10", "x39"])
-        self.assertEqual(names(found.r2), ["x21", "x25", "x42", "x4"])
         self.assertEqual(names(found.r3), ["x14", "x44", "x34"])
         self.assertEqual(names(found.m6), ["x27", "x46"])
         self.assertEqual(sorted(names(found.m6_switches)), ["x16", "x38"])
@@ -225,13 +234,92 @@ class ProjectCore(unittest.TestCase):
         with open(os.path.join(ROOT, "cells", "bgr_core.spice")) as handle:
             found = bench.Core(bench.read_subckt(handle.read(), "bgr_core"))
         self.assertEqual((found.m1.name, found.m2.name, found.m3.name), ("xm1", "xm2", "xm3"))
-        self.assertEqual((len(found.r1), len(found.r2), len(found.r3)), (3, 14, 14))
+        self.assertEqual(found.m3.nodes[0], "top")
+        self.assertEqual((len(found.r1), len(found.r3)), (3, 14))
         self.assertEqual(names(found.r4_out), [f"xr4c_{unit}" for unit in range(1, 78)])
         self.assertEqual(names(found.r4_out_switches), ["xtsc1", "xtsc2", "xtsc4", "xtsc8", "xtsc16"])
         self.assertEqual(found.r4_code_zero, 62)
         self.assertEqual((names(found.pair_sides["dp"][0].parts), names(found.pair_sides["dn"][0].parts)),
                          (["xma1", "xma2"], ["xmb1", "xmb2"]))
         self.assertEqual(names(found.m6), ["xm6a", "xm6b"])
+
+
+class TapString(unittest.TestCase):
+    # R3 of 84k rising 500 ppm/K, R2 at code 0 of 84k and its step of 84 Ohm (0.10 %) with the same TC,
+    # at 3 uA through both
+    R3 = {"ohm": 84000.0, "tc1": 5e-4, "tc2": 0.0}
+
+    def drops(self, r2=84000.0, step=84.0, middle=0.0, codes=bench.SLOPE_CODES):
+        result = {}
+        for code in codes:
+            upper, lower = [], []
+            for temp in bench.SLOPE_TEMPS:
+                scale = 1 + 5e-4 * (temp - 27.0)
+                upper.append(3e-6 * (r2 + (code * step if code else middle)) * scale)
+                lower.append(3e-6 * self.R3["ohm"] * scale)
+            result[code] = (upper, lower)
+        return result
+
+    def test_known_string_and_step(self):
+        r2, step, departure = bench.tap_string(bench.SLOPE_TEMPS, self.drops(), self.R3)
+        self.assertAlmostEqual(r2["ohm"], 84000.0, places=6)
+        self.assertAlmostEqual(r2["tc1"], 5e-4, places=12)
+        self.assertAlmostEqual(step["ohm"], 84.0, places=6)
+        self.assertAlmostEqual(step["tc1"], 5e-4, places=12)
+        self.assertAlmostEqual(departure, 0.0, places=9)
+
+    def test_code_zero_off_the_line(self):
+        _, _, departure = bench.tap_string(bench.SLOPE_TEMPS, self.drops(middle=0.2 * 84.0), self.R3)
+        self.assertAlmostEqual(departure, 0.2, places=9)
+        with self.assertRaisesRegex(bench.BenchError, "0.50 steps off the line"):
+            bench.tap_string(bench.SLOPE_TEMPS, self.drops(middle=-0.5 * 84.0), self.R3)
+
+    def test_reversed_or_missing_step_fails(self):
+        for step in (-84.0, 0.0):
+            with self.subTest(step=step):
+                with self.assertRaisesRegex(bench.BenchError, "does not raise R2"):
+                    bench.tap_string(bench.SLOPE_TEMPS, self.drops(step=step), self.R3)
+
+    def test_step_of_the_wrong_size_fails(self):
+        for step in (84.0 / 4, 84.0 * 4):
+            with self.subTest(step=step):
+                with self.assertRaisesRegex(bench.BenchError, "of R2, expected"):
+                    bench.tap_string(bench.SLOPE_TEMPS, self.drops(step=step), self.R3)
+
+    def test_missing_code_or_point_fails(self):
+        with self.assertRaisesRegex(bench.BenchError, "codes"):
+            bench.tap_string(bench.SLOPE_TEMPS, self.drops(codes=(-32, 31)), self.R3)
+        drops = self.drops()
+        drops[31] = (drops[31][0][:2], drops[31][1])
+        with self.assertRaisesRegex(bench.BenchError, "points"):
+            bench.tap_string(bench.SLOPE_TEMPS, drops, self.R3)
+
+    def test_inverted_drop_fails(self):
+        drops = self.drops()
+        drops[0] = ([-value for value in drops[0][0]], drops[0][1])
+        with self.assertRaisesRegex(bench.BenchError, "under"):
+            bench.tap_string(bench.SLOPE_TEMPS, drops, self.R3)
+
+
+class TapLevels(unittest.TestCase):
+    def test_code_zero_is_the_middle_tap(self):
+        self.assertEqual(bench.tap_levels(0), [(0, 1)] * 5 + [(1, 0)])
+
+    def test_end_codes(self):
+        self.assertEqual(bench.tap_levels(-32), [(0, 1)] * 6)
+        self.assertEqual(bench.tap_levels(31), [(1, 0)] * 6)
+        self.assertEqual(bench.tap_levels(-22), [(0, 1), (1, 0), (0, 1), (1, 0), (0, 1), (0, 1)])
+
+
+class StepAt(unittest.TestCase):
+    def test_step_between_sweep_points(self):
+        temps = [20.0, 25.0, 30.0]
+        self.assertAlmostEqual(bench.step_at(temps, [1.0, 1.0, 1.0], [1.001, 1.002, 1.004], 27.0), 0.0028,
+                               places=12)
+
+    def test_step_outside_the_sweep_fails(self):
+        with self.assertRaises(bench.fit.FitError):
+            bench.step_at([25.0, 30.0], [1.0, 1.0], [1.001, 1.002], 105.0)
 
 
 class SwitchShare(unittest.TestCase):

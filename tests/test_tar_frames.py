@@ -121,9 +121,17 @@ class Committed(unittest.TestCase):
     def test_system_frames_are_current(self):
         args, written, committed = self.regenerated("system_frames.sp")
         self.assertEqual(written, committed)
-        # codes +15, -16 and -1 in normal mode, each followed by code 0, after the test modes
-        self.assertEqual(args[-6:], ["342u:0x0f00", "382u:0x0000", "422u:0x1000", "462u:0x0000", "502u:0x1f00",
-                                     "542u:0x0000"])
+        # knee codes +15, -16 and -1 in normal mode, each followed by code 0, after the test modes, then
+        # slope codes +31, -32 and -22 (bits 15:13 and 7:5) in the same way
+        self.assertEqual(args[-12:-6], ["342u:0x0f00", "382u:0x0000", "422u:0x1000", "462u:0x0000", "502u:0x1f00",
+                                        "542u:0x0000"])
+        self.assertEqual(args[-6:], ["582u:0x60e0", "597u:0x0000", "612u:0x8000", "627u:0x0000", "642u:0xa040",
+                                     "657u:0x0000"])
+
+    def test_demo_writes_a_slope_code(self):
+        args, _, _ = self.regenerated("tar_demo_frames.sp")
+        # 0xab4d: test mode with vptat and m6off, knee code +11 and slope code -22
+        self.assertEqual(args[-1], "8u:0xab4d")
 
 
 class Refused(unittest.TestCase):

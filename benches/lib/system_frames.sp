@@ -1,4 +1,4 @@
-* Written by scripts/tar_frames.py --reset 15u --output benches/lib/system_frames.sp 62u:0x0001 102u:0x0003 142u:0x0005 182u:0x0009 222u:0x0011 262u:0x0003:15 302u:0x0000 342u:0x0f00 382u:0x0000 422u:0x1000 462u:0x0000 502u:0x1f00 542u:0x0000
+* Written by scripts/tar_frames.py --reset 15u --output benches/lib/system_frames.sp 62u:0x0001 102u:0x0003 142u:0x0005 182u:0x0009 222u:0x0011 262u:0x0003:15 302u:0x0000 342u:0x0f00 382u:0x0000 422u:0x1000 462u:0x0000 502u:0x1f00 542u:0x0000 582u:0x60e0 597u:0x0000 612u:0x8000 627u:0x0000 642u:0xa040 657u:0x0000
 vsclk sclk_drive 0 pwl(
 + 0p 0 62050000p 0 62051000p {vccd} 62100000p {vccd} 62101000p 0 62150000p 0 62151000p {vccd} 62200000p {vccd}
 + 62201000p 0 62250000p 0 62251000p {vccd} 62300000p {vccd} 62301000p 0 62350000p 0 62351000p {vccd} 62400000p {vccd}
@@ -110,7 +110,58 @@ vsclk sclk_drive 0 pwl(
 + 543101000p 0 543150000p 0 543151000p {vccd} 543200000p {vccd} 543201000p 0 543250000p 0 543251000p {vccd} 543300000p {vccd}
 + 543301000p 0 543350000p 0 543351000p {vccd} 543400000p {vccd} 543401000p 0 543450000p 0 543451000p {vccd} 543500000p {vccd}
 + 543501000p 0 543550000p 0 543551000p {vccd} 543600000p {vccd} 543601000p 0 543650000p 0 543651000p {vccd} 543700000p {vccd}
-+ 543701000p 0)
++ 543701000p 0 582050000p 0 582051000p {vccd} 582100000p {vccd} 582101000p 0 582150000p 0 582151000p {vccd} 582200000p {vccd}
++ 582201000p 0 582250000p 0 582251000p {vccd} 582300000p {vccd} 582301000p 0 582350000p 0 582351000p {vccd} 582400000p {vccd}
++ 582401000p 0 582450000p 0 582451000p {vccd} 582500000p {vccd} 582501000p 0 582550000p 0 582551000p {vccd} 582600000p {vccd}
++ 582601000p 0 582650000p 0 582651000p {vccd} 582700000p {vccd} 582701000p 0 582750000p 0 582751000p {vccd} 582800000p {vccd}
++ 582801000p 0 582850000p 0 582851000p {vccd} 582900000p {vccd} 582901000p 0 582950000p 0 582951000p {vccd} 583000000p {vccd}
++ 583001000p 0 583050000p 0 583051000p {vccd} 583100000p {vccd} 583101000p 0 583150000p 0 583151000p {vccd} 583200000p {vccd}
++ 583201000p 0 583250000p 0 583251000p {vccd} 583300000p {vccd} 583301000p 0 583350000p 0 583351000p {vccd} 583400000p {vccd}
++ 583401000p 0 583450000p 0 583451000p {vccd} 583500000p {vccd} 583501000p 0 583550000p 0 583551000p {vccd} 583600000p {vccd}
++ 583601000p 0 583650000p 0 583651000p {vccd} 583700000p {vccd} 583701000p 0 597050000p 0 597051000p {vccd} 597100000p {vccd}
++ 597101000p 0 597150000p 0 597151000p {vccd} 597200000p {vccd} 597201000p 0 597250000p 0 597251000p {vccd} 597300000p {vccd}
++ 597301000p 0 597350000p 0 597351000p {vccd} 597400000p {vccd} 597401000p 0 597450000p 0 597451000p {vccd} 597500000p {vccd}
++ 597501000p 0 597550000p 0 597551000p {vccd} 597600000p {vccd} 597601000p 0 597650000p 0 597651000p {vccd} 597700000p {vccd}
++ 597701000p 0 597750000p 0 597751000p {vccd} 597800000p {vccd} 597801000p 0 597850000p 0 597851000p {vccd} 597900000p {vccd}
++ 597901000p 0 597950000p 0 597951000p {vccd} 598000000p {vccd} 598001000p 0 598050000p 0 598051000p {vccd} 598100000p {vccd}
++ 598101000p 0 598150000p 0 598151000p {vccd} 598200000p {vccd} 598201000p 0 598250000p 0 598251000p {vccd} 598300000p {vccd}
++ 598301000p 0 598350000p 0 598351000p {vccd} 598400000p {vccd} 598401000p 0 598450000p 0 598451000p {vccd} 598500000p {vccd}
++ 598501000p 0 598550000p 0 598551000p {vccd} 598600000p {vccd} 598601000p 0 598650000p 0 598651000p {vccd} 598700000p {vccd}
++ 598701000p 0 612050000p 0 612051000p {vccd} 612100000p {vccd} 612101000p 0 612150000p 0 612151000p {vccd} 612200000p {vccd}
++ 612201000p 0 612250000p 0 612251000p {vccd} 612300000p {vccd} 612301000p 0 612350000p 0 612351000p {vccd} 612400000p {vccd}
++ 612401000p 0 612450000p 0 612451000p {vccd} 612500000p {vccd} 612501000p 0 612550000p 0 612551000p {vccd} 612600000p {vccd}
++ 612601000p 0 612650000p 0 612651000p {vccd} 612700000p {vccd} 612701000p 0 612750000p 0 612751000p {vccd} 612800000p {vccd}
++ 612801000p 0 612850000p 0 612851000p {vccd} 612900000p {vccd} 612901000p 0 612950000p 0 612951000p {vccd} 613000000p {vccd}
++ 613001000p 0 613050000p 0 613051000p {vccd} 613100000p {vccd} 613101000p 0 613150000p 0 613151000p {vccd} 613200000p {vccd}
++ 613201000p 0 613250000p 0 613251000p {vccd} 613300000p {vccd} 613301000p 0 613350000p 0 613351000p {vccd} 613400000p {vccd}
++ 613401000p 0 613450000p 0 613451000p {vccd} 613500000p {vccd} 613501000p 0 613550000p 0 613551000p {vccd} 613600000p {vccd}
++ 613601000p 0 613650000p 0 613651000p {vccd} 613700000p {vccd} 613701000p 0 627050000p 0 627051000p {vccd} 627100000p {vccd}
++ 627101000p 0 627150000p 0 627151000p {vccd} 627200000p {vccd} 627201000p 0 627250000p 0 627251000p {vccd} 627300000p {vccd}
++ 627301000p 0 627350000p 0 627351000p {vccd} 627400000p {vccd} 627401000p 0 627450000p 0 627451000p {vccd} 627500000p {vccd}
++ 627501000p 0 627550000p 0 627551000p {vccd} 627600000p {vccd} 627601000p 0 627650000p 0 627651000p {vccd} 627700000p {vccd}
++ 627701000p 0 627750000p 0 627751000p {vccd} 627800000p {vccd} 627801000p 0 627850000p 0 627851000p {vccd} 627900000p {vccd}
++ 627901000p 0 627950000p 0 627951000p {vccd} 628000000p {vccd} 628001000p 0 628050000p 0 628051000p {vccd} 628100000p {vccd}
++ 628101000p 0 628150000p 0 628151000p {vccd} 628200000p {vccd} 628201000p 0 628250000p 0 628251000p {vccd} 628300000p {vccd}
++ 628301000p 0 628350000p 0 628351000p {vccd} 628400000p {vccd} 628401000p 0 628450000p 0 628451000p {vccd} 628500000p {vccd}
++ 628501000p 0 628550000p 0 628551000p {vccd} 628600000p {vccd} 628601000p 0 628650000p 0 628651000p {vccd} 628700000p {vccd}
++ 628701000p 0 642050000p 0 642051000p {vccd} 642100000p {vccd} 642101000p 0 642150000p 0 642151000p {vccd} 642200000p {vccd}
++ 642201000p 0 642250000p 0 642251000p {vccd} 642300000p {vccd} 642301000p 0 642350000p 0 642351000p {vccd} 642400000p {vccd}
++ 642401000p 0 642450000p 0 642451000p {vccd} 642500000p {vccd} 642501000p 0 642550000p 0 642551000p {vccd} 642600000p {vccd}
++ 642601000p 0 642650000p 0 642651000p {vccd} 642700000p {vccd} 642701000p 0 642750000p 0 642751000p {vccd} 642800000p {vccd}
++ 642801000p 0 642850000p 0 642851000p {vccd} 642900000p {vccd} 642901000p 0 642950000p 0 642951000p {vccd} 643000000p {vccd}
++ 643001000p 0 643050000p 0 643051000p {vccd} 643100000p {vccd} 643101000p 0 643150000p 0 643151000p {vccd} 643200000p {vccd}
++ 643201000p 0 643250000p 0 643251000p {vccd} 643300000p {vccd} 643301000p 0 643350000p 0 643351000p {vccd} 643400000p {vccd}
++ 643401000p 0 643450000p 0 643451000p {vccd} 643500000p {vccd} 643501000p 0 643550000p 0 643551000p {vccd} 643600000p {vccd}
++ 643601000p 0 643650000p 0 643651000p {vccd} 643700000p {vccd} 643701000p 0 657050000p 0 657051000p {vccd} 657100000p {vccd}
++ 657101000p 0 657150000p 0 657151000p {vccd} 657200000p {vccd} 657201000p 0 657250000p 0 657251000p {vccd} 657300000p {vccd}
++ 657301000p 0 657350000p 0 657351000p {vccd} 657400000p {vccd} 657401000p 0 657450000p 0 657451000p {vccd} 657500000p {vccd}
++ 657501000p 0 657550000p 0 657551000p {vccd} 657600000p {vccd} 657601000p 0 657650000p 0 657651000p {vccd} 657700000p {vccd}
++ 657701000p 0 657750000p 0 657751000p {vccd} 657800000p {vccd} 657801000p 0 657850000p 0 657851000p {vccd} 657900000p {vccd}
++ 657901000p 0 657950000p 0 657951000p {vccd} 658000000p {vccd} 658001000p 0 658050000p 0 658051000p {vccd} 658100000p {vccd}
++ 658101000p 0 658150000p 0 658151000p {vccd} 658200000p {vccd} 658201000p 0 658250000p 0 658251000p {vccd} 658300000p {vccd}
++ 658301000p 0 658350000p 0 658351000p {vccd} 658400000p {vccd} 658401000p 0 658450000p 0 658451000p {vccd} 658500000p {vccd}
++ 658501000p 0 658550000p 0 658551000p {vccd} 658600000p {vccd} 658601000p 0 658650000p 0 658651000p {vccd} 658700000p {vccd}
++ 658701000p 0)
 rsclk sclk_drive sclk 1k
 vsdi sdi_drive 0 pwl(
 + 0p 0 63500000p 0 63501000p {vccd} 63600000p {vccd} 63601000p 0 103400000p 0 103401000p {vccd} 103600000p {vccd}
@@ -119,7 +170,10 @@ vsdi sdi_drive 0 pwl(
 + 183601000p 0 223100000p 0 223101000p {vccd} 223200000p {vccd} 223201000p 0 223500000p 0 223501000p {vccd} 223600000p {vccd}
 + 223601000p 0 263300000p 0 263301000p {vccd} 263500000p {vccd} 263501000p 0 342400000p 0 342401000p {vccd} 342800000p {vccd}
 + 342801000p 0 422300000p 0 422301000p {vccd} 422400000p {vccd} 422401000p 0 502300000p 0 502301000p {vccd} 502800000p {vccd}
-+ 502801000p 0)
++ 502801000p 0 582100000p 0 582101000p {vccd} 582300000p {vccd} 582301000p 0 582800000p 0 582801000p {vccd} 583100000p {vccd}
++ 583101000p 0 612000000p 0 612001000p {vccd} 612100000p {vccd} 612101000p 0 642000000p 0 642001000p {vccd} 642100000p {vccd}
++ 642101000p 0 642200000p 0 642201000p {vccd} 642300000p {vccd} 642301000p 0 642900000p 0 642901000p {vccd} 643000000p {vccd}
++ 643001000p 0)
 rsdi sdi_drive sdi 1k
 vsen sen_drive 0 pwl(
 + 0p 0 62000000p 0 62001000p {vccd} 63600000p {vccd} 63601000p 0 102000000p 0 102001000p {vccd} 103600000p {vccd}
@@ -128,9 +182,12 @@ vsen sen_drive 0 pwl(
 + 263501000p 0 302000000p 0 302001000p {vccd} 303600000p {vccd} 303601000p 0 342000000p 0 342001000p {vccd} 343600000p {vccd}
 + 343601000p 0 382000000p 0 382001000p {vccd} 383600000p {vccd} 383601000p 0 422000000p 0 422001000p {vccd} 423600000p {vccd}
 + 423601000p 0 462000000p 0 462001000p {vccd} 463600000p {vccd} 463601000p 0 502000000p 0 502001000p {vccd} 503600000p {vccd}
-+ 503601000p 0 542000000p 0 542001000p {vccd} 543600000p {vccd} 543601000p 0)
++ 503601000p 0 542000000p 0 542001000p {vccd} 543600000p {vccd} 543601000p 0 582000000p 0 582001000p {vccd} 583600000p {vccd}
++ 583601000p 0 597000000p 0 597001000p {vccd} 598600000p {vccd} 598601000p 0 612000000p 0 612001000p {vccd} 613600000p {vccd}
++ 613601000p 0 627000000p 0 627001000p {vccd} 628600000p {vccd} 628601000p 0 642000000p 0 642001000p {vccd} 643600000p {vccd}
++ 643601000p 0 657000000p 0 657001000p {vccd} 658600000p {vccd} 658601000p 0)
 rsen sen_drive sen 1k
 vrst_n rst_n_drive 0 pwl(
 + 0p 0 15000000p 0 15001000p {vccd})
 rrst_n rst_n_drive rst_n 1k
-.param tar_frames_end=543800000p
+.param tar_frames_end=658800000p

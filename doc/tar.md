@@ -1,6 +1,6 @@
 # Test-access register
 
-The test-access register (bgr_tar) is a 16-bit shift register with a 16-bit shadow register, written in SystemVerilog for sky130_fd_sc_hd and powered from vccd. The shift register takes serial data from the tester. The shadow register holds the word that sets the test mode and the knee trim, and its outputs reach the analog blocks through eleven bgr_ls level shifters.
+The test-access register (bgr_tar) is a 16-bit shift register with a 16-bit shadow register, written in SystemVerilog for sky130_fd_sc_hd and powered from vccd. The shift register takes serial data from the tester. The shadow register holds the word that sets the test mode, the knee trim and the slope trim, and its outputs reach the analog blocks through seventeen bgr_ls level shifters.
 
 ## Ports
 
@@ -16,6 +16,7 @@ The test-access register (bgr_tar) is a 16-bit shift register with a 16-bit shad
 | m6off | output | correction current off |
 | chop | output | chopper phase |
 | trim[4:0] | output | knee trim code, two's complement |
+| slope[5:0] | output | slope trim code, two's complement |
 
 ## Register
 
@@ -25,13 +26,15 @@ The test-access register (bgr_tar) is a 16-bit shift register with a 16-bit shad
 | 2:1 | sel | 00 vref, 01 vbe, 10 vptat, 11 vref |
 | 3 | m6off | correction current off |
 | 4 | chop | chopper phase |
-| 7:5 | reserved | stored, no effect |
+| 7:5 | slope[2:0] | slope trim code, low bits |
 | 12:8 | trim | knee trim code, -16 to +15 units of R4 |
-| 15:13 | reserved | stored, no effect |
+| 15:13 | slope[5:3] | slope trim code, high bits, bit 15 the sign |
 
 The outputs are decoded from the shadow register. While tm is 0 the test outputs are at their normal level (sel_vref, sel_vbe, sel_vptat, m6off and chop all 0), whatever the other bits hold. While tm is 1 exactly one of the three selects is high.
 
-The trim outputs carry bits 12:8 as they are, in normal mode and in test mode alike, since the code must hold after the test. Bit 12 is the sign. Each step of the code adds one unit of 104.85 um of res_generic_po and its contacted heads to every copy of R4, whose 62 units at code 0 move to 46 at -16 and 77 at +15. A positive code raises I R4, so M6 turns on at a lower temperature. The trim is set once, as the procedure of the resistor trim note (Resistor trim, Procedure) describes, and the system writes the same code after every power-up, in a frame with tm at 0.
+The trim outputs carry bits 12:8 as they are, in normal mode and in test mode alike, since the code must hold after the test. Bit 12 is the sign. Each step of the code adds one unit of 111.68 um of res_generic_po and its contacted heads to every copy of R4, whose 62 units at code 0 move to 46 at -16 and 77 at +15. A positive code raises I R4, so M6 turns on at a lower temperature. The trim is set once, as the procedure of the resistor trim note (Resistor trim, Procedure) describes, and the system writes the same code after every power-up, in a frame with tm at 0.
+
+The slope outputs carry bits 15:13 and 7:5 as slope[5:3] and slope[2:0], in either mode like the knee code. The code c selects tap c + 32 of the 64 on R2's ladder, so code 0 is the middle tap, -32 the lowest and +31 the highest. Each step moves VREF - VPTAT by about 0.10 %, which is 0.26 mV of VREF at 27 C. A positive code raises the PTAT share of VREF and so tilts its curve upwards with temperature. The tree of tap switches reads c + 32, so bgr_analog crosses the two lines of the sign bit at the core. The word for a slope code c (c + 64 when negative) carries c & 7 in bits 7:5 and c >> 3 in bits 15:13. For example, code +31 is 0x60e0, -32 is 0x8000 and -22 is 0xa040.
 
 ## Frames
 
@@ -50,11 +53,11 @@ A tester should therefore give one sclk with sen low before the first frame of a
 
 ## Reset
 
-rst_n clears the shift register, the shadow register and the count at once, without a clock, so the outputs return to normal mode and the trim to code 0. The flip-flops come back from a supply dip in a random state. The system's power-on and brown-out reset must therefore hold rst_n low whenever vccd is below 1.62 V. The level shifters give their normal-mode level while vccd is absent, which is also code 0.
+rst_n clears the shift register, the shadow register and the count at once, without a clock, so the outputs return to normal mode and both trims to code 0. The flip-flops come back from a supply dip in a random state. The system's power-on and brown-out reset must therefore hold rst_n low whenever vccd is below 1.62 V. The level shifters give their normal-mode level while vccd is absent, which is also code 0.
 
 ## Behavioural view
 
-model/bgr_macro.sv is the pin-level view of the macro that a user simulates. It holds bgr_tar, the glue from the decoded lines to the model's inputs, and bgr_model, which takes its parameters from the package bgr_params. The glue forms the model's select code as {sel_vptat, sel_vbe}, so sel_vbe gives code 01 (VBE), sel_vptat code 10 (VPTAT), and sel_vref or no select gives code 00 (VREF). tm, m6off, chop and the trim code go to the model as they are. The model reads the code in two's complement and adds one R4 unit a step to R4 at code 0.
+model/bgr_macro.sv is the pin-level view of the macro that a user simulates. It holds bgr_tar, the glue from the decoded lines to the model's inputs, and bgr_model, which takes its parameters from the package bgr_params. The glue forms the model's select code as {sel_vptat, sel_vbe}, so sel_vbe gives code 01 (VBE), sel_vptat code 10 (VPTAT), and sel_vref or no select gives code 00 (VREF). tm, m6off, chop and both codes go to the model as they are. The model reads the codes in two's complement. It adds one R4 unit a knee step to R4 at code 0, and one tap step a slope step to R2 at code 0, so its VREF moves linearly with the slope code.
 
 | Port | Direction | Type | Function |
 |---|---|---|---|
@@ -76,7 +79,7 @@ The Icarus testbench (tests/tar/tb_bgr_tar.sv) drives the macro view through dir
 
 The bench runs at 3.3 V and 85 C, with the parameter package tests/cases/bgr_params_offset.sv. It holds the values that the model bench fitted at the typical corner on the schematic, rounded, with 0.2 mV of amplifier offset added that the chopper reverses. The typical corner alone has no mismatch, and so no chop step. With this package the model gives an m6off step of -4.29 mV and a chop step of +4.10 mV at 85 C, and code +15 raises VREF by 9.40 mV there. A swapped select or a swapped m6off and chop line therefore moves the test pin or VREF by millivolts, and the bench counts a failure if either step falls under 1 mV, the two lie within 1 mV of each other, or code +15 raises VREF by less than 1 mV. Every code gives its own VREF in the model, so a swapped or lost trim bit between the register and the model shows at the next check.
 
-The bench prints two figures: failures, the number of mismatches against the reference models and the expected outputs, and unknown_outputs, the number of X or Z output bits (the register's decoded lines, the five trim bits, sdo and test_driven) and NaN pin voltages seen after a reset. `scripts/tar_bench.sh` builds it from source under build/tar and prints both figures, and it fails with no figure if Icarus is missing or the bench does not finish. The scripts that compute figures or write stimulus have their own tests (`python3 -m unittest tests.test_tar_flow tests.test_tar_frames`). `signoff sim signoff/bgr.toml tar --corner tt` printed failures = 0 and unknown_outputs = 0 from the RTL and the model in about 1 s of wall time.
+The bench prints two figures: failures, the number of mismatches against the reference models and the expected outputs, and unknown_outputs, the number of X or Z output bits (the register's decoded lines, the five trim bits, the six slope bits, sdo and test_driven) and NaN pin voltages seen after a reset. `scripts/tar_bench.sh` builds it from source under build/tar and prints both figures, and it fails with no figure if Icarus is missing or the bench does not finish. The scripts that compute figures or write stimulus have their own tests (`python3 -m unittest tests.test_tar_flow tests.test_tar_frames`). `signoff sim signoff/bgr.toml tar --corner tt` printed failures = 0 and unknown_outputs = 0 from the RTL and the model in about 1 s of wall time.
 
 The planted fault tests/faults/macro_select_swapped.patch swaps sel_vbe and sel_vptat in the view's glue. With it applied to a copy of the project, `scripts/tar_bench.sh` printed failures = 5567 with the trim in the bench.
 
@@ -92,8 +95,9 @@ The planted fault tests/faults/macro_select_swapped.patch swaps sel_vbe and sel_
 | reset in mid-frame and while clocked | everything cleared, no unknown output |
 | a one walked through bits 12:8, with tm 0 and with a test-mode word | only its own trim bit high, VREF moved, test outputs as decoded |
 | code +15 and code -16 in normal mode | trim outputs carry the code, test outputs normal |
-| bits 15:13, one at a time and together | no output moves but sdo, VREF at its code-0 value |
-| reset after trim 11111 | trim 00000, VREF at its code-0 value |
+| a one walked through bits 7:5 and 15:13, with tm 0 and with a test-mode word | only its own slope bit high, VREF moved, test outputs as decoded, sdo high for bit 15 |
+| slope codes +31, -32 and -22 in normal mode, then 0 | slope outputs carry the code, test outputs normal, VREF back at its code-0 value |
+| reset after trim 11111 and slope 111111 | both codes 0, VREF at its code-0 value |
 | every check | test pin and VREF as the model gives them |
 
 ## Implementation
@@ -121,19 +125,22 @@ The system benches run the RTL itself inside ngspice. The XSPICE model d_cosim l
 
 | Subcircuit | Ports | Contents |
 |---|---|---|
-| tar_cosim | vccd vss sclk sdi sen rst_n sdo tm sel_vref sel_vbe sel_vptat m6off chop trim0 trim1 trim2 trim3 trim4 | input bridges, the register in d_cosim, output bridges |
-| ctrl_drive | vccd vss a1 ... a11 y1 ... y11 | eleven sky130_fd_sc_hd__buf_2 from the PDK, yN follows aN |
+| tar_cosim | vccd vss sclk sdi sen rst_n sdo tm sel_vref sel_vbe sel_vptat m6off chop trim0 ... trim4 slope0 ... slope5 | input bridges, the register in d_cosim, output bridges |
+| ctrl_drive | vccd vss a1 ... a17 y1 ... y17 | seventeen sky130_fd_sc_hd__buf_2 from the PDK, yN follows aN |
 
-The co-simulation top gives the trim code as five scalar outputs, trim0 for bit 8 of the register up to trim4 for bit 12, since each bridge entry carries one bit. On ctrl_drive, a1 to a6 take the test lines and a7 to a11 the trim bits 0 to 4.
+The co-simulation top gives the knee code as five scalar outputs, trim0 for bit 8 of the register up to trim4 for bit 12, and the slope code as six, slope0 to slope5, since each bridge entry carries one bit. On ctrl_drive, a1 to a6 take the test lines, a7 to a11 the trim bits 0 to 4 and a12 to a17 the slope bits 0 to 5.
 
 A bench connects them as follows, with one bgr_ls on each yN:
 
 ```
 .include $ROOT/benches/lib/tar.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-xtar vccd vss sclk sdi sen rst_n sdo tm sel_vref sel_vbe sel_vptat m6off chop trim0 trim1 trim2 trim3 trim4 tar_cosim
+xtar vccd vss sclk sdi sen rst_n sdo tm sel_vref sel_vbe sel_vptat m6off chop trim0 trim1 trim2 trim3 trim4
++ slope0 slope1 slope2 slope3 slope4 slope5 tar_cosim
 xdrive vccd vss tm sel_vref sel_vbe sel_vptat m6off chop trim0 trim1 trim2 trim3 trim4
-+ tm_in sel_vref_in sel_vbe_in sel_vptat_in m6off_in chop_in trim0_in trim1_in trim2_in trim3_in trim4_in ctrl_drive
++ slope0 slope1 slope2 slope3 slope4 slope5
++ tm_in sel_vref_in sel_vbe_in sel_vptat_in m6off_in chop_in trim0_in trim1_in trim2_in trim3_in trim4_in
++ slope0_in slope1_in slope2_in slope3_in slope4_in slope5_in ctrl_drive
 ```
 
 The following is needed to run it:
@@ -149,20 +156,20 @@ Note that the ivlng shim drives every input to 0 before the register waits on it
 
 ### Frames as PWL sources
 
-`scripts/tar_frames.py` writes the PWL sources for sclk, sdi, sen and rst_n from a list of events, each behind a 1 kOhm source resistor with 1 ns edges and levels of 0 and {vccd}. An event is START:WORD[:BITS] for a frame (16 bits unless given) or START:reset for a two-period reset pulse. rst_n is low from time 0 until --reset (1 us by default). Every bit takes one sclk period (100 ns by default). sdi and sen move at the start of the period and sclk rises in its middle, so data is stable for half a period on either side of the edge. The frame-end clock follows the last bit with sen low. The parameter tar_frames_end gives the time when the last event is over. For example, `scripts/tar_frames.py --output FILE 2u:0x0013 5u:0x000d:15 8u:0x8b0d` wrote benches/lib/tar_demo_frames.sp. The first line of each generated file gives the command that wrote it, and a unit test checks that the committed frames of the demonstration and of the system bench are what that command writes.
+`scripts/tar_frames.py` writes the PWL sources for sclk, sdi, sen and rst_n from a list of events, each behind a 1 kOhm source resistor with 1 ns edges and levels of 0 and {vccd}. An event is START:WORD[:BITS] for a frame (16 bits unless given) or START:reset for a two-period reset pulse. rst_n is low from time 0 until --reset (1 us by default). Every bit takes one sclk period (100 ns by default). sdi and sen move at the start of the period and sclk rises in its middle, so data is stable for half a period on either side of the edge. The frame-end clock follows the last bit with sen low. The parameter tar_frames_end gives the time when the last event is over. For example, `scripts/tar_frames.py --output FILE 2u:0x0013 5u:0x000d:15 8u:0xab4d` wrote benches/lib/tar_demo_frames.sp. The first line of each generated file gives the command that wrote it, and a unit test checks that the committed frames of the demonstration and of the system bench are what that command writes.
 
 ### Demonstration
 
-benches/tar_demo.sp writes three frames through these sources into tar_cosim and reads the decoded outputs and the trim bits at the kit buffers (5 fF each) and sdo (1 pF). It counts every output that is not within 10 % of its rail at four points:
+benches/tar_demo.sp writes three frames through these sources into tar_cosim and reads the decoded outputs and the bits of both codes at the kit buffers (5 fF each) and sdo (1 pF). It counts every output that is not within 10 % of its rail at four points:
 
 | Point | Time | Expected |
 |---|---|---|
 | after reset | 1.5 us | every output low |
-| after 0x0013 | 4.5 us | tm, sel_vbe and chop high, sdo and the trim bits low |
+| after 0x0013 | 4.5 us | tm, sel_vbe and chop high, sdo and the code bits low |
 | after a 15-bit 0x000d | 7.5 us | unchanged (frame dropped), sdo high |
-| after 0x8b0d | 10.4 us | tm, sel_vptat, m6off and sdo high, trim bits 0, 1 and 3 high (code +11) |
+| after 0xab4d | 10.4 us | tm, sel_vptat, m6off and sdo high, trim bits 0, 1 and 3 high (code +11), slope bits 1, 3 and 5 high (code -22) |
 
-Its own [[bench]] entry has no row. `signoff sim signoff/bgr.toml tar_demo --corner CORNER` printed tar_demo_failures = 0 at tt, ss_cold and ff_hot with the trim bits, in about 4 s of wall time at each corner. These are transistor-level buffers around the RTL in d_cosim, not the level shifters.
+Its own [[bench]] entry has no row. `signoff sim signoff/bgr.toml tar_demo --corner CORNER` printed tar_demo_failures = 0 at tt with the slope bits, in about 5 s of wall time. These are transistor-level buffers around the RTL in d_cosim, not the level shifters.
 
 ### Trim through the whole circuit
 
