@@ -460,7 +460,8 @@ class Trim(unittest.TestCase):
     def test_every_code_that_stays_counts(self):
         left = {"untrim": 0.3e-3, "untrim_minus16": -0.3e-3, "untrim_minus1": 0.25e-3, "slope_back_plus31": 0.3e-3,
                 "slope_back_minus32": -0.25e-3, "slope_back_minus22": 0.3e-3}
-        self.assertEqual(len(self.problems(TRIM_STEP, trim_left=left)), 6)
+        problems = self.problems(TRIM_STEP, trim_left=left)
+        self.assertEqual(len([problem for problem in problems if "back at code 0" in problem]), 6)
 
     def test_large_steps_of_the_other_codes_pass(self):
         # only code +15 has a model step, so -16 and -1 are judged by their return to code 0
@@ -509,8 +510,8 @@ class Slope(unittest.TestCase):
         self.assertEqual(self.problems(6.2049e-3, slope_step=6.2049e-3), [])
 
     def test_step_at_both_edges_of_the_tolerance(self):
-        # 0.1 mV and 3 % of 8 mV allow 0.34 mV either way at code +31
-        for offset, count in ((0.33e-3, 0), (-0.33e-3, 0), (0.35e-3, 1), (-0.35e-3, 1)):
+        # 0.05 mV and 2 % of 8 mV allow 0.21 mV either way at code +31
+        for offset, count in ((0.20e-3, 0), (-0.20e-3, 0), (0.22e-3, 1), (-0.22e-3, 1)):
             with self.subTest(offset=offset):
                 problems = self.problems(slope_steps={"slope_plus31": SLOPE_STEP + offset})
                 self.assertEqual(len([problem for problem in problems if "+31 moved VREF" in problem]), count)
@@ -530,17 +531,30 @@ class Slope(unittest.TestCase):
     def test_crossed_bits_move_code_minus22(self):
         # 101010 reads 101100 (-20) with bits 1 and 2 crossed and 101001 (-23) with bits 0 and 1 crossed
         code = SLOPE_STEP / 31
-        problems = self.problems(slope_steps={"slope_minus22": -20 * code})
-        self.assertEqual(len(problems), 2)
-        self.assertIn("code -22 moved VREF", problems[0])
-        self.assertIn("off the line", problems[1])
-        problems = self.problems(slope_steps={"slope_minus22": -23 * code})
-        self.assertEqual(len(problems), 1)
-        self.assertIn("off the line through codes +31 and -32", problems[0])
+        for crossed in (-20, -23):
+            with self.subTest(crossed=crossed):
+                problems = self.problems(slope_steps={"slope_minus22": crossed * code})
+                self.assertEqual(len(problems), 2)
+                self.assertIn("code -22 moved VREF", problems[0])
+                self.assertIn("the model -5.677 mV", problems[0])
+                self.assertIn("off the line through codes +31 and -32", problems[1])
+
+    def test_line_alone_sees_a_code_off(self):
+        # with the model's tolerance widened to 1 mV, -23 passes the model check but leaves the line
+        code = SLOPE_STEP / 31
+        with mock.patch.object(figures, "SLOPE_TOLERANCE", (1e-3, 0.0)):
+            problems = self.problems(slope_steps={"slope_minus22": -23 * code})
+            self.assertEqual(len(problems), 1)
+            self.assertIn("-0.258 mV off the line", problems[0])
+            self.assertEqual(self.problems(slope_steps={"slope_minus22": -22.3 * code}), [])
+
+    def test_model_a_little_off_passes(self):
+        self.assertEqual(self.problems(SLOPE_STEP * 1.01), [])
+        self.assertEqual(self.problems(SLOPE_STEP * 0.99), [])
 
     def test_line_ignores_the_reading_at_code_zero(self):
         # the three codes are read against code 0 before them, which the line check leaves out
-        self.assertEqual(self.problems(trim_left={"untrim_minus1": 0.15e-3}), [])
+        self.assertEqual(self.problems(trim_left={"untrim_minus1": 0.12e-3}), [])
 
     def test_slope_line_stuck_low(self):
         # slope3 is set by codes +31 and -22

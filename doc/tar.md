@@ -75,13 +75,13 @@ The Icarus testbench (tests/tar/tb_bgr_tar.sv) drives the macro view through dir
 
 - test_driven is 1 exactly while the reference register holds tm.
 - In test mode the test pin carries the model's VBE, VPTAT or VREF, as the reference register selects.
-- VREF differs from that of a model in normal mode at code 0 by the model's step for the reference register's m6off, chop and trim code. The m6off and chop steps are zero while tm is 0, and the trim acts in either mode.
+- VREF differs from that of a model in normal mode at both codes 0 by the model's step for the reference register's m6off, chop, knee code and slope code. The m6off and chop steps are zero while tm is 0, and both codes act in either mode.
 
-The bench runs at 3.3 V and 85 C, with the parameter package tests/cases/bgr_params_offset.sv. It holds the values that the model bench fitted at the typical corner on the schematic, rounded, with 0.2 mV of amplifier offset added that the chopper reverses. The typical corner alone has no mismatch, and so no chop step. With this package the model gives an m6off step of -4.29 mV and a chop step of +4.10 mV at 85 C, and code +15 raises VREF by 9.40 mV there. A swapped select or a swapped m6off and chop line therefore moves the test pin or VREF by millivolts, and the bench counts a failure if either step falls under 1 mV, the two lie within 1 mV of each other, or code +15 raises VREF by less than 1 mV. Every code gives its own VREF in the model, so a swapped or lost trim bit between the register and the model shows at the next check.
+The bench runs at 3.3 V and 85 C, with the parameter package tests/cases/bgr_params_offset.sv. It holds the values that the model bench fitted at the typical corner on the schematic, rounded, with 0.2 mV of amplifier offset added that the chopper reverses. The typical corner alone has no mismatch, and so no chop step. With this package the model gives an m6off step of -6.19 mV and a chop step of +4.12 mV at 85 C, knee code +15 raises VREF by 11.53 mV there and slope code +31 by 9.53 mV. A swapped select or a swapped m6off and chop line therefore moves the test pin or VREF by millivolts, and the bench counts a failure if either step falls under 1 mV, the two lie within 1 mV of each other, or knee code +15 or slope code +31 raises VREF by less than 1 mV. Every code gives its own VREF in the model (a slope step is 0.3 mV), so a swapped or lost bit of either code between the register and the model shows at the next check.
 
-The bench prints two figures: failures, the number of mismatches against the reference models and the expected outputs, and unknown_outputs, the number of X or Z output bits (the register's decoded lines, the five trim bits, the six slope bits, sdo and test_driven) and NaN pin voltages seen after a reset. `scripts/tar_bench.sh` builds it from source under build/tar and prints both figures, and it fails with no figure if Icarus is missing or the bench does not finish. The scripts that compute figures or write stimulus have their own tests (`python3 -m unittest tests.test_tar_flow tests.test_tar_frames`). `signoff sim signoff/bgr.toml tar --corner tt` printed failures = 0 and unknown_outputs = 0 from the RTL and the model in about 1 s of wall time.
+The bench prints two figures: failures, the number of mismatches against the reference models and the expected outputs, and unknown_outputs, the number of X or Z output bits (the register's decoded lines, the five trim bits, the six slope bits, sdo and test_driven) and NaN pin voltages seen after a reset. `scripts/tar_bench.sh` builds it from source under build/tar and prints both figures, and it fails with no figure if Icarus is missing or the bench does not finish. The scripts that compute figures or write stimulus have their own tests (`python3 -m unittest tests.test_tar_flow tests.test_tar_frames`). `signoff sim signoff/bgr.toml tar --corner tt` printed failures = 0 and unknown_outputs = 0 from the RTL and the model with the slope code, in about 1 s of wall time.
 
-The planted fault tests/faults/macro_select_swapped.patch swaps sel_vbe and sel_vptat in the view's glue. With it applied to a copy of the project, `scripts/tar_bench.sh` printed failures = 5567 with the trim in the bench.
+The planted fault tests/faults/macro_select_swapped.patch swaps sel_vbe and sel_vptat in the view's glue. With it applied to a copy of the project, `scripts/tar_bench.sh` printed failures = 5669 with both codes in the bench, and tests/faults/tar_long_frame.patch, which loads long frames, gave 58182.
 
 | Case | Expected |
 |---|---|
@@ -109,15 +109,15 @@ The register goes through the stock OpenROAD-flow-scripts flow for sky130hd (flo
 | slow | ss, -40 C, 1.60 V | slower than ss at 100 C in the kit's tables at this supply |
 | fast | ff, -40 C, 1.95 V | the kit's fastest library, which sets hold |
 
-The kit has no library at the 1.62 V and 1.98 V ends of vccd. Synthesis removes the shadow bits that nothing reads (5 to 7 and 13 to 15), so the routed block holds 31 flip-flops. The script prints the worst setup and hold slack over both corners, from the routed layout with extracted parasitics, and the detailed-routing DRC and antenna violations. It fails with no figure if a tool or report is missing, a report line cannot be read, check_setup finds an unconstrained path, or the final SDC has lost the derate.
+The kit has no library at the 1.62 V and 1.98 V ends of vccd. Every shadow bit now drives an output, so the routed block holds 37 flip-flops (16 shift, 16 shadow and 5 count). The script prints the worst setup and hold slack over both corners, from the routed layout with extracted parasitics, and the detailed-routing DRC and antenna violations. It fails with no figure if a tool or report is missing, a report line cannot be read, check_setup finds an unconstrained path, or the final SDC has lost the derate.
 
 | Figure | Value | Limit |
 |---|---|---|
-| setup_slack_ns | 30.32 | at least 0 |
-| hold_slack_ns | 0.102 | at least 0 |
+| setup_slack_ns | 29.49 | at least 0 |
+| hold_slack_ns | 0.103 | at least 0 |
 | route_violations | 0 | 0 |
 
-These figures come from one `signoff sim` run of the tar_flow bench on the routed layout with the trim outputs, which took 67 s of wall time. The hold slack is the flow's repair margin (0.1 ns), reached with delay buffers on the inputs, because the tester's inputs may change right at the sclk edge.
+These figures come from one `signoff sim signoff/bgr.toml tar_flow --corner tt` run on the routed layout with the slope outputs, which took 55 s of wall time. The hold slack is the flow's repair margin (0.1 ns), reached with delay buffers on the inputs, because the tester's inputs may change right at the sclk edge.
 
 ## Co-simulation in ngspice
 
@@ -171,13 +171,22 @@ benches/tar_demo.sp writes three frames through these sources into tar_cosim and
 
 Its own [[bench]] entry has no row. `signoff sim signoff/bgr.toml tar_demo --corner CORNER` printed tar_demo_failures = 0 at tt with the slope bits, in about 5 s of wall time. These are transistor-level buffers around the RTL in d_cosim, not the level shifters.
 
-### Trim through the whole circuit
+### Trims through the whole circuit
 
-The system bench (benches/system.sp) carries the five trim bits through ctrl_drive to the trim inputs of bgr_analog. After the test modes and the return to normal mode, it writes each of three codes with tm at 0 and then code 0 again, one frame every 40 us: 0x0f00 (code +15) at 342 us, 0x1000 (code -16) at 422 us and 0x1f00 (code -1) at 502 us, each followed by 0x0000 40 us later. The record ends at 580 us. VREF is read over the last 2 us of each window. The bench's figures script counts a failure if the step of code +15 from code 0 just before differs from the model's step by more than 0.5 mV plus 15 % of the model's step, or if VREF at code 0 after any of the three codes differs from its value before by 0.2 mV or more. Code -1 sets all five lines high and code -16 the sign alone, so a lost or swapped bit between the register and the core moves one of these readings. The eleven shifted lines are checked at their levels in every window, the trim lines among them. Every window must also hold VREF within 1 % and within 0.1 mV of its end level for its last 5 us.
+The system bench (benches/system.sp) carries the five trim bits and the six slope bits through ctrl_drive to bgr_analog. After the test modes and the return to normal mode, it writes each of three knee codes with tm at 0 and then code 0 again, one frame every 40 us: 0x0f00 (code +15) at 342 us, 0x1000 (code -16) at 422 us and 0x1f00 (code -1) at 502 us, each followed by 0x0000 40 us later. Three slope codes follow in the same way, one frame every 15 us: 0x60e0 (code +31) at 582 us, 0x8000 (code -32) at 612 us and 0xa040 (code -22) at 642 us, each followed by 0x0000. The record ends at 670 us. VREF is read over the last 2 us of each window.
 
-The model's steps are those of bgr_model with the parameters that the model bench fitted on the extracted core at each corner, taken at the corner's temperature and supply. The figures script holds them as constants, so they must be worked out again whenever the core or the model bench changes. At -40 C the knee lies far above the die, so no code moves VREF by more than a fraction of a millivolt there, and the check at ss_cold only holds that the code leaves VREF in place.
+The bench's figures script counts a failure in any of these cases:
 
-The tolerance follows from the model against the transistors at codes +15 and -16 over -40 to 105 C on the schematic. These sweeps are the tc deck of each corner's model-bench run with trimcode set by alterparam, run by hand in ngspice, and are not a configured bench. They were run on the core before the amplifier's output follower was added and have not been repeated since:
+- The step of knee code +15 from code 0 just before differs from the model's step by more than 0.5 mV plus 15 % of the model's step.
+- The step of a slope code from code 0 before the slope codes differs from the model's by more than 0.05 mV plus 2 % of the model's step.
+- The step of slope code -22 lies more than 0.4 codes off the line through the steps of codes +31 and -32. This uses the differences between the codes alone, so the reading at code 0 drops out.
+- VREF at code 0 after any of the six codes differs from its value before by 0.2 mV or more.
+
+Knee code -1 sets all five lines high and code -16 the sign alone, and slope code +31 sets all lines but the sign and -32 the sign alone. Code -22 (101010) differs from both of its neighbours in every bit, so two crossed slope bits move it by at least one code (0.2 to 0.33 mV over the corners), which both of its checks see. The seventeen shifted lines are checked at their levels in every window. Every window must also hold VREF within 1 % and within 0.1 mV of its end level for its last 5 us.
+
+The model's steps are those of bgr_model at the corner's temperature and supply, with the parameters that the model bench fitted on the same netlist. The model bench prints them (trim_step_mv and slope_step_mv), and the figures script holds them as constants, so they must be copied again whenever the core or the model bench changes. At -40 C the knee lies far above the die, so no knee code moves VREF by more than a fraction of a millivolt there, and the check at ss_cold only holds that the code leaves VREF in place. The model's slope step is linear in the code and met the circuit within 10 uV at each corner.
+
+The knee's tolerance follows from the model against the transistors at codes +15 and -16 over -40 to 105 C on the schematic. These sweeps are the tc deck of each corner's model-bench run with trimcode set by alterparam, run by hand in ngspice, and are not a configured bench. They were run on the core before the amplifier's output follower was added and have not been repeated since:
 
 | Corner | Model minus transistors, code +15 | Code -16 | Transistor step at -40 C, code +15 / -16 |
 |---|---|---|---|
@@ -187,12 +196,22 @@ The tolerance follows from the model against the transistors at codes +15 and -1
 
 R4 also degenerates M1 to M3, so the code moves VREF by 0.2 to 0.5 mV where M6 carries nothing, and the model leaves this out. The model counts the switches at code 0 only, which puts R4 0.34 % high at code +15 and its hottest step about 0.25 mV high. Its knee reads the hottest steps up to 13 % high. The absolute part of the tolerance covers the first, and the relative part the other two, while a step of half or twice the model's fails at tt and ff_hot. At ss, 3.0 V and code +15, I R4 reaches 1.6 V at 105 C, vg falls to 0.41 V and M3 keeps 0.10 V across it, so above 85 C the transistors fall away from the model there.
 
-The system bench of the last run of `make check` (`signoff run signoff/bgr.toml`, extracted core) printed failures = 0 at each corner:
+The system bench, run as `signoff sim signoff/bgr.toml system --corner CORNER --schematic` at each corner, printed failures = 0 at each. These runs use the schematic of bgr_core, since its drawing does not carry the slope trim yet, and took about 2 minutes each.
 
-| Corner | Code +15, model | Code +15, circuit | Code -16 | Code -1 | Back at code 0, worst of three | Lowest / highest VREF after +15, after its code 0 | Within 1 % / 0.1 mV, worst code frame |
+| Corner | Code +15, model | Code +15, circuit | Code -16 | Code -1 | Back at code 0, worst of six | Lowest / highest VREF after +15, after its code 0 | Within 1 % / 0.1 mV, worst knee frame |
 |---|---|---|---|---|---|---|---|
-| tt | +3.081 mV | +3.237 mV | -0.666 mV | -0.077 mV | +0.028 mV | 1.161 / 1.225 V, 1.210 / 1.280 V | 5.05 / 12.55 us |
-| ss_cold | +0.010 mV | +0.298 mV | -0.467 mV | -0.003 mV | +0.025 mV | 1.173 / 1.226 V, 1.210 / 1.263 V | 4.95 / 13.05 us |
-| ff_hot | +11.340 mV | +10.130 mV | -6.457 mV | -0.661 mV | +0.025 mV | 1.146 / 1.225 V, 1.215 / 1.303 V | 5.05 / 12.05 us |
+| tt | +4.564 mV | +4.676 mV | -1.062 mV | -0.154 mV | +0.029 mV | 1.160 / 1.218 V, 1.211 / 1.273 V | 5.55 / 13.75 us |
+| ss_cold | +0.045 mV | +0.310 mV | -0.438 mV | -0.000 mV | +0.027 mV | 1.173 / 1.218 V, 1.209 / 1.257 V | 5.45 / 14.45 us |
+| ff_hot | +13.430 mV | +11.911 mV | -8.023 mV | -0.784 mV | +0.026 mV | 1.147 / 1.224 V, 1.212 / 1.296 V | 5.65 / 13.15 us |
 
-Switching the segment switches kicks VREF by up to 95 mV down (code 0 after code -16 at ff_hot) and 105 mV up (code -16 at ff_hot) for about 5 us, which a system must wait out after it writes the code. VREF is within 0.1 mV of its level 13.1 us after a code frame at most.
+| Corner | Slope +31, model / circuit | Slope -32, model / circuit | Slope -22, model / circuit | Lowest / highest VREF, worst slope frame | Within 0.1 mV, worst slope frame |
+|---|---|---|---|---|---|
+| tt | +8.003 / +8.004 mV | -8.261 / -8.257 mV | -5.679 / -5.677 mV | 1.2038 / 1.2203 V | 4.65 us |
+| ss_cold | +6.205 / +6.205 mV | -6.405 / -6.401 mV | -4.403 / -4.401 mV | 1.2063 / 1.2191 V | 4.95 us |
+| ff_hot | +10.114 / +10.115 mV | -10.440 / -10.434 mV | -7.177 / -7.175 mV | 1.2017 / 1.2225 V | 4.25 us |
+
+A slope frame gives no kick that the 1 % band sees. VREF moves to its new level with the time constant of its own output impedance and the 5 pF on it (about 1 us), and is within 0.1 mV of it 4.95 us after the frame at most (ss_cold). The last 5 us of a 15 us window begin 6.35 us after its frame, so the spacing leaves 1.4 us of margin.
+
+The planted fault tests/faults/slope_lines_swapped.patch crosses the shifter inputs of slope bits 1 and 2 inside bgr_analog. With it applied to a copy of the project, the bench printed failures = 6 at tt: the four lines of bits 1 and 2 in the window of code -22, which read as -20, and both of its VREF checks (0.52 mV from the model and 2 codes off the line).
+
+Switching the knee's segment switches kicks VREF by up to 90 mV down (code 0 after code -16 at ff_hot) and 96 mV up (code -16 at ff_hot) for about 5 us, which a system must wait out after it writes the code. VREF is within 0.1 mV of its level 14.5 us after a knee frame at most.
