@@ -113,37 +113,36 @@ resistor-study:
 	$(PYTHON) scripts/resistor_study.py
 
 # MONTE CARLO
-# Process and mismatch together at tt, 3.3 V, on the extracted core: the TC and VREF at
-# code 0, then the trim procedure and the TC after it. The one-source runs keep one group of
-# process parameters and matching constants at a time, at code 0. signoff sim exits 1 when a
-# row misses, so its status is not the run's: the summary fails on any sample that gave no figure.
+# Process and mismatch together at tt, 3.3 V, on the extracted core. The judging dies (seeds 1001 on),
+# which set none of the procedures' constants, are the ones that CI and the datasheet quote; the tuning
+# dies (seeds 1 on) set the constants (make trim-study). signoff sim exits 1 when a row misses, so its
+# status is not the run's: the summaries fail on any sample that gave no figure.
 MC_SAMPLES ?= 40
 MC_CORES ?= 6
 MC_RUNS := build/signoff/bgr_montecarlo.sim.trim_mc/spec/trim_mc
 MC_SOURCES := mos resistors bipolars
+MC_COMMAND = signoff sim signoff/bgr_montecarlo.toml trim_mc --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES)
 
 montecarlo: layout
 	@mkdir -p build/montecarlo
-	-signoff sim signoff/bgr_montecarlo.toml trim_mc --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) \
-		-D spread=--untrimmed > build/montecarlo/all.log
+	-$(MC_COMMAND) -D spread="--judging --study" > build/montecarlo/all.log
 	@rm -rf build/montecarlo/all && cp -r $(MC_RUNS) build/montecarlo/all
 	$(PYTHON) scripts/mc_summary.py build/montecarlo/all
 
 montecarlo-sources: layout
 	@for source in $(MC_SOURCES); do \
 		mkdir -p build/montecarlo; \
-		signoff sim signoff/bgr_montecarlo.toml trim_mc --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES) \
-			-D spread="--no-trim --sources $$source" > build/montecarlo/$$source.log; \
+		$(MC_COMMAND) -D spread="--judging --no-trim --sources $$source" > build/montecarlo/$$source.log; \
 		rm -rf build/montecarlo/$$source && \
 		cp -r $(MC_RUNS) build/montecarlo/$$source; \
 		echo "== $$source"; $(PYTHON) scripts/mc_summary.py build/montecarlo/$$source || exit 1; \
 	done
 
 # TRIM STUDY
-# The same dies with the study's readings: steps, chop step, slope with M6 off, the best code and
-# the code of a second insertion at 25 C. The typical die runs first without draws (--samples 0),
-# since its VREF(85 C) - VREF(25 C) at code 0 is the second insertion's target. The per-die table
-# is written to doc/trim_dies.md, and the summary fails on any sample that gave no figure.
+# The nominal die runs first without draws (--samples 0), then the tuning dies with the study's
+# readings: both flows, the steps, the chop step, the slope with M6 off and the TC of every slope
+# code at the chosen knee. The per-die table and the constants that the dies suggest are written to
+# doc/trim_dies.md.
 TRIM_STUDY := build/trim_study
 TRIM_TABLE := doc/trim_dies.md
 
@@ -152,13 +151,9 @@ trim-study: layout
 	-signoff sim signoff/bgr_montecarlo.toml trim_mc --corner tt --samples 0 -D spread=--typical \
 		> $(TRIM_STUDY)/typical.log
 	@rm -rf $(TRIM_STUDY)/typical && cp -r $(MC_RUNS)/tt $(TRIM_STUDY)/typical
-	@target=$$($(PYTHON) scripts/trim_study.py target $(TRIM_STUDY)/typical) || exit 1; \
-	command="signoff sim signoff/bgr_montecarlo.toml trim_mc --corner tt --samples $(MC_SAMPLES) -j $(MC_CORES)"; \
-	spread="--study --drift-target $$target"; \
-	echo "$$command -D spread=\"$$spread\""; \
-	$$command -D spread="$$spread" > $(TRIM_STUDY)/samples.log; \
-	rm -rf $(TRIM_STUDY)/samples && cp -r $(MC_RUNS) $(TRIM_STUDY)/samples && \
-	$(PYTHON) scripts/trim_study.py table $(TRIM_STUDY)/samples --typical $(TRIM_STUDY)/typical \
-		--samples $(MC_SAMPLES) --command "$$command -D spread=\"$$spread\"" --out $(TRIM_TABLE)
+	-$(MC_COMMAND) -D spread=--study > $(TRIM_STUDY)/samples.log
+	@rm -rf $(TRIM_STUDY)/samples && cp -r $(MC_RUNS) $(TRIM_STUDY)/samples
+	$(PYTHON) scripts/trim_study.py $(TRIM_STUDY)/samples --typical $(TRIM_STUDY)/typical \
+		--samples $(MC_SAMPLES) --set tuning --command "$(MC_COMMAND) -D spread=--study" --out $(TRIM_TABLE)
 
 include mk/cosim.mk

@@ -79,19 +79,45 @@ def tc_line(label, values):
             f"over {TC_BOUNDS[0]:g}: {over[0]}, over {TC_BOUNDS[1]:g}: {over[1]} of {len(values)}")
 
 
+def vref_line(label, values):
+    mean, sigma, low, high = statistics(values)
+    return (f"VREF at 27 C, {label}: mean {mean:.5f} V, sigma {sigma * 1e3:.2f} mV, "
+            f"3 sigma {3 * sigma / mean * 100:.2f} %, {low:.5f} to {high:.5f} V")
+
+
+def count_line(samples, name, label):
+    values = column(samples, name)
+    if any(value not in (0, 1) for value in values):
+        raise SummaryError(f"{name} is not 0 or 1")
+    return f"{label}: {int(sum(values))} of {len(values)}"
+
+
 def summary(samples):
     lines = []
     names = set.union(*(set(figures) for figures in samples.values()))
     if "tc_untrimmed_ppm" in names:
         lines.append(tc_line("box TC at code 0", column(samples, "tc_untrimmed_ppm")))
-    if "vref_v" in names:
-        mean, sigma, low, high = statistics(column(samples, "vref_v"))
-        lines.append(f"VREF at 27 C, code 0: mean {mean:.5f} V, sigma {sigma * 1e3:.2f} mV, "
-                     f"{low:.5f} to {high:.5f} V")
     if "tc_ppm" in names:
-        lines.append(tc_line("box TC after trim", column(samples, "tc_ppm")))
+        lines.append(tc_line("box TC after the one-insertion flow", column(samples, "tc_ppm")))
         codes = column(samples, "code")
-        lines.append(f"codes: {int(min(codes))} to {int(max(codes))}")
+        lines.append(f"knee codes of the one-insertion flow: {int(min(codes))} to {int(max(codes))}")
+        lines.append(count_line(samples, "worse1", "dies that the one-insertion flow makes worse than at code 0"))
+    if "tc2_ppm" in names:
+        lines.append(tc_line("box TC after the two-insertion flow", column(samples, "tc2_ppm")))
+        knees, slopes = column(samples, "knee2"), column(samples, "slope2")
+        lines.append(f"codes of the two-insertion flow: knee {int(min(knees))} to {int(max(knees))}, "
+                     f"slope {int(min(slopes))} to {int(max(slopes))}")
+        lines.append(count_line(samples, "worse2", "dies that the two-insertion flow makes worse than at code 0"))
+        lines.append(count_line(samples, "slope_check_failures", "dies whose check reading leaves the slope line"))
+    if "tc2_off_ppm" in names:
+        lines.append(tc_line("box TC after the two-insertion flow, insertions 1 C off",
+                             column(samples, "tc2_off_ppm")))
+    for name, label in (("vref_v", "code 0"), ("vref1_v", "one-insertion flow"), ("vref2_v", "two-insertion flow")):
+        if name in names:
+            lines.append(vref_line(label, column(samples, name)))
+    if "chop_mv" in names:
+        mean, sigma, low, high = statistics(column(samples, "chop_mv"))
+        lines.append(f"chop step at 85 C: mean {mean:+.2f} mV, sigma {sigma:.2f} mV, {low:+.2f} to {high:+.2f} mV")
     for name, label in (("generic_po_ohm", "res_generic_po unit"), ("high_po_ohm", "res_high_po unit")):
         if name in names:
             mean, sigma, _, _ = statistics(column(samples, name))

@@ -5,6 +5,15 @@ import subprocess
 import figures
 
 MARK = "@@bgr-solver@@"
+KNEE_CODES = (-16, 15)
+SLOPE_CODES = (-32, 31)
+SELECTS = {"vref": (1, 0, 0), "vbe": (0, 1, 0), "vptat": (0, 0, 1)}
+SWEEP = [-40.0 + 5.0 * index for index in range(30)]
+# Boot temperature of a sweep's nodeset: from it plain Newton reaches -40 and 105 C.
+SWEEP_BOOTS_C = (-10.0,)
+# A temperature sweep solved from a nodeset must stay smooth: a jump of its second difference
+# beyond this shows a wrong operating point, and the sweep is solved again with gmin stepping.
+SMOOTH_V = 2e-3
 ITERATIONS = re.compile(r"^Total iterations\s*=\s*(\d+)\s*$")
 # Plain Newton from a nodeset of the same circuit converges in 7 to 35 iterations. A point that
 # needs more has left plain Newton for gmin or source stepping, which the nodeset sessions run at a
@@ -104,9 +113,10 @@ def nodeset(path):
 
 
 def fast_header(header):
-    """The sign-off header for the nodeset sessions: plain Newton first, to a tighter tolerance,
-    at which a sweep agrees with gmin stepping to 0.3 uV."""
-    return re.sub(r"\b(noopiter|itl2=\d+)\b", "", header) + ".option reltol=1e-6 vntol=1e-9\n"
+    """The sign-off header for the nodeset sessions: plain Newton first, to a tighter tolerance, at
+    which a sweep of a Monte Carlo die agrees with gmin stepping to 0.7 uV. At reltol=1e-6 and
+    vntol=1e-9 plain Newton fails on numerical noise at scattered temperatures."""
+    return re.sub(r"\b(noopiter|itl2=\d+)\b", "", header) + ".option reltol=1e-5 vntol=1e-8\n"
 
 
 class Circuit:
@@ -125,6 +135,7 @@ class Circuit:
         self.write(".spiceinit", "set num_threads=1\nset ngbehavior=hsa\nset wr_singlescale\nset wr_vecnames\n")
         self.robust = Session(self.write("robust.sp", self.deck(self.robust_header)), folder, log)
         self.decks = {}
+        self.parents = {}
         self.fast = {}
         self.fallbacks = 0
 
@@ -139,21 +150,61 @@ class Circuit:
                 f".include {self.root}/cells/bgr_analog.spice\n"
                 f".include {self.root}/benches/lib/normal.sp\n{extra}.end\n")
 
+    def family(self, name, boots, controls, parent=None):
+        """Adds a family of controls, whose points start from nodesets of points at the boot
+        temperatures under those controls. A family with a parent takes each boot point from the
+        parent's nodeset session at the same temperature where plain Newton converges there, which
+        saves the gmin stepping."""
+        if name not in self.families:
+            self.families[name] = (tuple(boots), list(controls))
+            if parent is not None and parent != name:
+                self.parents[name] = parent
+        return name
+
+    def boot(self, family, temp):
+        """The boot temperature of the family nearest temp."""
+        boots, _ = self.families[family]
+        return min(boots, key=lambda value: (abs(value - temp), value))
+
     def session(self, family, temp):
-        """The nodeset session of the family whose boot temperature lies nearest temp."""
-        boots, controls = self.families[family]
-        boot = min(boots, key=lambda value: (abs(value - temp), value))
+        """The nodeset session of the family whose boot temperature lies nearest temp. Only one
+        nodeset session runs at a time, since each holds the whole circuit (about 0.5 GB)."""
+        _, controls = self.families[family]
+        boot = self.boot(family, temp)
         key = (family, boot)
         if key not in self.decks:
-            self.robust.run(*controls)
-            path = self.robust.path("boot")
-            self.robust.run(f"dc temp {boot:g} {boot:g} 1", f"wrdata {path} all")
-            name = f"nodeset_{family}_{boot:g}".replace("-", "m")
+            path = self.boot_point(family, boot, controls)
+            name = re.sub(r"\W", "_", f"nodeset_{family}_{boot:g}".replace("-", "m"))
             self.write(name + ".spice", nodeset(path))
             self.decks[key] = self.write(name + ".sp", self.deck(self.fast_header, f".include {name}.spice\n"))
         if key not in self.fast:
-            self.fast[key] = Session(self.decks[key], self.folder, self.log)
+            for session in self.fast.values():
+                session.close()
+            self.fast = {key: Session(self.decks[key], self.folder, self.log)}
         return key, self.fast[key]
+
+    def boot_point(self, family, boot, controls):
+        """All nodes of the family's point at its boot temperature, from the parent's nodeset session
+        where plain Newton converges there, else with gmin stepping."""
+        parent = self.parents.get(family)
+        if parent is not None and self.boot(parent, boot) == boot:
+            key, session = self.session(parent, boot)
+            session.run(*controls)
+            path = session.path("boot")
+            lines = session.run(f"dc temp {boot:g} {boot:g} 1", f"wrdata {path} all", "rusage totiter")
+            counts = [int(match.group(1)) for match in map(ITERATIONS.match, lines) if match]
+            if len(counts) != 1:
+                raise SolverError("ngspice printed no iteration count")
+            used, session.iterations = counts[0] - session.iterations, counts[0]
+            if used <= NEWTON_LIMIT:
+                return path
+            self.log.write(f"the boot point of {family} at {boot:g} C took {used} iterations from its parent\n")
+            session.close()
+            del self.fast[key]
+        self.robust.run(*controls)
+        path = self.robust.path("boot")
+        self.robust.run(f"dc temp {boot:g} {boot:g} 1", f"wrdata {path} all")
+        return path
 
     def point(self, family, controls, temp, columns):
         """The columns at one temperature under the controls, as a dict of single values."""
@@ -178,3 +229,51 @@ class Circuit:
     def close(self):
         for session in list(self.fast.values()) + [self.robust]:
             session.close()
+
+
+def check_smooth(temps, values, limit=SMOOTH_V):
+    for index in range(1, len(values) - 1):
+        bend = values[index - 1] - 2 * values[index] + values[index + 1]
+        if abs(bend) > limit:
+            raise SolverError(f"VREF bends by {bend * 1e3:.2f} mV at {temps[index]:g} C")
+
+
+def controls(vdd, vccd, test_mode=0, select="vref", m6off=0, chop=0, knee=0, slope=0):
+    """The supply and the control lines of benches/lib/normal.sp, set at their sources. A source
+    takes its new value without the re-read of the deck that a parameter needs."""
+    if not KNEE_CODES[0] <= knee <= KNEE_CODES[1]:
+        raise SolverError(f"knee code {knee} lies outside {KNEE_CODES[0]} to {KNEE_CODES[1]}")
+    if not SLOPE_CODES[0] <= slope <= SLOPE_CODES[1]:
+        raise SolverError(f"slope code {slope} lies outside {SLOPE_CODES[0]} to {SLOPE_CODES[1]}")
+    if select not in SELECTS:
+        raise SolverError(f"no tap {select}")
+    levels = {"vtm": test_mode, "vm6": m6off, "vch": chop}
+    levels.update(zip(("vsr", "vsb", "vsp"), (test_mode * bit for bit in SELECTS[select])))
+    levels.update({f"vt{bit}": (knee % 32 >> bit) & 1 for bit in range(5)})
+    levels.update({f"vs{bit}": (slope % 64 >> bit) & 1 for bit in range(6)})
+    return [f"alter vdda_src dc={vdd:g}"] + [f"alter {name} dc={level * vccd:g}" for name, level in levels.items()]
+
+
+def sweep(circuit, vdd, vccd, columns, m6off=0, knee=0, slope=0, temps=SWEEP, extra=()):
+    """The columns over the temperatures in normal mode at the supply vdd, from a nodeset of the
+    codes' own point at the boot temperature, which comes from the nodeset of code 0 where plain Newton
+    converges there. Returns a dict of lists with the temperatures as temp-sweep, and under "extra"
+    the points at the extra temperatures, which the smoothness check leaves out."""
+    lines = controls(vdd, vccd, m6off=m6off, knee=knee, slope=slope)
+    parent = circuit.family(f"normal {vdd:g} 0 0 0", SWEEP_BOOTS_C, controls(vdd, vccd))
+    family = circuit.family(f"normal {vdd:g} {m6off} {knee} {slope}", SWEEP_BOOTS_C, lines, parent)
+    points = {temp: circuit.point(family, lines, temp, columns) for temp in list(temps) + list(extra)}
+    values = [points[temp]["v(vref)"] for temp in temps]
+    figures.check_valid("VREF", values)
+    try:
+        check_smooth(list(temps), values)
+    except SolverError as error:
+        # A wrong state that plain Newton reached shows as a bend, so the sweep is solved again
+        # with gmin stepping alone, which must then be smooth.
+        circuit.log.write(f"{error}; sweep solved again with gmin stepping\n")
+        points.update({temp: circuit.point(None, lines, temp, columns) for temp in temps})
+        check_smooth(list(temps), [points[temp]["v(vref)"] for temp in temps])
+    table = {"temp-sweep": list(temps)}
+    table.update({name: [points[temp][name] for temp in temps] for name in columns})
+    table["extra"] = {temp: points[temp] for temp in extra}
+    return table

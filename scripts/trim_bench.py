@@ -17,8 +17,8 @@ import solver  # noqa: E402
 INSERTION_VDD = 3.3
 HOT_C = 85.0
 COLD_C = 25.0
-KNEE_CODES = (-16, 15)
-SLOPE_CODES = (-32, 31)
+KNEE_CODES = solver.KNEE_CODES
+SLOPE_CODES = solver.SLOPE_CODES
 # The slope readings take the bottom code and code 0, which differ in one line, since the
 # ladder's taps are equal steps and the line between them holds for every code.
 SLOPE_CODES_READ = (-32, 0)
@@ -39,11 +39,9 @@ SLOPE_PER_STEP_MV = 0.0      # change of the slope target for each mV of knee st
 JUDGING_SEEDS = 1000
 
 SPICE_TIMEOUT_S = 600
-SWEEP = [-40.0 + 5.0 * index for index in range(30)]
-# A temperature sweep solved from a nodeset must stay smooth: a jump of its second difference
-# beyond this shows a wrong operating point, and the sweep is solved again without the nodeset.
-SMOOTH_V = 2e-3
-SELECTS = {"vref": (1, 0, 0), "vbe": (0, 1, 0), "vptat": (0, 0, 1)}
+# The study writes the TC of every slope code at the chosen knee code here, in the run folder.
+SLOPE_TABLE = "slope_tc.txt"
+SWEEP = solver.SWEEP
 
 
 class BenchError(Exception):
@@ -112,16 +110,21 @@ def slope_line(bottom, top, code, read=SLOPE_CODES_READ):
     return bottom + (code - low) / (high - low) * (top - bottom)
 
 
-def slope_code(cold, hot, target, codes=SLOPE_CODES, read=SLOPE_CODES_READ):
-    """The slope code whose ratio lies nearest the target. The taps are equal steps of one
-    ladder, so the ratio is a straight line in the code. Returns the code and the code before
-    rounding and clamping, which tells a saturated code."""
-    bottom, top = slope_ratios(cold, hot)
+def code_from_ratios(bottom, top, target, codes=SLOPE_CODES, read=SLOPE_CODES_READ):
+    """The slope code whose ratio lies nearest the target, the ratio being a straight line in the
+    code through its values at the two codes read. Returns the code and the code before rounding and
+    clamping, which tells a saturated code."""
     if top == bottom:
         raise BenchError("the slope code does not move the ratio")
     low, high = read
     exact = low + (target - bottom) / (top - bottom) * (high - low)
     return min(codes[1], max(codes[0], int(math.floor(exact + 0.5)))), exact
+
+
+def slope_code(cold, hot, target):
+    """The slope code from both insertions' readings. The taps are equal steps of one ladder, so
+    the ratio is a straight line in the code."""
+    return code_from_ratios(*slope_ratios(cold, hot), target)
 
 
 def slope_check(readings, code, reading, read=SLOPE_CODES_READ, steps=SLOPE_CHECK_STEPS):
@@ -160,13 +163,6 @@ def line_slope(xs, ys):
     return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
 
 
-def check_smooth(temps, values, limit=SMOOTH_V):
-    for index in range(1, len(values) - 1):
-        bend = values[index - 1] - 2 * values[index] + values[index + 1]
-        if abs(bend) > limit:
-            raise BenchError(f"VREF bends by {bend * 1e3:.2f} mV at {temps[index]:g} C")
-
-
 # BENCH
 class Bench:
     def __init__(self, process, sources=process_mc.SOURCES, typical=False, seed_offset=0):
@@ -196,28 +192,15 @@ class Bench:
             header, _ = process_mc.drawn_header(header, self.folder, self.seed, sources)
         self.header = os.path.join(self.folder, "robust_header.spice")
         self.log = open(os.path.join(self.folder, "trim.log"), "w")
-        # Plain Newton converges from a nodeset of the same controls within about 20 C in normal
-        # mode and at the same temperature in test mode, where the chopper's phase must match too.
-        families = {"normal": ((-25.0, 15.0, 55.0, 95.0), self.controls(self.vdd)),
-                    "test": ((COLD_C, HOT_C), self.controls(INSERTION_VDD, 1)),
-                    "test_chop": ((COLD_C, HOT_C), self.controls(INSERTION_VDD, 1, m6off=1, chop=1))}
-        self.circuit = solver.Circuit(self.folder, header, netlist, self.root, self.log, families)
+        # Plain Newton converges from a nodeset of the same controls from -40 to 105 C in normal mode
+        # (each sweep's codes get a family of their own), and at the same temperature in test mode,
+        # where the chopper's phase must match too.
+        self.circuit = solver.Circuit(self.folder, header, netlist, self.root, self.log, {})
+        self.circuit.family("test", (COLD_C, HOT_C), self.controls(INSERTION_VDD, 1))
+        self.circuit.family("test_chop", (COLD_C, HOT_C), self.controls(INSERTION_VDD, 1, m6off=1, chop=1))
 
     def controls(self, vdd, test_mode=0, select="vref", m6off=0, chop=0, knee=0, slope=0):
-        """The supply and the control lines of benches/lib/normal.sp, set at their sources. A source
-        takes its new value without the re-read of the deck that a parameter needs."""
-        if not KNEE_CODES[0] <= knee <= KNEE_CODES[1]:
-            raise BenchError(f"knee code {knee} lies outside {KNEE_CODES[0]} to {KNEE_CODES[1]}")
-        if not SLOPE_CODES[0] <= slope <= SLOPE_CODES[1]:
-            raise BenchError(f"slope code {slope} lies outside {SLOPE_CODES[0]} to {SLOPE_CODES[1]}")
-        if select not in SELECTS:
-            raise BenchError(f"no tap {select}")
-        levels = {"vtm": test_mode, "vm6": m6off, "vch": chop}
-        levels.update(zip(("vsr", "vsb", "vsp"), (test_mode * bit for bit in SELECTS[select])))
-        levels.update({f"vt{bit}": (knee % 32 >> bit) & 1 for bit in range(5)})
-        levels.update({f"vs{bit}": (slope % 64 >> bit) & 1 for bit in range(6)})
-        return [f"alter vdda_src dc={vdd:g}"] + [f"alter {name} dc={level * self.vccd:g}"
-                                                  for name, level in levels.items()]
+        return solver.controls(vdd, self.vccd, test_mode, select, m6off, chop, knee, slope)
 
     # READINGS
     def pin(self, temp, select="vref", m6off=0, chop=0, knee=0, slope=0):
@@ -255,28 +238,19 @@ class Bench:
     def sweep(self, knee=0, slope=0, m6off=0):
         """VREF and vg from -40 to 105 C at the corner's supply, and VREF at 27 C. A sweep already
         run is not run again."""
-        key = (knee, slope, m6off)
-        if key not in self.sweeps:
-            controls = self.controls(self.vdd, 0, "vref", m6off, 0, knee, slope)
-            points = [self.circuit.point("normal", controls, temp, ["v(vref)", "v(xdut.vg)"]) for temp in SWEEP]
-            table = {"temp-sweep": list(SWEEP), "v(vref)": [point["v(vref)"] for point in points],
-                     "v(xdut.vg)": [point["v(xdut.vg)"] for point in points]}
-            figures.check_valid("VREF", table["v(vref)"])
-            try:
-                check_smooth(table["temp-sweep"], table["v(vref)"])
-            except BenchError as error:
-                # A wrong state that plain Newton reached shows as a bend, so the sweep is solved
-                # again with gmin stepping alone, which must then be smooth.
-                self.log.write(f"{error}; sweep solved again with gmin stepping\n")
-                points = [self.circuit.point(None, controls, temp, ["v(vref)", "v(xdut.vg)"]) for temp in SWEEP]
-                table["v(vref)"] = [point["v(vref)"] for point in points]
-                table["v(xdut.vg)"] = [point["v(xdut.vg)"] for point in points]
-                check_smooth(table["temp-sweep"], table["v(vref)"])
-            room = self.circuit.point("normal", controls, 27.0, ["v(vref)"])
-            figures.check_valid("VREF", [room["v(vref)"]])
-            table["vref27"] = room["v(vref)"]
-            self.sweeps[key] = table
-        return self.sweeps[key]
+        self.sweep_all([(knee, slope, m6off)])
+        return self.sweeps[(knee, slope, m6off)]
+
+    def sweep_all(self, states):
+        """The sweeps of several states of the codes (knee, slope, m6off), each from a nodeset of its own."""
+        for state in dict.fromkeys(states):
+            if state not in self.sweeps:
+                knee, slope, m6off = state
+                table = solver.sweep(self.circuit, self.vdd, self.vccd, ["v(vref)", "v(xdut.vg)"], m6off, knee,
+                                     slope, extra=[27.0])
+                figures.check_valid("VREF", [table["extra"][27.0]["v(vref)"]])
+                table["vref27"] = table["extra"][27.0]["v(vref)"]
+                self.sweeps[state] = table
 
     def tc(self, knee=0, slope=0, m6off=0):
         """Box TC at the corner's supply, the lowest vg of the sweep and VREF at 27 C."""
@@ -359,45 +333,45 @@ def two_insertion_flow(bench, cold=COLD_C, hot=HOT_C):
 
 
 def trimmed(bench, args):
-    """Both flows and the TC after each, with the figures at code 0 and the study's readings as asked."""
-    results = []
-    tc0, vg0, vref0 = bench.tc()
-    results += [("tc_untrimmed_ppm", tc0), ("vref_v", vref0)]
+    """Both flows and the TC after each, with the figures at code 0 and the study's readings as asked.
+    The readings come first and the sweeps last, so that each nodeset session starts once."""
     if args.no_trim:
-        return results
+        tc0, _, vref0 = bench.tc()
+        return [("tc_untrimmed_ppm", tc0), ("vref_v", vref0)]
 
-    # ONE INSERTION
     knee1, steps1 = knee_flow(bench)
-    tc1, vg1, vref1 = bench.tc(knee1)
-    results += [("tc_ppm", tc1), ("vg_min_v", vg1), ("vref1_v", vref1), ("code", knee1),
-                ("step_mv", steps1[knee1]), ("step0_mv", steps1[0]), ("worse1", int(tc1 > tc0))]
-
-    # TWO INSERTIONS
     knee2, slope2, exact, steps2, on_line = two_insertion_flow(bench)
-    tc2, vg2, vref2 = bench.tc(knee2, slope2)
-    results += [("tc2_ppm", tc2), ("vg2_min_v", vg2), ("vref2_v", vref2), ("knee2", knee2),
-                ("slope2", slope2), ("slope2_exact", exact), ("step2_mv", steps2[knee2]),
-                ("worse2", int(tc2 > tc0)), ("slope_check_failures", int(not on_line))]
+    # the amplifier screen of the production test, with M6 off, whose reading in phase 0 the knee
+    # search has taken at code 0
+    chop = (bench.pin(HOT_C, m6off=1, chop=1) - bench.pin(HOT_C, m6off=1)) * 1e3
 
-    # AMPLIFIER SCREEN
-    chop = (bench.pin(HOT_C, chop=1) - bench.pin(HOT_C)) * 1e3
-    results.append(("chop_mv", chop))
+    bench.sweep_all([(0, 0, 0), (knee1, 0, 0), (knee2, slope2, 0)])
+    tc0, _, vref0 = bench.tc()
+    tc1, vg1, vref1 = bench.tc(knee1)
+    tc2, vg2, vref2 = bench.tc(knee2, slope2)
+    results = [("tc_untrimmed_ppm", tc0), ("vref_v", vref0),
+               ("tc_ppm", tc1), ("vg_min_v", vg1), ("vref1_v", vref1), ("code", knee1),
+               ("step_mv", steps1[knee1]), ("step0_mv", steps1[0]), ("worse1", int(tc1 > tc0)),
+               ("tc2_ppm", tc2), ("vg2_min_v", vg2), ("vref2_v", vref2), ("knee2", knee2),
+               ("slope2", slope2), ("slope2_exact", exact), ("step2_mv", steps2[knee2]),
+               ("worse2", int(tc2 > tc0)), ("slope_check_failures", int(not on_line)), ("chop_mv", chop)]
 
     if args.insertion_error:
-        worst = 0.0
         # Both insertions off in the same direction move the chord of the first-order curve
         # along its curvature, which the thermometer does not take out.
+        codes = []
         for cold, hot in ((COLD_C + 1, HOT_C + 1), (COLD_C - 1, HOT_C - 1)):
             knee, slope, _, _, _ = two_insertion_flow(bench, cold, hot)
-            worst = max(worst, bench.tc(knee, slope)[0])
+            codes.append((knee, slope, 0))
             bench.log.write(f"insertions at {cold:g} and {hot:g} C: knee {knee}, slope {slope}\n")
-        results.append(("tc2_off_ppm", worst))
+        bench.sweep_all(codes)
+        results.append(("tc2_off_ppm", max(bench.tc(*state)[0] for state in codes)))
 
     if args.study:
         results += study(bench, knee2, slope2)
     if bench.process:
         sheets = bench.sheets()
-        results += [("generic_po_ohm", sheets[0]), ("high_po_ohm", sheets[1])]
+        results += [("generic_po_ohm", sheets[0]), ("high_po_ohm", sheets[1]), ("seed", bench.seed)]
     return results
 
 
@@ -405,6 +379,7 @@ def study(bench, knee, slope):
     """The readings that set the procedures' constants: the slope with M6 off, the ratio at both
     slope codes read, and the TC of every slope code at the chosen knee, from the sweeps at the
     two slope codes read, on whose line VREF lies at every code."""
+    bench.sweep_all([(0, 0, 1)] + [(knee, code, 0) for code in SLOPE_CODES_READ])
     sweep_off = bench.sweep(m6off=1)
     slope_off = line_slope(sweep_off["temp-sweep"], sweep_off["v(vref)"]) * 1e6
     bottom, top = slope_ratios(bench.slope_readings(COLD_C, knee), bench.slope_readings(HOT_C, knee))
@@ -414,7 +389,8 @@ def study(bench, knee, slope):
         vref = [slope_line(a, b, code) for a, b in zip(*ends)]
         tcs[code] = figures.box_tc_ppm(SWEEP, vref)
     best = min(tcs, key=tcs.get)
-    bench.log.write("tc by slope code: " + " ".join(f"{c}:{t:.3f}" for c, t in sorted(tcs.items())) + "\n")
+    with open(os.path.join(bench.folder, SLOPE_TABLE), "w") as handle:
+        handle.write("".join(f"{code} {tc:.4f}\n" for code, tc in sorted(tcs.items())))
     return [("slope_m6off_uv_k", slope_off), ("tc_m6off_ppm", figures.box_tc_ppm(SWEEP, sweep_off["v(vref)"])),
             ("ratio_bottom", bottom), ("ratio_top", top), ("best_slope", best), ("tc_best_ppm", tcs[best]),
             ("tc2_line_ppm", tcs[slope])]

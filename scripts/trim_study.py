@@ -8,15 +8,21 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from mc_summary import TC_BOUNDS, SAMPLE, SummaryError, column, read_figures, read_samples, statistics  # noqa: E402
-from trim_bench import CODES, TARGET_STEP_MV  # noqa: E402
+from trim_bench import (SLOPE_CODES, SLOPE_PER_STEP_MV, SLOPE_TABLE, SLOPE_TARGET, STEP_TARGET_MV,  # noqa: E402
+                        BenchError, code_from_ratios)
 
-SEED = re.compile(r"^\.option\s+seed\s*=\s*(\d+)\s*$", re.IGNORECASE)
 CORNER = re.compile(r"^\*\s*(\w+)\s+sample\s+\d+\s*$")
 TEMP = re.compile(r"^\.temp\s+(\S+)\s*$", re.IGNORECASE)
 VDD = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE)
 # signoff heads the cells file so when it simulates an extracted bgr_core: its own extraction, or the
 # project's (the cell's extracted key, which carries the R4 heads)
 EXTRACTED = ("* bgr_core, extracted by Magic", "* bgr_core, extracted by the project")
+TYPICAL_FIGURES = ("tc_untrimmed_ppm", "vref_v", "step0_mv", "ratio0")
+# Grids of the tuning: the slope target, and its change for each mV of knee step left over.
+TARGET_GRID = [-0.130 + 0.0005 * index for index in range(81)]
+PER_STEP_GRID = [-0.010 + 0.0025 * index for index in range(9)]
+DEAD_BANDS_MV = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5)
+
 
 # PER-DIE TABLE
 def code_text(value):
@@ -25,76 +31,51 @@ def code_text(value):
 
 # figure, heading, format
 TABLE = (
-    ("code", "Code", code_text),
     ("tc_untrimmed_ppm", "TC at code 0", "{:.2f}".format),
-    ("tc_ppm", "TC trimmed", "{:.2f}".format),
+    ("code", "Knee, one insertion", code_text),
+    ("tc_ppm", "TC, one insertion", "{:.2f}".format),
+    ("knee2", "Knee, two insertions", code_text),
+    ("slope2", "Slope code", code_text),
+    ("tc2_ppm", "TC, two insertions", "{:.2f}".format),
     ("step0_mv", "Step at code 0 (mV)", "{:.2f}".format),
-    ("step_mv", "Step at code (mV)", "{:.2f}".format),
     ("chop_mv", "Chop step (mV)", "{:+.2f}".format),
-    ("tc_m6off_ppm", "TC, M6 off", "{:.1f}".format),
     ("slope_m6off_uv_k", "Slope, M6 off (uV/K)", "{:+.1f}".format),
-    ("best_code", "Best code", code_text),
+    ("best_slope", "Best slope code", code_text),
     ("tc_best_ppm", "TC at best", "{:.2f}".format),
-    ("second_code", "Second-insertion code", code_text),
-    ("tc_second_ppm", "TC at second", "{:.2f}".format),
 )
-CODE_FIGURES = ("code", "best_code", "second_code")
+CODE_FIGURES = ("code", "knee2", "slope2", "best_slope")
 TC_FIGURES = (
     ("tc_untrimmed_ppm", "at code 0"),
-    ("tc_ppm", "after the procedure"),
-    ("tc_best_ppm", "at the best code"),
-    ("tc_second_ppm", "at the second-insertion code"),
+    ("tc_ppm", "one insertion"),
+    ("tc2_ppm", "two insertions"),
+    ("tc_best_ppm", "best slope code at the two-insertion knee"),
 )
-TYPICAL_FIGURES = ("tc_untrimmed_ppm", "vref_v", "drift0_mv", "step0_mv")
-
-
-# STATISTICS
-def correlation(xs, ys):
-    """Pearson's correlation coefficient of two equal-length lists."""
-    if len(xs) != len(ys):
-        raise SummaryError(f"{len(xs)} values against {len(ys)}")
-    if len(xs) < 3:
-        raise SummaryError("a correlation needs three pairs or more")
-    mean_x = sum(xs) / len(xs)
-    mean_y = sum(ys) / len(ys)
-    sxx = sum((x - mean_x) ** 2 for x in xs)
-    syy = sum((y - mean_y) ** 2 for y in ys)
-    if sxx == 0 or syy == 0:
-        raise SummaryError("a correlation of a constant is undefined")
-    return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / math.sqrt(sxx * syy)
+VREF_FIGURES = (("vref_v", "at code 0"), ("vref1_v", "one insertion"), ("vref2_v", "two insertions"))
 
 
 def tc_row(label, values):
     mean, sigma, _, largest = statistics(values)
-    over = [sum(value > bound for value in values) for bound in TC_BOUNDS]
-    return (label, f"{mean:.2f}", f"{sigma:.2f}", f"{largest:.2f}", str(over[0]), str(over[1]))
+    return (label, f"{mean:.2f}", f"{sigma:.2f}", f"{largest:.2f}",
+            *(str(sum(value > bound for value in values)) for bound in TC_BOUNDS))
+
+
+def vref_row(label, values):
+    mean, sigma, low, high = statistics(values)
+    return (label, f"{mean:.5f}", f"{sigma * 1e3:.2f}", f"{3 * sigma / mean * 100:.2f}", f"{low:.4f} to {high:.4f}")
 
 
 def codes(samples, name):
     values = column(samples, name)
-    low, high = CODES
-    for number, value in zip(sorted(samples), values):
-        if value != int(value) or not low <= value <= high:
-            raise SummaryError(f"{name} of sample {number} is {value:g}, not a code of {low} to {high}")
+    if any(value != int(value) for value in values):
+        raise SummaryError(f"{name} is not a code")
     return [int(value) for value in values]
 
 
-def ratio(samples, top, bottom):
-    return [a / b for a, b in zip(column(samples, top), column(samples, bottom))]
-
-
-def correlations(samples):
-    """The pairs that the trim's design notes quote, and the code pairs."""
-    slope = column(samples, "slope_m6off_uv_k")
-    pairs = (
-        ("slope with M6 off, chop step", slope, column(samples, "chop_mv")),
-        ("slope with M6 off, chopped mean of VREF at 85 C", slope, column(samples, "chop_mean_v")),
-        ("m6off step at code 0 and 85 C, R4/R1 from the sheets", column(samples, "step0_mv"),
-         ratio(samples, "generic_po_ohm", "high_po_ohm")),
-        ("chosen code, best code", codes(samples, "code"), codes(samples, "best_code")),
-        ("second-insertion code, best code", codes(samples, "second_code"), codes(samples, "best_code")),
-    )
-    return [(label, correlation(xs, ys)) for label, xs, ys in pairs]
+def worse_count(samples, name):
+    values = column(samples, name)
+    if any(value not in (0, 1) for value in values):
+        raise SummaryError(f"{name} is not 0 or 1")
+    return int(sum(values))
 
 
 # RUN FOLDERS
@@ -127,10 +108,9 @@ def one_match(path, pattern, lines):
 
 
 def run_conditions(sample):
-    """The seed, corner and core of one sample folder, from the header and cells that signoff wrote."""
+    """The corner and core of one sample folder, from the header and cells that signoff wrote."""
     header = os.path.join(sample, "header.spice")
     lines = read_lines(header)
-    seed = int(one_match(header, SEED, lines))
     corner = (one_match(header, CORNER, lines[:1]), one_match(header, VDD, lines), one_match(header, TEMP, lines))
     cells = os.path.join(sample, "cells.spice")
     text = read_lines(cells)
@@ -140,7 +120,7 @@ def run_conditions(sample):
         core = "schematic"
     else:
         raise SummaryError(f"{cells}: no bgr_core")
-    return seed, corner, core
+    return corner, core
 
 
 def seed_text(seeds):
@@ -150,51 +130,101 @@ def seed_text(seeds):
     return ", ".join(str(seed) for seed in ordered)
 
 
+def read_slope_table(path):
+    """The TC of every slope code at the chosen knee code, as the study wrote it."""
+    table = {}
+    for number, line in enumerate(read_lines(path), start=1):
+        fields = line.split()
+        try:
+            code, tc = int(fields[0]), float(fields[1])
+        except (IndexError, ValueError):
+            raise SummaryError(f"{path}:{number}: not a code and a TC")
+        if len(fields) != 2 or not math.isfinite(tc):
+            raise SummaryError(f"{path}:{number}: not a code and a TC")
+        table[code] = tc
+    if sorted(table) != list(range(SLOPE_CODES[0], SLOPE_CODES[1] + 1)):
+        raise SummaryError(f"{path}: not every slope code")
+    return table
+
+
 def read_study(folder, count):
-    """Figures, seeds and run conditions of every sample; all samples must share their conditions."""
+    """Figures, seeds, slope tables and run conditions of every sample; all samples must share their
+    conditions and have their own seeds."""
     samples = read_samples(folder)
     if len(samples) != count:
         raise SummaryError(f"{folder}: {len(samples)} samples, not {count}")
     folders = sample_folders(folder)
     conditions = {number: run_conditions(folders[number]) for number in sorted(samples)}
-    seeds = [seed for seed, _, _ in conditions.values()]
-    if len(set(seeds)) != len(seeds):
+    seeds = dict(zip(sorted(samples), codes(samples, "seed")))
+    if len(set(seeds.values())) != len(seeds):
         raise SummaryError(f"{folder}: samples share a seed")
-    shared = {(corner, core) for _, corner, core in conditions.values()}
+    shared = set(conditions.values())
     if len(shared) != 1:
         raise SummaryError(f"{folder}: the samples ran at different corners or on different cores")
     (corner, core), = shared
-    return samples, {number: seed for number, (seed, _, _) in conditions.items()}, corner, core
+    tables = {number: read_slope_table(os.path.join(folders[number], SLOPE_TABLE)) for number in samples}
+    return samples, seeds, tables, corner, core
 
 
 def read_typical(folder):
     figures = read_figures(os.path.join(folder, "command.log"))
     missing = [name for name in TYPICAL_FIGURES if name not in figures]
     if missing:
-        raise SummaryError(f"{folder}: the typical die gave no {', '.join(missing)}")
+        raise SummaryError(f"{folder}: the nominal die gave no {', '.join(missing)}")
     return figures
 
 
-def drift_target(samples, typical):
-    targets = set(column(samples, "drift_target_mv"))
-    if len(targets) != 1:
-        raise SummaryError("the samples ran with different second-insertion targets")
-    target, = targets
-    if abs(target - typical["drift0_mv"]) > 1e-4:
-        raise SummaryError(f"the samples' second-insertion target of {target:g} mV is not the typical die's "
-                           f"{typical['drift0_mv']:g} mV")
-    return target
+# TUNING
+def chosen_slope(figures, target, per_step):
+    """The slope code that the two-insertion flow chooses with the given constants, from the ratios
+    at the two codes read and the step left over at the chosen knee code."""
+    wanted = target + per_step * (figures["step2_mv"] - STEP_TARGET_MV)
+    try:
+        return code_from_ratios(figures["ratio_bottom"], figures["ratio_top"], wanted)
+    except BenchError as error:
+        raise SummaryError(str(error))
 
 
-# TABLE
+def outcome(samples, tables, target, per_step):
+    """Largest and mean TC over the dies with the given constants of the two-insertion flow."""
+    tcs = [tables[number][chosen_slope(samples[number], target, per_step)[0]] for number in sorted(samples)]
+    return max(tcs), sum(tcs) / len(tcs)
+
+
+def tune(samples, tables):
+    """The slope target and its change with the knee step left over that give the lowest largest TC
+    over the dies, the mean breaking ties."""
+    best = None
+    for target in TARGET_GRID:
+        for per_step in PER_STEP_GRID:
+            largest, mean = outcome(samples, tables, target, per_step)
+            key = (round(largest, 2), mean)
+            if best is None or key < best[0]:
+                best = (key, target, per_step)
+    return best[1], best[2]
+
+
+def dead_band(samples, band):
+    """Mean TC of the one-insertion flow, and the dies it makes worse, when code 0 is kept for a step at
+    code 0 within band of the target."""
+    tcs, worse = [], 0
+    for number in sorted(samples):
+        figures = samples[number]
+        keep = abs(figures["step0_mv"] - STEP_TARGET_MV) <= band
+        tc = figures["tc_untrimmed_ppm"] if keep else figures["tc_ppm"]
+        tcs.append(tc)
+        worse += tc > figures["tc_untrimmed_ppm"]
+    return sum(tcs) / len(tcs), max(tcs), worse
+
+
+# DOCUMENT
 def markdown(rows):
     lines = ["| " + " | ".join(rows[0]) + " |", "|" + "---|" * len(rows[0])]
     lines += ["| " + " | ".join(row) + " |" for row in rows[1:]]
     return lines
 
 
-def document(samples, seeds, corner, core, typical, command):
-    target = drift_target(samples, typical)
+def document(samples, seeds, tables, corner, core, typical, command, set_name):
     for name, _, _ in TABLE:
         column(samples, name)
     for name in CODE_FIGURES:
@@ -204,59 +234,70 @@ def document(samples, seeds, corner, core, typical, command):
         rows.append([str(seeds[number])] + [form(samples[number][name]) for name, _, form in TABLE])
     tc_rows = [("TC", "Mean", "Sigma", "Largest", f"Over {TC_BOUNDS[0]:g}", f"Over {TC_BOUNDS[1]:g}")]
     tc_rows += [tc_row(label, column(samples, name)) for name, label in TC_FIGURES]
-    pairs = [("Pair", "Correlation")] + [(label, f"{value:+.2f}") for label, value in correlations(samples)]
-    chosen, best = codes(samples, "code"), codes(samples, "best_code")
-    hits = sum(a == b for a, b in zip(chosen, best))
-    falling = column(samples, "drift_falls")
-    if any(value != int(value) or value < 0 for value in falling):
-        raise SummaryError("drift_falls is not a count")
-    distance = sum(abs(a - b) for a, b in zip(chosen, best)) / len(chosen)
+    vref_rows = [("VREF at 27 C", "Mean (V)", "Sigma (mV)", "3 sigma (%)", "Range (V)")]
+    vref_rows += [vref_row(label, column(samples, name)) for name, label in VREF_FIGURES]
+    exact = column(samples, "slope2_exact")
+    exact_mean, exact_sigma, _, _ = statistics(exact)
+    chop_mean, chop_sigma, chop_low, chop_high = statistics(column(samples, "chop_mv"))
+    steps = [samples[number]["step2_mv"] - STEP_TARGET_MV for number in sorted(samples)]
+    largest, mean = outcome(samples, tables, SLOPE_TARGET, SLOPE_PER_STEP_MV)
+    target, per_step = tune(samples, tables)
+    tuned_largest, tuned_mean = outcome(samples, tables, target, per_step)
+    bands = [("Band (mV)", "Mean TC", "Largest TC", "Dies made worse")]
+    bands += [(f"{band:g}", f"{m:.2f}", f"{big:.2f}", str(w)) for band, (m, big, w) in
+              ((band, dead_band(samples, band)) for band in DEAD_BANDS_MV)]
     name, vdd, temp = corner
 
     lines = [f"Written by `make trim-study`, which ran `{command}` on the {core} core, "
-             f"seeds {seed_text(seeds.values())}, corner {name} ({vdd} V, {temp} C).", "",
-             "# Knee trim over the Monte Carlo, per die", "",
-             "Every die runs the written procedure at 85 C and 3.3 V, then its TC is swept at the corner. "
-             "TC figures are box-method, -40 to 105 C, in ppm/C. The m6off and chop steps are read at the test "
-             "pin at the insertion, and the slope with M6 off is the straight line through VREF over the same "
-             "sweep at code 0. The best code has the lowest TC of the codes around the chosen one. "
-             "The second-insertion code is the one of all 32 whose VREF(85 C) - VREF(25 C) at the corner's "
-             f"supply lies nearest the typical die's at code 0 ({target:.3f} mV).", ""]
+             f"the {set_name} dies (seeds {seed_text(seeds.values())}), corner {name} ({vdd} V, {temp} C).", "",
+             "# Trim flows over the Monte Carlo, per die", "",
+             "Every die runs both written procedures, the one-insertion flow at 85 C and the two-insertion flow at "
+             "85 C and 25 C, both at 3.3 V, then its TC is swept at the corner for each. TC figures are box-method, "
+             "-40 to 105 C, in ppm/C. The m6off and chop steps are read at the test pin at 85 C, and the slope with "
+             "M6 off is the straight line through VREF over a sweep at code 0. The best slope code is the one of "
+             "lowest TC at the knee code that the two-insertion flow chose.", ""]
     lines += markdown(rows)
     lines += ["", "## Summary", ""]
     lines += markdown(tc_rows)
-    lines += ["", f"Codes chosen from {code_text(min(chosen))} to {code_text(max(chosen))}, best codes from "
-              f"{code_text(min(best))} to {code_text(max(best))}. The chosen code is the best one on {hits} "
-              f"of {len(chosen)} dies, and {distance:.2f} codes from it on average. VREF(85 C) - VREF(25 C) "
-              f"falls from one code to the next on {sum(value > 0 for value in falling)} of {len(falling)} dies.",
-              ""]
-    lines += markdown(pairs)
-    lines += ["", f"The typical die (no draws) at code 0 has a TC of {typical['tc_untrimmed_ppm']:.2f} ppm/C, "
-              f"VREF of {typical['vref_v']:.5f} V at 27 C, an m6off step of {typical['step0_mv']:.3f} mV "
-              f"(the procedure's target is {TARGET_STEP_MV:g} mV) and VREF(85 C) - VREF(25 C) of "
-              f"{typical['drift0_mv']:.3f} mV."]
+    lines += ["", f"The one-insertion flow makes {worse_count(samples, 'worse1')} of {len(samples)} dies worse than "
+              f"at code 0, the two-insertion flow {worse_count(samples, 'worse2')}. Knee codes of the one-insertion "
+              f"flow run from {code_text(min(codes(samples, 'code')))} to {code_text(max(codes(samples, 'code')))}, "
+              f"slope codes from {code_text(min(codes(samples, 'slope2')))} to "
+              f"{code_text(max(codes(samples, 'slope2')))}. Before rounding, the slope code has a mean of "
+              f"{exact_mean:+.1f} and a sigma of {exact_sigma:.1f}, so four sigma reach "
+              f"{exact_mean - 4 * exact_sigma:+.1f} to {exact_mean + 4 * exact_sigma:+.1f} against a range of "
+              f"{SLOPE_CODES[0]} to {SLOPE_CODES[1]}.", ""]
+    lines += markdown(vref_rows)
+    lines += ["", "## Constants", "",
+              f"The nominal die (no draws) at code 0 has a TC of {typical['tc_untrimmed_ppm']:.2f} ppm/C, VREF of "
+              f"{typical['vref_v']:.5f} V at 27 C, an m6off step of {typical['step0_mv']:.3f} mV at 85 C and a slope "
+              f"ratio of {typical['ratio0']:.4f}. The procedures ran with a step target of {STEP_TARGET_MV:g} mV, a "
+              f"slope target of {SLOPE_TARGET:g} and {SLOPE_PER_STEP_MV:g} a mV of step left over.", "",
+              f"With these constants the two-insertion flow gives {largest:.2f} ppm/C at most and {mean:.2f} on "
+              f"average over these dies, from the TC of every slope code at each die's knee code. The grid search "
+              f"over the slope target and its change with the step left over finds {target:.4f} and "
+              f"{per_step:g} a mV, for {tuned_largest:.2f} ppm/C at most and {tuned_mean:.2f} on average. The "
+              f"step left over at the knee code runs from {min(steps):+.2f} to {max(steps):+.2f} mV.", "",
+              f"The chop step at 85 C has a mean of {chop_mean:+.2f} mV and a sigma of {chop_sigma:.2f} mV, from "
+              f"{chop_low:+.2f} to {chop_high:+.2f} mV.", "",
+              "A dead band around the step target, inside which the one-insertion flow keeps code 0, gives:", ""]
+    lines += markdown(bands)
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="per-die table of the trim study")
-    commands = parser.add_subparsers(dest="action", required=True)
-    target = commands.add_parser("target", help="print the typical die's VREF(85 C) - VREF(25 C) at code 0")
-    target.add_argument("typical", help="the typical die's run folder")
-    table = commands.add_parser("table", help="write the per-die table")
-    table.add_argument("folder", help="the bench's run folder, holding NAME_sample_N folders")
-    table.add_argument("--typical", required=True, help="the typical die's run folder")
-    table.add_argument("--samples", type=int, required=True, help="the number of samples run")
-    table.add_argument("--command", required=True, help="the signoff command that ran the samples")
-    table.add_argument("--out", required=True, help="the table to write")
+    parser = argparse.ArgumentParser(description="per-die table of the trim flows and the constants they suggest")
+    parser.add_argument("folder", help="the bench's run folder, holding NAME_sample_N folders")
+    parser.add_argument("--typical", required=True, help="the nominal die's run folder")
+    parser.add_argument("--samples", type=int, required=True, help="the number of samples run")
+    parser.add_argument("--command", required=True, help="the signoff command that ran the samples")
+    parser.add_argument("--set", required=True, choices=("tuning", "judging"), help="which dies ran")
+    parser.add_argument("--out", required=True, help="the table to write")
     args = parser.parse_args(argv)
     try:
         typical = read_typical(args.typical)
-        if args.action == "target":
-            print(f"{typical['drift0_mv']:.4f}")
-            return 0
-        samples, seeds, corner, core = read_study(args.folder, args.samples)
-        text = document(samples, seeds, corner, core, typical, args.command)
+        samples, seeds, tables, corner, core = read_study(args.folder, args.samples)
+        text = document(samples, seeds, tables, corner, core, typical, args.command, args.set)
     except SummaryError as error:
         print(f"trim study failed: {error}", file=sys.stderr)
         return 1

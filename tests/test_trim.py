@@ -210,7 +210,21 @@ class Summary(unittest.TestCase):
         lines = mc_summary.summary(samples)
         self.assertIn("box TC at code 0: mean 28.33, sigma 17.56, largest 45.00 ppm/C, "
                       "over 25: 2, over 40: 1 of 3", lines)
-        self.assertIn("codes: -3 to 2", lines)
+        self.assertIn("knee codes of the one-insertion flow: -3 to 2", lines)
+        self.assertIn("box TC after the two-insertion flow: mean 4.00, sigma 1.00, largest 5.00 ppm/C, "
+                      "over 25: 0, over 40: 0 of 3", lines)
+        self.assertIn("codes of the two-insertion flow: knee -3 to 1, slope -10 to 12", lines)
+        self.assertIn("dies that the one-insertion flow makes worse than at code 0: 1 of 3", lines)
+        self.assertIn("dies that the two-insertion flow makes worse than at code 0: 0 of 3", lines)
+        self.assertIn("dies whose check reading leaves the slope line: 1 of 3", lines)
+        # 1.210, 1.220 and 1.215 V: sigma 5 mV, 3 sigma 1.23 % of 1.215 V
+        self.assertIn("VREF at 27 C, two-insertion flow: mean 1.21500 V, sigma 5.00 mV, 3 sigma 1.23 %, "
+                      "1.21000 to 1.22000 V", lines)
+
+    def test_count_must_be_zero_or_one(self):
+        samples = {1: {"worse1": 0.0}, 2: {"worse1": 2.0}}
+        with self.assertRaises(mc_summary.SummaryError):
+            mc_summary.count_line(samples, "worse1", "worse")
 
     def test_largest_in_either_order(self):
         self.assertEqual(mc_summary.statistics([45.0, 10.0])[3], 45.0)
@@ -269,12 +283,12 @@ class Controls(unittest.TestCase):
 
     def test_code_out_of_range_fails(self):
         for code in (-17, 16):
-            with self.assertRaises(trim_bench.BenchError):
+            with self.assertRaises(solver.SolverError):
                 self.controls(3.3, knee=code)
         for code in (-33, 32):
-            with self.assertRaises(trim_bench.BenchError):
+            with self.assertRaises(solver.SolverError):
                 self.controls(3.3, slope=code)
-        with self.assertRaises(trim_bench.BenchError):
+        with self.assertRaises(solver.SolverError):
             self.controls(3.3, 1, "nokit")
 
 
@@ -355,15 +369,15 @@ class SlopeProcedure(unittest.TestCase):
 class Sweeps(unittest.TestCase):
     def test_smooth_curve_passes(self):
         temps = [-40 + 5 * i for i in range(30)]
-        trim_bench.check_smooth(temps, [1.2 + 1e-6 * (t - 30) ** 2 / 10 for t in temps])
+        solver.check_smooth(temps, [1.2 + 1e-6 * (t - 30) ** 2 / 10 for t in temps])
 
     def test_jump_fails_either_way(self):
         temps = [-40 + 5 * i for i in range(30)]
         for jump in (0.05, -0.05):
             values = [1.2] * 30
             values[20] += jump
-            with self.assertRaises(trim_bench.BenchError):
-                trim_bench.check_smooth(temps, values)
+            with self.assertRaises(solver.SolverError):
+                solver.check_smooth(temps, values)
 
     def test_nodeset_of_an_operating_point(self):
         with tempfile.TemporaryDirectory() as folder:
