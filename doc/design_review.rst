@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from two readings of the plan against the specification, both made before the circuits were designed, from a reading of the first circuit (CR rows), made before the core was drawn, from a reading of the trim plan (TR rows), made before the trim was finished, and from a reading of the landed macro against the die as drawn (DD rows), whose fixes changed the amplifier's output stage. That change was read again by a reviewer with no part in it (ER rows). Each finding held for the plan. The table gives the failing case, its severity, the fix that went into the design (or the reason there is none) and the test or run that covers it. Runs named here are ``signoff run`` on ``signoff/bgr.toml`` (locked corners), ``signoff/bgr_crossings.toml`` (crossings), ``signoff/bgr_spreads.toml`` (opposite resistor spreads, schematic) and ``signoff/bgr_core.toml`` (the drawn core). The first two simulate the extracted core and the schematic of every other cell.
+The findings below come from two readings of the plan against the specification, both made before the circuits were designed, from a reading of the first circuit (CR rows), made before the core was drawn, from a reading of the trim plan (TR rows), made before the trim was finished, from a reading of the landed macro against the die as drawn (DD rows), whose fixes changed the amplifier's output stage, and a second reading of that change (ER rows). The plan of the slope trim and its two-insertion flow was read against the specification by a reviewer with no part in it before it was built (TP rows), and the one-insertion flow's figures were read against the dies that set its constants (ST rows). Each finding held for the plan. The table gives the failing case, its severity, the fix that went into the design (or the reason there is none) and the test or run that covers it. Runs named here are ``signoff run`` on ``signoff/bgr.toml`` (locked corners), ``signoff/bgr_crossings.toml`` (crossings), ``signoff/bgr_spreads.toml`` (opposite resistor spreads, schematic) and ``signoff/bgr_core.toml`` (the drawn core). The first two simulate the extracted core and the schematic of every other cell.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,69 @@ The findings below come from two readings of the plan against the specification,
      - The follower's body on its source needs an isolated p-well in a deep n-well, which the schematic neither records nor models (about 70 fF to vdda and 40 pA into vg at 105 C).
      - The requirement is noted in bgr_ea. Modelled as a capacitor and a current source in a review run, the junction moved PSRR by 0.7 dB at 10 MHz and nothing else. The kit's own pw2dn diode model gave a false operating point in that run.
      - DRC, LVS and extraction of bgr_ea once it is drawn
+   * - TP-1
+     - serious
+     - The tap tree and six more shifters make every operating point of bgr_analog 1.5 to 1.9 times dearer, and the Monte Carlo of both flows with their sweeps and the insertion-error runs would take CI to about 230 CPU-minutes, against 150.
+     - The trim bench and the tc bench solve their points from a nodeset of a gmin-stepped point of the same controls (scripts/solver.py), about five times faster than the plain deck; one nodeset session runs at a time (failure log).
+     - CI time printed by ``.ci/run``; unit tests of the solver's parts
+   * - TP-2
+     - serious
+     - The nodeset speed-up was not reproduced as planned: with the sign-off options it was slower, and without them VREF was off by up to 401 uV (95 C) at the default tolerance.
+     - The recipe is fixed: a nodeset of every node of a gmin-stepped point under the same controls, plain Newton at reltol 1e-5 and vntol 1e-8, a point taken only when plain Newton reaches it within 100 iterations and solved with gmin stepping otherwise, and a sweep solved again with gmin stepping when its second difference jumps. A Monte Carlo die's sweep agrees with gmin stepping to 0.73 uV (failure log).
+     - tc rows of bgr.toml on the solver against tc_curves on the plain deck (3.1166 ppm/C both, tt); unit tests of the nodeset and smoothness checks
+   * - TP-3
+     - serious
+     - The slope read at knee code 0 changes with the knee code that follows: up to 4.7 slope codes (3.3 ppm/C) at knee code -7 on a mismatch die.
+     - The hot insertion comes first: the knee code is set there, and the slope is read at that knee code at both insertions.
+     - trim bench rows trim2_tc, trim2_mc_tc and trim2_mc_tc_mean
+   * - TP-4
+     - serious
+     - The ladder spans s = 0.951 to 1.015 while the trial needed 0.975 to 1.023, and a die beyond the range saturates.
+     - The trial's need was read with the knee code of the old procedure; with the knee re-centred the need centres on the nominal die's s of 0.984. The tuning dies' slope codes before rounding, with four sigma, are set against the range in the trim study, and every die counts in the rows at its clamped code.
+     - ``make trim-study`` (doc/trim_dies.md); row trim2_mc_tc
+   * - TP-5
+     - serious
+     - Drawing the judging dies with the sample number plus an offset changed only the process draw, so a judging die would carry a tuning die's mismatch.
+     - The bench rewrites the seed of the sign-off header as well and prints the die's seed; the trim study refuses dies that share a seed.
+     - unit test of the reseeded header; trim study's seed check
+   * - TP-6
+     - serious
+     - The test pin's error moves with the meter's load: with 10 MOhm it drifts by 161 uV from 25 to 85 C, 3.1 slope codes, which a high-impedance meter would not see, so constants set at one load mis-trim at another.
+     - The two-insertion readings are taken with the pin loaded by 10 MOhm, as in the datasheet's load table, on which the constants were set. The datasheet states it.
+     - review run with a 1 GOhm meter (3 codes); the benches load the pin with 10 MOhm
+   * - TP-7
+     - minor
+     - The planned insertion-error cases (24, 86) and (26, 84) keep the sum of the temperatures and cannot fail; both insertions off in the same direction move the code by 1.4 codes.
+     - The cases are both insertions 1 C above and both 1 C below what the procedure assumes.
+     - row trim2_insertion_error at the three locked corners; the ten Monte Carlo dies of signoff/bgr_insertion.toml
+   * - TP-8
+     - minor
+     - An open ladder element or a stuck tree line leaves the two readings normal, and the interpolated code can be wrong by up to 32 codes.
+     - A reading at the chosen code, at the cold insertion, must lie within two code steps of the line through the two codes read, or the die is rejected.
+     - rows trim2_check and trim2_mc_check; unit tests of the check
+   * - ST-1
+     - serious
+     - The one-insertion flow's target and windows were set on the same 40 dies whose figures the datasheet quoted, and the figures did not carry to other dies.
+     - Every constant of either flow is set on the nominal die and the tuning dies (seeds 1 to 40) by ``make trim-study``; every Monte Carlo figure quoted comes from the judging dies (seeds 1001 to 1040), which set nothing. The resistor trim note names the set behind each constant and figure.
+     - signoff/bgr_montecarlo.toml (judging dies) in CI; ``make trim-study`` (tuning dies)
+   * - ST-2
+     - minor
+     - The one-insertion flow moved dies that were good at code 0 to worse codes, because it reads the knee at one temperature while the die's slope sets where its best knee lies.
+     - Each flow's count of dies made worse is printed, and the datasheet states it. A dead band around the step target, inside which code 0 stays, was evaluated on the tuning dies (doc/trim_dies.md).
+     - stretch rows trim_mc_worse and trim2_mc_worse; the Monte Carlo summary in CI
+   * - ST-3
+     - minor
+     - A trim of the PTAT gain moves VREF's level, and no figure showed by how much.
+     - The Monte Carlo prints VREF at 27 C at code 0 and after each flow (mean, sigma, 3 sigma in %).
+     - Monte Carlo summary in CI; trim study
+   * - ST-4
+     - minor
+     - Figure 3's caption gave 67.2 dB where the table and plot gave 73.2 dB, and the failure log gave about 20 mV across M3 at the R4-high spread where the spread run gave 34 mV.
+     - Both mended, and every caption checked against the run that drew its figure.
+     - ``make datasheet``
+   * - ST-5
+     - minor
+     - The chop window came from a mismatch run at 27 C while the chop step is read at 85 C, the Monte Carlo left the chop step out, and a step that falls with the code was a reject in the bench with no rule in the datasheet.
+     - The chop step is read at 85 C on every Monte Carlo die, its window is set on the tuning dies, and the datasheet gives each flow's reject rules, windows and the meaning of a saturated code.
+     - ``make trim-study``; Monte Carlo summary in CI; datasheet, Production test
+

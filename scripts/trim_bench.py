@@ -32,9 +32,11 @@ SLOPE_RESOLUTION_V = 1e-5
 # CONSTANTS OF THE PROCEDURES
 # Set on the nominal die and the tuning dies (seeds 1 to 40, `make trim-study`), never on the
 # judging dies that the Monte Carlo rows and the datasheet quote (doc/trim.md).
-STEP_TARGET_MV = 6.38        # m6off step at 85 C, both flows
-SLOPE_TARGET = -0.1088       # VREF(85 C) - VREF(25 C) over the thermometer's change, M6 off
-SLOPE_PER_STEP_MV = 0.0      # change of the slope target for each mV of knee step left over
+STEP_TARGET_MV = 6.39       # m6off step of the nominal die at code 0 and 85 C, both flows
+SLOPE_TARGET = -0.1125      # VREF(85 C) - VREF(25 C) over the thermometer's change, M6 off (tuning dies)
+SLOPE_PER_STEP_MV = -0.01   # change of the slope target for each mV of knee step left over (tuning dies)
+# The chop step's window at 85 C: the tuning dies' mean and five sigma, rounded up to 5 mV.
+CHOP_WINDOW_MV = 80.0
 # Judging dies are drawn with the sample number plus this offset as their seed.
 JUDGING_SEEDS = 1000
 
@@ -338,6 +340,8 @@ def trimmed(bench, args):
     if args.no_trim:
         tc0, _, vref0 = bench.tc()
         return [("tc_untrimmed_ppm", tc0), ("vref_v", vref0)]
+    if args.insertion_only:
+        return insertion_error(bench) + ([("seed", bench.seed)] if bench.process else [])
 
     knee1, steps1 = knee_flow(bench)
     knee2, slope2, exact, steps2, on_line = two_insertion_flow(bench)
@@ -357,15 +361,7 @@ def trimmed(bench, args):
                ("worse2", int(tc2 > tc0)), ("slope_check_failures", int(not on_line)), ("chop_mv", chop)]
 
     if args.insertion_error:
-        # Both insertions off in the same direction move the chord of the first-order curve
-        # along its curvature, which the thermometer does not take out.
-        codes = []
-        for cold, hot in ((COLD_C + 1, HOT_C + 1), (COLD_C - 1, HOT_C - 1)):
-            knee, slope, _, _, _ = two_insertion_flow(bench, cold, hot)
-            codes.append((knee, slope, 0))
-            bench.log.write(f"insertions at {cold:g} and {hot:g} C: knee {knee}, slope {slope}\n")
-        bench.sweep_all(codes)
-        results.append(("tc2_off_ppm", max(bench.tc(*state)[0] for state in codes)))
+        results += insertion_error(bench)
 
     if args.study:
         results += study(bench, knee2, slope2)
@@ -373,6 +369,19 @@ def trimmed(bench, args):
         sheets = bench.sheets()
         results += [("generic_po_ohm", sheets[0]), ("high_po_ohm", sheets[1]), ("seed", bench.seed)]
     return results
+
+
+def insertion_error(bench):
+    """The two-insertion flow with both insertions 1 C above, then 1 C below, the temperatures that the
+    procedure assumes, and the larger TC after it. Both off in the same direction move the chord of the
+    first-order curve along its curvature, which the thermometer does not take out."""
+    codes = []
+    for cold, hot in ((COLD_C + 1, HOT_C + 1), (COLD_C - 1, HOT_C - 1)):
+        knee, slope, _, _, _ = two_insertion_flow(bench, cold, hot)
+        codes.append((knee, slope, 0))
+        bench.log.write(f"insertions at {cold:g} and {hot:g} C: knee {knee}, slope {slope}\n")
+    bench.sweep_all(codes)
+    return [("tc2_off_ppm", max(bench.tc(*state)[0] for state in codes))]
 
 
 def study(bench, knee, slope):
@@ -421,6 +430,8 @@ def main(argv=None):
                         help="process and mismatch groups left in, with --process")
     parser.add_argument("--insertion-error", action="store_true",
                         help="also the two-insertion flow with each insertion 1 C off, and the TC after it")
+    parser.add_argument("--insertion-only", action="store_true",
+                        help="the two-insertion flow with each insertion 1 C off alone")
     parser.add_argument("--study", action="store_true",
                         help="also the readings that set the procedures' constants")
     parser.add_argument("--typical", action="store_true",
@@ -436,10 +447,13 @@ def main(argv=None):
             raise BenchError("--sources needs --process")
         if args.judging and not args.process:
             raise BenchError("--judging needs --process")
-        if args.typical and (args.judging or args.study or args.no_trim or args.insertion_error):
+        if args.typical and (args.judging or args.study or args.no_trim or args.insertion_error
+                             or args.insertion_only):
             raise BenchError("--typical takes no other figures")
-        if args.no_trim and (args.study or args.insertion_error):
-            raise BenchError("--study and --insertion-error need the trim")
+        if args.no_trim and (args.study or args.insertion_error or args.insertion_only):
+            raise BenchError("--study and the insertion error need the trim")
+        if args.insertion_only and (args.study or args.insertion_error):
+            raise BenchError("--insertion-only takes no other figures")
         if args.typical:
             bench = Bench(False, typical=True)
             results = typical(bench)

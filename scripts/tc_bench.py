@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import figures  # noqa: E402
+import solver  # noqa: E402
+
+COLUMNS = ["v(vref)", "v(xdut.vg)", "v(xdut.xea.out)", "v(vdda)"]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise solver.SolverError(f"{name} is not set")
+    return value
+
+
+def number(name):
+    try:
+        return float(environment(name))
+    except ValueError:
+        raise solver.SolverError(f"{name} is not a number")
+
+
+def tc_figures(table):
+    """The tc rows' figures from a sweep with M6 on: box TC, lowest vg, lowest output of the folded
+    cascode and its least headroom under vdda."""
+    outputs = table["v(xdut.xea.out)"]
+    return [("tc_ppm", figures.box_tc_ppm(table["temp-sweep"], table["v(vref)"])),
+            ("vg_min_v", min(table["v(xdut.vg)"])), ("amp_out_min_v", min(outputs)),
+            ("amp_top_v", min(top - out for top, out in zip(table["v(vdda)"], outputs)))]
+
+
+def main():
+    circuit = None
+    try:
+        folder = environment("SIGNOFF_DIR")
+        with open(environment("SIGNOFF_HEADER")) as handle:
+            header = handle.read()
+        log = open(os.path.join(folder, "tc.log"), "w")
+        circuit = solver.Circuit(folder, header, environment("SIGNOFF_NETLIST"), os.getcwd(), log, {})
+        table = solver.sweep(circuit, number("SIGNOFF_VDD"), number("SIGNOFF_VCCD"), COLUMNS)
+        results = tc_figures(table)
+    except (solver.SolverError, figures.FigureError, OSError) as error:
+        print(f"tc bench failed: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if circuit is not None:
+            circuit.close()
+            circuit.log.close()
+    for name, value in results:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

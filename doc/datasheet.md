@@ -1,6 +1,6 @@
 # bgr bandgap reference
 
-bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog rail of a SKY130 optical-link receiver. It delivers VREF of about 1.215 V into 5 pF with no DC load, from 3.0 to 3.6 V and from -40 to 105 C, with a box-method drift of about 5 ppm/C. VREF biases the TIA and the offset DAC of the limiting amplifier. A serial test-access register on the 1.8 V logic supply selects a production test mode that exposes the first-order curve, routes internal nodes to a buffered test pin and chops the error amplifier, and it holds a 5-bit code of a fuse-free trim of the correction's knee. Every figure in this datasheet is at code 0 (untrimmed) unless it is marked as trimmed.
+bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog rail of a SKY130 optical-link receiver. It delivers VREF of about 1.215 V into 5 pF with no DC load, from 3.0 to 3.6 V and from -40 to 105 C, with a box-method drift of about 5 ppm/C. VREF biases the TIA and the offset DAC of the limiting amplifier. A serial test-access register on the 1.8 V logic supply selects a production test mode that exposes the first-order curve, routes internal nodes to a buffered test pin and chops the error amplifier, and it holds the codes of two fuse-free trims: a 5-bit code that moves the correction's knee and a 6-bit code that sets the PTAT gain. Every figure in this datasheet is at code 0 of both (untrimmed) unless it is marked as trimmed.
 
 ## Description
 
@@ -16,20 +16,22 @@ bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog r
    │ input pair and input chopper                   │  vref vbe vptat
    └───────────────────┬────────────────────────────┘
                        └──► vref (5 pF)
- sclk sdi sen rst_n ──► bgr_tar (vccd) ──► 11 x bgr_ls ──► tm sel_* m6off chop trim (vdda)
+ sclk sdi sen rst_n ──► bgr_tar (vccd) ──► 17 x bgr_ls ──► tm sel_* m6off chop trim slope (vdda)
 ```
 
-Three matched PMOS sources M1 to M3 share the gate vg of the error amplifier. M1 feeds Q1, and M2 feeds R1 in series with Q2, which has eight times the emitter area. The amplifier holds the top of R1 at the emitter of Q1, so every branch carries VT ln 8 / R1. M3 drives the output string from vref through R2 to vptat and through R3 to vbe, the emitter of Q3. VREF is the sum of VBE and the PTAT drop across R2 and R3.
+Three matched PMOS sources M1 to M3 share the gate vg of the error amplifier. M1 feeds Q1, and M2 feeds R1 in series with Q2, which has eight times the emitter area. The amplifier holds the top of R1 at the emitter of Q1, so every branch carries VT ln 8 / R1. M3 drives the output string through R2 to vptat and through R3 to vbe, the emitter of Q3. VREF is taken from a tap near the top of R2, so it is the sum of VBE and the PTAT drop across R3 and the part of R2 below the tap (see Slope trim below).
 
-Each source has its own copy of R4 (res_generic_po, about 340 kOhm) in its source lead. This degeneration raises the output resistance of M1 to M3 by 1 + gm R4, so they need no cascode, and it divides their threshold mismatch by the drop of about 1 V across R4 rather than by their overdrive. Each source sits in its own n-well on its source node, so the drop adds no body effect. R1 to R3 are res_high_po. Because res_generic_po has the larger temperature coefficient (+892 against +514 ppm/K in the kit's models), the drop I R4 rises faster than temperature and forms a PTAT-squared node at the source of M3.
+Each source has its own copy of R4 (res_generic_po, about 360 kOhm) in its source lead. This degeneration raises the output resistance of M1 to M3 by 1 + gm R4, so they need no cascode, and it divides their threshold mismatch by the drop of about 1 V across R4 rather than by their overdrive. Each source sits in its own n-well on its source node, so the drop adds no body effect. R1 to R3 are res_high_po. Because res_generic_po has the larger temperature coefficient (+892 against +514 ppm/K in the kit's models), the drop I R4 rises faster than temperature and forms a PTAT-squared node at the source of M3.
 
 M6, two W=1 L=20 thick-oxide PMOS in series, has its gate on that node and its source on vdda. It stays off until I R4 passes its threshold above room temperature, and above that knee it injects a current into vptat. The current flows through R3 and Q3 only and lifts the hot end of the first-order curve. With M6 off the box TC is 42 to 46 ppm/C, and with M6 on it is about 6 ppm/C.
 
 The error amplifier is a folded cascode with a PMOS input pair, because its inputs sit at VBE. It drives vg through an NMOS follower whose body sits on its source, so the cascode's output works about 0.8 V above vg and keeps its gain where the R4 drop leaves vg near 0.3 V (R4 at its high kit limit and R1 at its low one, at 3.0 V and 105 C). The compensation capacitor returns from the cascode's output to vdda, so vg follows the supply through the follower above the loop's pole. The input pair and its chopper switches are drawn in bgr_core beside the bipolars. The chopper swaps the pair's inputs and, at the same time, the folded branches, so the loop stays negative in both phases and VREF moves by twice the amplifier's output-referred offset. bgr_ea also holds the start-up of the core loop, which pulls vg low until the core carries current.
 
-bgr_bias is a self-biased cascode reference that feeds bgr_ea and bgr_buf. The test path is a 3:1 transmission-gate mux (bgr_mux) onto vref, vbe and vptat, followed by a PMOS-input folded-cascode buffer in unity gain (bgr_buf) that drives the test pin. The buffer is powered only in test mode, and its output is high impedance otherwise. Eleven level shifters (bgr_ls) take the register's decoded outputs and the trim code to vdda, and each gives its normal-mode level while vccd is absent, which is also code 0.
+bgr_bias is a self-biased cascode reference that feeds bgr_ea and bgr_buf. The test path is a 3:1 transmission-gate mux (bgr_mux) onto vref, vbe and vptat, followed by a PMOS-input folded-cascode buffer in unity gain (bgr_buf) that drives the test pin. The buffer is powered only in test mode, and its output is high impedance otherwise. Seventeen level shifters (bgr_ls) take the register's decoded outputs and both trim codes to vdda, and each gives its normal-mode level while vccd is absent, which is also code 0 of both trims.
 
-Each copy of R4 is a chain of 77 equal units, each a straight strip of 104.85 um with its heads contacted up to the resistor marker. The schematic carries the heads, contacts and links that the kit's model leaves out, 139 Ohm a unit as Magic's resistance extraction gives them (note bgr_core layout). From vdda it holds a 16-unit segment, segments of 8, 4, 2 and 1 unit, and 46 fixed units. PMOS switches bypass the segments, so the trim code c (two's complement, -16 to +15) leaves 62 + c units in every copy. The three copies move together and keep their match. One code is one unit, 1.61 % of R4, and moves the knee by about 2.5 C. Code 0 is the design that every binding row judges, with four switches on in series (0.42 % of R4).
+Each copy of R4 is a chain of 77 equal units, each a straight strip of 111.68 um with its heads contacted up to the resistor marker. The schematic carries the heads, contacts and links that the kit's model leaves out, 139 Ohm a unit as Magic's resistance extraction gives them (note bgr_core layout). From vdda it holds a 16-unit segment, segments of 8, 4, 2 and 1 unit, and 46 fixed units. PMOS switches bypass the segments, so the trim code c (two's complement, -16 to +15) leaves 62 + c units in every copy. The three copies move together and keep their match. One code is one unit, 1.6 % of R4, and moves the knee by about 2.5 C. Code 0 is the design that every binding row judges, with four switches on in series (0.4 % of R4).
+
+The slope trim sets the PTAT gain of VREF. R2 is 13 units, a third of a unit (three units in parallel) and one more unit across a ladder of 64 equal small res_high_po elements, about 64 kOhm against the unit's 6.1 kOhm. The ladder's 64 lower nodes are taps, and a binary tree of 126 NMOS switches, driven by the six bits of the slope code, connects one tap to vref. The tree carries no DC current, since VREF has no DC load, so its switches add only to VREF's output impedance. Each code step moves the tap by 0.0143 unit, 0.10 % of R2, which tilts VREF by about 0.7 ppm/C, and the 64 codes span s = 0.951 to 1.015 of the 14-unit R2 that the design had before. M6's current flows through R3 alone, so the slope code does not change the m6off step. The R4 unit length and the tap of code 0 put the nominal die's best knee and PTAT gain at code 0 of both trims.
 
 ## Pins
 
@@ -58,9 +60,9 @@ The test-access register is a 16-bit shift register with a shadow register, time
 | 2:1 | sel | 00 | tapped node, 00 vref, 01 vbe, 10 vptat, 11 vref |
 | 3 | m6off | 0 | correction current off |
 | 4 | chop | 0 | chopper phase |
-| 7:5 | reserved | 000 | no effect |
+| 7:5 | slope[2:0] | 000 | low bits of the slope code (see Slope trim) |
 | 12:8 | trim | 0 | knee trim code, two's complement, -16 to +15 units of R4 (see Trim). Acts in normal mode and in test mode. |
-| 15:13 | reserved | 000 | no effect |
+| 15:13 | slope[5:3] | 000 | high bits of the slope code, two's complement, -32 to +31 taps of the PTAT gain. Acts in normal mode and in test mode. |
 
 ## Operating conditions
 

@@ -142,7 +142,7 @@ At ss, 3.0 V and 105 C with R4 high and R1 low, I R4 reached 1.74 V, vg fell to 
 - A shorter R4 at code 0 with a wider M6 and a new R2 to R3 split. Raising vg at the spread to 0.45 V needed R4 about 10 % shorter, and the best knee at tt was then 11 to 13 ppm/C, against 5.3 (W and split swept over 2 to 6 and 14 to 23 units). Not kept.
 - An NMOS follower between the folded cascode's output and vg, its body on its source, so that the cascode works about 0.8 V above vg. The DC loop gain is 65.5 dB at the spread and 71 dB at the crossing, and the folded cascode's output stays above 0.98 V there. Kept.
 
-At the spread, vg still sits at 0.27 V and M3 is left with about 20 mV across it, so the output branch leaves saturation: the loop stays closed, but VREF loses its supply rejection there (13 dB) and the untrimmed TC stays far off. Those rows stay on the pending list.
+At the spread, vg still sits at 0.27 V and M3 is left with about 34 mV across it (the spread run of `signoff run signoff/bgr_spreads.toml` on that design), so the output branch leaves saturation: the loop stays closed, but VREF loses its supply rejection there (13 dB) and the untrimmed TC stays far off. Those rows stay on the pending list.
 
 ## Start-up overshoot through the follower
 
@@ -166,3 +166,30 @@ Every operating point of bgr_analog, each point of a temperature sweep too, cost
 - The nodes that float in normal mode (the bias start-up stack su2 to su5, the test buffer's tail stack t1 to t20, the test bus tap at vdda/2) are not the cause: a 100 MOhm park on tap changed neither the path nor the count.
 
 The CPU time of CI is therefore kept down by the number of operating points that each row needs, not by the solver.
+
+## Slope read at the wrong knee code
+
+The two-insertion procedure was first planned to read the first-order slope at knee code 0 and to set the knee afterwards. Each knee code puts other R4 units into the three copies, which changes their match and so the PTAT gain: on three mismatch dies, knee code -7 against code 0 moved VREF(85 C) - VREF(25 C) by up to 4.7 slope codes (about 3.3 ppm/C of tilt left after trim). The procedure now takes the hot insertion first, sets the knee there, and reads the slope at that knee code at both insertions.
+
+## Operating points from a nodeset landing on wrong states
+
+The trim bench's sweeps were first solved from a nodeset of a gmin-stepped point at reltol 1e-6 and vntol 1e-9. On Monte Carlo dies plain Newton failed at scattered temperatures (99, 105 and 106 C on one die, while 101 and 110 C took eleven iterations), and ngspice's own fallback at that tolerance then landed on the state with no current (VREF 0.10 to 0.15 V) or on a state 80 mV off, which plain Newton then kept for the next point of the same session. At reltol 1e-5 and vntol 1e-8 every point of the same sweeps converges from the nodeset, and the sweep agrees with gmin stepping at every point to 0.73 uV. The solver (scripts/solver.py) also accepts a point only when plain Newton reached it within 100 iterations, closes a session after any fallback, solves a sweep again with gmin stepping when its second difference jumps by more than 2 mV, and never shares a nodeset between chopper phases or insertion temperatures in test mode, where plain Newton does not converge across them. A nodeset of the top-level nets alone did not help.
+
+## Memory of the trim bench
+
+The first solver kept one ngspice session for each nodeset open for the whole die. Each holds the whole circuit, about 0.5 GB on the extracted core, so nine sessions a die and eight dies side by side filled the 24 GB of the build machine, and the kernel ended a loop run of the crossing configuration. Only one nodeset session now runs at a time beside the gmin-stepping one.
+
+## Model row blind to a swapped m6off shifter
+
+Once the model bench measured R2 and its step at the macro's pins, the planted fault that swaps the m6off shifter's outputs reached both sides of the model row: the model's parameters came from the same faulty macro, and the model matched the transistors to 1.4 mV with M6 off in normal mode. The figure that sees the fault, the model against the transistors with M6 off (17 mV under the fault, 0.1 to 0.2 mV without), now has its own row, model_m6off, at the specification's model limit, and the fault is aimed at it.
+
+## Drawing the slope trim
+
+- The slot count of a res_high_po head came out as zero at w = 0.69. The kit PCell's rule (one slot at 0.69, three at 2) replaced the formula.
+- Magic extracts the 0.69 um ladder strips as sky130_fd_pr__res_high_po_0p69 with their length only. LVS matches it, and the kit's combined models define that subcircuit as res_high_po with w = 0.69, so the extracted core and the schematic give the same VREF (1.2120 V at tt).
+- A met1 feed into the tree's root ran 0.135 um from a via pad (m1.2) and was raised to the row's edge. The vref channel track was a bare via pad under met3's minimum area (met3.6) and now runs 1 um. Two thick-oxide markers left the ladder's tap ring outside the marker, which Magic read as touching low- and medium-voltage taps, so one marker now covers the ring.
+
+## Model and system benches after the slope trim
+
+The model bench found M3 by its drain on vref and R2 as the chain from vref to vptat. vref is now the root of the tap tree, which carries no current, and M3 drains into the string's top, so the bench found neither. M3 is now told by its source, which drives M6's gate, and R2 and its step are measured at the macro's pins. The system bench's hand-copied model step of the knee code (3.08 mV at tt) no longer matched the circuit (4.68 mV) once the R4 units were lengthened, and both steps are now printed by the model bench and copied from it. The first linearity check of the slope frames measured code -22 against a line through code 0, so any error of that one reading moved the result; it now uses only the differences between codes +31, -32 and -22.
+
