@@ -11,6 +11,7 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import figures as bench_figures  # noqa: E402
 import model_fit as fit  # noqa: E402
+import solver  # noqa: E402
 
 TEMPS = fit.sweep_temperatures()
 BIPOLAR_CURRENTS = [0.1e-6 * 2 ** (k / 2) for k in range(13)]  # 0.1 to 6.4 uA, steps of sqrt 2
@@ -29,6 +30,11 @@ SOURCE_FINE_V = 0.01
 SOURCE_WINDOW = (0.7, 1.4)  # of the estimated core current: the balance reads within +-5 % of it
 SPICE_TIMEOUT_S = 600
 SUPPLY_TOLERANCE_V = 5e-3  # covers the drop on the 1 Ohm in series with the supply
+# MACRO SWEEPS
+# bgr_analog in benches/lib/normal.sp, solved point by point from nodesets (scripts/solver.py)
+VREF = "v(vref)"
+TAPS = [VREF, "v(xdut.vptat)", "v(xdut.vbe)"]
+MACRO_COLUMNS = TAPS + ["v(vdda)"]
 # Knee trim switches by gate net: the units that each bypasses, and its gate level at code 0.
 # trim0 to trim3 carry their bits and bypass while low; trim4b carries bit 4 inverted.
 TRIM_SPANS = {"trim0": 1, "trim1": 2, "trim2": 4, "trim3": 8, "trim4b": 16}
@@ -41,7 +47,6 @@ SWITCH_SHARE_MAX = 0.01  # four switches of 360 Ohm add 0.4 %, a unit more or le
 # R2 is read at the macro's pins, with M6 off, as R3 times (VREF - VPTAT) / (VPTAT - VBE) at the lowest,
 # middle and highest taps. R2 and R3 are of one material, so three temperatures carry their ratio.
 SLOPE_CODES = (-32, 0, 31)
-SLOPE_SWEEP = "dc temp -40 105 72.5"
 SLOPE_TEMPS = [-40.0, 32.5, 105.0]
 SLOPE_STEP_SHARE = (0.0005, 0.002)  # of R2 at code 0; the ladder steps by 0.10 %
 SLOPE_LINEARITY = 0.25  # code 0 against the line through the end codes, in steps
@@ -465,9 +470,38 @@ def step_at(temps, base, moved, temp):
     return fit.interpolate(temps, [b - a for a, b in zip(base, moved)], temp)
 
 
+def check_supply(values, supply, label):
+    """vdda over a sweep, which must sit at the supply asked for."""
+    if not values:
+        raise BenchError(f"{label}: no reading of vdda")
+    if any(abs(value - supply) > SUPPLY_TOLERANCE_V for value in values):
+        raise BenchError(f"{label}: vdda ran at {min(values):.4f} to {max(values):.4f} V, not {supply:g} V")
+
+
+def taps_at(table, temps, columns=TAPS):
+    """The columns at the given temperatures, from a sweep of scripts/solver.py: its main points
+    or, where a temperature is not among them, its extra points."""
+    result = {name: [] for name in columns}
+    for temp in temps:
+        rows = [index for index, value in enumerate(table["temp-sweep"]) if abs(value - temp) < 1e-6]
+        extra = [point for value, point in table["extra"].items() if abs(value - temp) < 1e-6]
+        if rows:
+            point = {name: table[name][rows[0]] for name in columns}
+        elif extra:
+            point = extra[0]
+        else:
+            raise BenchError(f"no point at {temp:g} C")
+        for name in columns:
+            result[name].append(point[name])
+    return result
+
+
+def off_grid(temps, grid):
+    return [temp for temp in temps if all(abs(temp - value) >= 1e-6 for value in grid)]
+
+
 class Bench:
-    def __init__(self, development):
-        self.development = development
+    def __init__(self):
         self.root = os.getcwd()
         self.header = self.environment("SIGNOFF_HEADER")
         self.netlist_path = self.environment("SIGNOFF_NETLIST")
@@ -475,9 +509,10 @@ class Bench:
         self.corner = self.environment("SIGNOFF_CORNER")
         try:
             self.vdd = float(self.environment("SIGNOFF_VDD"))
+            self.vccd = float(self.environment("SIGNOFF_VCCD"))
             self.temp = float(self.environment("SIGNOFF_TEMP"))
         except ValueError:
-            raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number")
+            raise BenchError("SIGNOFF_VDD, SIGNOFF_VCCD or SIGNOFF_TEMP is not a number")
         # the corner's supply first; the range's other ends give the line terms and the second figure
         self.supplies = fit.supply_points(self.vdd)
         for tool in ("ngspice", "iverilog", "vvp"):
@@ -486,13 +521,23 @@ class Bench:
         try:
             with open(self.netlist_path) as handle:
                 self.netlist = handle.read()
+            with open(self.header) as handle:
+                self.header_text = handle.read()
         except OSError as error:
-            raise BenchError(f"{self.netlist_path}: {error.strerror}")
+            raise BenchError(f"{error.filename}: {error.strerror}")
+        if not has_subckt(self.netlist, "bgr_bias"):
+            raise BenchError("bgr_bias is not in the netlist")
         self.core = Core(read_subckt(self.netlist, "bgr_core"))
         read_subckt(self.netlist, "bgr_ea")
         self.ea_opened = opened_subckt(self.netlist, "bgr_ea", "out")
         with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{self.root}' )\n")
+        # The source and correction decks converge by plain Newton, which the sign-off header skips for
+        # the macro's sake. At reltol 1e-5 it gives the gmin-stepped currents to 2e-9 in a fifth of the
+        # time. The amplifier deck is slower that way and keeps the sign-off header.
+        self.newton_header = os.path.join(self.folder, "newton_header.spice")
+        with open(self.newton_header, "w") as handle:
+            handle.write(solver.fast_header(self.header_text))
         self.log = open(os.path.join(self.folder, "model_bench.log"), "w")
 
     @staticmethod
@@ -506,48 +551,76 @@ class Bench:
         self.log.write(text + "\n")
         self.log.flush()
 
-    def spice(self, name, body, outputs):
-        return self.finish(self.start(name, body, outputs))
-
-    def start(self, name, body, outputs, own_folder=False):
-        """Write a deck and start ngspice on it. A deck in its own folder can run beside others,
-        since the tc deck names its output files itself."""
-        folder = os.path.join(self.folder, name) if own_folder else self.folder
-        os.makedirs(folder, exist_ok=True)
-        if own_folder:
-            shutil.copy(os.path.join(self.folder, ".spiceinit"), folder)
-        path = os.path.join(folder, name + ".sp")
+    def spice(self, name, body, outputs, header=None):
+        """Runs a deck and returns the paths of its output files."""
+        path = os.path.join(self.folder, name + ".sp")
         for output in outputs:
-            if os.path.exists(os.path.join(folder, output)):
-                os.remove(os.path.join(folder, output))
+            if os.path.exists(os.path.join(self.folder, output)):
+                os.remove(os.path.join(self.folder, output))
         with open(path, "w") as handle:
-            handle.write(f"* bgr model bench: {name}\n.include {self.header}\n"
+            handle.write(f"* bgr model bench: {name}\n.include {header or self.header}\n"
                          f".include {self.netlist_path}\n{body}\n.end\n")
-        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True)
-        return {"name": name, "path": path, "folder": folder, "outputs": outputs, "process": process,
-                "started": time.time()}
-
-    def finish(self, run):
-        name, process = run["name"], run["process"]
+        started = time.time()
         try:
-            output, _ = process.communicate(timeout=SPICE_TIMEOUT_S)
+            run = subprocess.run(["ngspice", "-b", path], cwd=self.folder, stdout=subprocess.PIPE,
+                                 stderr=subprocess.STDOUT, text=True, timeout=SPICE_TIMEOUT_S)
         except subprocess.TimeoutExpired:
-            process.kill()
-            process.communicate()
             raise BenchError(f"{name}: ngspice timed out")
-        with open(run["path"][:-3] + ".log", "w") as handle:
-            handle.write(output)
-        self.note(f"{name}: ngspice {time.time() - run['started']:.1f} s")
-        if process.returncode != 0:
-            raise BenchError(f"{name}: ngspice exited {process.returncode}")
+        with open(path[:-3] + ".log", "w") as handle:
+            handle.write(run.stdout)
+        self.note(f"{name}: ngspice {time.time() - started:.1f} s")
+        if run.returncode != 0:
+            raise BenchError(f"{name}: ngspice exited {run.returncode}")
         # A failed sweep leaves the previous plot in place, and wrdata would write that one.
-        for line in output.splitlines():
+        for line in run.stdout.splitlines():
             text = line.strip().lower()
             failed = text.startswith(("error", "doanalyses:"))
             if failed or "aborted" in text or "interrupted" in text:
                 raise BenchError(f"{name}: {line.strip()}")
-        return [os.path.join(run["folder"], output) for output in run["outputs"]]
+        return [os.path.join(self.folder, output) for output in outputs]
+
+    # MACRO SWEEPS
+
+    def macro(self):
+        """VREF of bgr_analog from -40 to 105 C with M6 on at every supply point and with M6 off at
+        the corner's supply, and its taps at SLOPE_TEMPS at each slope code with M6 off."""
+        folder = os.path.join(self.folder, "macro")
+        os.makedirs(folder, exist_ok=True)
+        started = time.time()
+        with open(os.path.join(folder, "solver.log"), "w") as log:
+            circuit = solver.Circuit(folder, self.header_text, os.path.abspath(self.netlist_path), self.root,
+                                     log, {})
+            try:
+                result = self.macro_sweeps(circuit)
+            finally:
+                circuit.close()
+        self.note(f"macro: {time.time() - started:.1f} s, {circuit.fallbacks} points solved again "
+                  "with gmin stepping")
+        return result
+
+    def macro_sweeps(self, circuit):
+        def run(supply, m6off=0, slope=0, temps=TEMPS, extra=()):
+            table = solver.sweep(circuit, supply, self.vccd, MACRO_COLUMNS, m6off=m6off, slope=slope,
+                                 temps=temps, extra=extra)
+            seen = table["v(vdda)"] + [point["v(vdda)"] for point in table["extra"].values()]
+            label = f"macro at {supply:g} V, m6off {m6off}, slope code {slope}"
+            check_supply(seen, supply, label)
+            points = list(zip(table["temp-sweep"], table[VREF]))
+            points += [(temp, point[VREF]) for temp, point in table["extra"].items()]
+            self.note(f"{label}: VREF " + " ".join(f"{temp:g}:{value:.9f}" for temp, value in points))
+            return table
+
+        # The sweep with M6 off is slope code 0, so it gives that code's readings too.
+        on = {self.vdd: run(self.vdd)[VREF]}
+        off = run(self.vdd, m6off=1, extra=off_grid(SLOPE_TEMPS, TEMPS))
+        slope = {0: taps_at(off, SLOPE_TEMPS)}
+        for code in SLOPE_CODES:
+            if code:
+                slope[code] = taps_at(run(self.vdd, m6off=1, slope=code, temps=(), extra=SLOPE_TEMPS),
+                                      SLOPE_TEMPS)
+        for supply in self.supplies[1:]:
+            on[supply] = run(supply)[VREF]
+        return {"on": on, "off": off[VREF], "slope": slope}
 
     # BLOCK DECKS
 
@@ -600,42 +673,14 @@ wrdata resistors.txt i(vr1) i(vr3) i(vr4) i(vr4_unit)
         self.note(f"r4: {len(core.r4_out)} units, {core.r4_code_zero} at code 0, switches {share:.3%} at 27 C")
         return fits
 
-    def slope(self, r3):
-        """R2 at code 0 and its step a code, from the whole circuit at the lowest, middle and highest slope
-        codes with M6 off."""
-        control = ["set wr_singlescale", "set wr_vecnames", "set appendwrite"]
-        if self.development:
-            lines = [f"vdda_src vdda_in 0 {self.vdd}", "rdda vdda_in vdda 1"] + self.bias_lines() + [
-                f"vm6 m6off 0 {self.vdd}", "vm6b m6offb 0 0", "vch chop 0 0", f"vchb chopb 0 {self.vdd}",
-                "xcore vdda 0 vg tail dp dn vref vbe vptat m6off m6offb chop chopb 0 0 0 0 vdda",
-                "+ " + " ".join(f"tap{bit} tap{bit}b" for bit in range(6)) + " bgr_core",
-                "xea vdda 0 vbp vbpc vbn vbnc tail dp dn vg chop chopb bgr_ea",
-                "cref vref 0 5p"]
-            lines += [f"vtap{bit}{suffix} tap{bit}{suffix} 0 0" for bit in range(6) for suffix in ("", "b")]
-            probes = "v(vref) v(vptat) v(vbe)"
-            for code in SLOPE_CODES:
-                for bit, (level, complement) in enumerate(tap_levels(code)):
-                    control += [f"alter vtap{bit} dc={level * self.vdd:g}",
-                                f"alter vtap{bit}b dc={complement * self.vdd:g}"]
-                control += [SLOPE_SWEEP, f"wrdata slope.txt {probes}"]
-        else:
-            if not has_subckt(self.netlist, "bgr_bias"):
-                raise BenchError("bgr_bias is not in the netlist")
-            lines = [".include cells/bgr_analog.spice", ".include benches/lib/normal.sp"]
-            probes = "v(vref) v(xdut.vptat) v(xdut.vbe)"
-            control.append("alterparam m6on = 1")
-            for code in SLOPE_CODES:
-                control += [f"alterparam slopecode = {code}", "reset", SLOPE_SWEEP, f"wrdata slope.txt {probes}"]
-        body = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc"
-        path, = self.spice("slope", body, ["slope.txt"])
-        columns = ["temp-sweep"] + probes.split()
-        sweeps = self.sweeps(path, columns, len(SLOPE_CODES))
+    def slope(self, r3, readings):
+        """R2 at code 0 and its step a code, from the macro's taps at the lowest, middle and highest
+        slope codes with M6 off (readings maps each code to its taps over SLOPE_TEMPS)."""
+        if sorted(readings) != sorted(SLOPE_CODES):
+            raise BenchError(f"slope: codes {sorted(readings)}, expected {list(SLOPE_CODES)}")
         drops = {}
-        for code, sweep in zip(SLOPE_CODES, sweeps):
-            temps = sweep["temp-sweep"]
-            if len(temps) != len(SLOPE_TEMPS) or any(abs(a - b) > 1e-6 for a, b in zip(temps, SLOPE_TEMPS)):
-                raise BenchError(f"slope: code {code} swept {temps}, expected {SLOPE_TEMPS}")
-            vref, vptat, vbe = (sweep[name] for name in probes.split())
+        for code in SLOPE_CODES:
+            vref, vptat, vbe = (readings[code][name] for name in TAPS)
             bench_figures.check_valid(f"slope code {code:+d} VREF", vref)
             drops[code] = ([a - b for a, b in zip(vref, vptat)], [a - b for a, b in zip(vptat, vbe)])
             self.note(f"slope {code:+d}: VREF " + " ".join(f"{value:.6f}" for value in vref))
@@ -714,7 +759,7 @@ wrdata bipolar.txt {vectors}
                                 f"dc vgs {low:.4f} {high:.4f} {step:g}",
                                 f"wrdata {name}.txt i(vd1) i(vd3)"]
             body = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc"
-            path, = self.spice(name, body, [f"{name}.txt"])
+            path, = self.spice(name, body, [f"{name}.txt"], self.newton_header)
             return dict(zip(keys, self.sweeps(path, ["v-sweep", "i(vd1)", "i(vd3)"], len(keys))))
 
         coarse = run("sources_coarse", lambda supply, temp: (SOURCE_LOW_V, supply - SOURCE_LOW_V, SOURCE_COARSE_V))
@@ -744,25 +789,6 @@ wrdata bipolar.txt {vectors}
         gates, core_current, out_current = sweep
         return fit.interpolate(gates, out_current, gate) / fit.interpolate(gates, core_current, gate)
 
-    def bias_lines(self):
-        if self.development:
-            # bench-side bias for development only: ideal 1 uA into diode-connected unit devices
-            return [
-                "ibp vbp 0 1u",
-                "xbiasp vbp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8",
-                "vbpcs vdda pcs 0.3",
-                "ibpc vbpc 0 1u",
-                "xbiaspc vbpc vbpc pcs pcs sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2",
-                "ibn vdda vbn 1u",
-                "xbiasn vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20",
-                "vbncs ncs 0 0.3",
-                "ibnc vdda vbnc 1u",
-                "xbiasnc vbnc vbnc ncs ncs sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2",
-            ]
-        if not has_subckt(self.netlist, "bgr_bias"):
-            raise BenchError("bgr_bias is not in the netlist")
-        return ["xbias vdda 0 vbp vbpc vbn vbnc bgr_bias"]
-
     def amplifier(self, points, shifts=None):
         """Input offset of bgr_ea with the core's input pair and chopper, and the vg at which it holds:
         one balance a point (supply step, chopper phase, temperature, input level, vg). The folded
@@ -773,7 +799,9 @@ wrdata bipolar.txt {vectors}
         core = self.core
         mapping = {"vss": "0", "tail": "tail", "dp": "dp", "dn": "dn", "chop": "chop",
                    "chopb": "chopb", core.qe1: "inp", core.rb: "inn", "vdda": "vdda"}
-        lines = [f"vsup vdda 0 {self.vdd}"] + self.bias_lines() + [
+        lines = [
+            f"vsup vdda 0 {self.vdd}",
+            "xbias vdda 0 vbp vbpc vbn vbnc bgr_bias",
             self.ea_opened,
             "xea vdda 0 vbp vbpc vbn vbnc tail dp dn vg chop chopb out bgr_ea_open",
             "vcm inp 0 0.7",
@@ -827,7 +855,7 @@ wrdata bipolar.txt {vectors}
                         f"dc vsg {low - KNEE_MARGIN_V:.4f} {high + KNEE_MARGIN_V:.4f} 0.005",
                         "wrdata correction.txt i(vd6)"]
         body = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc"
-        path, = self.spice("correction", body, ["correction.txt"])
+        path, = self.spice("correction", body, ["correction.txt"], self.newton_header)
         sweeps = self.sweeps(path, ["v-sweep", "i(vd6)"], len(TEMPS))
         temps, gates, currents = [], [], []
         for temp, sweep in zip(TEMPS, sweeps):
@@ -1028,95 +1056,17 @@ wrdata bipolar.txt {vectors}
         rows = fit.read_model_sweep(run.stdout, columns)
         return [row["temp"] for row in rows], [row["vref"] for row in rows]
 
-    # TRANSISTORS
-
-    def start_transistors(self, supply):
-        """Start the sweep of VREF over temperature from the transistors at one supply."""
-        name = "transistors" if supply == self.vdd else f"transistors_{supply:g}v"
-        if self.development:
-            lines = [f"vdda_src vdda_in 0 {supply}", "rdda vdda_in vdda 1"] + self.bias_lines() + [
-                "vm6 m6off 0 0", f"vm6b m6offb 0 {supply}", "vch chop 0 0", f"vchb chopb 0 {supply}",
-                "xcore vdda 0 vg tail dp dn vref vbe vptat m6off m6offb chop chopb 0 0 0 0 vdda",
-                "+ 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 bgr_core",
-                "xea vdda 0 vbp vbpc vbn vbnc tail dp dn vg chop chopb bgr_ea",
-                "cref vref 0 5p"]
-            body = "\n".join(lines) + """
-.control
-set wr_singlescale
-set wr_vecnames
-dc temp -40 105 5
-wrdata tc_m6on.txt v(vref)
-.endc"""
-            run = self.start(name, body, ["tc_m6on.txt"], own_folder=True)
-        else:
-            deck = os.path.join(self.root, "benches", "tc.sp")
-            try:
-                with open(deck) as handle:
-                    text = handle.read()
-            except OSError:
-                raise BenchError("benches/tc.sp is missing")
-            if not has_subckt(self.netlist, "bgr_bias"):
-                raise BenchError("bgr_bias is not in the netlist")
-            # the tc bench's own deck, with its title line dropped
-            lines = [line for line in text.splitlines()[1:] if line.strip().lower() != ".end"]
-            outputs = ["tc_m6on.txt", "tc_m6off.txt"]
-            if supply != self.vdd:
-                lines = self.at_supply(lines, supply)
-                outputs = ["tc_m6on.txt", "supply.txt"]
-            run = self.start(name, "\n".join(lines), outputs, own_folder=True)
-        run["supply"] = supply
-        return run
-
-    def transistor_tables(self, run):
-        """VREF of a started sweep, once it ends: (m6 on, m6 off or None)."""
-        name, supply = run["name"], run["supply"]
-        paths = self.finish(run)
-        if self.development:
-            table = fit.read_table(paths[0], ["temp-sweep", "v(vref)"])
-            self.check_temps(table["temp-sweep"], name)
-            return table["v(vref)"], None
-        if supply != self.vdd:
-            table = fit.read_table(paths[0], ["temp-sweep", "v(vref)"])
-            self.check_temps(table["temp-sweep"], name)
-            seen = fit.read_table(paths[1], ["temp-sweep", "v(vdda)"])["v(vdda)"]
-            if any(abs(value - supply) > SUPPLY_TOLERANCE_V for value in seen):
-                raise BenchError(f"{name}: vdda ran at {min(seen):.4f} to {max(seen):.4f} V, "
-                                 f"not {supply:g} V")
-            return table["v(vref)"], None
-        tables = [fit.read_table(path, ["temp-sweep", "v(vref)"]) for path in paths[:2]]
-        for table in tables:
-            self.check_temps(table["temp-sweep"], name)
-        return tables[0]["v(vref)"], tables[1]["v(vref)"]
-
-    @staticmethod
-    def at_supply(lines, supply):
-        """The tc deck with vdd changed before its first sweep, cut after the sweep with M6 on, which
-        is all that the supply figure compares, and vdda written after it."""
-        marks = [line.strip().lower() for line in lines]
-        if marks.count(".control") != 1 or marks.count(".endc") != 1:
-            raise BenchError("benches/tc.sp needs exactly one .control block")
-        start, end = marks.index(".control"), marks.index(".endc")
-        written = [index for index in range(start, end) if marks[index].startswith("wrdata tc_m6on.txt")]
-        if len(written) != 1:
-            raise BenchError("benches/tc.sp needs exactly one wrdata of tc_m6on.txt")
-        return (lines[:start + 1] + [f"alterparam vdd = {supply:g}", "reset"] + lines[start + 1:written[0] + 1]
-                + ["wrdata supply.txt v(vdda)"] + lines[end:])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="block simulations, the bgr model in Icarus, and its error against the transistors")
-    parser.add_argument("--development", action="store_true",
-                        help="bgr_core and bgr_ea alone with bench-side ideal bias currents")
-    args = parser.parse_args(argv)
-    sweeps = []
+    parser.parse_args(argv)
     try:
-        bench = Bench(args.development)
+        bench = Bench()
 
-        # The transistor sweeps need no fit and take longest, so they run beside the block decks.
-        sweeps = [bench.start_transistors(supply) for supply in bench.supplies]
+        # The macro sweeps come first, since the slope readings feed the block fits.
+        macro = bench.macro()
         resistors = bench.resistors()
-        resistors.update(bench.slope(resistors["r3"]))
+        resistors.update(bench.slope(resistors["r3"], macro["slope"]))
         bipolar = bench.bipolar()
         fits = bench.characterise(bench.balance(resistors, bipolar))
         knee = bench.correction(bench.estimate(resistors, bipolar, fits), resistors)
@@ -1124,23 +1074,22 @@ def main(argv=None):
 
         # corner's supply
         temps, model_on = bench.model(parameters, bench.vdd)
-        transistor_on, transistor_off = bench.transistor_tables(sweeps[0])
+        transistor_on, transistor_off = macro["on"][bench.vdd], macro["off"]
         error = fit.worst_error_mv(temps, model_on, TEMPS, transistor_on)
         bench.note("T model transistor: " + " ".join(
             f"{t:g}:{m:.6f}:{x:.6f}" for t, m, x in zip(TEMPS, model_on, transistor_on)))
         figures = [("error_mv", error)]
-        if transistor_off is not None:
-            temps, model_off = bench.model(parameters, bench.vdd, "m6off")
-            figures.append(("m6off_error_mv", fit.worst_error_mv(temps, model_off, TEMPS, transistor_off)))
-            # The first-order curve of the test mode, recorded beside the rows: the tc bench sweeps
-            # with M6 on only, and this sweep of the same deck is already here.
-            figures.append(("tc_m6off_ppm", bench_figures.box_tc_ppm(TEMPS, transistor_off)))
+        temps, model_off = bench.model(parameters, bench.vdd, "m6off")
+        figures.append(("m6off_error_mv", fit.worst_error_mv(temps, model_off, TEMPS, transistor_off)))
+        # The first-order curve of the test mode, recorded beside the rows: the tc bench sweeps
+        # with M6 on only, and this sweep is already here.
+        figures.append(("tc_m6off_ppm", bench_figures.box_tc_ppm(TEMPS, transistor_off)))
 
         # other ends of the supply range
         model_sweeps, transistor_sweeps = {}, {}
-        for supply, sweep in zip(bench.supplies[1:], sweeps[1:]):
+        for supply in bench.supplies[1:]:
             model_sweeps[supply] = bench.model(parameters, supply)
-            transistor_sweeps[supply] = (TEMPS, bench.transistor_tables(sweep)[0])
+            transistor_sweeps[supply] = (TEMPS, macro["on"][supply])
             bench.note(f"at {supply:g} V, T model transistor: " + " ".join(
                 f"{t:g}:{m:.6f}:{x:.6f}" for t, m, x
                 in zip(TEMPS, model_sweeps[supply][1], transistor_sweeps[supply][1])))
@@ -1152,11 +1101,7 @@ def main(argv=None):
         for name, flag in (("trim_step_mv", f"trim={TRIM_CODE}"), ("slope_step_mv", f"slope={SLOPE_CODE}")):
             temps, moved = bench.model(parameters, bench.vdd, flag)
             figures.append((name, step_at(temps, model_on, moved, bench.temp) * 1e3))
-    except (BenchError, fit.FitError, bench_figures.FigureError) as error:
-        for sweep in sweeps:
-            if sweep["process"].poll() is None:
-                sweep["process"].kill()
-                sweep["process"].communicate()
+    except (BenchError, fit.FitError, bench_figures.FigureError, solver.SolverError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures:

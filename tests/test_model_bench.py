@@ -338,35 +338,98 @@ class SwitchShare(unittest.TestCase):
                     bench.switch_share(r4, self.UNIT, self.UNITS)
 
 
-class SupplyDeck(unittest.TestCase):
-    DECK = ["* a tc deck", ".include cells/bgr_analog.spice", ".control", "dc temp -40 105 5",
-            "wrdata tc_m6on.txt v(vref)", ".endc"]
+class SupplyCheck(unittest.TestCase):
+    def test_drop_on_the_series_resistor_passes(self):
+        bench.check_supply([3.2999, 3.2985, 3.2960], 3.3, "sweep")
 
-    def test_supply_set_before_the_first_sweep_and_read_after_the_last(self):
-        lines = bench.Bench.at_supply(self.DECK, 3.6)
-        self.assertEqual(lines[:5], self.DECK[:3] + ["alterparam vdd = 3.6", "reset"])
-        self.assertEqual(lines[5:7], self.DECK[3:5])
-        self.assertEqual(lines[7:], ["wrdata supply.txt v(vdda)", ".endc"])
+    def test_wrong_supply_fails(self):
+        for values in ([3.2999, 3.294], [3.306, 3.3], [3.0] * 3):
+            with self.subTest(values=values):
+                with self.assertRaisesRegex(bench.BenchError, "not 3.3 V"):
+                    bench.check_supply(values, 3.3, "sweep")
 
-    def test_deck_without_one_control_block_fails(self):
+    def test_no_reading_fails(self):
         with self.assertRaises(bench.BenchError):
-            bench.Bench.at_supply(self.DECK[:2], 3.0)
-        with self.assertRaises(bench.BenchError):
-            bench.Bench.at_supply(self.DECK + self.DECK[2:], 3.0)
+            bench.check_supply([], 3.3, "sweep")
 
 
-class SupplyDeckCut(unittest.TestCase):
-    DECK = ["* a tc deck", ".control", "dc temp -40 105 5", "wrdata tc_m6on.txt v(vref)", "alterparam m6on=1",
-            "reset", "dc temp -40 105 5", "wrdata tc_m6off.txt v(vref)", ".endc"]
+def solver_table(temps, extra, value):
+    """A sweep as scripts/solver.py returns it, with every tap given by value(column, temp)."""
+    table = {"temp-sweep": list(temps)}
+    table.update({name: [value(name, temp) for temp in temps] for name in bench.MACRO_COLUMNS})
+    table["extra"] = {temp: {name: value(name, temp) for name in bench.MACRO_COLUMNS} for temp in extra}
+    return table
 
-    def test_sweep_with_m6_off_is_left_out(self):
-        lines = bench.Bench.at_supply(self.DECK, 3.0)
-        self.assertEqual(lines, ["* a tc deck", ".control", "alterparam vdd = 3", "reset", "dc temp -40 105 5",
-                                 "wrdata tc_m6on.txt v(vref)", "wrdata supply.txt v(vdda)", ".endc"])
 
-    def test_deck_without_its_m6_on_table_fails(self):
-        with self.assertRaises(bench.BenchError):
-            bench.Bench.at_supply([line for line in self.DECK if "tc_m6on" not in line], 3.0)
+class TapsAt(unittest.TestCase):
+    def setUp(self):
+        self.table = solver_table([-40.0, -35.0, 105.0], [32.5], lambda name, temp: temp + len(name))
+
+    def test_main_and_extra_points(self):
+        taps = bench.taps_at(self.table, [105.0, 32.5, -40.0])
+        self.assertEqual(taps["v(vref)"], [112.0, 39.5, -33.0])
+        self.assertEqual(taps["v(xdut.vbe)"], [116.0, 43.5, -29.0])
+
+    def test_missing_temperature_fails(self):
+        with self.assertRaisesRegex(bench.BenchError, "30 C"):
+            bench.taps_at(self.table, [-40.0, 30.0])
+
+    def test_off_grid(self):
+        self.assertEqual(bench.off_grid(bench.SLOPE_TEMPS, bench.TEMPS), [32.5])
+        self.assertEqual(bench.off_grid([-40.0, 105.0], bench.TEMPS), [])
+
+
+class MacroSweeps(unittest.TestCase):
+    """The bench's sweeps of the macro, with scripts/solver.py replaced by a known circuit."""
+
+    @staticmethod
+    def vref(supply, m6off, slope, temp):
+        return 1.2 + 1e-3 * supply + 1e-2 * m6off + 1e-4 * slope + 1e-6 * temp
+
+    def run_sweeps(self, vdda_error=0.0):
+        calls = []
+
+        def sweep(circuit, vdd, vccd, columns, m6off=0, knee=0, slope=0, temps=(), extra=()):
+            calls.append({"vdd": vdd, "vccd": vccd, "m6off": m6off, "knee": knee, "slope": slope,
+                          "temps": list(temps), "extra": list(extra)})
+            self.assertEqual(columns, bench.MACRO_COLUMNS)
+            taps = {"v(vref)": 0.0, "v(xdut.vptat)": -0.4, "v(xdut.vbe)": -0.6}
+
+            def value(name, temp):
+                if name == "v(vdda)":
+                    return vdd - 1e-4 + (vdda_error if vdd == 3.6 else 0.0)
+                return self.vref(vdd, m6off, slope, temp) + taps[name]
+            return solver_table(temps, extra, value)
+
+        runner = bench.Bench.__new__(bench.Bench)
+        runner.vdd, runner.vccd, runner.supplies = 3.3, 1.8, [3.3, 3.0, 3.6]
+        runner.log = io.StringIO()
+        with mock.patch.object(bench.solver, "sweep", sweep):
+            return runner.macro_sweeps(None), calls
+
+    def test_each_sweep_lands_in_its_place(self):
+        result, _ = self.run_sweeps()
+        for supply in (3.3, 3.0, 3.6):
+            self.assertEqual(result["on"][supply], [self.vref(supply, 0, 0, temp) for temp in bench.TEMPS])
+        self.assertEqual(result["off"], [self.vref(3.3, 1, 0, temp) for temp in bench.TEMPS])
+        for code in bench.SLOPE_CODES:
+            self.assertEqual(result["slope"][code]["v(vref)"],
+                             [self.vref(3.3, 1, code, temp) for temp in bench.SLOPE_TEMPS])
+            self.assertEqual(result["slope"][code]["v(xdut.vptat)"],
+                             [self.vref(3.3, 1, code, temp) - 0.4 for temp in bench.SLOPE_TEMPS])
+
+    def test_sweeps_asked_for(self):
+        _, calls = self.run_sweeps()
+        asked = [(call["vdd"], call["m6off"], call["knee"], call["slope"], len(call["temps"]), call["extra"])
+                 for call in calls]
+        self.assertEqual(asked, [(3.3, 0, 0, 0, 30, []), (3.3, 1, 0, 0, 30, [32.5]),
+                                 (3.3, 1, 0, -32, 0, bench.SLOPE_TEMPS), (3.3, 1, 0, 31, 0, bench.SLOPE_TEMPS),
+                                 (3.0, 0, 0, 0, 30, []), (3.6, 0, 0, 0, 30, [])])
+        self.assertTrue(all(call["vccd"] == 1.8 for call in calls))
+
+    def test_supply_that_did_not_move_fails(self):
+        with self.assertRaisesRegex(bench.BenchError, "3.6 V"):
+            self.run_sweeps(vdda_error=-0.3)
 
 
 class Command(unittest.TestCase):
@@ -392,11 +455,30 @@ class Command(unittest.TestCase):
         self.assertEqual(out, "")
 
     def test_garbled_supply_fails(self):
-        environment = {"PATH": os.environ.get("PATH", ""), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
-                       "SIGNOFF_DIR": CASES, "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3V"}
-        code, out, _ = self.run_main(environment)
+        for name in ("SIGNOFF_VDD", "SIGNOFF_VCCD"):
+            with self.subTest(name=name):
+                environment = {"PATH": os.environ.get("PATH", ""), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                               "SIGNOFF_DIR": CASES, "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3",
+                               "SIGNOFF_VCCD": "1.8", "SIGNOFF_TEMP": "27"}
+                environment[name] += "V"
+                code, out, err = self.run_main(environment)
+                self.assertEqual(code, 1)
+                self.assertEqual(out, "")
+                self.assertIn("not a number", err)
+
+    def test_missing_header_fails_without_figure(self):
+        environment = {"PATH": os.environ.get("PATH", ""), "SIGNOFF_HEADER": "/nonexistent/header.spice",
+                       "SIGNOFF_NETLIST": os.path.join(CASES, "core_small.spice"), "SIGNOFF_DIR": CASES,
+                       "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3", "SIGNOFF_VCCD": "1.8", "SIGNOFF_TEMP": "27"}
+        code, out, err = self.run_main(environment)
         self.assertEqual(code, 1)
         self.assertEqual(out, "")
+        self.assertIn("header.spice", err)
+
+    def test_unknown_option_fails(self):
+        with self.assertRaises(SystemExit):
+            with redirect_stderr(io.StringIO()):
+                bench.main(["--development"])
 
 
 class OpenedSubckt(unittest.TestCase):

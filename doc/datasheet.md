@@ -82,7 +82,7 @@ The figures come from `signoff run` on the extracted core (capacitance only, wit
 | Box TC, nominal die | -40 to 105 C, M6 on, code 0 | 5.1 | 5.3 | 5.8 | 25 max at tt (15 stretch), 40 max | ppm/C | bgr.toml, tc_typ and tc | extracted core |
 | Box TC, 40 dies | tt, process and mismatch, code 0: mean, sigma, largest | | MC_U_MEAN (sigma MC_U_SIGMA) | MC_U_MAX | recorded (MC_U_OVER25 dies over 25, MC_U_OVER40 over 40) | ppm/C | `make trim-study` | extracted core |
 | Box TC, 40 dies after trim | tt, process and mismatch, one-insertion trim: mean, sigma, largest | | MC_T_MEAN (sigma MC_T_SIGMA) | MC_T_MAX | 10 max (project, pending; MC_T_OVER25 over 25, MC_T_OVER40 over 40) | ppm/C | bgr_montecarlo.toml, trim_mc_tc | extracted core |
-| Box TC, M6 off, nominal die | -40 to 105 C | 42.8 | 44.5 | 45.3 | recorded, no limit | ppm/C | bgr.toml, model bench (its transistor sweep of the tc deck) | extracted core |
+| Box TC, M6 off, nominal die | -40 to 105 C | 42.8 | 44.5 | 45.3 | recorded, no limit | ppm/C | bgr.toml, model bench (its transistor sweep with M6 off) | extracted core |
 | Line regulation | tt, 3.0 to 3.6 V, at -40, 27 and 105 C | 0.18 | 0.22 | 0.46 | recorded, no limit | mV/V | `make datasheet`, line bench | extracted core |
 | PSRR | DC to 1 kHz, worst in band | 71.1 | 73.2 | 73.2 | 50 min | dB | bgr.toml, psrr | extracted core |
 | PSRR | 1 kHz to 10 MHz, worst in band | 32.1 | 32.9 | 33.5 | recorded, no limit | dB | `make datasheet`, drive bench | extracted core |
