@@ -458,13 +458,6 @@ def tap_string(temps, drops, r3):
     return fit.fit_resistor(temps, strings[0]), fit.fit_resistor(temps, steps), departure
 
 
-def tap_levels(code):
-    """Gate levels of the tap tree at the core's ports, as (tap, complement) a bit, 1 for vdda. The tree
-    reads code + 32, which bgr_analog forms by crossing the sign bit's lines."""
-    word = code + 32
-    return [((word >> bit) & 1, 1 - ((word >> bit) & 1)) for bit in range(6)]
-
-
 def step_at(temps, base, moved, temp):
     """VREF step between two model sweeps at one temperature, interpolated between sweep points."""
     return fit.interpolate(temps, [b - a for a, b in zip(base, moved)], temp)

@@ -301,16 +301,6 @@ class TapString(unittest.TestCase):
             bench.tap_string(bench.SLOPE_TEMPS, drops, self.R3)
 
 
-class TapLevels(unittest.TestCase):
-    def test_code_zero_is_the_middle_tap(self):
-        self.assertEqual(bench.tap_levels(0), [(0, 1)] * 5 + [(1, 0)])
-
-    def test_end_codes(self):
-        self.assertEqual(bench.tap_levels(-32), [(0, 1)] * 6)
-        self.assertEqual(bench.tap_levels(31), [(1, 0)] * 6)
-        self.assertEqual(bench.tap_levels(-22), [(0, 1), (1, 0), (0, 1), (1, 0), (0, 1), (0, 1)])
-
-
 class StepAt(unittest.TestCase):
     def test_step_between_sweep_points(self):
         temps = [20.0, 25.0, 30.0]
