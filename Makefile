@@ -60,6 +60,8 @@ signoff: build
 	@status=0; \
 	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) $(SIGNOFF_LOGS) || status=1; \
 	for log in $(SIGNOFF_LOGS); do cat $$log; done; \
+	echo "== Monte Carlo of the judging dies (signoff/bgr_montecarlo.toml)"; \
+	$(PYTHON) scripts/mc_summary.py build/signoff/bgr_montecarlo/spec/trim_mc || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

@@ -9,6 +9,8 @@ import sys
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
 TC_BOUNDS = (25.0, 40.0)
+# The production test's window of the chop step, set on the tuning dies (scripts/trim_bench.py).
+CHOP_WINDOW_MV = 80.0
 
 
 class SummaryError(Exception):
@@ -116,8 +118,11 @@ def summary(samples):
         if name in names:
             lines.append(vref_line(label, column(samples, name)))
     if "chop_mv" in names:
-        mean, sigma, low, high = statistics(column(samples, "chop_mv"))
-        lines.append(f"chop step at 85 C: mean {mean:+.2f} mV, sigma {sigma:.2f} mV, {low:+.2f} to {high:+.2f} mV")
+        chops = column(samples, "chop_mv")
+        mean, sigma, low, high = statistics(chops)
+        outside = sum(abs(value) > CHOP_WINDOW_MV for value in chops)
+        lines.append(f"chop step at 85 C: mean {mean:+.2f} mV, sigma {sigma:.2f} mV, {low:+.2f} to {high:+.2f} mV, "
+                     f"{outside} of {len(chops)} outside the window of +-{CHOP_WINDOW_MV:g} mV")
     for name, label in (("generic_po_ohm", "res_generic_po unit"), ("high_po_ohm", "res_high_po unit")):
         if name in names:
             mean, sigma, _, _ = statistics(column(samples, name))

@@ -35,8 +35,6 @@ SLOPE_RESOLUTION_V = 1e-5
 STEP_TARGET_MV = 6.39       # m6off step of the nominal die at code 0 and 85 C, both flows
 SLOPE_TARGET = -0.1125      # VREF(85 C) - VREF(25 C) over the thermometer's change, M6 off (tuning dies)
 SLOPE_PER_STEP_MV = -0.01   # change of the slope target for each mV of knee step left over (tuning dies)
-# The chop step's window at 85 C: the tuning dies' mean and five sigma, rounded up to 5 mV.
-CHOP_WINDOW_MV = 80.0
 # Judging dies are drawn with the sample number plus this offset as their seed.
 JUDGING_SEEDS = 1000
 
