@@ -200,6 +200,12 @@ def post(bench):
         if bench == "tc":
             table = read_table(in_run("tc_m6off.txt"), ["temp-sweep", "v(vref)"])
             figures.append(("tc_m6off_ppm", box_tc_ppm(table["temp-sweep"], table["v(vref)"])))
+    elif bench == "codes":
+        steps = slope_codes_response(in_run("."))
+        problems = slope_problems(steps, model_slope_step(*run_conditions()))
+        for problem in problems:
+            print(f"slope code check failed: {problem}")
+        figures.append(("slope_failures", len(problems)))
     elif bench == "startup":
         final = read_value(in_run("op_vref.txt"))
         table = read_table(in_run("fast.txt"), ["time", "v(vref)"])
@@ -466,6 +472,19 @@ def slope_response(table):
     """VREF step of each slope code against code 0 before the slope codes."""
     before = sample(table, "v(vref)", SYSTEM_WINDOWS[SLOPE_REFERENCE])
     return {window: sample(table, "v(vref)", SYSTEM_WINDOWS[window]) - before for window in SLOPE_CODES}
+
+
+def slope_codes_response(folder):
+    """VREF steps of the slope codes against code 0 from the operating points of the codes bench,
+    which writes one file a code."""
+    values = {}
+    for code in [0] + list(SLOPE_CODES.values()):
+        table = read_table(os.path.join(folder, f"slope_code{code}.txt"), ["v(vref)"])
+        if len(table["v(vref)"]) != 1:
+            raise FigureError(f"slope code {code}: not one operating point")
+        values[code] = table["v(vref)"][0]
+    check_valid("VREF", list(values.values()))
+    return {window: values[code] - values[0] for window, code in SLOPE_CODES.items()}
 
 
 def slope_problems(steps, model_step):

@@ -570,6 +570,34 @@ class Slope(unittest.TestCase):
         self.assertFalse(any("mode slope_minus" in problem for problem in problems))
 
 
+class SlopeCodes(unittest.TestCase):
+    def write(self, folder, values):
+        for code, vref in values.items():
+            with open(os.path.join(folder, f"slope_code{code}.txt"), "w") as handle:
+                handle.write(f" vdda_in v(vref)\n 3.3 {vref}\n")
+
+    def test_steps_against_code_zero(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, {0: 1.212, 31: 1.220, -32: 1.2036, -22: 1.2062})
+            steps = figures.slope_codes_response(folder)
+        self.assertAlmostEqual(steps["slope_plus31"], 0.008)
+        self.assertAlmostEqual(steps["slope_minus32"], -0.0084)
+        self.assertAlmostEqual(steps["slope_minus22"], -0.0058)
+
+    def test_missing_code_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, {0: 1.212, 31: 1.220, -32: 1.2036})
+            with self.assertRaises(figures.FigureError):
+                figures.slope_codes_response(folder)
+
+    def test_garbled_or_invalid_reading_fails(self):
+        for bad in ("x", "0.15"):
+            with tempfile.TemporaryDirectory() as folder:
+                self.write(folder, {0: 1.212, 31: 1.220, -32: 1.2036, -22: bad})
+                with self.assertRaises(figures.FigureError):
+                    figures.slope_codes_response(folder)
+
+
 class CodeBits(unittest.TestCase):
     def test_twos_complement(self):
         self.assertEqual(figures.code_bits(15, 5), (1, 1, 1, 1, 0))
