@@ -1,4 +1,4 @@
-* bgr slope codes in normal mode
+* bgr trim codes in normal mode
 .include cells/bgr_analog.spice
 .include benches/lib/normal.sp
 
@@ -11,5 +11,10 @@ foreach code 0 31 -32 -22
   op
   wrdata slope_code{$code}.txt v(vref)
 end
+alterparam slopecode = 0
+alterparam trimcode = 15
+reset
+op
+wrdata knee_code15.txt v(vref)
 .endc
 .end

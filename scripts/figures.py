@@ -201,11 +201,12 @@ def post(bench):
             table = read_table(in_run("tc_m6off.txt"), ["temp-sweep", "v(vref)"])
             figures.append(("tc_m6off_ppm", box_tc_ppm(table["temp-sweep"], table["v(vref)"])))
     elif bench == "codes":
-        steps = slope_codes_response(in_run("."))
-        problems = slope_problems(steps, model_slope_step(*run_conditions()))
+        conditions = run_conditions()
+        problems = slope_problems(slope_codes_response(in_run(".")), model_slope_step(*conditions))
+        problems += knee_problems(knee_code_response(in_run(".")), model_trim_step(*conditions))
         for problem in problems:
-            print(f"slope code check failed: {problem}")
-        figures.append(("slope_failures", len(problems)))
+            print(f"code check failed: {problem}")
+        figures.append(("code_failures", len(problems)))
     elif bench == "startup":
         final = read_value(in_run("op_vref.txt"))
         table = read_table(in_run("fast.txt"), ["time", "v(vref)"])
@@ -485,6 +486,26 @@ def slope_codes_response(folder):
         values[code] = table["v(vref)"][0]
     check_valid("VREF", list(values.values()))
     return {window: values[code] - values[0] for window, code in SLOPE_CODES.items()}
+
+
+def knee_code_response(folder):
+    """VREF step of knee code +15 against code 0 from the operating points of the codes bench."""
+    steps = []
+    for name in ("slope_code0.txt", f"knee_code{TRIM_CODE}.txt"):
+        table = read_table(os.path.join(folder, name), ["v(vref)"])
+        if len(table["v(vref)"]) != 1:
+            raise FigureError(f"{name}: not one operating point")
+        steps.append(table["v(vref)"][0])
+    check_valid("VREF", steps)
+    return steps[1] - steps[0]
+
+
+def knee_problems(step, model_step):
+    allowed = TRIM_TOLERANCE[0] + TRIM_TOLERANCE[1] * abs(model_step)
+    if abs(step - model_step) > allowed:
+        return [f"knee code {TRIM_CODE:+d} moved VREF by {step * 1e3:.3f} mV, the model {model_step * 1e3:.3f} mV, "
+                f"allowed {allowed * 1e3:.2f} mV apart"]
+    return []
 
 
 def slope_problems(steps, model_step):

@@ -133,7 +133,8 @@ class Circuit:
         self.netlist = netlist
         self.root = root
         self.write(".spiceinit", "set num_threads=1\nset ngbehavior=hsa\nset wr_singlescale\nset wr_vecnames\n")
-        self.robust = Session(self.write("robust.sp", self.deck(self.robust_header)), folder, log)
+        self.robust_deck = self.write("robust.sp", self.deck(self.robust_header))
+        self.robust_session = None
         self.decks = {}
         self.parents = {}
         self.fast = {}
@@ -161,6 +162,17 @@ class Circuit:
                 self.parents[name] = parent
         return name
 
+    @property
+    def robust(self):
+        """The gmin-stepping session. Only one ngspice process runs at a time, since each holds the
+        whole circuit (0.5 to 0.9 GB), so any nodeset session is closed first."""
+        for session in self.fast.values():
+            session.close()
+        self.fast = {}
+        if self.robust_session is None:
+            self.robust_session = Session(self.robust_deck, self.folder, self.log)
+        return self.robust_session
+
     def boot(self, family, temp):
         """The boot temperature of the family nearest temp."""
         boots, _ = self.families[family]
@@ -180,6 +192,9 @@ class Circuit:
         if key not in self.fast:
             for session in self.fast.values():
                 session.close()
+            if self.robust_session is not None:
+                self.robust_session.close()
+                self.robust_session = None
             self.fast = {key: Session(self.decks[key], self.folder, self.log)}
         return key, self.fast[key]
 
@@ -227,8 +242,9 @@ class Circuit:
         return {name: table[name][0] for name in columns}
 
     def close(self):
-        for session in list(self.fast.values()) + [self.robust]:
-            session.close()
+        for session in list(self.fast.values()) + [self.robust_session]:
+            if session is not None:
+                session.close()
 
 
 def check_smooth(temps, values, limit=SMOOTH_V):
@@ -254,26 +270,54 @@ def controls(vdd, vccd, test_mode=0, select="vref", m6off=0, chop=0, knee=0, slo
     return [f"alter vdda_src dc={vdd:g}"] + [f"alter {name} dc={level * vccd:g}" for name, level in levels.items()]
 
 
-def sweep(circuit, vdd, vccd, columns, m6off=0, knee=0, slope=0, temps=SWEEP, extra=()):
+def refined(solve, temps, extremes):
+    """The points of the sweep that its figures need: every other temperature of the grid and its last,
+    then both neighbours of each extreme among them, extremes being (column, max or min) pairs. A
+    curve that is unimodal about its extremes has them on the full grid at the same temperatures, so
+    its box TC and its lowest vg are the full grid's."""
+    coarse = temps[::2] + ([temps[-1]] if (len(temps) - 1) % 2 else [])
+    points = {temp: solve(temp) for temp in coarse}
+    for column, pick in extremes:
+        extreme = pick(coarse, key=lambda temp: points[temp][column])
+        index = temps.index(extreme)
+        for neighbour in temps[max(index - 1, 0):index + 2]:
+            if neighbour not in points:
+                points[neighbour] = solve(neighbour)
+    return points, coarse
+
+
+def sweep(circuit, vdd, vccd, columns, m6off=0, knee=0, slope=0, temps=SWEEP, extra=(), refine=False):
     """The columns over the temperatures in normal mode at the supply vdd, from a nodeset of the
     codes' own point at the boot temperature, which comes from the nodeset of code 0 where plain Newton
     converges there. Returns a dict of lists with the temperatures as temp-sweep, and under "extra"
-    the points at the extra temperatures, which the smoothness check leaves out."""
+    the points at the extra temperatures, which the smoothness check leaves out. With refine, only the
+    points that the box TC of VREF and the lowest value of each other column need are solved (see
+    refined)."""
+    temps = list(temps)
     lines = controls(vdd, vccd, m6off=m6off, knee=knee, slope=slope)
     parent = circuit.family(f"normal {vdd:g} 0 0 0", SWEEP_BOOTS_C, controls(vdd, vccd))
     family = circuit.family(f"normal {vdd:g} {m6off} {knee} {slope}", SWEEP_BOOTS_C, lines, parent)
-    points = {temp: circuit.point(family, lines, temp, columns) for temp in list(temps) + list(extra)}
-    values = [points[temp]["v(vref)"] for temp in temps]
-    figures.check_valid("VREF", values)
+
+    def solve(temp, family=family):
+        return circuit.point(family, lines, temp, columns)
+
+    if refine:
+        extremes = [("v(vref)", max), ("v(vref)", min)] + [(column, min) for column in columns if column != "v(vref)"]
+        points, smooth = refined(solve, temps, extremes)
+    else:
+        points, smooth = {temp: solve(temp) for temp in temps}, temps
+    points.update({temp: solve(temp) for temp in extra if temp not in points})
+    figures.check_valid("VREF", [points[temp]["v(vref)"] for temp in points])
     try:
-        check_smooth(list(temps), values)
+        check_smooth(smooth, [points[temp]["v(vref)"] for temp in smooth])
     except SolverError as error:
         # A wrong state that plain Newton reached shows as a bend, so the sweep is solved again
         # with gmin stepping alone, which must then be smooth.
         circuit.log.write(f"{error}; sweep solved again with gmin stepping\n")
-        points.update({temp: circuit.point(None, lines, temp, columns) for temp in temps})
-        check_smooth(list(temps), [points[temp]["v(vref)"] for temp in temps])
-    table = {"temp-sweep": list(temps)}
-    table.update({name: [points[temp][name] for temp in temps] for name in columns})
+        points.update({temp: circuit.point(None, lines, temp, columns) for temp in points})
+        check_smooth(smooth, [points[temp]["v(vref)"] for temp in smooth])
+    solved = [temp for temp in temps if temp in points]
+    table = {"temp-sweep": solved}
+    table.update({name: [points[temp][name] for temp in solved] for name in columns})
     table["extra"] = {temp: points[temp] for temp in extra}
     return table

@@ -173,6 +173,7 @@ class Bench:
         self.vccd = number("SIGNOFF_VCCD")
         self.readings = {}
         self.sweeps = {}
+        self.refine = True
         self.process = process
         header_path = environment("SIGNOFF_HEADER")
         try:
@@ -247,7 +248,7 @@ class Bench:
             if state not in self.sweeps:
                 knee, slope, m6off = state
                 table = solver.sweep(self.circuit, self.vdd, self.vccd, ["v(vref)", "v(xdut.vg)"], m6off, knee,
-                                     slope, extra=[27.0])
+                                     slope, extra=[27.0], refine=self.refine)
                 figures.check_valid("VREF", [table["extra"][27.0]["v(vref)"]])
                 table["vref27"] = table["extra"][27.0]["v(vref)"]
                 self.sweeps[state] = table
@@ -457,6 +458,8 @@ def main(argv=None):
             results = typical(bench)
         else:
             bench = Bench(args.process, sources, seed_offset=JUDGING_SEEDS if args.judging else 0)
+            # The study reads every slope code from two sweeps on one grid, so it sweeps the full grid.
+            bench.refine = not args.study
             results = trimmed(bench, args)
     except (BenchError, solver.SolverError, figures.FigureError, process_mc.DrawError, OSError,
             subprocess.TimeoutExpired) as error:

@@ -598,6 +598,26 @@ class SlopeCodes(unittest.TestCase):
                     figures.slope_codes_response(folder)
 
 
+class KneeCode(unittest.TestCase):
+    def test_step_and_its_check(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for name, vref in (("slope_code0.txt", 1.212), ("knee_code15.txt", 1.2166)):
+                with open(os.path.join(folder, name), "w") as handle:
+                    handle.write(f" vdda_in v(vref)\n 3.3 {vref}\n")
+            step = figures.knee_code_response(folder)
+        self.assertAlmostEqual(step, 0.0046)
+        # allowed 0.5 mV and 15 % of the model's step
+        self.assertEqual(figures.knee_problems(step, 0.0046), [])
+        self.assertEqual(figures.knee_problems(step, 0.0037), [])
+        self.assertEqual(len(figures.knee_problems(step, 0.0030)), 1)
+        self.assertEqual(len(figures.knee_problems(-step, 0.0046)), 1)
+
+    def test_missing_reading_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(figures.FigureError):
+                figures.knee_code_response(folder)
+
+
 class CodeBits(unittest.TestCase):
     def test_twos_complement(self):
         self.assertEqual(figures.code_bits(15, 5), (1, 1, 1, 1, 0))

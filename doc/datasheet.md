@@ -173,75 +173,85 @@ Code -16 switches the 16-unit segment in or out, which kicks VREF by up to 9 % f
 
 ### Production test
 
-The production test runs at one hot insertion, 85 C, with vdda at 3.3 V and vccd at 1.8 V. It screens the amplifier and the correction and sets the trim code in the same pass. Every reading is taken on the test pin with VREF tapped (sel = 00), 25 us or more after the frame that set the mode, and with 0.1 mV of resolution or averaging. VREF is within 0.1 mV of its level 20.3 us after a frame at most, after leaving the test mode at ff_hot, and 13.1 us after a frame that changes the code (system bench, table above), so 25 us leaves about 5 us of margin.
+Two flows set the trims (doc/trim.md gives their design). The one-insertion flow sets the knee code at 85 C. The two-insertion flow reads the first-order slope at 85 C and 25 C against the die's own thermometer and sets both codes, and it holds every judging die under 8 ppm/C (see Trim). Both run at 3.3 V on vdda and 1.8 V on vccd, read the test pin 25 us or more after the frame that set the mode, and screen the amplifier and the correction in the same pass. VREF is within 0.1 mV of its level at most 20.7 us after a frame (after leaving the test mode) and within 5 us after a frame that changes the slope code (system bench, table above), so 25 us leaves about 4 us of margin.
 
-The first frame is preceded by one sclk with sen low. A word carries the trim code c in bits 12:8 (c + 32 for a negative code), so the words below are written with c in place.
+The first frame is preceded by one sclk with sen low. A word carries the knee code c in bits 12:8 (c + 32 for a negative code) and the slope code k in bits 7:5 (its low three bits) and 15:13 (its high three bits), so the words below are written with the codes in place. The knee search is the one of the Trim section, with the slope code at 0.
 
-| Step | Word | Reading |
-|---|---|---|
-| 1 | 0x0001 | V_on at code 0 |
-| 2 | 0x0011 | V_chop, chopper phase 1 |
-| 3 | (c << 8) + 0x0009 for each trial code c | V_off, M6 off |
-| 4 | (c << 8) + 0x0001 for each trial code c | V_on, M6 on |
-| 5 | c << 8 | normal mode with the final code |
+| Step | Flow | Insertion | Word (tm, sel, m6off, chop set as shown) | Reading |
+|---|---|---|---|---|
+| 1 | both | 85 C | tm, M6 off, knee c, for each trial code c | V_off(c) |
+| 2 | both | 85 C | tm, knee c, for each trial code c | V_on(c), step = V_on - V_off |
+| 3 | both | 85 C | tm, M6 off, chop, code 0 | V_chop; the chop step is V_chop - V_off(0) |
+| 4 | two | 85 C | tm, M6 off, knee c, slope -32 | V_lo |
+| 5 | two | 85 C | tm, M6 off, knee c, slope 0; then sel = vptat | V_0, V_pt |
+| 6 | two | 85 C | the same with chop | V_0', V_pt' |
+| 7 | two | 25 C | steps 4 to 6 again, same knee code | |
+| 8 | two | 25 C | tm, M6 off, knee c, slope k | V_k, the check reading |
+| 9 | both | | the final codes with tm = 0 | |
 
-The chop step is V_chop - V_on at code 0, twice the amplifier's offset referred to VREF. The m6off step at a code is V_on - V_off, both read at that code, because each code puts other units into the three R4 copies and moves VREF by a few tenths of a millivolt. The trim code is found by the procedure under Trim. The two screens separate the faults:
+The one-insertion flow needs 0.1 mV of resolution. The two-insertion flow's readings are averaged to 10 uV, with the pin loaded by 10 MOhm as in the operating conditions, on which its constants were set: the test buffer's error follows the load current, and at 1 GOhm it would drift by about 0.16 mV between the insertions, three slope codes (a review run, not in CI). The thermometer is P = ((V_0 - V_pt) + (V_0' - V_pt')) / 2 at each insertion, and the slope code is the one whose (V(85) - V(25)) / (P(85) - P(25)), a straight line in the code through codes -32 and 0, lies nearest -0.1125 - 0.01 (step - 6.39 mV). The insertion temperatures never enter, so a handler that is off by 1 C still lands within 8 ppm/C on every die and corner checked.
 
-- A chop step outside its window is an amplifier fault (the input pair, its chopper or the folded branches).
-- An m6off step under 1 mV at code +15, or a final step more than 1 mV from the target, is a curvature fault (M6, its switch or clamp, R4 or a trim switch). A step of several millivolts at 27 C shows a knee far below its place.
+| Flow | Insertions | Readings at 85 C | Readings at 25 C | Frames | Test time, not counting the handler |
+|---|---|---|---|---|---|
+| one-insertion | 85 C | 13 (12 for the knee, 1 for the chop step) | | 14 | 14 x 26 us plus 13 readings at 0.1 mV |
+| two-insertion | 85 C, then 25 C | 18 (the same 13, and 5 for the slope) | 6 (5 for the slope, 1 check) | 25 | 25 x 26 us plus 24 readings averaged to 10 uV |
+
+Each frame takes 0.8 us at 20 MHz and the wait after it 25 us, so the codes cost well under a millisecond, and the test time is set by the tester's reading time and, for the two-insertion flow, by the second insertion.
+
+A die is rejected when:
+
+- the chop step lies outside +-80 mV at 85 C (an amplifier fault: the input pair, its chopper or the folded branches);
+- the step falls from one trial code to a higher one, the step at knee code +15 is under 1 mV, or the final step lies more than 1 mV from 6.39 mV (a curvature fault: M6, its switch or clamp, R4 or a trim switch);
+- in the two-insertion flow, the thermometer does not rise from 25 C to 85 C, or the check reading V_k lies more than two code steps from the line through V_lo and V_0 (an open ladder element or a stuck line of the tap tree).
+
+A code at the end of its range is not a reject. A knee code of +15 or -16 means that the die's R4 against R1 lies beyond what the trim covers, and its TC is what the spread rows show. A slope code of -32 or +31 means that the die asked for more, and it keeps the end code. On the judging dies one die asked for -38.8 and kept 4.5 ppm/C at -32.
 
 | Reading at 85 C, 3.3 V | tt | ss, high resistors | ff, low resistors | Window |
 |---|---|---|---|---|
-| m6off step at code 0 | 4.48 mV | 5.10 mV | 4.79 mV | recorded |
-| m6off step at the final code | 4.48 mV (code 0) | 4.51 mV (code -1) | 4.26 mV (code -1) | 3.43 to 5.43 mV |
-| chop step | 0.0 mV | 0.0 mV | 0.0 mV | -60 to +60 mV |
+| m6off step at code 0 | STEP_TT mV | STEP_SS mV | STEP_FF mV | recorded |
+| chop step, judging dies | mean -1.5 mV, sigma 13.4 mV, -34.8 to +22.0 mV | | | +-80 mV |
 
-The corner values come from the trim bench of `signoff run signoff/bgr.toml` on the extracted core, with the process and resistors of each corner and the tester's 85 C and 3.3 V. They carry no mismatch, so their chop step is zero. Over mismatch the chop step has a sigma of 15.2 mV at 27 C, from -29.1 to +31.3 mV (the mismatch bench of `signoff run signoff/bgr.toml`, 30 samples, extracted core), so the window of +-60 mV is about four sigma. The step at code 0 spreads with R4/R1, which is what the trim takes out: at the opposite kit spreads it is 0.61 mV (R4 low, R1 high) and 15.5 mV (R4 high, R1 low) at tt (`signoff run signoff/bgr_spreads.toml`, schematic). The window of the final step is 1 mV either side of the target, about two codes, so that a die at the end of the range still passes (3.84 mV at code +15 with R4 low and R1 high).
+The corner values come from the trim bench of `signoff run signoff/bgr.toml` on the extracted core, with the process and resistors of each corner and the tester's temperatures and supply. They carry no mismatch, so their chop step is zero; the judging dies' chop steps come from `signoff run signoff/bgr_montecarlo.toml`, none of them outside the window.
 
 ## Spread, untrimmed and trimmed
 
-The spread was measured by a Monte Carlo of the kit's process statistics together with its mismatch, 40 fixed seeds at tt, 3.3 V, on the extracted core (`make montecarlo`, which runs `signoff sim signoff/bgr_montecarlo.toml trim_mc --corner tt --samples 40`). As shipped, the kit's process parameters do not move the sheet resistances, so the bench draws each parameter of the kit's statistics block once a sample (scripts/process_mc.py). Over the 40 samples one unit of res_generic_po has a sigma of 2.36 % and one unit of res_high_po 3.14 %, against the kit's 2.5 % and 3.5 % for the sheets alone, so both materials move and move apart.
+The spread was measured on 40 judging dies drawn from the kit's process statistics together with its mismatch, at tt, 3.3 V, on the extracted core (`signoff run signoff/bgr_montecarlo.toml`, seeds 1001 to 1040, which set none of the trim's constants). As shipped, the kit's process parameters do not move the sheet resistances, so the bench draws each parameter of the kit's statistics block once a die (scripts/process_mc.py). Over the 40 dies one unit of res_generic_po has a sigma of 2.08 % and one unit of res_high_po 3.09 %, against the kit's 2.5 % and 3.5 % for the sheets alone, so both materials move and move apart.
 
-| 40 samples, tt, 3.3 V, extracted core | Mean | Sigma | Largest | Over 25 ppm/C | Over 40 ppm/C |
+| 40 judging dies, tt, 3.3 V, extracted core | Mean | Sigma | Largest | Over 25 ppm/C | Dies made worse than at code 0 |
 |---|---|---|---|---|---|
-| Box TC at code 0 | 13.9 ppm/C | 8.4 ppm/C | 43.5 ppm/C | 2 | 1 |
-| Box TC after trim | 10.2 ppm/C | 5.5 ppm/C | 25.8 ppm/C | 1 | 0 |
-| VREF at 27 C, code 0 | 1.2133 V | 7.58 mV | 1.1974 to 1.2285 V | | |
+| Box TC at code 0 | 13.24 ppm/C | 7.17 ppm/C | 27.28 ppm/C | 2 | |
+| Box TC after the one-insertion flow | 10.26 ppm/C | 5.94 ppm/C | 27.72 ppm/C | 1 | 9, by 3.5 to 11.4 ppm/C |
+| Box TC after the two-insertion flow | 3.86 ppm/C | 0.74 ppm/C | 5.92 ppm/C | 0 | 1, by 0.35 ppm/C |
 
-The trim codes chosen range from -7 to +5. The drift spreads through the knee (R4 against R1 and M6's threshold) and through the first-order slope. Runs with one group of sources at a time (`make montecarlo-sources`, same seeds, code 0) give the following.
-
-| Sources left in (40 samples, code 0) | TC mean | TC sigma | TC largest | VREF sigma |
+| VREF at 27 C, 40 judging dies | Mean | Sigma | 3 sigma | Range |
 |---|---|---|---|---|
-| all | 13.9 ppm/C | 8.4 ppm/C | 43.5 ppm/C | 7.58 mV |
-| MOS (the amplifier's offset, M1 to M3, M6) | 7.6 ppm/C | 2.6 ppm/C | 16.0 ppm/C | 7.72 mV |
-| resistors (R4 against R1, R2 and R3 against R1) | 11.7 ppm/C | 5.8 ppm/C | 26.9 ppm/C | 1.85 mV |
-| bipolars (Q1 against Q2, Q3) | 9.6 ppm/C | 3.8 ppm/C | 20.2 ppm/C | 1.27 mV |
+| code 0 | 1.21229 V | 8.20 mV | 2.03 % | 1.1973 to 1.2339 V |
+| after the one-insertion flow | 1.21221 V | 7.89 mV | 1.95 % | 1.1983 to 1.2331 V |
+| after the two-insertion flow | 1.21303 V | 8.62 mV | 2.13 % | 1.1959 to 1.2299 V |
 
-Without variation the box TC at tt is 5.4 ppm/C. The resistors dominate the spread of the drift, through the knee that R4 against R1 sets, and the bipolars follow, through the first-order slope, since the kit's pnp model scales XTI with the IS mismatch of Q1 against Q2. The amplifier's offset moves the drift least but dominates the spread of VREF. The trim takes out the knee's part, and the bipolars' part stays.
+The nominal die's figures at the locked corners are in the electrical table; a die's drift can lie far from them, and only the rows above describe the spread. The resistors set the spread of the knee, R4 against R1 and M6's threshold. The bipolars' IS and XTI mismatch and the amplifier's offset drift set the spread of the first-order slope, which the one-insertion flow cannot see and the two-insertion flow reads. The amplifier's offset dominates the spread of VREF, and neither flow trims VREF's level: the slope trim moves it by up to 8 mV at the ends of its range. The same dies with one group of sources at a time are run by `make montecarlo-sources` (not in CI, and not run on this design).
 
 ## Trim
 
-The trim moves the knee of the correction. It is set once, at the production test's hot insertion, and it is volatile: the system must write the code after every power-up and every reset of the register, before VREF is used. Reset and a missing vccd give code 0. A change of code while the macro runs disturbs VREF by up to 9 % for about 10 us (design review TR-3), so the code is never changed while the receiver relies on VREF.
+Both trims are set at production test and are volatile: the system must write both codes after every power-up and every reset of the register, before VREF is used. Reset and a missing vccd give code 0 of both, which is also the nominal die's best pair. A change of the knee code while the macro runs disturbs VREF by up to 9 % for about 10 us (design review TR-3), and a change of the slope code moves VREF straight to its new level within 5 us, so neither code is changed while the receiver relies on VREF.
 
-The procedure sets the code whose m6off step at 85 C lies nearest 4.43 mV, the step of the typical design at code 0 when the procedure was set (the core as now built gives 4.48 mV at tt, see the resistor trim note).
+The knee search sets the code whose m6off step at 85 C lies nearest 6.39 mV, the nominal die's step at code 0:
 
-1. Search by bisection over the offset code c + 16, from the top bit down, starting at code 0. Read the m6off step at each trial code (steps 3 and 4 of the table above). A step at or below 4.43 mV keeps the trial bit, a step above clears it. Five trials fix the code.
-2. Read the step at the next code up as well, unless the code is +15, and keep whichever of the two lies nearer 4.43 mV.
-3. Reject the die if the final step lies more than 1 mV from 4.43 mV.
-4. Write the code with tm at 0.
-
-The procedure sees the knee only. The first-order slope, which the bipolars' mismatch moves most, is invisible at one temperature, so the trim takes the spread of the drift down by less than the knee alone would suggest. On 40 dies of the core before the trim was added, with R4 scaled continuously, the best R4 of each die, found by sweeping the TC itself, would reach about 6 ppm/C mean and 16 ppm/C largest, where the procedure gives 12.6 and 35.7. A second insertion at 25 C, trimming VREF(85 C) - VREF(25 C) to its typical value, would come to about 8 ppm/C mean and 16 largest on the same dies (design review TR-1, an estimate that was not built). The aim of every die under 10 ppm/C after trim is not met, and its rows stand on the project's pending list.
+1. Search by bisection over the offset code c + 16, from the top bit down, starting at code 0. Read the m6off step at each trial code (steps 1 and 2 above). A step at or below 6.39 mV keeps the trial bit, a step above clears it. Five trials fix the code.
+2. Read the step at the next code up as well, unless the code is +15, and keep whichever of the two lies nearer 6.39 mV.
+3. Reject the die if the final step lies more than 1 mV from 6.39 mV.
 
 | Trimmed TC | Conditions | Figure | Limit | Run | Netlist |
 |---|---|---|---|---|---|
-| tt, ss_cold, ff_hot | procedure at 85 C and 3.3 V, TC at the corner | 5.3, 5.4, 5.8 ppm/C (codes 0, -1, -1) | 10 max (project) | bgr.toml, trim_tc | extracted core |
-| Monte Carlo, largest | 40 samples, tt | 25.8 ppm/C | 10 max (project, pending) | bgr_montecarlo.toml, trim_mc_tc | extracted core |
-| Monte Carlo, mean | 40 samples, tt | 10.2 ppm/C | 10 max (project, pending) | bgr_montecarlo.toml, trim_mc_tc_mean | extracted core |
-| Monte Carlo, sigma | 40 samples, tt | 5.5 ppm/C | 5 max (project, pending) | bgr_montecarlo.toml, trim_mc_tc_sigma | extracted core |
-| Opposite spreads | R4 and R1 at opposite kit limits | 7.5 to 27.8 ppm/C (untrimmed 24.6 to 95.1) | 40 max (project) | bgr_spreads.toml, spread_trim_tc | schematic |
-| Lowest vg, opposite spreads | after trim, -40 to 105 C | 0.68 V at ss, 3.0 V, R4 high, R1 low (untrimmed 0.27 V) | 0.45 min (project) | bgr_spreads.toml, spread_trim_headroom | schematic |
-
-At R4 low and R1 high the knee needs +34 % of R4, beyond the range of +24 %, so the procedure ends at the top of the range. A 6-bit range would have taken the core past its 60000 um2.
+| tt, ss_cold, ff_hot | one-insertion flow, TC at the corner | TRIM1_CORNERS | 10 max (project) | bgr.toml, trim_tc | extracted core |
+| tt, ss_cold, ff_hot | two-insertion flow, TC at the corner | TRIM2_CORNERS | 8 max (project) | bgr.toml, trim2_tc | extracted core |
+| tt, ss_cold, ff_hot | two-insertion flow, insertions 1 C off either way | TRIM2_OFF | 8 max (project) | bgr.toml, trim2_insertion_error | extracted core |
+| 40 judging dies | one-insertion flow, largest / mean / sigma | 27.72 / 10.26 / 5.94 ppm/C | 10 / 10 / 5 max (project, pending) | bgr_montecarlo.toml, trim_mc_tc and the two after it | extracted core |
+| 40 judging dies | two-insertion flow, largest / mean | 5.92 / 3.86 ppm/C | 8 / 5 max (project) | bgr_montecarlo.toml, trim2_mc_tc and trim2_mc_tc_mean | extracted core |
+| 10 judging dies | two-insertion flow, insertions 1 C off, largest | 4.78 ppm/C | 8 max (project) | bgr_insertion.toml, trim2_mc_insertion_error | extracted core |
+| Opposite spreads | one-insertion flow | SPREAD1 | 40 max (project) | bgr_spreads.toml, spread_trim_tc | schematic |
+| Opposite spreads | two-insertion flow | SPREAD2 | 40 max (project) | bgr_spreads.toml, spread_trim2_tc | schematic |
+| Lowest vg, opposite spreads | after either flow, -40 to 105 C | SPREADVG | 0.45 min (project) | bgr_spreads.toml, spread_trim_headroom and spread_trim2_headroom | schematic |
 
 ## Typical curves
 

@@ -1,45 +1,80 @@
-# Resistor trim
+# Resistor trims
 
-## Spread without trim
+bgr has two fuse-free trims, both held in the test-access register and written by the system after every power-up. The knee trim sets the length of R4 and so the temperature at which M6 starts its correction. The slope trim sets the PTAT gain of VREF by the tap of R2 that VREF is taken from. Code 0 of both is the design that the binding rows judge, and it is also the nominal die's best pair of codes. Two production flows set them: a one-insertion flow that sets the knee alone at 85 C, and a two-insertion flow that reads the first-order slope at 85 C and 25 C and sets both.
 
-The knee of the correction sits where I R4, about VT ln 8 (R4/R1), reaches the threshold of M6. R4 is res_generic_po and R1 is res_high_po, whose sheets move independently (2.5 % and 3.5 % sigma in the kit's statistics), so the knee moves with R4/R1 and with M6's threshold. The first-order slope, seen with M6 off, moves with three further sources: the amplifier's offset (part of which is PTAT, from the sink and load mismatch referred through a pair in weak inversion), the ratio of R2+R3 to R1 and of the R4 copies, and the mismatch of Q1 against Q2. In the kit's pnp model the IS mismatch also scales XTI, so a 0.2 % IS mismatch of Q1 against the eight units of Q2 tilts delta VBE by about 1 uV/K, and the core multiplies that by about 10.
+## Why two trims
 
-The Monte Carlo draws the kit's process statistics (global) and its mismatch together, with 40 fixed seeds at tt, 3.3 V, on the extracted core. The table below and the correlations quoted here come from development runs with the same seeds on the core before the trim was added, driven by a script that was not kept; `make montecarlo` and `make montecarlo-sources` repeat them on the trimmed core (see the datasheet). The kit's own process section does not move the sheet resistances, so the draws are made by scripts/process_mc.py (see the datasheet's spread section). The one-source runs use the same seeds with only one group of process parameters and matching constants left in.
+The knee of the correction sits where I R4, about VT ln 8 (R4/R1), reaches the threshold of M6. R4 is res_generic_po and R1 is res_high_po, whose sheets move independently (2.5 % and 3.5 % sigma in the kit's statistics), so the knee moves with R4/R1 and with M6's threshold. The first-order slope, seen with M6 off, moves with three further sources: the amplifier's offset and its drift, the ratio of R2+R3 to R1 and of the R4 copies, and the mismatch of Q1 against Q2. In the kit's pnp model the IS mismatch also scales XTI, so a 0.2 % IS mismatch of Q1 against the eight units of Q2 tilts delta VBE by about 1 uV/K, and the core multiplies that by about 10. No reading at one temperature separates the slope from the knee: the one-insertion flow leaves a real die far above the nominal one (judging dies below). A trial with an ideal tap on R2 showed that a per-die PTAT gain and knee reach 2.3 to 3.8 ppm/C on every die, and that the single-trim principle of Ge, Zhang, Hoogzaad and Makinwa ("A single-trim CMOS bandgap reference with a 3-sigma inaccuracy of 0.15 % from -40 C to 125 C", IEEE Journal of Solid-State Circuits, 2011), which sets the gain from the chopped VREF at one temperature, does not work on this kit's models, because the bipolars' XTI follows their IS.
 
-| Sources (40 samples, tt, 3.3 V, extracted core) | TC mean | TC sigma | TC max | over 25 ppm/C | over 40 ppm/C | VREF sigma | slope sigma, M6 off |
-|---|---|---|---|---|---|---|---|
-| all | 14.8 | 10.1 | 43.3 | 6 | 2 | 8.97 mV | 15.9 uV/K |
-| MOS only (offset) | 7.3 | 2.5 | 15.0 | 0 | 0 | 8.75 mV | 6.9 uV/K |
-| resistors only | 11.5 | 5.6 | 27.7 | 1 | 0 | 1.92 mV | 6.3 uV/K |
-| bipolars only | 12.1 | 6.0 | 27.6 | 2 | 0 | 1.36 mV | 13.7 uV/K |
-
-TC figures are box-method, -40 to 105 C, in ppm/C. On the trimmed core at code 0, `make montecarlo-sources` gives 7.6 ppm/C mean for the MOS group alone, 11.7 for the resistors and 9.6 for the bipolars (datasheet, Spread), against 13.9 with every source. The amplifier's offset dominates the spread of VREF. The spread of the drift comes mostly from the resistors (through the knee), then from the bipolars (through the slope), and the offset adds least.
-
-## What is trimmed
-
-Only the knee is trimmed, by R4. A second trim of the slope (R2 against R1) was considered and left out, because no reading at one temperature predicts the slope. In the Monte Carlo above, the slope with M6 off correlates with the chop step by 0.39, and with the chopped mean of VREF at 85 C by 0.62, so either reading explains a small part of its spread. Trimming the chopped mean of VREF at 85 C to its typical value, which bends the knee against the slope, gave 18.6 ppm/C mean against 12.6 for the step alone (failure log). The m6off step at 85 C correlates with R4/R1 by 0.89.
+## Knee trim
 
 - All three copies of R4 are trimmed alike, since the source node of each copy follows vg and only the copy in M2's lead sets I R4. The copies keep their match.
-- The code is 5 bits in two's complement, in bits 12:8 of the register. One LSB is one R4 unit (104.85 um of res_generic_po and its heads, 5.49 kOhm at 27 C, 1.61 % of R4), so the range is -16 to +15 units, -26 % to +24 %. The Monte Carlo needs -12 % to +8 % for the procedure's codes. The opposite kit spreads need -25 % (R4 high, R1 low), which the range covers, and +34 % (R4 low, R1 high), which it does not: a 6-bit range needs 93 units a copy, and the core would grow to about 67000 um2 (design review estimate), past its 60000 um2. The trimmed core is 56418 um2.
-- Each copy is a chain from vdda: a 16-unit segment, then segments of 8, 4, 2 and 1 unit, then 46 fixed units down to the source node, 77 units in all. A PMOS switch (pfet_g5v0d10v5, W=20, L=0.5, n-well on vdda) bypasses each segment. The switches for bits 0 to 3 are on while their bit is 0, the 16-unit switch is on while bit 4 is 1. Code 0 therefore gives 62 units with four switches on in series (360 Ohm each at 27 C, 0.4 % of R4), which the binding rows judge.
-- Five more bgr_ls shifters carry the bits to vdda. A shifter gives its normal-mode level while vccd is absent, which is code 0.
-- Bits 15:13 are stored and have no effect.
+- The code is 5 bits in two's complement, bits 12:8 of the register. One LSB is one R4 unit (111.68 um of res_generic_po and its heads, 5.84 kOhm at 27 C, 1.6 % of R4), so the range is -16 to +15 units, -26 % to +24 %.
+- Each copy is a chain from vdda: a 16-unit segment, then segments of 8, 4, 2 and 1 unit, then 46 fixed units down to the source node, 77 units in all. A PMOS switch (pfet_g5v0d10v5, W=20, L=0.5, n-well on vdda) bypasses each segment. Code 0 gives 62 units with four switches on in series (360 Ohm each at 27 C, 0.4 % of R4).
+- The R4 unit was lengthened from 104.85 to 111.68 um, which gives code 0 the R4 of the earlier code +4. With the slope trim at code 0, that is the nominal die's best pair (3.1 ppm/C at tt against 5.3 before). A wider M6 was worse (5.0 ppm/C at W = 1.25, 6.0 at 1.5), and a narrower one with a later knee was better but needed R4 13 % longer than the area and the headroom allow.
 
-## Procedure
+## Slope trim
 
-The trim is set once, at a hot insertion of 85 C, at 3.3 V, from the test pin (tm = 1, sel = vref, chop = 0). It needs no reading of the temperature beyond the handler's.
+- R2 is 13 units, a third of a unit (three units in parallel) and one more unit across a ladder of 64 equal res_high_po elements (w=0.69, l=1, about 1.0 kOhm each with its head). The ladder's 64 lower nodes are the taps, and a binary tree of 126 NMOS switches (nfet_g5v0d10v5, W=1, L=0.5, gates at vdda levels) joins one of them to vref.
+- The tree carries no DC current, since VREF has no DC load, so its switches add only to VREF's output impedance (six in series, 14 to 50 kOhm). Every pair of the tree has one switch on, so no node of it floats.
+- The code k is 6 bits in two's complement, register bits 15:13 and 7:5. The tree reads k + 32, so the sign bit's shifter lines cross at the core, and code 0 is tap 32. One code moves the tap by 0.0143 unit, 0.10 % of R2 (0.26 mV of VREF at 27 C, about 0.7 ppm/C of tilt). The range is s = 0.951 to 1.015 of the 14-unit R2 that the design had before.
+- M6's current flows through R3 and Q3 alone, so the slope code does not change the m6off step, and the knee search can run at any slope code.
+- Six more bgr_ls shifters carry the bits to vdda, 17 in all. A shifter gives its normal-mode level while vccd is absent, which is code 0.
 
-1. Search the code by bisection over -16 to +15, starting at code 0. For each trial code, write it with m6off = 1 and read the pin (V_off), then with m6off = 0 and read it again (V_on). The step is V_on - V_off. A step at or below the target raises the code, a step above lowers it. Five trials fix the code.
-2. Of the last code and the next one up, keep the one whose step lies nearer the target.
-3. Read the chop step at code 0 (chop = 1 minus chop = 0, m6off = 0) for the amplifier screen.
-4. Write the code with tm = 0. The system writes the same code after every power-up.
+## One-insertion flow
 
-Both readings of a step are taken at the same code. Each code puts other R4 units into the three copies, which changes their match and moves VREF by a few tenths of a millivolt, so a step formed against a V_off read at code 0 is not monotonic in the code (a first version of the bench stopped on this, see the failure log).
+The knee is set at 85 C and 3.3 V from the test pin (tm = 1, sel = vref, chop = 0), with the slope code at 0.
 
-The target is 4.43 mV, the step that the typical design gave at code 0 at 85 C when the procedure was set. The core as now built, with the amplifier's follower and the R4 heads, gives 4.48 mV at tt (the trim bench of the last `signoff run signoff/bgr.toml`, extracted core). One code moves the step by 0.53 to 0.60 mV (the same runs at ff_hot and ss_cold), so the 0.05 mV between them moves no code at tt, and the target was left in place so that every trimmed figure here and in the datasheet comes from one procedure. The chop step, read at the same insertion, screens the amplifier and does not enter the code. The datasheet's production-test section gives the frames, the waits and the reject rules.
+1. Search the knee code by bisection over -16 to +15. At each trial code, read the pin with m6off = 1 (V_off) and with m6off = 0 (V_on). The step is V_on - V_off. A step at or below the target raises the code, a step above lowers it. Five trials fix the code, and of the last code and the next one up the one whose step lies nearer the target is kept.
+2. Read the chop step at code 0 with M6 off (chop = 1 minus chop = 0) for the amplifier screen.
+3. Write the code with tm = 0.
 
-## Result
+Both readings of a step are taken at the same code, because each code puts other R4 units into the three copies and moves VREF by a few tenths of a millivolt. The readings need 0.1 mV of resolution.
 
-On the built trim, `make montecarlo` (40 seeds, extracted core with the trim drawn; the mismatch draws differ from those above, since the netlist gained devices) gives a box TC at code 0 of 13.9 ppm/C mean, 8.4 sigma and 43.5 largest, and after the procedure 10.2 mean, 5.5 sigma and 25.8 largest, with codes from -7 to +5. At the locked corners the procedure picks code 0, -1 and 0 and the TC after trim is 5.4, 5.1 and 5.9 ppm/C at tt, ss_cold and ff_hot (`signoff sim signoff/bgr.toml trim`, extracted core). The datasheet gives the figures of the last `signoff run`, the opposite spreads and the production-test windows.
+## Two-insertion flow
 
-Before the trim was built, R4 was scaled continuously in the same 40 samples (pre-trim extracted core, 5 % steps). The procedure then gave 12.6 mean, 7.0 sigma and 35.7 largest, and the best R4 for each die, found by sweeping TC itself, 6.0 mean and 15.8 largest. Most of what the procedure leaves is the slope that it cannot see.
+The hot insertion comes first, because each knee code changes the match of the three R4 copies and so the PTAT gain: the slope is read at the knee code that the die will keep. The readings are taken with the pin loaded by 10 MOhm, as in the datasheet, and averaged to 10 uV, since one slope code moves VREF(85 C) - VREF(25 C) by about 50 uV.
+
+At 85 C (tm = 1, sel = vref):
+1. The knee search of the one-insertion flow, with the same target, at slope code 0.
+2. At that knee code and M6 off: VREF at slope codes -32 and 0 (chop = 0), VPTAT at code 0 (sel = vptat), and VREF and VPTAT at code 0 with chop = 1.
+
+At 25 C, the same five readings of step 2 at the same knee code.
+
+The thermometer P is V(vref) - V(vptat) at slope code 0 with M6 off, averaged over both chopper phases: I R2 at that code, which is PTAT (VT ln 8 times a ratio of like resistors), and the chopper's mean removes the amplifier's offset. The ratio of the change of VREF between the insertions to the change of P is a straight line in the slope code through its values at -32 and 0. The slope code is the one whose ratio lies nearest the target, which moves by -0.01 for each mV by which the knee's step misses its own target, because a knee code too late is best met by a slightly lower PTAT gain. Both readings span the same temperature interval, so an insertion that is off by a degree scales both and the ratio keeps the slope, while the insertion temperatures themselves never enter.
+
+3. Read VREF at 25 C at the chosen slope code (M6 off, chop = 0). It must lie within two code steps of the line through the readings at -32 and 0, or the die is rejected. An open ladder element or a stuck line of the tree would fail this check.
+4. Write both codes with tm = 0.
+
+The flow takes 25 to 30 readings, about a third of them at 25 C, and the chop step of the one-insertion flow comes from the same readings.
+
+## Constants and the dies that set them
+
+Every constant of either flow is set on the nominal die or on the tuning dies (seeds 1 to 40 of process and mismatch together, tt, 3.3 V, extracted core), by `make trim-study`, which writes their per-die table to doc/trim_dies.md. Every Monte Carlo figure quoted in the README and the datasheet comes from the judging dies (seeds 1001 to 1040), which set nothing, in `signoff run signoff/bgr_montecarlo.toml`, which CI runs.
+
+| Constant | Value | Set on |
+|---|---|---|
+| m6off step target, both flows | 6.39 mV | the nominal die's step at code 0 and 85 C |
+| slope target (dVREF over dP, M6 off) | -0.1125 | tuning dies, grid search for the lowest largest TC |
+| change of the slope target with the knee step left over | -0.01 a mV | tuning dies, the same search |
+| chop window at 85 C | +-80 mV | tuning dies: mean -2.7 mV and five sigma of 15.4 mV, rounded up to 5 mV |
+| window of the final m6off step | 1 mV either side of the target | two knee codes; the tuning dies left at most 0.30 mV |
+| check of the slope line | 2 code steps | the ladder's element mismatch (2.5 % an element) moves a tap by about 0.03 step, an estimate |
+
+The tuning dies at the earlier slope target of -0.1088 gave a two-insertion TC of 5.18 ppm/C mean and 8.08 largest; the search over their per-die TC of every slope code then found -0.1125 and -0.01 a mV, for 3.53 mean and 4.64 largest on those dies. A dead band around the step target, inside which the one-insertion flow would keep code 0, was also evaluated there: a band of 1 mV makes 3 of the 40 dies worse instead of 10, but raises the mean from 9.1 to 9.8 ppm/C, so the flow keeps no band.
+
+## Results on the judging dies
+
+`signoff run signoff/bgr_montecarlo.toml` (40 judging dies, extracted core, tt, 3.3 V):
+
+| Box TC, ppm/C | Mean | Sigma | Largest | Dies made worse than at code 0 |
+|---|---|---|---|---|
+| at code 0 | 13.24 | 7.17 | 27.28 | |
+| one-insertion flow | 10.26 | 5.94 | 27.72 | 9 of 40 |
+| two-insertion flow | 3.86 | 0.74 | 5.92 | 1 of 40 |
+
+The one-insertion flow makes dies worse where the die's slope, which it cannot see, puts its best knee away from the one that the step target picks; the worst such die (seed 1022) went from 8.0 ppm/C at code 0 to 19.3, and the nine dies it made worse lost 3.5 to 11.4 ppm/C. The two-insertion flow made one die worse, by 0.35 ppm/C (seed 1021, 4.52 to 4.87). Its rows stay on the pending list. The two-insertion flow holds every die under 8 ppm/C and the mean under 5. Its slope codes ran from -32 to +31: one die asked for -38.8 and was held at -32 with 4.5 ppm/C, because the knee and the slope trade against each other along a valley of the TC. The tuning dies' slope codes before rounding have a sigma of 14.9 codes, so the range of +-32 covers about two sigma; a die beyond it keeps the end code and is not rejected, and the rows judge it there.
+
+VREF at 27 C moves with the slope code: 8.20 mV sigma at code 0, 7.89 mV after the one-insertion flow and 8.62 mV after the two-insertion flow (3 sigma 2.03, 1.95 and 2.13 %). The amplifier's offset sets most of it, and a level trim would start from these figures.
+
+With both insertions 1 C above, then 1 C below, what the procedure assumes, ten of the judging dies (seeds 1001 to 1010) keep the two-insertion TC at 4.78 ppm/C at most (`signoff run signoff/bgr_insertion.toml`, the larger of the two directions on each die), and the three locked corners hold the row trim2_insertion_error of `signoff run signoff/bgr.toml` (README).
