@@ -41,7 +41,10 @@ def main():
             header = handle.read()
         log = open(os.path.join(folder, "tc.log"), "w")
         circuit = solver.Circuit(folder, header, environment("SIGNOFF_NETLIST"), os.getcwd(), log, {})
-        table = solver.sweep(circuit, number("SIGNOFF_VDD"), number("SIGNOFF_VCCD"), COLUMNS)
+        # Only the points that the figures need: the extremes of VREF, the lowest vg, the lowest and
+        # highest output of the folded cascode, each refined from a 10 C grid to the 5 C one.
+        table = solver.sweep(circuit, number("SIGNOFF_VDD"), number("SIGNOFF_VCCD"), COLUMNS, refine=True,
+                             extremes=[("v(xdut.xea.out)", max)])
         results = tc_figures(table)
     except (solver.SolverError, figures.FigureError, OSError) as error:
         print(f"tc bench failed: {error}", file=sys.stderr)

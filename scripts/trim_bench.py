@@ -341,6 +341,14 @@ def trimmed(bench, args):
         return [("tc_untrimmed_ppm", tc0), ("vref_v", vref0)]
     if args.insertion_only:
         return insertion_error(bench) + ([("seed", bench.seed)] if bench.process else [])
+    if args.one_insertion:
+        knee1, steps1 = knee_flow(bench)
+        bench.sweep_all([(0, 0, 0), (knee1, 0, 0)])
+        tc0, _, vref0 = bench.tc()
+        tc1, vg1, vref1 = bench.tc(knee1)
+        return [("tc_untrimmed_ppm", tc0), ("vref_v", vref0), ("tc_ppm", tc1), ("vg_min_v", vg1),
+                ("vref1_v", vref1), ("code", knee1), ("step_mv", steps1[knee1]), ("step0_mv", steps1[0]),
+                ("worse1", int(tc1 > tc0))]
 
     knee1, steps1 = knee_flow(bench)
     knee2, slope2, exact, steps2, on_line = two_insertion_flow(bench)
@@ -429,6 +437,8 @@ def main(argv=None):
                         help="process and mismatch groups left in, with --process")
     parser.add_argument("--insertion-error", action="store_true",
                         help="also the two-insertion flow with each insertion 1 C off, and the TC after it")
+    parser.add_argument("--one-insertion", action="store_true",
+                        help="the one-insertion flow alone, without its chop step")
     parser.add_argument("--insertion-only", action="store_true",
                         help="the two-insertion flow with each insertion 1 C off alone")
     parser.add_argument("--study", action="store_true",
@@ -451,8 +461,9 @@ def main(argv=None):
             raise BenchError("--typical takes no other figures")
         if args.no_trim and (args.study or args.insertion_error or args.insertion_only):
             raise BenchError("--study and the insertion error need the trim")
-        if args.insertion_only and (args.study or args.insertion_error):
-            raise BenchError("--insertion-only takes no other figures")
+        if (args.insertion_only or args.one_insertion) and (args.study or args.insertion_error or args.no_trim
+                                                             or (args.insertion_only and args.one_insertion)):
+            raise BenchError("--insertion-only and --one-insertion take no other figures")
         if args.typical:
             bench = Bench(False, typical=True)
             results = typical(bench)

@@ -400,3 +400,33 @@ class Sweeps(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Refined(unittest.TestCase):
+    GRID = [-40.0 + 5.0 * index for index in range(30)]
+
+    def curve(self, peak, valley_slope):
+        def solve(temp):
+            calls.append(temp)
+            return {"v(vref)": 1.2 - 1e-7 * (temp - peak) ** 2, "v(xdut.vg)": 1.4 + valley_slope * temp}
+        calls = []
+        return solve, calls
+
+    def test_extremes_match_the_full_grid(self):
+        for peak in (-17.0, 2.0, 33.0, 104.0):
+            for slope in (-0.003, 0.003):
+                solve, calls = self.curve(peak, slope)
+                points, coarse = solver.refined(solve, self.GRID, [("v(vref)", max), ("v(vref)", min),
+                                                                    ("v(xdut.vg)", min)])
+                full = {temp: solve(temp) for temp in self.GRID}
+                for column, pick in (("v(vref)", max), ("v(vref)", min), ("v(xdut.vg)", min)):
+                    self.assertEqual(pick(point[column] for point in points.values()),
+                                     pick(point[column] for point in full.values()))
+                self.assertLessEqual(len(points), 22)
+                self.assertIn(105.0, coarse)
+
+    def test_neighbours_of_the_peak_are_solved(self):
+        solve, _ = self.curve(2.0, -0.003)
+        points, _ = solver.refined(solve, self.GRID, [("v(vref)", max)])
+        self.assertIn(5.0, points)
+        self.assertIn(-5.0, points)

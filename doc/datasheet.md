@@ -80,37 +80,40 @@ The figures come from `signoff run` on the extracted core (capacitance only, wit
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Run | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| VREF | normal mode | 1.2147 | 1.2154 | 1.2156 | 1.17 to 1.25 at tt, 1.14 to 1.28 | V | bgr.toml, vref_typ and vref | extracted core |
-| Box TC, nominal die | -40 to 105 C, M6 on, code 0 | 5.1 | 5.3 | 5.8 | 25 max at tt (15 stretch), 40 max | ppm/C | bgr.toml, tc_typ and tc | extracted core |
-| Box TC, 40 dies | tt, process and mismatch, code 0: mean, sigma, largest | | MC_U_MEAN (sigma MC_U_SIGMA) | MC_U_MAX | recorded (MC_U_OVER25 dies over 25, MC_U_OVER40 over 40) | ppm/C | `make trim-study` | extracted core |
-| Box TC, 40 dies after trim | tt, process and mismatch, one-insertion trim: mean, sigma, largest | | MC_T_MEAN (sigma MC_T_SIGMA) | MC_T_MAX | 10 max (project, pending; MC_T_OVER25 over 25, MC_T_OVER40 over 40) | ppm/C | bgr_montecarlo.toml, trim_mc_tc | extracted core |
-| Box TC, M6 off, nominal die | -40 to 105 C | 42.8 | 44.5 | 45.3 | recorded, no limit | ppm/C | bgr.toml, model bench (its transistor sweep with M6 off) | extracted core |
-| Line regulation | tt, 3.0 to 3.6 V, at -40, 27 and 105 C | 0.18 | 0.22 | 0.46 | recorded, no limit | mV/V | `make datasheet`, line bench | extracted core |
-| PSRR | DC to 1 kHz, worst in band | 71.1 | 73.2 | 73.2 | 50 min | dB | bgr.toml, psrr | extracted core |
-| PSRR | 1 kHz to 10 MHz, worst in band | 32.1 | 32.9 | 33.5 | recorded, no limit | dB | `make datasheet`, drive bench | extracted core |
-| Output impedance of VREF | DC to 1 kHz, 5 pF on vref | 162 | 181 | 199 | recorded, no limit | kOhm | `make datasheet`, drive bench | extracted core |
-| VREF sigma | 30 mismatch samples at tt | | 7.8 | | 15 max | mV | bgr.toml, vref_sigma | extracted core |
-| VREF sigma, mean of both chopper phases | 30 mismatch samples at tt | | 1.90 | | 5 max (project) | mV | bgr.toml, vref_sigma_chopped | extracted core |
-| Settling | 10 us vdda ramp, to within 1 % | 27.9 | 31.1 | 37.1 | 50 max | us | bgr.toml, settling | extracted core |
-| VREF after a slow start | 1 ms vdda ramp | 1.2147 | | 1.2156 | 1.14 to 1.28 | V | bgr.toml, startup_slow | extracted core |
+| VREF | normal mode | 1.2120 | 1.2120 | 1.2127 | 1.17 to 1.25 at tt, 1.14 to 1.28 | V | bgr.toml, vref_typ and vref | extracted core |
+| Box TC, nominal die | -40 to 105 C, M6 on, code 0 | 3.1 | 3.1 | 9.0 | 25 max at tt (15 stretch), 40 max | ppm/C | bgr.toml, tc_typ and tc | extracted core |
+| Box TC, M6 off, nominal die | -40 to 105 C | 51.4 | 53.4 | 54.5 | recorded, no limit | ppm/C | bgr.toml, model bench (its transistor sweep with M6 off) | extracted core |
+| Box TC, 40 judging dies | tt, process and mismatch, code 0: mean, sigma, largest | | 13.2 (sigma 7.2) | 27.3 | recorded (2 dies over 25, none over 40) | ppm/C | bgr_montecarlo.toml, summary of make check | extracted core |
+| Box TC, 40 judging dies, one-insertion flow | mean, sigma, largest | | 10.3 (sigma 5.9) | 27.7 | 10 max (project, pending) | ppm/C | bgr_montecarlo.toml, trim_mc_tc and the two after it | extracted core |
+| Box TC, 40 judging dies, two-insertion flow | mean, sigma, largest | | 3.9 (sigma 0.7) | 5.9 | 8 max, mean 5 max (project) | ppm/C | bgr_montecarlo.toml, trim2_mc_tc and trim2_mc_tc_mean | extracted core |
+| Line regulation | tt, 3.0 to 3.6 V, at -40, 27 and 105 C | 0.16 | 0.23 | 0.54 | recorded, no limit | mV/V | `make datasheet`, line bench | extracted core |
+| PSRR | DC to 1 kHz, worst in band | 70.0 | 70.8 | 70.8 | 50 min | dB | bgr.toml, psrr | extracted core |
+| PSRR | 1 kHz to 10 MHz, worst in band | 32.1 | 33.0 | 34.1 | recorded, no limit | dB | `make datasheet`, drive bench | extracted core |
+| Output impedance of VREF | DC to 1 kHz, 5 pF on vref | 197 | 218 | 243 | recorded, no limit | kOhm | `make datasheet`, drive bench | extracted core |
+| VREF sigma | 30 mismatch samples at tt | | 6.8 | | 15 max | mV | bgr.toml, vref_sigma | extracted core |
+| VREF sigma, mean of both chopper phases | 30 mismatch samples at tt | | 1.45 | | 5 max (project) | mV | bgr.toml, vref_sigma_chopped | extracted core |
+| Settling | 10 us vdda ramp, to within 1 % | 28.5 | 31.6 | 37.8 | 50 max | us | bgr.toml, settling | extracted core |
+| VREF after a slow start | 1 ms vdda ramp | 1.2120 | | 1.2127 | 1.14 to 1.28 | V | bgr.toml, startup_slow | extracted core |
 | Test-access sequence | whole circuit with the register in d_cosim, modes that misbehave | | 0 | 0 | 0 | | bgr.toml, function | extracted core |
 | Start-up without vccd | vdda ramped, vccd at 0 V, failed checks | | 0 | 0 | 0 (project) | | bgr.toml, vccd_absent | extracted core |
 | Supply current | tt, test mode off | | 21.5 | | 40 max at tt | uA | bgr.toml, supply_current | extracted core |
 | Output noise | 1 kHz, estimate from .noise | 1.24 | 1.29 | 1.37 | 2 max (stretch) | uV/rtHz | bgr.toml, noise | extracted core |
-| Loop phase margin | both chopper phases | 80.0 | 80.1 | 80.5 | 45 min | deg | bgr.toml, loop_stability | extracted core |
-| DC loop gain | both chopper phases | 71.5 | 72.6 | 73.1 | 60 min (project) | dB | bgr.toml, loop_gain | extracted core |
-| Lowest vg | -40 to 105 C | 0.73 | 1.12 | 1.46 | recorded, no limit | V | bgr.toml, tc bench | extracted core |
-| Test buffer phase margin | 20 pF and 10 MOhm | 71.0 | | 71.8 | 45 min | deg | bgr.toml, buffer_stability | extracted core |
+| Loop phase margin | both chopper phases | 80.5 | 80.7 | 81.0 | 45 min | deg | bgr.toml, loop_stability | extracted core |
+| DC loop gain | both chopper phases | 71.0 | 72.3 | 72.8 | 60 min (project) | dB | bgr.toml, loop_gain | extracted core |
+| Lowest vg | -40 to 105 C | 0.65 | 1.04 | 1.37 | recorded, no limit | V | bgr.toml, tc bench | extracted core |
+| Test buffer phase margin | 20 pF and 10 MOhm | 71.0 | 71.5 | 71.8 | 45 min | deg | bgr.toml, buffer_stability | extracted core |
 | Test-path error | every tap, no mismatch | 0.81 | 0.95 | 1.08 | 3 max | mV | bgr.toml, test_path | extracted core |
-| Model against transistors | -40 to 105 C, corner supply | 0.10 | | 0.11 | 2 max | mV | bgr.toml, model | model against extracted core |
-| Model against transistors | -40 to 105 C, other end of 3.0 to 3.6 V | 0.09 | | 0.11 | 2 max (project) | mV | bgr.toml, model_supply | model against extracted core |
-| Register setup slack | routed, worst of slow and fast corners, 5 % derate | 30.3 | | | 0 min | ns | bgr.toml, logic_setup | routed register |
+| Model against transistors | -40 to 105 C, corner supply | 0.14 | 0.16 | 0.22 | 2 max | mV | bgr.toml, model | model against extracted core |
+| Model against transistors | -40 to 105 C, other end of 3.0 to 3.6 V | 0.11 | 0.27 | 0.27 | 2 max (project) | mV | bgr.toml, model_supply | model against extracted core |
+| Model against transistors | -40 to 105 C, M6 off | 0.08 | 0.12 | 0.16 | 2 max (project) | mV | bgr.toml, model_m6off | model against extracted core |
+| Register setup slack | routed, worst of slow and fast corners, 5 % derate | 29.5 | | | 0 min | ns | bgr.toml, logic_setup | routed register |
 | Register hold slack | routed, worst of slow and fast corners, 5 % derate | 0.10 | | | 0 min | ns | bgr.toml, logic_hold | routed register |
-| Box TC after trim, nominal die | procedure at 85 C and 3.3 V, then -40 to 105 C at the corner | 5.3 | 5.3 | 5.8 | 10 max (project) | ppm/C | bgr.toml, trim_tc | extracted core |
+| Box TC after the one-insertion flow, nominal die | procedure at 85 C and 3.3 V, then -40 to 105 C at the corner | 3.1 | 3.1 | 5.9 | 10 max (project) | ppm/C | bgr.toml, trim_tc | extracted core |
+| Box TC after the two-insertion flow, nominal die | procedure at 85 C and 25 C and 3.3 V, then -40 to 105 C at the corner | 2.7 | 3.1 | 4.1 | 8 max (project) | ppm/C | bgr.toml, trim2_tc | extracted core |
 
-The die-to-die rows are the spread of 40 dies drawn from the kit's process statistics and its mismatch together, at tt (see Spread). A die's drift can lie far from the nominal die's, and the nominal figures are no guarantee for a die. The line regulation is the change of VREF between 3.0 and 3.6 V divided by 0.6 V, computed by scripts/datasheet_plots.py from the line bench. `signoff run signoff/bgr_crossings.toml` runs the tc, startup, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss, also on the extracted core. Every row holds there. PSRR falls to 70.1 dB at ss, 3.0 V and 105 C with high resistors, and to 61.5 dB at ff, 3.0 V and 105 C with low resistors. The lowest vg there is 0.69 V, the DC loop gain 66.7 dB or more and the longest settling 37.2 us.
+The die-to-die rows are the spread of 40 judging dies drawn from the kit's process statistics and its mismatch together, at tt, which set none of the trims' constants (see Spread). A die's drift can lie far from the nominal die's, and the nominal figures are no guarantee for a die. The line regulation is the change of VREF between 3.0 and 3.6 V divided by 0.6 V, computed by scripts/datasheet_plots.py from the line bench. `signoff run signoff/bgr_crossings.toml` runs the tc, startup, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss, also on the extracted core. Every row holds there. PSRR falls to 61.2 dB at ss, 3.0 V and 105 C with high resistors, and to 59.1 dB at ff, 3.0 V and 105 C with low resistors. The lowest vg there is 0.60 V, the DC loop gain 67.1 dB or more and the longest settling 38.1 us.
 
-The kit's corners move res_generic_po and res_high_po together. With R1 to R3 stretched alone to the opposite kit limit from R4 (`signoff run signoff/bgr_spreads.toml`, schematic), the box TC at code 0 reaches 90.4 to 95.1 ppm/C with R4 high and R1 low, and 55.2 to 55.8 ppm/C with R4 low and R1 high. At ss, 3.0 V and 105 C with R4 high and R1 low the loop stays closed (63.6 dB of gain, the folded cascode's output at 0.99 V), but vg falls to 0.27 V and M3 leaves saturation, so VREF's supply rejection there is 13.1 dB. These untrimmed rows are not met and stand on the project's pending list. After the knee trim the same spreads give 7.5 to 27.8 ppm/C and a lowest vg of 0.68 V (see Trim).
+The kit's corners move res_generic_po and res_high_po together. With R1 to R3 stretched alone to the opposite kit limit from R4 (`signoff run signoff/bgr_spreads.toml`, schematic), the box TC at code 0 reaches 108.7 ppm/C at tt and 238.4 ppm/C at ss, 3.0 V with R4 high and R1 low, and 60.2 to 61.0 ppm/C with R4 low and R1 high. At ss, 3.0 V and 105 C with R4 high and R1 low the loop stays closed (60.1 dB of gain, the folded cascode's output at 0.87 V), but vg falls to 0.16 V and M3 leaves saturation, so VREF's supply rejection there is 11.8 dB. These untrimmed rows are not met and stand on the project's pending list. The longer R4 that puts the nominal die's best knee at code 0 makes them worse than before (90.4 to 95.1 ppm/C and vg at 0.27 V). After the one-insertion flow the same spreads give 7.2 to 26.6 ppm/C with vg at 0.59 V or more (see Trim). The two-insertion flow, run at the same spreads by the trim bench outside CI, gives 2.8 to 6.3 ppm/C.
 
 ## What VREF can drive
 
@@ -118,23 +121,23 @@ VREF comes from M3's drain through R2, R3 and Q3, outside the amplifier's loop, 
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Output impedance, DC to 1 kHz | 181 | 199 | 162 | kOhm |
-| DC load that moves VREF by 1 mV, drawn or pushed in | 5.5 | 5.0 | 6.2 | nA |
-| Lowest VREF after a 1 pF capacitor at 0 V is switched on | 1.019 | 1.019 | 1.019 | V |
-| Time after that until VREF is back within 1 mV | 5.9 | 6.6 | 5.3 | us |
+| Output impedance, DC to 1 kHz | 218 | 243 | 197 | kOhm |
+| DC load that moves VREF by 1 mV, drawn or pushed in | 4.6 | 4.1 | 5.1 | nA |
+| Lowest VREF after a 1 pF capacitor at 0 V is switched on | 1.016 | 1.016 | 1.017 | V |
+| Time after that until VREF is back within 1 mV | 7.3 | 8.1 | 6.6 | us |
 | Largest switched charge that keeps VREF within 1 mV (estimate) | 5.2 | 5.2 | 5.2 | fC |
 | Largest capacitor at 0 V switched on that keeps VREF within 1 mV (estimate) | 4.3 | 4.3 | 4.3 | fF |
-| Largest load capacitance that still settles within 1 % in 50 us after a 10 us ramp | 32.8 | 21.0 | 42.2 | pF |
-| PSRR at 10 kHz | 66.5 | 64.8 | 64.9 | dB |
-| PSRR at 100 kHz | 37.9 | 39.3 | 36.4 | dB |
-| PSRR, worst from 1 kHz to 10 MHz | 32.9 at 316 kHz | 33.5 at 316 kHz | 32.1 at 251 kHz | dB |
-| PSRR at 10 MHz | 36.2 | 36.1 | 36.5 | dB |
+| Largest load capacitance that still settles within 1 % in 50 us after a 10 us ramp | 28.0 | 17.7 | 35.6 | pF |
+| PSRR at 10 kHz | 54.6 | 54.0 | 54.7 | dB |
+| PSRR at 100 kHz | 33.7 | 34.5 | 32.9 | dB |
+| PSRR, worst from 1 kHz to 10 MHz | 33.0 at 126 kHz | 34.1 at 126 kHz | 32.1 at 126 kHz | dB |
+| PSRR at 10 MHz | 33.4 | 34.3 | 33.1 | dB |
 
-So VREF holds 1 mV with a DC load of up to 5 nA, a switched charge of up to 5 fC (4 fF switched from 0 V) and a load capacitance of up to 21 pF at every corner, which also meets the settling row. A load that draws more current or charge needs a buffer between VREF and it. The charge estimates come from charge sharing with the 5.2 pF that the kick finds on vref. Above the loop's bandwidth VREF follows the supply through the output branch and the follower, and the supply rejection falls from about 73 dB to 32 dB near 300 kHz before it rises to 36 dB at 10 MHz (Figure 3).
+So VREF holds 1 mV with a DC load of up to 4 nA, a switched charge of up to 5 fC (4 fF switched from 0 V) and a load capacitance of up to 17 pF at every corner, which also meets the settling row. The slope trim's switch tree adds 14 to 50 kOhm in series with VREF, which is part of the output impedance above. A load that draws more current or charge needs a buffer between VREF and it. The charge estimates come from charge sharing with the 5.2 pF that the kick finds on vref. Above the loop's bandwidth VREF follows the supply through the output branch and the follower, and the supply rejection falls from about 71 dB to 32 to 34 dB near 126 kHz, rises to about 41 dB at 1 MHz and is 33 to 34 dB at 10 MHz (Figure 3).
 
 ## Test modes
 
-In normal mode (tm = 0) the buffer is off, the test pin is released and every field of the register but the trim code is ignored. A tester enters a test mode by writing a word with tm set. The words below cover the usual steps.
+In normal mode (tm = 0) the buffer is off, the test pin is released and every field of the register but the two trim codes is ignored. A tester enters a test mode by writing a word with tm set. The words below cover the usual steps.
 
 | Word | Mode | Test pin |
 |---|---|---|
@@ -147,29 +150,35 @@ In normal mode (tm = 0) the buffer is off, the test pin is released and every fi
 
 The three taps separate a curvature fault from an amplifier fault. VREF minus VPTAT is the drop across R2, the first-order PTAT term, and VPTAT minus VBE carries the correction current through R3. The test path reads each tap within 3 mV at every corner.
 
-The m6off step is read at a hot insertion, 85 C or above, where M6 carries its whole correction. The tc curves (Figure 1) give a step of 4.5 to 5.1 mV at 85 C and 6.9 to 7.9 mV at 105 C over the three corners, and under 0.5 mV at 25 C. The system bench requires a step of 2 to 20 mV at ff_hot (105 C) and under 2 mV at 27 C and below. A step of several millivolts at room temperature shows a knee that has moved far below its place.
+The m6off step is read at a hot insertion, 85 C or above, where M6 carries its whole correction. The tc curves (Figure 1) give a step of 6.4 to 7.3 mV at 85 C and 9.3 to 10.6 mV at 105 C over the three corners, and under 0.9 mV at 25 C. The system bench requires a step of 2 to 20 mV at ff_hot (105 C) and under 2 mV at 27 C and below. A step of several millivolts at room temperature shows a knee that has moved far below its place.
 
-The chopper step is VREF in phase 1 minus VREF in phase 0. Half of it is the amplifier's offset referred to VREF. The mean of the two phases has a sigma of 1.90 mV over the mismatch samples, against 7.8 mV in phase 0 alone.
+The chopper step is VREF in phase 1 minus VREF in phase 0. Half of it is the amplifier's offset referred to VREF. The mean of the two phases has a sigma of 1.45 mV over the mismatch samples, against 6.8 mV in phase 0 alone.
 
 VREF moves after each mode change and each code written, and a tester must wait this out before reading. The figures below come from the system bench of `signoff run signoff/bgr.toml` on the extracted core, which also counts any window whose last 5 us leaves either band as a failure (there are none). The 0.1 mV band is the resolution at which the production test reads VREF. Each code is written from code 0 and then written back.
 
-| Change | Lowest VREF (tt / ss_cold / ff_hot) | Highest VREF | Within 1 % after | Within 0.1 mV after |
+| Change | Lowest VREF (tt / ss_cold / ff_hot) | Highest VREF (tt / ss_cold / ff_hot) | Within 1 % after | Within 0.1 mV after |
 |---|---|---|---|---|
-| Start-up | | 1.349 / 1.312 / 1.349 V | | |
-| Test mode on, VREF tapped | 1.183 / 1.190 / 1.172 V | 1.247 V at most | 3.3 us at most | 19.6 us at most |
-| VBE tapped | 1.179 / 1.186 / 1.175 V | 1.217 V at most | 0.75 us at most | 12.2 us at most |
-| VPTAT tapped | 1.204 V or more | 1.220 V at most | 0 | 9.9 us at most |
-| M6 off, VREF tapped | 1.201 V or more | 1.221 V at most | 0.05 us at most | 10.1 us at most |
-| Chopper phase 1 | 1.210 V or more | 1.217 V at most | 0 | 6.1 us at most |
-| Test mode off, chopper back to phase 0 | 1.201 / 1.207 / 1.185 V | 1.235 V at most | 3.2 us at most | 20.3 us at most |
-| Code +15 | 1.161 / 1.173 / 1.146 V | 1.226 V at most | 5.1 us at most | 13.1 us at most |
-| Code 0 after +15 | 1.210 V or more | 1.280 / 1.263 / 1.303 V | 4.6 us at most | 10.8 us at most |
-| Code -16 | 1.208 V or more | 1.297 / 1.278 / 1.320 V | 4.0 us at most | 8.5 us at most |
-| Code 0 after -16 | 1.146 / 1.163 / 1.120 V | 1.216 V at most | 4.6 us at most | 10.8 us at most |
-| Code -1 | 1.214 V or more | 1.222 V at most | 0 | 6.5 us at most |
-| Code 0 after -1 | 1.201 / 1.203 / 1.197 V | 1.216 V at most | 0.65 us at most | 4.8 us at most |
+| Start-up | | 1.302 / 1.280 / 1.314 V | | |
+| Test mode on, VREF tapped | 1.180 / 1.190 / 1.171 V | 1.236 / 1.235 / 1.242 V | 3.15 us at most | 20.35 us at most |
+| VBE tapped | 1.176 / 1.183 / 1.173 V | 1.213 / 1.213 / 1.213 V | 0.95 us at most | 12.65 us at most |
+| VPTAT tapped | 1.207 / 1.209 / 1.205 V | 1.215 / 1.216 / 1.215 V | 0 us at most | 10.15 us at most |
+| M6 off, VREF tapped | 1.199 / 1.202 / 1.198 V | 1.215 / 1.216 / 1.209 V | 0 us at most | 10.25 us at most |
+| Chopper phase 1 | 1.212 / 1.213 / 1.205 V | 1.212 / 1.213 / 1.212 V | 0 us at most | 7.05 us at most |
+| Test mode off, chopper back to phase 0 | 1.200 / 1.206 / 1.186 V | 1.225 / 1.222 / 1.225 V | 2.85 us at most | 20.65 us at most |
+| Knee code +15 | 1.162 / 1.174 / 1.149 V | 1.218 / 1.218 / 1.224 V | 5.75 us at most | 14.65 us at most |
+| Code 0 after +15 | 1.212 / 1.210 / 1.212 V | 1.273 / 1.255 / 1.295 V | 5.15 us at most | 12.35 us at most |
+| Knee code -16 | 1.211 / 1.212 / 1.204 V | 1.286 / 1.268 / 1.306 V | 4.55 us at most | 10.45 us at most |
+| Code 0 after -16 | 1.148 / 1.165 / 1.123 V | 1.212 / 1.213 / 1.212 V | 5.15 us at most | 12.45 us at most |
+| Knee code -1 | 1.212 / 1.213 / 1.211 V | 1.218 / 1.218 / 1.219 V | 0 us at most | 7.45 us at most |
+| Code 0 after -1 | 1.200 / 1.203 / 1.197 V | 1.212 / 1.213 / 1.212 V | 0.45 us at most | 6.15 us at most |
+| Slope code +31 | 1.214 / 1.214 / 1.214 V | 1.220 / 1.219 / 1.222 V | 0 us at most | 4.65 us at most |
+| Code 0 after +31 | 1.212 / 1.213 / 1.212 V | 1.220 / 1.219 / 1.222 V | 0 us at most | 4.95 us at most |
+| Slope code -32 | 1.204 / 1.206 / 1.202 V | 1.210 / 1.211 / 1.210 V | 0 us at most | 4.35 us at most |
+| Code 0 after -32 | 1.206 / 1.208 / 1.204 V | 1.212 / 1.213 / 1.212 V | 0 us at most | 4.75 us at most |
+| Slope code -22 | 1.206 / 1.208 / 1.205 V | 1.210 / 1.211 / 1.210 V | 0 us at most | 4.05 us at most |
+| Code 0 after -22 | 1.209 / 1.210 / 1.208 V | 1.212 / 1.213 / 1.212 V | 0 us at most | 3.95 us at most |
 
-Code -16 switches the 16-unit segment in or out, which kicks VREF by up to 9 % for a few microseconds. Code -1 toggles every trim switch at once but moves the knee by one unit, so its kick is small. The dip on leaving the test mode comes from the overlap of the chop lines at the amplifier's branch switches. A non-overlapping chop drive would remove it and is not built.
+Knee code -16 switches the 16-unit segment in or out, which kicks VREF by up to 8 % for a few microseconds. Knee code -1 toggles every trim switch at once but moves the knee by one unit, so its kick is small. A slope code moves VREF straight to its new level: the tree's switches carry no current and only move VREF's tap. The dip on leaving the test mode comes from the overlap of the chop lines at the amplifier's branch switches. A non-overlapping chop drive would remove it and is not built.
 
 ### Production test
 
@@ -208,7 +217,7 @@ A code at the end of its range is not a reject. A knee code of +15 or -16 means 
 
 | Reading at 85 C, 3.3 V | tt | ss, high resistors | ff, low resistors | Window |
 |---|---|---|---|---|
-| m6off step at code 0 | STEP_TT mV | STEP_SS mV | STEP_FF mV | recorded |
+| m6off step at code 0 | 6.4 mV | 7.3 mV | 6.6 mV | recorded |
 | chop step, judging dies | mean -1.5 mV, sigma 13.4 mV, -34.8 to +22.0 mV | | | +-80 mV |
 
 The corner values come from the trim bench of `signoff run signoff/bgr.toml` on the extracted core, with the process and resistors of each corner and the tester's temperatures and supply. They carry no mismatch, so their chop step is zero; the judging dies' chop steps come from `signoff run signoff/bgr_montecarlo.toml`, none of them outside the window.
@@ -243,15 +252,15 @@ The knee search sets the code whose m6off step at 85 C lies nearest 6.39 mV, the
 
 | Trimmed TC | Conditions | Figure | Limit | Run | Netlist |
 |---|---|---|---|---|---|
-| tt, ss_cold, ff_hot | one-insertion flow, TC at the corner | TRIM1_CORNERS | 10 max (project) | bgr.toml, trim_tc | extracted core |
-| tt, ss_cold, ff_hot | two-insertion flow, TC at the corner | TRIM2_CORNERS | 8 max (project) | bgr.toml, trim2_tc | extracted core |
-| tt, ss_cold, ff_hot | two-insertion flow, insertions 1 C off either way | TRIM2_OFF | 8 max (project) | bgr.toml, trim2_insertion_error | extracted core |
+| tt, ss_cold, ff_hot | one-insertion flow, TC at the corner | 3.1, 4.1, 5.9 ppm/C (knee codes 0, -1, 0) | 10 max (project) | bgr.toml, trim_tc | extracted core |
+| tt, ss_cold, ff_hot | two-insertion flow, TC at the corner | 3.1, 4.1, 2.7 ppm/C (knee codes 0, -1, 0, slope codes 0, 0, -6) | 8 max (project) | bgr.toml, trim2_tc | extracted core |
+| tt, ss_cold, ff_hot | two-insertion flow, insertions 1 C off either way | 3.1, 4.1, 3.5 ppm/C | 8 max (project) | bgr.toml, trim2_insertion_error | extracted core |
 | 40 judging dies | one-insertion flow, largest / mean / sigma | 27.72 / 10.26 / 5.94 ppm/C | 10 / 10 / 5 max (project, pending) | bgr_montecarlo.toml, trim_mc_tc and the two after it | extracted core |
 | 40 judging dies | two-insertion flow, largest / mean | 5.92 / 3.86 ppm/C | 8 / 5 max (project) | bgr_montecarlo.toml, trim2_mc_tc and trim2_mc_tc_mean | extracted core |
 | 10 judging dies | two-insertion flow, insertions 1 C off, largest | 4.78 ppm/C | 8 max (project) | bgr_insertion.toml, trim2_mc_insertion_error | extracted core |
-| Opposite spreads | one-insertion flow | SPREAD1 | 40 max (project) | bgr_spreads.toml, spread_trim_tc | schematic |
-| Opposite spreads | two-insertion flow | SPREAD2 | 40 max (project) | bgr_spreads.toml, spread_trim2_tc | schematic |
-| Lowest vg, opposite spreads | after either flow, -40 to 105 C | SPREADVG | 0.45 min (project) | bgr_spreads.toml, spread_trim_headroom and spread_trim2_headroom | schematic |
+| Opposite spreads | one-insertion flow | 7.2 to 26.6 ppm/C (untrimmed 23.6 to 238.4) | 40 max (project) | bgr_spreads.toml, spread_trim_tc | schematic |
+| Opposite spreads | two-insertion flow | 2.8 to 6.3 ppm/C, slope codes at their ends at the opposite limits | recorded | trim bench with both flows, outside CI | schematic |
+| Lowest vg, opposite spreads | after the one-insertion flow, -40 to 105 C | 0.59 V at ss, 3.0 V, R4 high, R1 low (untrimmed 0.16 V) | 0.45 min (project) | bgr_spreads.toml, spread_trim_headroom | schematic |
 
 ## Typical curves
 
@@ -259,27 +268,27 @@ The curves are made by `make datasheet`. It runs `signoff sim signoff/bgr.toml` 
 
 ![VREF against temperature](vref_temperature.png)
 
-Figure 1. VREF against temperature from -40 to 105 C at tt, ss_cold and ff_hot, with M6 on and off. From `signoff sim signoff/bgr.toml tc_curves --corner tt,ss_cold,ff_hot` (run by `make datasheet`), extracted core. The box TC is 5.38, 5.13 and 5.93 ppm/C with M6 on and 44.5, 45.6 and 42.6 ppm/C with M6 off, at tt, ss_cold and ff_hot. M6 adds 4.46, 5.21 and 4.67 mV at 85 C.
+Figure 1. VREF against temperature from -40 to 105 C at tt, ss_cold and ff_hot, with M6 on and off. From `signoff sim signoff/bgr.toml tc_curves --corner tt,ss_cold,ff_hot` (run by `make datasheet`), extracted core. The box TC is 3.12, 8.98 and 5.92 ppm/C with M6 on and 53.4, 54.5 and 51.4 ppm/C with M6 off, at tt, ss_cold and ff_hot. M6 adds 6.39, 7.30 and 6.65 mV at 85 C.
 
 ![VREF against supply](vref_supply.png)
 
-Figure 2. VREF against vdda from 3.0 to 3.6 V at tt, at -40, 27 and 105 C. From `signoff sim signoff/bgr.toml line --corner tt`, extracted core. The slope is 0.15, 0.24 and 0.53 mV/V.
+Figure 2. VREF against vdda from 3.0 to 3.6 V at tt, at -40, 27 and 105 C. From `signoff sim signoff/bgr.toml line --corner tt`, extracted core. The slope is 0.16, 0.23 and 0.54 mV/V.
 
 ![PSRR against frequency](psrr.png)
 
-Figure 3. PSRR of VREF against frequency at tt, with the specification's limit from DC to 1 kHz. From `signoff sim signoff/bgr.toml psrr --corner tt`, extracted core. The worst value from DC to 1 kHz is 67.2 dB.
+Figure 3. PSRR of VREF against frequency at tt, with the specification's limit from DC to 1 kHz. From `signoff sim signoff/bgr.toml drive --corner tt` (run by `make datasheet`), extracted core. The worst value from DC to 1 kHz is 70.8 dB, as the psrr row gives at tt, and the worst from 1 kHz to 10 MHz is 33.0 dB at 126 kHz.
 
 ![VREF after a 10 us supply ramp](startup.png)
 
-Figure 4. VREF after a 10 us vdda ramp that starts at 1 us, at tt, with the 1 % band about the final value (1.2153 V) and the mark 50 us after the end of the ramp. From `signoff sim signoff/bgr.toml startup --corner tt`, extracted core. VREF stays within the band 29.6 us after the ramp.
+Figure 4. VREF after a 10 us vdda ramp that starts at 1 us, at tt, with the 1 % band about the final value (1.2120 V) and the mark 50 us after the end of the ramp. From `signoff sim signoff/bgr.toml startup --corner tt`, extracted core. VREF stays within the band 31.6 us after the ramp.
 
 ![VREF over 30 mismatch samples](vref_mismatch.png)
 
-Figure 5. VREF over the 30 fixed-seed mismatch samples at tt, in both chopper phases, in 2 mV bins. From `signoff sim signoff/bgr.toml mismatch --corner tt`, extracted core. The sigma is 7.85 mV in phase 0, and 1.76 mV for the mean of the two phases.
+Figure 5. VREF over the 30 fixed-seed mismatch samples at tt, in both chopper phases, in 2 mV bins. From `signoff sim signoff/bgr.toml mismatch --corner tt`, extracted core. The sigma is 6.77 mV in phase 0, and 1.45 mV for the mean of the two phases.
 
 ## Layout
 
-bgr_core is drawn by a klayout.db script as one flat cell of 287.29 by 190.78 um (54,809 um2). R4's three copies fill the top of the cell as one row of 231 strips with two dummies at each end, each segment of the trim laid out in A B C C B A blocks so that the three copies share its centre. The fifteen trim switches sit on one diffusion in an n-well on vdda under the vdda ends of R4. M1 to M3 and M6 form a middle row, and the bottom row holds the input quad with its chopper switches, the R1 to R3 array and the 5 by 5 pnp array with Q1 in its centre. `signoff run signoff/bgr_core.toml` finds zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match. The floor plan and the matching are described in the note bgr_core layout.
+bgr_core is drawn by a klayout.db script as one flat cell of 287.29 by 198.44 um (57,010 um2). R4's three copies fill the top of the cell as one row of 231 strips with two dummies at each end, each segment of the knee trim laid out in A B C C B A blocks so that the three copies share its centre. The fifteen knee-trim switches sit on one diffusion in an n-well on vdda under the vdda ends of R4. M1 to M3 and M6 form a middle row. The bottom row holds the input quad with its chopper switches, the 5 by 5 pnp array with Q1 in its centre, the R1 to R3 array of 34 units in a mirrored order, and the slope trim: the tap ladder in two rows of 32 elements with dummies beside R1 to R3, and the switch tree in one row a level above and below it, its root next to vref. The twelve tap lines enter on the bottom edge. `signoff run signoff/bgr_core.toml` finds zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match. The floor plan and the matching are described in the note bgr_core layout.
 
 ![bgr_core, drawn](bgr_core.png)
 
