@@ -193,3 +193,7 @@ Once the model bench measured R2 and its step at the macro's pins, the planted f
 
 The model bench found M3 by its drain on vref and R2 as the chain from vref to vptat. vref is now the root of the tap tree, which carries no current, and M3 drains into the string's top, so the bench found neither. M3 is now told by its source, which drives M6's gate, and R2 and its step are measured at the macro's pins. The system bench's hand-copied model step of the knee code (3.08 mV at tt) no longer matched the circuit (4.68 mV) once the R4 units were lengthened, and both steps are now printed by the model bench and copied from it. The first linearity check of the slope frames measured code -22 against a line through code 0, so any error of that one reading moved the result; it now uses only the differences between codes +31, -32 and -22.
 
+## Sign-off time with the slope trim
+
+The tap tree and six more shifters made every operating point of bgr_analog dearer, from about 1.8 to 3.4 s of gmin stepping on the extracted core, and the first clean run of `.ci/run` with both trim flows in the Monte Carlo took 177.7 CPU-minutes, against 150, with one crossing run ended by the kernel for memory. The tc, trim and model benches now solve their temperature points from nodesets of gmin-stepped points (scripts/solver.py; the model bench went from 528 to 147 CPU-seconds at tt), the trim and tc benches solve only the points of a 10 C grid and the 5 C neighbours of the extremes that their figures read (the same figures as the full grid on every die compared), the two planted faults that cross trim lines rerun the short codes bench instead of the system bench, the spread configuration runs the one-insertion flow alone, and each sign-off run gets a share of the cores with one ngspice process a bench. `.ci/run` on a clean clone with an empty HOME then took 144.1 CPU-minutes (user) and 22 minutes on eight cores.
+
