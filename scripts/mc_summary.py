@@ -9,7 +9,7 @@ import sys
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
 TC_BOUNDS = (25.0, 40.0)
-# The production test's window of the chop step, set on the tuning dies (scripts/trim_bench.py).
+# The production test's window of the chop step at 85 C, set on the tuning dies (doc/trim.md).
 CHOP_WINDOW_MV = 80.0
 
 

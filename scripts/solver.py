@@ -67,15 +67,20 @@ class Session:
             os.remove(path)
         return path
 
-    def table(self, analysis, columns, names):
-        """Runs the analysis, writes the columns and returns them, with the Newton iterations
-        that the analysis took."""
-        path = self.path("point")
-        lines = self.run(analysis, f"wrdata {path} {' '.join(columns)}", "rusage totiter")
+    def counted(self, *commands):
+        """Runs the commands and returns the Newton iterations that they took."""
+        lines = self.run(*commands, "rusage totiter")
         counts = [int(match.group(1)) for match in map(ITERATIONS.match, lines) if match]
         if len(counts) != 1:
             raise SolverError("ngspice printed no iteration count")
         used, self.iterations = counts[0] - self.iterations, counts[0]
+        return used
+
+    def table(self, analysis, columns, names):
+        """Runs the analysis, writes the columns and returns them, with the Newton iterations
+        that the analysis took."""
+        path = self.path("point")
+        used = self.counted(analysis, f"wrdata {path} {' '.join(columns)}")
         return figures.read_table(path, names), used
 
     def close(self):
@@ -206,11 +211,7 @@ class Circuit:
             key, session = self.session(parent, boot)
             session.run(*controls)
             path = session.path("boot")
-            lines = session.run(f"dc temp {boot:g} {boot:g} 1", f"wrdata {path} all", "rusage totiter")
-            counts = [int(match.group(1)) for match in map(ITERATIONS.match, lines) if match]
-            if len(counts) != 1:
-                raise SolverError("ngspice printed no iteration count")
-            used, session.iterations = counts[0] - session.iterations, counts[0]
+            used = session.counted(f"dc temp {boot:g} {boot:g} 1", f"wrdata {path} all")
             if used <= NEWTON_LIMIT:
                 return path
             self.log.write(f"the boot point of {family} at {boot:g} C took {used} iterations from its parent\n")
@@ -245,6 +246,20 @@ class Circuit:
         for session in list(self.fast.values()) + [self.robust_session]:
             if session is not None:
                 session.close()
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SolverError(f"{name} is not set")
+    return value
+
+
+def number(name):
+    try:
+        return float(environment(name))
+    except ValueError:
+        raise SolverError(f"{name} is not a number")
 
 
 def check_smooth(temps, values, limit=SMOOTH_V):

@@ -10,20 +10,6 @@ import solver  # noqa: E402
 COLUMNS = ["v(vref)", "v(xdut.vg)", "v(xdut.xea.out)", "v(vdda)"]
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise solver.SolverError(f"{name} is not set")
-    return value
-
-
-def number(name):
-    try:
-        return float(environment(name))
-    except ValueError:
-        raise solver.SolverError(f"{name} is not a number")
-
-
 def tc_figures(table):
     """The tc rows' figures from a sweep with M6 on: box TC, lowest vg, lowest output of the folded
     cascode and its least headroom under vdda."""
@@ -36,14 +22,14 @@ def tc_figures(table):
 def main():
     circuit = None
     try:
-        folder = environment("SIGNOFF_DIR")
-        with open(environment("SIGNOFF_HEADER")) as handle:
+        folder = solver.environment("SIGNOFF_DIR")
+        with open(solver.environment("SIGNOFF_HEADER")) as handle:
             header = handle.read()
         log = open(os.path.join(folder, "tc.log"), "w")
-        circuit = solver.Circuit(folder, header, environment("SIGNOFF_NETLIST"), os.getcwd(), log, {})
+        circuit = solver.Circuit(folder, header, solver.environment("SIGNOFF_NETLIST"), os.getcwd(), log, {})
         # Only the points that the figures need: the extremes of VREF, the lowest vg, the lowest and
         # highest output of the folded cascode, each refined from a 10 C grid to the 5 C one.
-        table = solver.sweep(circuit, number("SIGNOFF_VDD"), number("SIGNOFF_VCCD"), COLUMNS, refine=True,
+        table = solver.sweep(circuit, solver.number("SIGNOFF_VDD"), solver.number("SIGNOFF_VCCD"), COLUMNS, refine=True,
                              extremes=[("v(xdut.xea.out)", max)])
         results = tc_figures(table)
     except (solver.SolverError, figures.FigureError, OSError) as error:

@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import figures  # noqa: E402
+import model_fit  # noqa: E402
 import process_mc  # noqa: E402
 import solver  # noqa: E402
 
@@ -134,48 +135,19 @@ def slope_check(readings, code, reading, read=SLOPE_CODES_READ, steps=SLOPE_CHEC
     return abs(reading - slope_line(readings["bottom"], readings["top0"], code, read)) <= steps * abs(step)
 
 
-# STUDY
-def lowest_tc_code(tc_at, start, codes=KNEE_CODES):
-    """The code of lowest TC, found by walking from start to the lower neighbour until
-    neither neighbour is lower. It assumes that TC is close to convex in the code."""
-    low, high = codes
-    if not low <= start <= high:
-        raise BenchError(f"code {start} lies outside {low} to {high}")
-    code = start
-    while True:
-        here = tc_at(code)
-        lower = [neighbour for neighbour in (code - 1, code + 1)
-                 if low <= neighbour <= high and tc_at(neighbour) < here]
-        if not lower:
-            return code
-        code = min(lower, key=tc_at)
-
-
-def line_slope(xs, ys):
-    """Least-squares slope of ys against xs."""
-    if len(xs) != len(ys) or len(xs) < 2:
-        raise BenchError("a straight line needs two points or more")
-    mean_x = sum(xs) / len(xs)
-    mean_y = sum(ys) / len(ys)
-    spread = sum((x - mean_x) ** 2 for x in xs)
-    if spread == 0:
-        raise BenchError("a straight line needs two temperatures or more")
-    return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
-
-
 # BENCH
 class Bench:
     def __init__(self, process, sources=process_mc.SOURCES, typical=False, seed_offset=0):
         self.root = os.getcwd()
-        self.folder = environment("SIGNOFF_DIR")
-        netlist = environment("SIGNOFF_NETLIST")
-        self.vdd = number("SIGNOFF_VDD")
-        self.vccd = number("SIGNOFF_VCCD")
+        self.folder = solver.environment("SIGNOFF_DIR")
+        netlist = solver.environment("SIGNOFF_NETLIST")
+        self.vdd = solver.number("SIGNOFF_VDD")
+        self.vccd = solver.number("SIGNOFF_VCCD")
         self.readings = {}
         self.sweeps = {}
         self.refine = True
         self.process = process
-        header_path = environment("SIGNOFF_HEADER")
+        header_path = solver.environment("SIGNOFF_HEADER")
         try:
             with open(header_path) as handle:
                 header = handle.read()
@@ -188,7 +160,7 @@ class Bench:
         if process:
             if "MC_MM_SWITCH=1" not in compact:
                 raise BenchError("the header draws no mismatch; run this bench with samples")
-            self.seed = int(number("SIGNOFF_SEED")) + seed_offset
+            self.seed = int(solver.number("SIGNOFF_SEED")) + seed_offset
             header = reseeded(header, self.seed)
             header, _ = process_mc.drawn_header(header, self.folder, self.seed, sources)
         self.header = os.path.join(self.folder, "robust_header.spice")
@@ -293,20 +265,6 @@ def reseeded(header, seed):
     return header
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def number(name):
-    try:
-        return float(environment(name))
-    except ValueError:
-        raise BenchError(f"{name} is not a number")
-
-
 # FLOWS
 def knee_flow(bench, temp=HOT_C, resolution=KNEE_RESOLUTION_V):
     """The knee code from the m6off step at the hot insertion, with the slope code at 0. The step
@@ -397,7 +355,7 @@ def study(bench, knee, slope):
     two slope codes read, on whose line VREF lies at every code."""
     bench.sweep_all([(0, 0, 1)] + [(knee, code, 0) for code in SLOPE_CODES_READ])
     sweep_off = bench.sweep(m6off=1)
-    slope_off = line_slope(sweep_off["temp-sweep"], sweep_off["v(vref)"]) * 1e6
+    slope_off = model_fit.line_slope(sweep_off["temp-sweep"], sweep_off["v(vref)"]) * 1e6
     bottom, top = slope_ratios(bench.slope_readings(COLD_C, knee), bench.slope_readings(HOT_C, knee))
     ends = [bench.sweep(knee, code)["v(vref)"] for code in SLOPE_CODES_READ]
     tcs = {}
@@ -472,7 +430,7 @@ def main(argv=None):
             # The study reads every slope code from two sweeps on one grid, so it sweeps the full grid.
             bench.refine = not args.study
             results = trimmed(bench, args)
-    except (BenchError, solver.SolverError, figures.FigureError, process_mc.DrawError, OSError,
+    except (BenchError, solver.SolverError, figures.FigureError, model_fit.FitError, process_mc.DrawError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
