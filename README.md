@@ -1,6 +1,6 @@
 # bgr
 
-bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog rail of a SKY130 optical-link receiver. It delivers VREF of about 1.215 V into 5 pF with no DC load, from 3.0 to 3.6 V and from -40 to 105 C. A PTAT current through R4 (res_generic_po, whose TC exceeds that of R1 in res_high_po) forms a PTAT-squared node that turns on M6 above room temperature, and M6's current into R3 lifts the hot end of the curve. A serial test-access register on the 1.8 V logic supply switches the correction off, routes VBE, the PTAT node and VREF to a buffered test pin, chops the error amplifier, and holds the codes of two fuse-free trims: one of R4 that moves the knee and one of a tap on R2 that sets the PTAT gain. The datasheet is doc/datasheet.md, and the trim is described in doc/trim.md.
+bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog rail of a SKY130 optical-link receiver. It delivers VREF of about 1.212 V into 5 pF with no DC load, from 3.0 to 3.6 V and from -40 to 105 C. A PTAT current through R4 (res_generic_po, whose TC exceeds that of R1 in res_high_po) forms a PTAT-squared node that turns on M6 above room temperature, and M6's current into R3 lifts the hot end of the curve. A serial test-access register on the 1.8 V logic supply switches the correction off, routes VBE, the PTAT node and VREF to a buffered test pin, chops the error amplifier, and holds the codes of two fuse-free trims: one of R4 that moves the knee and one of a tap on R2 that sets the PTAT gain. The datasheet is doc/datasheet.md, and the trim is described in doc/trim.md.
 
 ## Block diagram
 

@@ -1,6 +1,6 @@
 # bgr bandgap reference
 
-bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog rail of a SKY130 optical-link receiver. It delivers VREF of about 1.215 V into 5 pF with no DC load, from 3.0 to 3.6 V and from -40 to 105 C, with a box-method drift of about 5 ppm/C. VREF biases the TIA and the offset DAC of the limiting amplifier. A serial test-access register on the 1.8 V logic supply selects a production test mode that exposes the first-order curve, routes internal nodes to a buffered test pin and chops the error amplifier, and it holds the codes of two fuse-free trims: a 5-bit code that moves the correction's knee and a 6-bit code that sets the PTAT gain. Every figure in this datasheet is at code 0 of both (untrimmed) unless it is marked as trimmed.
+bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog rail of a SKY130 optical-link receiver. It delivers VREF of about 1.212 V into 5 pF with no DC load, from 3.0 to 3.6 V and from -40 to 105 C, with a box-method drift of 3 to 9 ppm/C on the nominal die at the three corners and under 6 ppm/C on every judging die after the two-insertion trim. VREF biases the TIA and the offset DAC of the limiting amplifier. A serial test-access register on the 1.8 V logic supply selects a production test mode that exposes the first-order curve, routes internal nodes to a buffered test pin and chops the error amplifier, and it holds the codes of two fuse-free trims: a 5-bit code that moves the correction's knee and a 6-bit code that sets the PTAT gain. Every figure in this datasheet is at code 0 of both (untrimmed) unless it is marked as trimmed.
 
 ## Description
 
@@ -23,7 +23,7 @@ Three matched PMOS sources M1 to M3 share the gate vg of the error amplifier. M1
 
 Each source has its own copy of R4 (res_generic_po, about 360 kOhm) in its source lead. This degeneration raises the output resistance of M1 to M3 by 1 + gm R4, so they need no cascode, and it divides their threshold mismatch by the drop of about 1 V across R4 rather than by their overdrive. Each source sits in its own n-well on its source node, so the drop adds no body effect. R1 to R3 are res_high_po. Because res_generic_po has the larger temperature coefficient (+892 against +514 ppm/K in the kit's models), the drop I R4 rises faster than temperature and forms a PTAT-squared node at the source of M3.
 
-M6, two W=1 L=20 thick-oxide PMOS in series, has its gate on that node and its source on vdda. It stays off until I R4 passes its threshold above room temperature, and above that knee it injects a current into vptat. The current flows through R3 and Q3 only and lifts the hot end of the first-order curve. With M6 off the box TC is 42 to 46 ppm/C, and with M6 on it is about 6 ppm/C.
+M6, two W=1 L=20 thick-oxide PMOS in series, has its gate on that node and its source on vdda. It stays off until I R4 passes its threshold above room temperature, and above that knee it injects a current into vptat. The current flows through R3 and Q3 only and lifts the hot end of the first-order curve. With M6 off the box TC of the nominal die is 51 to 55 ppm/C over the three corners, and with M6 on it is 3 to 9 ppm/C.
 
 The error amplifier is a folded cascode with a PMOS input pair, because its inputs sit at VBE. It drives vg through an NMOS follower whose body sits on its source, so the cascode's output works about 0.8 V above vg and keeps its gain where the R4 drop leaves vg near 0.3 V (R4 at its high kit limit and R1 at its low one, at 3.0 V and 105 C). The compensation capacitor returns from the cascode's output to vdda, so vg follows the supply through the follower above the loop's pole. The input pair and its chopper switches are drawn in bgr_core beside the bipolars. The chopper swaps the pair's inputs and, at the same time, the folded branches, so the loop stays negative in both phases and VREF moves by twice the amplifier's output-referred offset. bgr_ea also holds the start-up of the core loop, which pulls vg low until the core carries current.
 
