@@ -72,11 +72,11 @@ build/signoff-logs/bgr.log: PRIORITY :=
 build/signoff-logs/%.log: PRIORITY ?= nice -n 10
 
 # Each run gets a share of the cores, so that the ngspice processes of all of them, 0.5 to 0.9 GB
-# each, fit the build machine's memory: half for the locked configuration and the Monte Carlo, a
-# quarter for each of the others.
+# each, fit the build machine's memory and do not crowd its cores: a quarter for the locked
+# configuration and the Monte Carlo, an eighth for each of the others.
 CORES := $(shell nproc)
-build/signoff-logs/bgr.log build/signoff-logs/bgr_montecarlo.log: JOBS = $(shell echo $$(( $(CORES) / 2 > 1 ? $(CORES) / 2 : 1 )))
-build/signoff-logs/%.log: JOBS ?= $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
+build/signoff-logs/bgr.log build/signoff-logs/bgr_montecarlo.log: JOBS = $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
+build/signoff-logs/%.log: JOBS ?= $(shell echo $$(( $(CORES) / 8 > 1 ? $(CORES) / 8 : 1 )))
 
 build/signoff-logs/%.log:
 	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(PRIORITY) signoff run -j $(JOBS) signoff/$*.toml > $@ 2>&1 || \

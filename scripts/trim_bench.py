@@ -176,13 +176,15 @@ class Bench:
         return solver.controls(vdd, self.vccd, test_mode, select, m6off, chop, knee, slope)
 
     # READINGS
-    def pin(self, temp, select="vref", m6off=0, chop=0, knee=0, slope=0):
-        """The test pin at an insertion. A reading already taken is not simulated again."""
+    def pin(self, temp, select="vref", m6off=0, chop=0, knee=0, slope=0, gmin=False):
+        """The test pin at an insertion. A reading already taken is not simulated again. With gmin,
+        the reading skips the nodeset, from which plain Newton does not reach a state with many
+        lines changed."""
         key = (temp, select, m6off, chop, knee, slope)
         if key not in self.readings:
             controls = self.controls(INSERTION_VDD, 1, select, m6off, chop, knee, slope)
-            point = self.circuit.point("test_chop" if chop else "test", controls, temp,
-                                       ["v(test)", "v(vref)", "v(xdut.vptat)", "v(xdut.vbe)"])
+            family = None if gmin else ("test_chop" if chop else "test")
+            point = self.circuit.point(family, controls, temp, ["v(test)", "v(vref)", "v(xdut.vptat)", "v(xdut.vbe)"])
             figures.check_valid("VREF", [point["v(vref)"]])
             node = {"vref": "v(vref)", "vbe": "v(xdut.vbe)", "vptat": "v(xdut.vptat)"}[select]
             error = point["v(test)"] - point[node]
@@ -285,7 +287,8 @@ def two_insertion_flow(bench, cold=COLD_C, hot=HOT_C):
     cold_readings = bench.slope_readings(cold, knee)
     target = SLOPE_TARGET + SLOPE_PER_STEP_MV * (steps[knee] - STEP_TARGET_MV)
     slope, exact = slope_code(cold_readings, hot_readings, target)
-    check = quantize(bench.pin(cold, m6off=1, knee=knee, slope=slope), SLOPE_RESOLUTION_V)
+    # The check code differs from code 0 in most lines, where plain Newton fails on two dies in three.
+    check = quantize(bench.pin(cold, m6off=1, knee=knee, slope=slope, gmin=True), SLOPE_RESOLUTION_V)
     bench.log.write(f"slope at {cold:g} and {hot:g} C: code {slope} ({exact:.2f}), "
                     f"ratios {slope_ratios(cold_readings, hot_readings)}\n")
     return knee, slope, exact, steps, slope_check(cold_readings, slope, check)
