@@ -80,7 +80,9 @@ def box_tc_ppm(temps, vref, span=(-40.0, 105.0)):
 
 
 # SETTLING
-def settle_us(times, vref, final, ramp_end, hold=20e-6, band=0.01):
+def settle_us(times, vref, final, ramp_end, hold=20e-6, band=0.01, open_end=False):
+    """Time after ramp_end until VREF stays within band of final. A record whose last hold leaves the band
+    fails, or with open_end reads as its whole length after the ramp, which the time to settle exceeds."""
     check_valid("operating-point VREF", [final])
     if times[-1] - ramp_end < hold:
         raise FigureError("record ends before the hold time after the ramp")
@@ -89,6 +91,8 @@ def settle_us(times, vref, final, ramp_end, hold=20e-6, band=0.01):
         if abs(value - final) > band * final:
             last_out = time
     if last_out is not None and last_out > times[-1] - hold:
+        if open_end:
+            return (times[-1] - ramp_end) * 1e6
         raise FigureError(f"VREF does not hold within {band:.0%} of {final:.4f} V at the end of the record")
     if last_out is None or last_out < ramp_end:
         return 0.0
@@ -218,6 +222,15 @@ def post(bench):
         for problem in problems:
             print(f"vccd-absent check failed: {problem}")
         figures.append(("vccd_off_failures", len(problems)))
+    elif bench == "restart":
+        times = {case: restart_settle_us(read_table(in_run(f"{case}.txt"), ["time", "v(vref)", "v(vdda)"]), *shape)
+                 for case, shape in RESTART_CASES.items()}
+        for case, (value, settled) in times.items():
+            if not settled:
+                print(f"restart check failed: VREF not within 1 % of its running level at the end of the {case} "
+                      f"record, read as its {value:.0f} us after the ramp")
+            figures.append((f"settle_{case}_us", value))
+        figures.append(("settle_us", max(value for value, _ in times.values())))
     elif bench == "psrr":
         check_valid("operating-point VREF", [read_value(in_run("op_vref.txt"))])
         table = read_table(in_run("psrr.txt"), ["frequency", "re_vref", "im_vref"])
@@ -623,6 +636,29 @@ def mode_transients(table):
 
 
 FAST_RAMP_END = 11e-6
+
+# RESTART
+# Each case of benches/restart.sp: time at the low level and the level (V). vdda leaves its running level at
+# 1 us, reaches the low level 2 us later and comes back on the 10 us ramp.
+RESTART_CASES = {"off5": (5e-6, 0.0), "off20": (20e-6, 0.0), "off100": (100e-6, 0.0),
+                 "dip03": (20e-6, 0.3), "dip06": (20e-6, 0.6)}
+RESTART_FALL_END = 3e-6
+RESTART_RAMP = 10e-6
+RESTART_SUPPLY = 0.02  # V, the supply's level against the case's
+
+
+def restart_settle_us(table, off, low):
+    """Settling after the ramp of one restart case, against VREF's running level at the start of the record,
+    and whether VREF settled within the record."""
+    ramp_start = RESTART_FALL_END + off
+    ramp_end = ramp_start + RESTART_RAMP
+    vdda = table["v(vdda)"]
+    for name, value, level in (("low", sample(table, "v(vdda)", ramp_start), low),
+                               ("returned", sample(table, "v(vdda)", ramp_end + 2e-6), vdda[0])):
+        if abs(value - level) > RESTART_SUPPLY:
+            raise FigureError(f"vdda {name} at {value:.3f} V, the case needs {level:.3f} V")
+    value = settle_us(table["time"], table["v(vref)"], table["v(vref)"][0], ramp_end, open_end=True)
+    return value, value < (table["time"][-1] - ramp_end) * 1e6
 IDD_WINDOW = (300e-6, 400e-6)
 
 

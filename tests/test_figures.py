@@ -58,6 +58,88 @@ class Settling(unittest.TestCase):
             figures.settle_us(self.times[:20], [1.2] * 20, 1.2, 11e-6)
 
 
+def restart_table(off, low, tau=5e-6, stuck=None, vdd=3.3, running=1.2):
+    """Record of one restart case: vdda falls from vdd at 1 us to low at 3 us, and comes back 10 us after off.
+    VREF falls to 0.3 V and recovers with the time constant tau after the ramp, or stays at stuck."""
+    ramp_start, ramp_end = 3e-6 + off, 13e-6 + off
+    times = [k * 0.1e-6 for k in range(round((ramp_end + 80e-6) / 0.1e-6) + 1)]
+    table = {"time": times, "v(vref)": [], "v(vdda)": []}
+    for time in times:
+        if time < 1e-6:
+            supply = vdd
+        elif time < 3e-6:
+            supply = vdd + (low - vdd) * (time - 1e-6) / 2e-6
+        elif time < ramp_start:
+            supply = low
+        elif time < ramp_end:
+            supply = low + (vdd - low) * (time - ramp_start) / 10e-6
+        else:
+            supply = vdd
+        if time < 1e-6:
+            vref = running
+        elif time < ramp_end:
+            vref = 0.3
+        elif stuck is not None:
+            vref = stuck
+        else:
+            vref = running - (running - 0.3) * math.exp(-(time - ramp_end) / tau)
+        table["v(vdda)"].append(supply)
+        table["v(vref)"].append(vref)
+    return table
+
+
+class Restart(unittest.TestCase):
+    def test_exponential(self):
+        # 0.9 V short at the ramp's end, within 12 mV after ln(0.9 / 0.012) * 5 us = 21.6 us
+        value, settled = figures.restart_settle_us(restart_table(20e-6, 0.0), 20e-6, 0.0)
+        self.assertTrue(settled)
+        self.assertAlmostEqual(value, 21.6, delta=0.15)
+
+    def test_slower_recovery_reads_longer(self):
+        value, _ = figures.restart_settle_us(restart_table(5e-6, 0.3, tau=10e-6), 5e-6, 0.3)
+        self.assertAlmostEqual(value, 43.2, delta=0.15)
+
+    def test_stuck_reference_reads_the_record(self):
+        value, settled = figures.restart_settle_us(restart_table(100e-6, 0.0, stuck=0.7), 100e-6, 0.0)
+        self.assertFalse(settled)
+        self.assertAlmostEqual(value, 80.0, delta=0.01)
+
+    def test_other_case_of_the_supply_fails(self):
+        for off, low in ((20e-6, 0.3), (5e-6, 0.0)):
+            with self.assertRaises(figures.FigureError):
+                figures.restart_settle_us(restart_table(off, low), 20e-6, 0.0)
+
+    def test_dead_running_level_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.restart_settle_us(restart_table(20e-6, 0.0, running=0.7), 20e-6, 0.0)
+
+    def write_cases(self, folder, slow):
+        for case, (off, low) in figures.RESTART_CASES.items():
+            write_table(folder, f"{case}.txt", restart_table(off, low, tau=10e-6 if case == slow else 5e-6))
+
+    def test_worst_case_in_both_orders(self):
+        for slow in ("off5", "dip06"):
+            with tempfile.TemporaryDirectory() as folder:
+                self.write_cases(folder, slow)
+                result = post(folder, "restart")
+                self.assertEqual(result.returncode, 0, result.stderr)
+                values = dict(line.split(" = ") for line in result.stdout.splitlines())
+                self.assertAlmostEqual(float(values["settle_us"]), 43.2, delta=0.15)
+                self.assertAlmostEqual(float(values[f"settle_{slow}_us"]), 43.2, delta=0.15)
+                fast = "off100" if slow == "off5" else "dip03"
+                self.assertAlmostEqual(float(values[f"settle_{fast}_us"]), 21.6, delta=0.15)
+
+    def test_missing_or_garbled_case_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_cases(folder, "off5")
+            os.remove(os.path.join(folder, "off20.txt"))
+            result = post(folder, "restart")
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("settle_us", result.stdout)
+            write(folder, "off20.txt", "time v(vref) v(vdda)\n0 1.2 3.3\n1e-6 abc 3.3\n")
+            self.assertNotEqual(post(folder, "restart").returncode, 0)
+
+
 class Psrr(unittest.TestCase):
     def test_worst_in_both_orders(self):
         freqs = [0.1, 1, 10, 100, 1000]
