@@ -59,17 +59,27 @@ xcb b vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcp vdda vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * START-UP
-* While vbn is low, the long pull-up holds y high. xsi then lifts b, which
-* turns on xm2, and xsv pulls vbpc down, because the cascode stack has no
-* current before vbn rises. Once the unit current flows, xsk holds y near vss.
-* The pull-up has its gate on vbn, so it draws about 0.1 uA when running.
+* The start-up acts while the unit sources carry no current or vbn is low.
+* An outage of vdda leaves vbn charged with the bias dead, so vbn alone does
+* not tell a running bias. While it acts, the long pull-up holds y high, xsi
+* lifts b, which turns on xm2, and xsv pulls vbpc down, because the cascode
+* stack has no current before vbn rises. Once both hold, xsk and xskn pull y
+* to under 30 mV. The pull-up has its gate on vbn, so it draws about 0.1 uA
+* when running.
 xsu1 vdda vbn su1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsu2 su1 vbn su2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsu3 su2 vbn su3 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsu4 su3 vbn su4 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsu5 su4 vbn su5 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsu6 su5 vbn y vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsk y vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* current sense: half a unit source and its cascode into a diode of half
+* xsk, about 0.5 uA. Through the cascode, vbp low with vbpc high reads as no
+* current. The diode's gate discharges through itself during an outage.
+xsc sc vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xscc ss vbpc sc sc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsd ss ss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsk y ss sk vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xskn sk vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsi vdda y b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsv vbpc y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -91,6 +101,9 @@ cw_su3 su3 vss 2f
 cw_su4 su4 vss 2f
 cw_su5 su5 vss 2f
 cw_y y vss 2f
+cw_ss ss vss 2f
+cw_sc sc vss 2f
+cw_sk sk vss 2f
 cw_r1 r1 vss 2f
 cw_r2 r2 vss 2f
 cw_r3 r3 vss 2f
