@@ -42,11 +42,11 @@ bgr_core is drawn (doc/layout.md), and every figure of the locked configuration 
 | Box TC, every corner | 40 ppm/C | 3.1 to 9.0 ppm/C | ss_cold | tc |
 | Box TC with M6 off (recorded, no limit) | | 51.4 to 54.5 ppm/C | | model (its transistor sweep) |
 | Lowest vg over -40 to 105 C (recorded, no limit) | | 0.65 V | ss_cold | tc |
-| VREF sigma, 30 mismatch samples | 15 mV | 6.8 mV | tt | mismatch |
+| VREF sigma, 30 mismatch samples | 15 mV | 8.0 mV | tt | mismatch |
 | PSRR, DC to 1 kHz | 50 dB min | 70.0 dB | ss_cold | psrr |
-| Settling after a 10 us ramp | 50 us | 37.8 us | ss_cold | startup |
+| Settling after a 10 us ramp | 50 us | 38.3 us | ss_cold | startup |
 | VREF after a 1 ms ramp | 1.14 to 1.28 V | 1.2120 to 1.2127 V | | startup |
-| Supply current, test mode off | 40 uA | 21.5 uA | tt | idd |
+| Supply current, test mode off | 40 uA | 22.2 uA | tt | idd |
 | Output noise at 1 kHz (estimate from .noise) | 2 uV/rtHz (stretch) | 1.37 uV/rtHz | ff_hot | noise |
 | Loop phase margin, both chopper phases | 45 deg min | 80.5 deg | ff_hot | loop |
 | Test buffer phase margin, 20 pF and 10 MOhm | 45 deg min | 71.0 deg | ff_hot | buffer |
@@ -62,9 +62,10 @@ The project adds rows of its own, in the same run:
 |---|---|---|---|---|
 | Chopper against a known folding-node unbalance, failed checks | 0 | 0 | | chop |
 | vdda ramped with vccd at 0 V, failed checks | 0 | 0 | | startup |
+| Settling after vdda falls to 0 V for 5, 20 or 100 us, or to 0.3 or 0.6 V for 20 us, and comes back on the 10 us ramp | 50 us | 16.6 us | ff_hot | restart |
 | Model against transistors at the other end of 3.0 to 3.6 V | 2 mV | 0.27 mV | tt | model |
 | Model against transistors with M6 off | 2 mV | 0.16 mV | ss_cold | model |
-| VREF sigma of the two chopper phases' mean, 30 samples | 5 mV | 1.45 mV | tt | mismatch |
+| VREF sigma of the two chopper phases' mean, 30 samples | 5 mV | 2.01 mV | tt | mismatch |
 | DC loop gain, both chopper phases | 60 dB | 71.0 dB | ss_cold | loop |
 | Knee code +15 and slope codes +31, -32, -22 against the model, failed checks | 0 | 0 | | codes |
 
@@ -76,7 +77,7 @@ The chop bench drives bgr_analog and unbalances one folding node of the amplifie
 
 Nine planted faults are each caught by the check they aim at: a Q2 unit left open in the schematic and the drawing alike (tc), a dead branch chopper in bgr_ea and a chop line cut inside bgr_analog (chop_function), swapped m6off shifter outputs (model_m6off, the model against the transistors with M6 off), crossed knee trim lines 3 and 4 and crossed slope trim lines 1 and 2 (trim_codes), a register that loads long frames and swapped vbe and vptat selects in the glue to the model (logic_bench), and a Q2 unit drawn off the emitter net (LVS of the core).
 
-`signoff run signoff/bgr_crossings.toml`, in the same `make check` and also on the extracted core, runs the tc (with M6 on), startup, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss: ss and ff at 3.0 V and 105 C with their own resistor corner, ff at 3.6 V and -40 C, and ss at 3.0 V and -40 C with low resistors. Every row holds there. PSRR is 61.2 dB at ss, 3.0 V and 105 C, where a project row asks for 60 dB, and 59.1 dB at ff, 3.0 V and 105 C. The DC loop gain is 67.1 dB at least (ff, 3.6 V, -40 C), the lowest vg 0.60 V, the folded cascode's output 1.34 V or more and the longest settling 38.1 us.
+`signoff run signoff/bgr_crossings.toml`, in the same `make check` and also on the extracted core, runs the tc (with M6 on), startup, restart, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss: ss and ff at 3.0 V and 105 C with their own resistor corner, ff at 3.6 V and -40 C, and ss at 3.0 V and -40 C with low resistors. The restart bench also runs at ss, 3.6 V and 105 C with high resistors. Every row holds there. PSRR is 61.2 dB at ss, 3.0 V and 105 C, where a project row asks for 60 dB, and 59.1 dB at ff, 3.0 V and 105 C. The DC loop gain is 67.1 dB at least (ff, 3.6 V, -40 C), the lowest vg 0.60 V, the folded cascode's output 1.34 V or more, the longest settling 38.4 us after a fresh ramp and 22.0 us after an outage (ss, 3.0 V, 105 C).
 
 `signoff run signoff/bgr_spreads.toml` runs the same benches and the trim bench on the schematic with R1, R2 and R3 stretched alone to the opposite kit limit from R4, and with their ratio 10 % off either way. At code 0 the 10 % cases hold (TC 23.6 and 30.0 ppm/C). The opposite kit limits do not: the TC reaches 108.7 ppm/C at tt and 238.4 ppm/C at ss, 3.0 V with R4 high and R1 low, and 60.2 to 61.0 ppm/C with R4 low and R1 high. With R4 high and R1 low at ss, 3.0 V and 105 C the loop keeps 60.1 dB of gain, but vg falls to 0.16 V and M3 leaves saturation, so PSRR there is 11.8 dB. These untrimmed rows are on the pending list (doc/failures.md, doc/resistor_study.md). After the one-insertion flow the same spreads hold their rows (Trims). The configuration runs the one-insertion flow alone to save CPU time; the trim bench with both flows at the six spreads (the CI run before this change, and `signoff sim signoff/bgr_spreads.toml trim` at ss, 3.0 V, R4 high and R1 low) gave 2.8 to 6.3 ppm/C after the two-insertion flow, with the slope code at an end of its range at the opposite limits.
 
@@ -89,17 +90,17 @@ The register holds two trim codes (doc/trim.md). Bits 12:8 hold the knee code c,
 | TC after the one-insertion flow, locked corners | 10 ppm/C | 3.1 to 5.9 ppm/C | ff_hot | bgr, trim_tc |
 | TC after the two-insertion flow, locked corners | 8 ppm/C | 2.7 to 4.1 ppm/C | ss_cold | bgr, trim2_tc |
 | the same, both insertions 1 C above or below what the procedure assumes | 8 ppm/C | 3.1 to 4.1 ppm/C | ss_cold | bgr, trim2_insertion_error |
-| TC after the one-insertion flow, 40 judging dies, largest | 10 ppm/C | 27.7 ppm/C (pending) | seed 1029 | bgr_montecarlo, trim_mc_tc |
-| the same, mean | 10 ppm/C | 10.3 ppm/C (pending) | | bgr_montecarlo, trim_mc_tc_mean |
+| TC after the one-insertion flow, 40 judging dies, largest | 10 ppm/C | 23.8 ppm/C (pending) | seed 1004 | bgr_montecarlo, trim_mc_tc |
+| the same, mean | 10 ppm/C | 9.2 ppm/C | | bgr_montecarlo, trim_mc_tc_mean |
 | the same, sigma | 5 ppm/C | 5.9 ppm/C (pending) | | bgr_montecarlo, trim_mc_tc_sigma |
-| TC after the two-insertion flow, 40 judging dies, largest | 8 ppm/C | 5.9 ppm/C | | bgr_montecarlo, trim2_mc_tc |
-| the same, mean | 5 ppm/C | 3.9 ppm/C | | bgr_montecarlo, trim2_mc_tc_mean |
-| the same, 10 judging dies with both insertions 1 C off | 8 ppm/C | 4.8 ppm/C | | bgr_insertion, trim2_mc_insertion_error |
+| TC after the two-insertion flow, 40 judging dies, largest | 8 ppm/C | 6.2 ppm/C | seed 1022 | bgr_montecarlo, trim2_mc_tc |
+| the same, mean | 5 ppm/C | 3.8 ppm/C | | bgr_montecarlo, trim2_mc_tc_mean |
+| the same, 10 judging dies with both insertions 1 C off | 8 ppm/C | 4.6 ppm/C | | bgr_insertion, trim2_mc_insertion_error |
 | Check reading off the slope line, judging dies | 0 | 0 | | bgr_montecarlo, trim2_mc_check |
 | TC after the one-insertion flow, opposite spreads | 40 ppm/C | 7.2 to 26.6 ppm/C | tt, R4 high and R1 low | bgr_spreads, spread_trim_tc (schematic) |
 | lowest vg after the one-insertion flow, opposite spreads | 0.45 V | 0.59 V | ss, 3.0 V, R4 high and R1 low | bgr_spreads, spread_trim_headroom (schematic) |
 
-`make check` prints the judging dies' summary after the sign-off runs. At code 0 their TC is 13.2 ppm/C mean and 27.3 largest. The one-insertion flow makes 9 of the 40 dies worse than at code 0, because it reads the knee at one temperature while a die's slope, which it cannot see, sets where that die's best knee lies. The two-insertion flow makes one die worse, by 0.35 ppm/C. VREF at 27 C has a sigma of 8.20 mV at code 0, 7.89 mV after the one-insertion flow and 8.62 mV after the two-insertion flow, since the slope code moves VREF's level by up to 8 mV. The chop step at 85 C, the amplifier screen of both flows, spreads with a sigma of 13.4 mV, and no judging die leaves its window of +-80 mV.
+`make check` prints the judging dies' summary after the sign-off runs. At code 0 their TC is 14.8 ppm/C mean and 37.1 largest. The one-insertion flow makes 7 of the 40 dies worse than at code 0, because it reads the knee at one temperature while a die's slope, which it cannot see, sets where that die's best knee lies. The two-insertion flow makes two dies worse, by 0.80 and 1.22 ppm/C. VREF at 27 C has a sigma of 9.24 mV at code 0, 9.02 mV after the one-insertion flow and 9.28 mV after the two-insertion flow, since the slope code moves VREF's level by up to 8 mV. The chop step at 85 C, the amplifier screen of both flows, spreads with a sigma of 16.1 mV, and no judging die leaves its window of +-80 mV.
 
 The Monte Carlo draws the kit's process statistics itself (scripts/process_mc.py), because the kit's process section does not move the sheet resistances as shipped. The system bench writes knee code +15 and slope codes +31, -32 and -22 through the register at every corner and checks VREF against the model's steps, then code 0 after each (datasheet, Test modes), and the codes bench repeats the codes at operating points as the short bench of the two planted faults that cross trim lines.
 

@@ -1,6 +1,6 @@
 # bgr bandgap reference
 
-bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog rail of a SKY130 optical-link receiver. It delivers VREF of about 1.212 V into 5 pF with no DC load, from 3.0 to 3.6 V and from -40 to 105 C, with a box-method drift of 3 to 9 ppm/C on the nominal die at the three corners and under 6 ppm/C on every judging die after the two-insertion trim. VREF biases the TIA and the offset DAC of the limiting amplifier. A serial test-access register on the 1.8 V logic supply selects a production test mode that exposes the first-order curve, routes internal nodes to a buffered test pin and chops the error amplifier, and it holds the codes of two fuse-free trims: a 5-bit code that moves the correction's knee and a 6-bit code that sets the PTAT gain. Every figure in this datasheet is at code 0 of both (untrimmed) unless it is marked as trimmed.
+bgr is a curvature-corrected bandgap reference hard macro for the 3.3 V analog rail of a SKY130 optical-link receiver. It delivers VREF of about 1.212 V into 5 pF with no DC load, from 3.0 to 3.6 V and from -40 to 105 C, with a box-method drift of 3 to 9 ppm/C on the nominal die at the three corners and under 6.3 ppm/C on every judging die after the two-insertion trim. VREF biases the TIA and the offset DAC of the limiting amplifier. A serial test-access register on the 1.8 V logic supply selects a production test mode that exposes the first-order curve, routes internal nodes to a buffered test pin and chops the error amplifier, and it holds the codes of two fuse-free trims: a 5-bit code that moves the correction's knee and a 6-bit code that sets the PTAT gain. Every figure in this datasheet is at code 0 of both (untrimmed) unless it is marked as trimmed.
 
 ## Description
 
@@ -27,7 +27,7 @@ M6, two W=1 L=20 thick-oxide PMOS in series, has its gate on that node and its s
 
 The error amplifier is a folded cascode with a PMOS input pair, because its inputs sit at VBE. It drives vg through an NMOS follower whose body sits on its source, so the cascode's output works about 0.8 V above vg and keeps its gain where the R4 drop leaves vg near 0.3 V (R4 at its high kit limit and R1 at its low one, at 3.0 V and 105 C). The compensation capacitor returns from the cascode's output to vdda, so vg follows the supply through the follower above the loop's pole. The input pair and its chopper switches are drawn in bgr_core beside the bipolars. The chopper swaps the pair's inputs and, at the same time, the folded branches, so the loop stays negative in both phases and VREF moves by twice the amplifier's output-referred offset. bgr_ea also holds the start-up of the core loop, which pulls vg low until the core carries current.
 
-bgr_bias is a self-biased cascode reference that feeds bgr_ea and bgr_buf. The test path is a 3:1 transmission-gate mux (bgr_mux) onto vref, vbe and vptat, followed by a PMOS-input folded-cascode buffer in unity gain (bgr_buf) that drives the test pin. The buffer is powered only in test mode, and its output is high impedance otherwise. Seventeen level shifters (bgr_ls) take the register's decoded outputs and both trim codes to vdda, and each gives its normal-mode level while vccd is absent, which is also code 0 of both trims.
+bgr_bias is a self-biased cascode reference that feeds bgr_ea and bgr_buf. Its start-up acts while the bias sources carry no current or vbn is low, so the macro also comes back after an outage or a dip of vdda that leaves charge on the bias lines. The test path is a 3:1 transmission-gate mux (bgr_mux) onto vref, vbe and vptat, followed by a PMOS-input folded-cascode buffer in unity gain (bgr_buf) that drives the test pin. The buffer is powered only in test mode, and its output is high impedance otherwise. Seventeen level shifters (bgr_ls) take the register's decoded outputs and both trim codes to vdda, and each gives its normal-mode level while vccd is absent, which is also code 0 of both trims.
 
 Each copy of R4 is a chain of 77 equal units, each a straight strip of 111.68 um with its heads contacted up to the resistor marker. The schematic carries the heads, contacts and links that the kit's model leaves out, 139 Ohm a unit as Magic's resistance extraction gives them (note bgr_core layout). From vdda it holds a 16-unit segment, segments of 8, 4, 2 and 1 unit, and 46 fixed units. PMOS switches bypass the segments, so the trim code c (two's complement, -16 to +15) leaves 62 + c units in every copy. The three copies move together and keep their match. One code is one unit, 1.6 % of R4, and moves the knee by about 2.5 C. Code 0 is the design that every binding row judges, with four switches on in series (0.4 % of R4).
 
@@ -83,20 +83,21 @@ The figures come from `signoff run` on the extracted core (capacitance only, wit
 | VREF | normal mode | 1.2120 | 1.2120 | 1.2127 | 1.17 to 1.25 at tt, 1.14 to 1.28 | V | bgr.toml, vref_typ and vref | extracted core |
 | Box TC, nominal die | -40 to 105 C, M6 on, code 0 | 3.1 | 3.1 | 9.0 | 25 max at tt (15 stretch), 40 max | ppm/C | bgr.toml, tc_typ and tc | extracted core |
 | Box TC, M6 off, nominal die | -40 to 105 C | 51.4 | 53.4 | 54.5 | recorded, no limit | ppm/C | bgr.toml, model bench (its transistor sweep with M6 off) | extracted core |
-| Box TC, 40 judging dies | tt, process and mismatch, code 0: mean, sigma, largest | | 13.2 (sigma 7.2) | 27.3 | recorded (2 dies over 25, none over 40) | ppm/C | bgr_montecarlo.toml, summary of make check | extracted core |
-| Box TC, 40 judging dies, one-insertion flow | mean, sigma, largest | | 10.3 (sigma 5.9) | 27.7 | 10 max (project, pending) | ppm/C | bgr_montecarlo.toml, trim_mc_tc and the two after it | extracted core |
-| Box TC, 40 judging dies, two-insertion flow | mean, sigma, largest | | 3.9 (sigma 0.7) | 5.9 | 8 max, mean 5 max (project) | ppm/C | bgr_montecarlo.toml, trim2_mc_tc and trim2_mc_tc_mean | extracted core |
+| Box TC, 40 judging dies | tt, process and mismatch, code 0: mean, sigma, largest | | 14.8 (sigma 9.0) | 37.1 | recorded (8 dies over 25, none over 40) | ppm/C | bgr_montecarlo.toml, summary of make check | extracted core |
+| Box TC, 40 judging dies, one-insertion flow | mean, sigma, largest | | 9.2 (sigma 5.9) | 23.8 | 10 max, mean 10 max, sigma 5 max (project, largest and sigma pending) | ppm/C | bgr_montecarlo.toml, trim_mc_tc and the two after it | extracted core |
+| Box TC, 40 judging dies, two-insertion flow | mean, sigma, largest | | 3.8 (sigma 0.7) | 6.2 | 8 max, mean 5 max (project) | ppm/C | bgr_montecarlo.toml, trim2_mc_tc and trim2_mc_tc_mean | extracted core |
 | Line regulation | tt, 3.0 to 3.6 V, at -40, 27 and 105 C | 0.16 | 0.23 | 0.54 | recorded, no limit | mV/V | `make datasheet`, line bench | extracted core |
 | PSRR | DC to 1 kHz, worst in band | 70.0 | 70.8 | 70.8 | 50 min | dB | bgr.toml, psrr | extracted core |
-| PSRR | 1 kHz to 10 MHz, worst in band | 32.1 | 33.0 | 34.1 | recorded, no limit | dB | `make datasheet`, drive bench | extracted core |
+| PSRR | 1 kHz to 10 MHz, worst in band | 33.1 | 33.4 | 34.3 | recorded, no limit | dB | `make datasheet`, drive bench | extracted core |
 | Output impedance of VREF | DC to 1 kHz, 5 pF on vref | 197 | 218 | 243 | recorded, no limit | kOhm | `make datasheet`, drive bench | extracted core |
-| VREF sigma | 30 mismatch samples at tt | | 6.8 | | 15 max | mV | bgr.toml, vref_sigma | extracted core |
-| VREF sigma, mean of both chopper phases | 30 mismatch samples at tt | | 1.45 | | 5 max (project) | mV | bgr.toml, vref_sigma_chopped | extracted core |
-| Settling | 10 us vdda ramp, to within 1 % | 28.5 | 31.6 | 37.8 | 50 max | us | bgr.toml, settling | extracted core |
+| VREF sigma | 30 mismatch samples at tt | | 8.0 | | 15 max | mV | bgr.toml, vref_sigma | extracted core |
+| VREF sigma, mean of both chopper phases | 30 mismatch samples at tt | | 2.01 | | 5 max (project) | mV | bgr.toml, vref_sigma_chopped | extracted core |
+| Settling | 10 us vdda ramp, to within 1 % | 28.7 | 31.9 | 38.3 | 50 max | us | bgr.toml, settling | extracted core |
+| Settling after an outage | vdda from its running level to 0 V in 2 us, off for 5, 20 or 100 us (or at 0.3 or 0.6 V for 20 us), then the 10 us ramp, to within 1 %, worst case | 14.6 | 14.9 | 16.6 | 50 max (project) | us | bgr.toml, restart_settling | extracted core |
 | VREF after a slow start | 1 ms vdda ramp | 1.2120 | | 1.2127 | 1.14 to 1.28 | V | bgr.toml, startup_slow | extracted core |
 | Test-access sequence | whole circuit with the register in d_cosim, modes that misbehave | | 0 | 0 | 0 | | bgr.toml, function | extracted core |
 | Start-up without vccd | vdda ramped, vccd at 0 V, failed checks | | 0 | 0 | 0 (project) | | bgr.toml, vccd_absent | extracted core |
-| Supply current | tt, test mode off | | 21.5 | | 40 max at tt | uA | bgr.toml, supply_current | extracted core |
+| Supply current | tt, test mode off | | 22.2 | | 40 max at tt | uA | bgr.toml, supply_current | extracted core |
 | Output noise | 1 kHz, estimate from .noise | 1.24 | 1.29 | 1.37 | 2 max (stretch) | uV/rtHz | bgr.toml, noise | extracted core |
 | Loop phase margin | both chopper phases | 80.5 | 80.7 | 81.0 | 45 min | deg | bgr.toml, loop_stability | extracted core |
 | DC loop gain | both chopper phases | 71.0 | 72.3 | 72.8 | 60 min (project) | dB | bgr.toml, loop_gain | extracted core |
@@ -111,7 +112,7 @@ The figures come from `signoff run` on the extracted core (capacitance only, wit
 | Box TC after the one-insertion flow, nominal die | procedure at 85 C and 3.3 V, then -40 to 105 C at the corner | 3.1 | 3.1 | 5.9 | 10 max (project) | ppm/C | bgr.toml, trim_tc | extracted core |
 | Box TC after the two-insertion flow, nominal die | procedure at 85 C and 25 C and 3.3 V, then -40 to 105 C at the corner | 2.7 | 3.1 | 4.1 | 8 max (project) | ppm/C | bgr.toml, trim2_tc | extracted core |
 
-The die-to-die rows are the spread of 40 judging dies drawn from the kit's process statistics and its mismatch together, at tt, which set none of the trims' constants (see Spread). A die's drift can lie far from the nominal die's, and the nominal figures are no guarantee for a die. The line regulation is the change of VREF between 3.0 and 3.6 V divided by 0.6 V, computed by scripts/datasheet_plots.py from the line bench. `signoff run signoff/bgr_crossings.toml` runs the tc, startup, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss, also on the extracted core. Every row holds there. PSRR falls to 61.2 dB at ss, 3.0 V and 105 C with high resistors, and to 59.1 dB at ff, 3.0 V and 105 C with low resistors. The lowest vg there is 0.60 V, the DC loop gain 67.1 dB or more and the longest settling 38.1 us.
+The die-to-die rows are the spread of 40 judging dies drawn from the kit's process statistics and its mismatch together, at tt, which set none of the trims' constants (see Spread). A die's drift can lie far from the nominal die's, and the nominal figures are no guarantee for a die. The line regulation is the change of VREF between 3.0 and 3.6 V divided by 0.6 V, computed by scripts/datasheet_plots.py from the line bench. `signoff run signoff/bgr_crossings.toml` runs the tc, startup, restart, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss, also on the extracted core, and the restart bench also at ss, 3.6 V and 105 C with high resistors. Every row holds there. PSRR falls to 61.2 dB at ss, 3.0 V and 105 C with high resistors, and to 59.1 dB at ff, 3.0 V and 105 C with low resistors. The lowest vg there is 0.60 V, the DC loop gain 67.1 dB or more, the longest settling 38.4 us after a fresh ramp and 22.0 us after an outage (ss, 3.0 V, 105 C, high resistors).
 
 The kit's corners move res_generic_po and res_high_po together. With R1 to R3 stretched alone to the opposite kit limit from R4 (`signoff run signoff/bgr_spreads.toml`, schematic), the box TC at code 0 reaches 108.7 ppm/C at tt and 238.4 ppm/C at ss, 3.0 V with R4 high and R1 low, and 60.2 to 61.0 ppm/C with R4 low and R1 high. At ss, 3.0 V and 105 C with R4 high and R1 low the loop stays closed (60.1 dB of gain, the folded cascode's output at 0.87 V), but vg falls to 0.16 V and M3 leaves saturation, so VREF's supply rejection there is 11.8 dB. These untrimmed rows are not met and stand on the project's pending list. The longer R4 that puts the nominal die's best knee at code 0 makes them worse than before (90.4 to 95.1 ppm/C and vg at 0.27 V). After the one-insertion flow the same spreads give 7.2 to 26.6 ppm/C with vg at 0.59 V or more (see Trim). The two-insertion flow, run at the same spreads by the trim bench outside CI, gives 2.8 to 6.3 ppm/C.
 
@@ -127,13 +128,13 @@ VREF comes from M3's drain through R2, R3 and Q3, outside the amplifier's loop, 
 | Time after that until VREF is back within 1 mV | 7.3 | 8.1 | 6.6 | us |
 | Largest switched charge that keeps VREF within 1 mV (estimate) | 5.2 | 5.2 | 5.2 | fC |
 | Largest capacitor at 0 V switched on that keeps VREF within 1 mV (estimate) | 4.3 | 4.3 | 4.3 | fF |
-| Largest load capacitance that still settles within 1 % in 50 us after a 10 us ramp | 28.0 | 17.7 | 35.6 | pF |
-| PSRR at 10 kHz | 54.6 | 54.0 | 54.7 | dB |
-| PSRR at 100 kHz | 33.7 | 34.5 | 32.9 | dB |
-| PSRR, worst from 1 kHz to 10 MHz | 33.0 at 126 kHz | 34.1 at 126 kHz | 32.1 at 126 kHz | dB |
+| Largest load capacitance that still settles within 1 % in 50 us after a 10 us ramp | 27.7 | 17.2 | 35.2 | pF |
+| PSRR at 10 kHz | 54.6 | 54.2 | 54.7 | dB |
+| PSRR at 100 kHz | 37.5 | 38.1 | 37.0 | dB |
+| PSRR, worst from 1 kHz to 10 MHz | 33.4 at 10 MHz | 34.3 at 10 MHz | 33.1 at 10 MHz | dB |
 | PSRR at 10 MHz | 33.4 | 34.3 | 33.1 | dB |
 
-So VREF holds 1 mV with a DC load of up to 4 nA, a switched charge of up to 5 fC (4 fF switched from 0 V) and a load capacitance of up to 17 pF at every corner, which also meets the settling row. The slope trim's switch tree adds 14 to 50 kOhm in series with VREF, which is part of the output impedance above. A load that draws more current or charge needs a buffer between VREF and it. The charge estimates come from charge sharing with the 5.2 pF that the kick finds on vref. Above the loop's bandwidth VREF follows the supply through the output branch and the follower, and the supply rejection falls from about 71 dB to 32 to 34 dB near 126 kHz, rises to about 41 dB at 1 MHz and is 33 to 34 dB at 10 MHz (Figure 3).
+So VREF holds 1 mV with a DC load of up to 4 nA, a switched charge of up to 5 fC (4 fF switched from 0 V) and a load capacitance of up to 17 pF at every corner, which also meets the settling row. The slope trim's switch tree adds 14 to 50 kOhm in series with VREF, which is part of the output impedance above. A load that draws more current or charge needs a buffer between VREF and it. The charge estimates come from charge sharing with the 5.2 pF that the kick finds on vref. Above the loop's bandwidth VREF follows the supply through the output branch and the follower, and the supply rejection falls from about 71 dB to 37 to 38 dB near 126 kHz, rises to 39 to 41 dB at 1 MHz and falls to 33 to 34 dB at 10 MHz, its lowest above 1 kHz (Figure 3).
 
 ## Test modes
 
@@ -152,7 +153,7 @@ The three taps separate a curvature fault from an amplifier fault. VREF minus VP
 
 The m6off step is read at a hot insertion, 85 C or above, where M6 carries its whole correction. The tc curves (Figure 1) give a step of 6.4 to 7.3 mV at 85 C and 9.3 to 10.6 mV at 105 C over the three corners, and under 0.9 mV at 25 C. The system bench requires a step of 2 to 20 mV at ff_hot (105 C) and under 2 mV at 27 C and below. A step of several millivolts at room temperature shows a knee that has moved far below its place.
 
-The chopper step is VREF in phase 1 minus VREF in phase 0. Half of it is the amplifier's offset referred to VREF. The mean of the two phases has a sigma of 1.45 mV over the mismatch samples, against 6.8 mV in phase 0 alone.
+The chopper step is VREF in phase 1 minus VREF in phase 0. Half of it is the amplifier's offset referred to VREF. The mean of the two phases has a sigma of 2.01 mV over the mismatch samples, against 7.97 mV in phase 0 alone.
 
 VREF moves after each mode change and each code written, and a tester must wait this out before reading. The figures below come from the system bench of `signoff run signoff/bgr.toml` on the extracted core, which also counts any window whose last 5 us leaves either band as a failure (there are none). The 0.1 mV band is the resolution at which the production test reads VREF. Each code is written from code 0 and then written back.
 
@@ -161,10 +162,10 @@ VREF moves after each mode change and each code written, and a tester must wait 
 | Start-up | | 1.302 / 1.280 / 1.314 V | | |
 | Test mode on, VREF tapped | 1.180 / 1.190 / 1.171 V | 1.236 / 1.235 / 1.242 V | 3.15 us at most | 20.35 us at most |
 | VBE tapped | 1.176 / 1.183 / 1.173 V | 1.213 / 1.213 / 1.213 V | 0.95 us at most | 12.65 us at most |
-| VPTAT tapped | 1.207 / 1.209 / 1.205 V | 1.215 / 1.216 / 1.215 V | 0 us at most | 10.15 us at most |
-| M6 off, VREF tapped | 1.199 / 1.202 / 1.198 V | 1.215 / 1.216 / 1.209 V | 0 us at most | 10.25 us at most |
+| VPTAT tapped | 1.207 / 1.209 / 1.205 V | 1.215 / 1.216 / 1.215 V | 0 us at most | 10.25 us at most |
+| M6 off, VREF tapped | 1.199 / 1.202 / 1.198 V | 1.215 / 1.216 / 1.209 V | 0 us at most | 10.35 us at most |
 | Chopper phase 1 | 1.212 / 1.213 / 1.205 V | 1.212 / 1.213 / 1.212 V | 0 us at most | 7.05 us at most |
-| Test mode off, chopper back to phase 0 | 1.200 / 1.206 / 1.186 V | 1.225 / 1.222 / 1.225 V | 2.85 us at most | 20.65 us at most |
+| Test mode off, chopper back to phase 0 | 1.200 / 1.206 / 1.186 V | 1.225 / 1.222 / 1.225 V | 2.75 us at most | 20.65 us at most |
 | Knee code +15 | 1.162 / 1.174 / 1.149 V | 1.218 / 1.218 / 1.224 V | 5.75 us at most | 14.65 us at most |
 | Code 0 after +15 | 1.212 / 1.210 / 1.212 V | 1.273 / 1.255 / 1.295 V | 5.15 us at most | 12.35 us at most |
 | Knee code -16 | 1.211 / 1.212 / 1.204 V | 1.286 / 1.268 / 1.306 V | 4.55 us at most | 10.45 us at most |
@@ -213,12 +214,12 @@ A die is rejected when:
 - the step falls from one trial code to a higher one, the step at knee code +15 is under 1 mV, or the final step lies more than 1 mV from 6.39 mV (a curvature fault: M6, its switch or clamp, R4 or a trim switch);
 - in the two-insertion flow, the thermometer does not rise from 25 C to 85 C, or the check reading V_k lies more than two code steps from the line through V_lo and V_0 (an open ladder element or a stuck line of the tap tree).
 
-A code at the end of its range is not a reject. A knee code of +15 or -16 means that the die's R4 against R1 lies beyond what the trim covers, and its TC is what the spread rows show. A slope code of -32 or +31 means that the die asked for more, and it keeps the end code. On the judging dies one die asked for -38.8 and kept 4.5 ppm/C at -32.
+A code at the end of its range is not a reject. A knee code of +15 or -16 means that the die's R4 against R1 lies beyond what the trim covers, and its TC is what the spread rows show. A slope code of -32 or +31 means that the die asked for more, and it keeps the end code. On the judging dies two dies asked for +38.6 and +42.3 and kept 3.9 and 4.6 ppm/C at +31.
 
 | Reading at 85 C, 3.3 V | tt | ss, high resistors | ff, low resistors | Window |
 |---|---|---|---|---|
 | m6off step at code 0 | 6.4 mV | 7.3 mV | 6.6 mV | recorded |
-| chop step, judging dies | mean -1.5 mV, sigma 13.4 mV, -34.8 to +22.0 mV | | | +-80 mV |
+| chop step, judging dies | mean -0.2 mV, sigma 16.1 mV, -36.3 to +24.9 mV | | | +-80 mV |
 
 The corner values come from the trim bench of `signoff run signoff/bgr.toml` on the extracted core, with the process and resistors of each corner and the tester's temperatures and supply. They carry no mismatch, so their chop step is zero; the judging dies' chop steps come from `signoff run signoff/bgr_montecarlo.toml`, none of them outside the window.
 
@@ -228,15 +229,15 @@ The spread was measured on 40 judging dies drawn from the kit's process statisti
 
 | 40 judging dies, tt, 3.3 V, extracted core | Mean | Sigma | Largest | Over 25 ppm/C | Dies made worse than at code 0 |
 |---|---|---|---|---|---|
-| Box TC at code 0 | 13.24 ppm/C | 7.17 ppm/C | 27.28 ppm/C | 2 | |
-| Box TC after the one-insertion flow | 10.26 ppm/C | 5.94 ppm/C | 27.72 ppm/C | 1 | 9, by 3.5 to 11.4 ppm/C |
-| Box TC after the two-insertion flow | 3.86 ppm/C | 0.74 ppm/C | 5.92 ppm/C | 0 | 1, by 0.35 ppm/C |
+| Box TC at code 0 | 14.78 ppm/C | 9.02 ppm/C | 37.09 ppm/C | 8 | |
+| Box TC after the one-insertion flow | 9.17 ppm/C | 5.87 ppm/C | 23.76 ppm/C | 0 | 7, by 1.5 to 7.2 ppm/C |
+| Box TC after the two-insertion flow | 3.76 ppm/C | 0.67 ppm/C | 6.21 ppm/C | 0 | 2, by 0.80 and 1.22 ppm/C |
 
 | VREF at 27 C, 40 judging dies | Mean | Sigma | 3 sigma | Range |
 |---|---|---|---|---|
-| code 0 | 1.21229 V | 8.20 mV | 2.03 % | 1.1973 to 1.2339 V |
-| after the one-insertion flow | 1.21221 V | 7.89 mV | 1.95 % | 1.1983 to 1.2331 V |
-| after the two-insertion flow | 1.21303 V | 8.62 mV | 2.13 % | 1.1959 to 1.2299 V |
+| code 0 | 1.21185 V | 9.24 mV | 2.29 % | 1.1967 to 1.2327 V |
+| after the one-insertion flow | 1.21175 V | 9.02 mV | 2.23 % | 1.1972 to 1.2328 V |
+| after the two-insertion flow | 1.21258 V | 9.28 mV | 2.29 % | 1.1948 to 1.2355 V |
 
 The nominal die's figures at the locked corners are in the electrical table; a die's drift can lie far from them, and only the rows above describe the spread. The resistors set the spread of the knee, R4 against R1 and M6's threshold. The bipolars' IS and XTI mismatch and the amplifier's offset drift set the spread of the first-order slope, which the one-insertion flow cannot see and the two-insertion flow reads. The amplifier's offset dominates the spread of VREF, and neither flow trims VREF's level: the slope trim moves it by up to 8 mV at the ends of its range. The same dies with one group of sources at a time are run by `make montecarlo-sources` (not in CI, and not run on this design).
 
@@ -255,9 +256,9 @@ The knee search sets the code whose m6off step at 85 C lies nearest 6.39 mV, the
 | tt, ss_cold, ff_hot | one-insertion flow, TC at the corner | 3.1, 4.1, 5.9 ppm/C (knee codes 0, -1, 0) | 10 max (project) | bgr.toml, trim_tc | extracted core |
 | tt, ss_cold, ff_hot | two-insertion flow, TC at the corner | 3.1, 4.1, 2.7 ppm/C (knee codes 0, -1, 0, slope codes 0, 0, -6) | 8 max (project) | bgr.toml, trim2_tc | extracted core |
 | tt, ss_cold, ff_hot | two-insertion flow, insertions 1 C off either way | 3.1, 4.1, 3.5 ppm/C | 8 max (project) | bgr.toml, trim2_insertion_error | extracted core |
-| 40 judging dies | one-insertion flow, largest / mean / sigma | 27.72 / 10.26 / 5.94 ppm/C | 10 / 10 / 5 max (project, pending) | bgr_montecarlo.toml, trim_mc_tc and the two after it | extracted core |
-| 40 judging dies | two-insertion flow, largest / mean | 5.92 / 3.86 ppm/C | 8 / 5 max (project) | bgr_montecarlo.toml, trim2_mc_tc and trim2_mc_tc_mean | extracted core |
-| 10 judging dies | two-insertion flow, insertions 1 C off, largest | 4.78 ppm/C | 8 max (project) | bgr_insertion.toml, trim2_mc_insertion_error | extracted core |
+| 40 judging dies | one-insertion flow, largest / mean / sigma | 23.76 / 9.17 / 5.87 ppm/C | 10 / 10 / 5 max (project, largest and sigma pending) | bgr_montecarlo.toml, trim_mc_tc and the two after it | extracted core |
+| 40 judging dies | two-insertion flow, largest / mean | 6.21 / 3.76 ppm/C | 8 / 5 max (project) | bgr_montecarlo.toml, trim2_mc_tc and trim2_mc_tc_mean | extracted core |
+| 10 judging dies | two-insertion flow, insertions 1 C off, largest | 4.63 ppm/C | 8 max (project) | bgr_insertion.toml, trim2_mc_insertion_error | extracted core |
 | Opposite spreads | one-insertion flow | 7.2 to 26.6 ppm/C (untrimmed 23.6 to 238.4) | 40 max (project) | bgr_spreads.toml, spread_trim_tc | schematic |
 | Opposite spreads | two-insertion flow | 2.8 to 6.3 ppm/C, slope codes at their ends at the opposite limits | recorded | trim bench with both flows, outside CI | schematic |
 | Lowest vg, opposite spreads | after the one-insertion flow, -40 to 105 C | 0.59 V at ss, 3.0 V, R4 high, R1 low (untrimmed 0.16 V) | 0.45 min (project) | bgr_spreads.toml, spread_trim_headroom | schematic |
@@ -276,15 +277,15 @@ Figure 2. VREF against vdda from 3.0 to 3.6 V at tt, at -40, 27 and 105 C. From 
 
 ![PSRR against frequency](psrr.png)
 
-Figure 3. PSRR of VREF against frequency at tt, with the specification's limit from DC to 1 kHz. From `signoff sim signoff/bgr.toml drive --corner tt` (run by `make datasheet`), extracted core. The worst value from DC to 1 kHz is 70.8 dB, as the psrr row gives at tt, and the worst from 1 kHz to 10 MHz is 33.0 dB at 126 kHz.
+Figure 3. PSRR of VREF against frequency at tt, with the specification's limit from DC to 1 kHz. From `signoff sim signoff/bgr.toml drive --corner tt` (run by `make datasheet`), extracted core. The worst value from DC to 1 kHz is 70.8 dB, as the psrr row gives at tt, and the worst from 1 kHz to 10 MHz is 33.4 dB at 10 MHz.
 
 ![VREF after a 10 us supply ramp](startup.png)
 
-Figure 4. VREF after a 10 us vdda ramp that starts at 1 us, at tt, with the 1 % band about the final value (1.2120 V) and the mark 50 us after the end of the ramp. From `signoff sim signoff/bgr.toml startup --corner tt`, extracted core. VREF stays within the band 31.6 us after the ramp.
+Figure 4. VREF after a 10 us vdda ramp that starts at 1 us, at tt, with the 1 % band about the final value (1.2120 V) and the mark 50 us after the end of the ramp. From `signoff sim signoff/bgr.toml startup --corner tt`, extracted core. VREF stays within the band 31.9 us after the ramp.
 
 ![VREF over 30 mismatch samples](vref_mismatch.png)
 
-Figure 5. VREF over the 30 fixed-seed mismatch samples at tt, in both chopper phases, in 2 mV bins. From `signoff sim signoff/bgr.toml mismatch --corner tt`, extracted core. The sigma is 6.77 mV in phase 0, and 1.45 mV for the mean of the two phases.
+Figure 5. VREF over the 30 fixed-seed mismatch samples at tt, in both chopper phases, in 2 mV bins. From `signoff sim signoff/bgr.toml mismatch --corner tt`, extracted core. The sigma is 7.97 mV in phase 0, and 2.01 mV for the mean of the two phases.
 
 ## Layout
 

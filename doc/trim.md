@@ -50,7 +50,7 @@ The flow takes 25 to 30 readings, about a third of them at 25 C, and the chop st
 
 ## Constants and the dies that set them
 
-Every constant of either flow is set on the nominal die or on the tuning dies (seeds 1 to 40 of process and mismatch together, tt, 3.3 V, extracted core), by `make trim-study`, which writes their per-die table to doc/trim_dies.md. Every Monte Carlo figure quoted in the README and the datasheet comes from the judging dies (seeds 1001 to 1040), which set nothing, in `signoff run signoff/bgr_montecarlo.toml`, which CI runs.
+Every constant of either flow is set on the nominal die or on the tuning dies (seeds 1 to 40 of process and mismatch together, tt, 3.3 V, extracted core), by `make trim-study`, which writes their per-die table to doc/trim_dies.md. Every Monte Carlo figure quoted in the README and the datasheet comes from the judging dies (seeds 1001 to 1040), which set nothing, in `signoff run signoff/bgr_montecarlo.toml`, which CI runs. The per-die table was written before the bias start-up gained its current sense. Its four devices move every later mismatch draw of ngspice, so each seed now draws another die, and `make trim-study` has not been run on the new netlist. The constants stay those that the table set, and the judging dies still set none of them.
 
 | Constant | Value | Set on |
 |---|---|---|
@@ -69,12 +69,12 @@ The tuning dies at the earlier slope target of -0.1088 gave a two-insertion TC o
 
 | Box TC, ppm/C | Mean | Sigma | Largest | Dies made worse than at code 0 |
 |---|---|---|---|---|
-| at code 0 | 13.24 | 7.17 | 27.28 | |
-| one-insertion flow | 10.26 | 5.94 | 27.72 | 9 of 40 |
-| two-insertion flow | 3.86 | 0.74 | 5.92 | 1 of 40 |
+| at code 0 | 14.78 | 9.02 | 37.09 | |
+| one-insertion flow | 9.17 | 5.87 | 23.76 | 7 of 40 |
+| two-insertion flow | 3.76 | 0.67 | 6.21 | 2 of 40 |
 
-The one-insertion flow makes dies worse where the die's slope, which it cannot see, puts its best knee away from the one that the step target picks; the worst such die (seed 1022) went from 8.0 ppm/C at code 0 to 19.3, and the nine dies it made worse lost 3.5 to 11.4 ppm/C. The two-insertion flow made one die worse, by 0.35 ppm/C (seed 1021, 4.52 to 4.87). Its rows stay on the pending list. The two-insertion flow holds every die under 8 ppm/C and the mean under 5. Its slope codes ran from -32 to +31: one die asked for -38.8 and was held at -32 with 4.5 ppm/C, because the knee and the slope trade against each other along a valley of the TC. The tuning dies' slope codes before rounding have a sigma of 14.9 codes, so the range of +-32 covers about two sigma; a die beyond it keeps the end code and is not rejected, and the rows judge it there.
+The one-insertion flow makes dies worse where the die's slope, which it cannot see, puts its best knee away from the one that the step target picks; the worst such die (seed 1029) went from 6.9 ppm/C at code 0 to 14.2, and the seven dies it made worse lost 1.5 to 7.2 ppm/C. The two-insertion flow made two dies worse, by 0.80 ppm/C (seed 1018, 3.70 to 4.50) and 1.22 ppm/C (seed 1015, 3.62 to 4.84). The one-insertion flow's largest TC and sigma stay on the pending list. The two-insertion flow holds every die under 8 ppm/C and the mean under 5. Its slope codes ran from -30 to +31: two dies asked for +38.6 and +42.3 and were held at +31 with 3.9 and 4.6 ppm/C, because the knee and the slope trade against each other along a valley of the TC. The tuning dies' slope codes before rounding have a sigma of 14.9 codes, so the range of +-32 covers about two sigma; a die beyond it keeps the end code and is not rejected, and the rows judge it there.
 
-VREF at 27 C moves with the slope code: 8.20 mV sigma at code 0, 7.89 mV after the one-insertion flow and 8.62 mV after the two-insertion flow (3 sigma 2.03, 1.95 and 2.13 %). The amplifier's offset sets most of it, and a level trim would start from these figures.
+VREF at 27 C moves with the slope code: 9.24 mV sigma at code 0, 9.02 mV after the one-insertion flow and 9.28 mV after the two-insertion flow (3 sigma 2.29, 2.23 and 2.29 %). The amplifier's offset sets most of it, and a level trim would start from these figures.
 
-With both insertions 1 C above, then 1 C below, what the procedure assumes, ten of the judging dies (seeds 1001 to 1010) keep the two-insertion TC at 4.78 ppm/C at most (`signoff run signoff/bgr_insertion.toml`, the larger of the two directions on each die), and the three locked corners hold the row trim2_insertion_error of `signoff run signoff/bgr.toml` (README).
+With both insertions 1 C above, then 1 C below, what the procedure assumes, ten of the judging dies (seeds 1001 to 1010) keep the two-insertion TC at 4.63 ppm/C at most (`signoff run signoff/bgr_insertion.toml`, the larger of the two directions on each die), and the three locked corners hold the row trim2_insertion_error of `signoff run signoff/bgr.toml` (README).
