@@ -636,6 +636,17 @@ def mode_transients(table):
 
 
 FAST_RAMP_END = 11e-6
+IDD_WINDOW = (300e-6, 400e-6)
+
+
+def average_current(table, start, stop):
+    rows = [(t, -i, v) for t, i, v in zip(table["time"], table["i(vdda_src)"], table["v(vref)"]) if start <= t <= stop]
+    if len(rows) < 2:
+        raise FigureError("window holds fewer than two samples")
+    check_valid("VREF", [v for _, _, v in rows])
+    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(rows, rows[1:]))
+    return area / (rows[-1][0] - rows[0][0])
+
 
 # RESTART
 # Each case of benches/restart.sp: time at the low level and the level (V). vdda leaves its running level at
@@ -652,23 +663,12 @@ def restart_settle_us(table, off, low):
     and whether VREF settled within the record."""
     ramp_start = RESTART_FALL_END + off
     ramp_end = ramp_start + RESTART_RAMP
-    vdda = table["v(vdda)"]
     for name, value, level in (("low", sample(table, "v(vdda)", ramp_start), low),
-                               ("returned", sample(table, "v(vdda)", ramp_end + 2e-6), vdda[0])):
+                               ("returned", sample(table, "v(vdda)", ramp_end + 2e-6), table["v(vdda)"][0])):
         if abs(value - level) > RESTART_SUPPLY:
             raise FigureError(f"vdda {name} at {value:.3f} V, the case needs {level:.3f} V")
     value = settle_us(table["time"], table["v(vref)"], table["v(vref)"][0], ramp_end, open_end=True)
     return value, value < (table["time"][-1] - ramp_end) * 1e6
-IDD_WINDOW = (300e-6, 400e-6)
-
-
-def average_current(table, start, stop):
-    rows = [(t, -i, v) for t, i, v in zip(table["time"], table["i(vdda_src)"], table["v(vref)"]) if start <= t <= stop]
-    if len(rows) < 2:
-        raise FigureError("window holds fewer than two samples")
-    check_valid("VREF", [v for _, _, v in rows])
-    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(rows, rows[1:]))
-    return area / (rows[-1][0] - rows[0][0])
 
 
 def main(argv=None):
