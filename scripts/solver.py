@@ -169,11 +169,8 @@ class Circuit:
 
     @property
     def robust(self):
-        """The gmin-stepping session. Only one ngspice process runs at a time, since each holds the
-        whole circuit (0.5 to 0.9 GB), so any nodeset session is closed first."""
-        for session in self.fast.values():
-            session.close()
-        self.fast = {}
+        """The gmin-stepping session. It stays open beside the one nodeset session, so that neither
+        reads the circuit again each time the other is needed (about 0.5 GB each)."""
         if self.robust_session is None:
             self.robust_session = Session(self.robust_deck, self.folder, self.log)
         return self.robust_session
@@ -197,9 +194,6 @@ class Circuit:
         if key not in self.fast:
             for session in self.fast.values():
                 session.close()
-            if self.robust_session is not None:
-                self.robust_session.close()
-                self.robust_session = None
             self.fast = {key: Session(self.decks[key], self.folder, self.log)}
         return key, self.fast[key]
 
