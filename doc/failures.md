@@ -210,4 +210,4 @@ Three cuts failed before the one that went in.
 
 The start-up that went in is the third cut with the pull-up's gates on vss, which raises its running current to 0.22 to 0.30 uA, from 0.06 to 0.16 uA. In the restart bench VREF now settles within 14.6 to 16.6 us at the locked corners, 10.2 to 22.0 us at the crossings and 20.4 us at ss, 3.6 V and 105 C. Outside CI, on the same cells, the opposite spreads gave 12.4 to 17.5 us (schematic), 30 mismatch samples at tt 18.2 us at most, a 5 ns time step moved the 20 us outage and the 0.3 V dip by 0.32 us at most at the three corners, and a 1 ms outage and 20 us dips to 1.0 and 1.5 V settled within 22.9 us. The fresh ramp settles in 28.7 to 38.3 us (37.8 before), the sense branch and the stronger pull-up add 0.7 uA of supply current at tt, and a double-injection probe at xm2's gate gave the bias loop 82.6 to 84.5 degrees of phase margin at the three corners, as before the change. PSRR near 126 kHz rose from 32 to 34 dB to 37 to 38 dB (drive bench), so the old start-up had carried part of the supply into VREF there.
 
-The four new devices shift every later mismatch draw of ngspice, so each fixed seed now draws another die: with four unconnected devices in their place the 30 mismatch samples at tt gave the same 7.97 mV of VREF sigma as the new start-up, against 6.77 mV before. The Monte Carlo figures are those of the new draws.
+The four new devices shift every later mismatch draw of ngspice, so each fixed seed now draws another die: with four unconnected devices in their place the 30 mismatch samples at tt gave the same 7.97 mV of VREF sigma as the new start-up, against 6.77 mV before. The Monte Carlo figures are those of the new draws. Those dies are dearer to solve: four judging dies took 374 CPU-seconds with the old start-up and the old draws, 445 with the old start-up and the new draws and 463 with the new start-up, and with the restart bench the first clean `.ci/run` took 159.3 CPU-minutes (user), against 150. The solver now keeps its gmin-stepping session open beside its one nodeset session, as the note on the trim bench's memory describes, instead of reading the circuit again at each switch between them, and the same four dies took 406 CPU-seconds with the same figures to the last digit.
