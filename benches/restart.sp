@@ -1,10 +1,16 @@
 * bgr restart after a supply outage or dip
 .include cells/bgr_analog.spice
-.param off=5u low=0
 
 * SUPPLIES
-* vdda leaves its running level in 2 us, stays at low for off and comes back on the 10 us ramp
-vdda_src vdda_in 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 3u {low} {3u+off} {low} {13u+off} {vdd})
+* vdda ramps up from 0 V and runs until 100 us. Each case then takes it from its running level to
+* the case's level in 2 us, holds it there and brings it back on the 10 us ramp, and the next case
+* starts 80 us after the ramp: 5, 20 and 100 us at 0 V, then 20 us at 0.3 V and at 0.6 V.
+vdda_src vdda_in 0 pwl(0 0 1u 0 11u {vdd}
++ 100u {vdd} 102u 0 107u 0 117u {vdd}
++ 197u {vdd} 199u 0 219u 0 229u {vdd}
++ 309u {vdd} 311u 0 411u 0 421u {vdd}
++ 501u {vdd} 503u 0.3 523u 0.3 533u {vdd}
++ 613u {vdd} 615u 0.6 635u 0.6 645u {vdd})
 rdda vdda_in vdda 1
 vccd_src vccd_in 0 {vccd}
 rccd vccd_in vccd 1
@@ -28,30 +34,11 @@ rpin test 0 10meg
 * Gear integration: trapezoidal steps let the bias mirrors drift in long records
 .option method=gear
 
-* CASES
-* Each record starts from the running operating point and ends 80 us after the ramp.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(vdda)
-tran 0.1u 98u 0 0.5u
-wrdata off5.txt v(vref) v(vdda)
-alterparam off=20u
-reset
-tran 0.1u 113u 0 0.5u
-wrdata off20.txt v(vref) v(vdda)
-alterparam off=100u
-reset
-tran 0.1u 193u 0 0.5u
-wrdata off100.txt v(vref) v(vdda)
-alterparam off=20u
-alterparam low=0.3
-reset
-tran 0.1u 113u 0 0.5u
-wrdata dip03.txt v(vref) v(vdda)
-alterparam low=0.6
-reset
-tran 0.1u 113u 0 0.5u
-wrdata dip06.txt v(vref) v(vdda)
+tran 0.1u 725u 0 0.5u
+wrdata restart.txt v(vref) v(vdda)
 .endc
 .end

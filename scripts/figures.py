@@ -82,7 +82,7 @@ def box_tc_ppm(temps, vref, span=(-40.0, 105.0)):
 # SETTLING
 def settle_us(times, vref, final, ramp_end, hold=20e-6, band=0.01, open_end=False):
     """Time after ramp_end until VREF stays within band of final. A record whose last hold leaves the band
-    fails, or with open_end reads as its whole length after the ramp, which the time to settle exceeds."""
+    fails, or with open_end gives None."""
     check_valid("operating-point VREF", [final])
     if times[-1] - ramp_end < hold:
         raise FigureError("record ends before the hold time after the ramp")
@@ -92,7 +92,7 @@ def settle_us(times, vref, final, ramp_end, hold=20e-6, band=0.01, open_end=Fals
             last_out = time
     if last_out is not None and last_out > times[-1] - hold:
         if open_end:
-            return (times[-1] - ramp_end) * 1e6
+            return None
         raise FigureError(f"VREF does not hold within {band:.0%} of {final:.4f} V at the end of the record")
     if last_out is None or last_out < ramp_end:
         return 0.0
@@ -223,8 +223,8 @@ def post(bench):
             print(f"vccd-absent check failed: {problem}")
         figures.append(("vccd_off_failures", len(problems)))
     elif bench == "restart":
-        times = {case: restart_settle_us(read_table(in_run(f"{case}.txt"), ["time", "v(vref)", "v(vdda)"]), *shape)
-                 for case, shape in RESTART_CASES.items()}
+        table = read_table(in_run("restart.txt"), ["time", "v(vref)", "v(vdda)"])
+        times = restart_settle_times(table)
         for case, (value, settled) in times.items():
             if not settled:
                 print(f"restart check failed: VREF not within 1 % of its running level at the end of the {case} "
@@ -598,7 +598,7 @@ def last_outside(rows, level, band):
 def recovery(table, start, end):
     """Lowest and highest VREF after a change at start, and the times until it stays within 1 % and within
     0.1 mV of its level at end. The bands that VREF leaves in the last SETTLE_HOLD of the window are listed."""
-    rows = [(t, v) for t, v in zip(table["time"], table["v(vref)"]) if start <= t <= end]
+    rows = [(t, v) for t, v in zip(table["time"], table["v(vref)"]) if start <= t < end]
     if len(rows) < 2:
         raise FigureError(f"no record from {start * 1e6:.2f} to {end * 1e6:.2f} us")
     settled = sample(table, "v(vref)", end)
@@ -649,27 +649,44 @@ def average_current(table, start, stop):
 
 
 # RESTART
-# Each case of benches/restart.sp: time at the low level and the level (V). vdda leaves its running level at
-# 1 us, reaches the low level 2 us later and comes back on the 10 us ramp.
-RESTART_CASES = {"off5": (5e-6, 0.0), "off20": (20e-6, 0.0), "off100": (100e-6, 0.0),
-                 "dip03": (20e-6, 0.3), "dip06": (20e-6, 0.6)}
-RESTART_FALL_END = 3e-6
+# Each case of benches/restart.sp, one after the other in one record: the time at which vdda leaves its
+# running level, the time that it then stays at the case's level, and that level (V). vdda reaches the
+# level 2 us after it leaves, comes back on the 10 us ramp, and the next case starts 80 us after the ramp.
+RESTART_CASES = {"off5": (100e-6, 5e-6, 0.0), "off20": (197e-6, 20e-6, 0.0), "off100": (309e-6, 100e-6, 0.0),
+                 "dip03": (501e-6, 20e-6, 0.3), "dip06": (613e-6, 20e-6, 0.6)}
+RESTART_FALL = 2e-6
 RESTART_RAMP = 10e-6
+RESTART_RECORD = 80e-6  # after the ramp
 RESTART_SUPPLY = 0.02  # V, the supply's level against the case's
 
 
-def restart_settle_us(table, off, low):
-    """Settling after the ramp of one restart case, against VREF's running level at the start of the record,
-    and whether VREF settled within the record."""
-    ramp_start = RESTART_FALL_END + off
+def restart_settle_us(table, start, off, low, supply, level):
+    """Settling after the ramp of one restart case against VREF's running level, and whether VREF settled
+    before the next case. A case that did not settle reads as the whole 80 us, which its time to settle
+    exceeds."""
+    ramp_start = start + RESTART_FALL + off
     ramp_end = ramp_start + RESTART_RAMP
-    for name, value, level in (("low", sample(table, "v(vdda)", ramp_start), low),
-                               ("returned", sample(table, "v(vdda)", ramp_end + 2e-6), table["v(vdda)"][0])):
-        if abs(value - level) > RESTART_SUPPLY:
-            raise FigureError(f"vdda {name} at {value:.3f} V, the case needs {level:.3f} V")
-    value = settle_us(table["time"], table["v(vref)"], table["v(vref)"][0], ramp_end, open_end=True)
-    return value, value < (table["time"][-1] - ramp_end) * 1e6
+    end = ramp_end + RESTART_RECORD
+    if table["time"][-1] < end - 1e-9:
+        raise FigureError(f"record ends before {end * 1e6:.0f} us")
+    for name, value, wanted in (("left", sample(table, "v(vdda)", start), supply),
+                                ("low", sample(table, "v(vdda)", ramp_start), low),
+                                ("returned", sample(table, "v(vdda)", ramp_end + 2e-6), supply)):
+        if abs(value - wanted) > RESTART_SUPPLY:
+            raise FigureError(f"vdda {name} at {value:.3f} V in the case from {start * 1e6:.0f} us, "
+                              f"the case needs {wanted:.3f} V")
+    rows = [(t, v) for t, v in zip(table["time"], table["v(vref)"]) if start <= t < end]
+    value = settle_us([t for t, _ in rows], [v for _, v in rows], level, ramp_end, open_end=True)
+    if value is None:
+        return RESTART_RECORD * 1e6, False
+    return value, True
 
+
+def restart_settle_times(table):
+    """Each case's settling against the supply and VREF that ran before the first case."""
+    first = min(start for start, _, _ in RESTART_CASES.values())
+    supply, level = sample(table, "v(vdda)", first), sample(table, "v(vref)", first)
+    return {case: restart_settle_us(table, *shape, supply, level) for case, shape in RESTART_CASES.items()}
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)

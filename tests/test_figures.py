@@ -58,31 +58,40 @@ class Settling(unittest.TestCase):
             figures.settle_us(self.times[:20], [1.2] * 20, 1.2, 11e-6)
 
 
-def restart_table(off, low, tau=5e-6, stuck=None, vdd=3.3, running=1.2):
-    """Record of one restart case: vdda falls from vdd at 1 us to low at 3 us, and comes back 10 us after off.
-    VREF falls to 0.3 V and recovers with the time constant tau after the ramp, or stays at stuck."""
-    ramp_start, ramp_end = 3e-6 + off, 13e-6 + off
-    times = [k * 0.1e-6 for k in range(round((ramp_end + 80e-6) / 0.1e-6) + 1)]
+def restart_table(taus=None, stuck=None, low=None, vdd=3.3, running=1.2, end=None):
+    """Record of the restart bench: vdda ramps up to vdd by 11 us, then each case takes it to its level in
+    2 us and back on a 10 us ramp. VREF runs at running, is 0.3 V from the end of each fall to the end of
+    the ramp and then recovers with the case's time constant (5 us unless taus gives one), or stays at the
+    case's stuck level until the next case. low replaces a case's level in the supply alone."""
+    taus, stuck, low = taus or {}, stuck or {}, low or {}
+    cases = sorted(figures.RESTART_CASES.items(), key=lambda item: item[1][0])
+    end = end if end is not None else cases[-1][1][0] + cases[-1][1][1] + 92e-6
+    times = [k * 0.1e-6 for k in range(round(end / 0.1e-6) + 1)]
     table = {"time": times, "v(vref)": [], "v(vdda)": []}
     for time in times:
-        if time < 1e-6:
-            supply = vdd
-        elif time < 3e-6:
-            supply = vdd + (low - vdd) * (time - 1e-6) / 2e-6
-        elif time < ramp_start:
-            supply = low
-        elif time < ramp_end:
-            supply = low + (vdd - low) * (time - ramp_start) / 10e-6
-        else:
-            supply = vdd
-        if time < 1e-6:
-            vref = running
-        elif time < ramp_end:
-            vref = 0.3
-        elif stuck is not None:
-            vref = stuck
-        else:
-            vref = running - (running - 0.3) * math.exp(-(time - ramp_end) / tau)
+        supply = vdd * min(max((time - 1e-6) / 10e-6, 0.0), 1.0)
+        vref = running if time >= 11e-6 else 0.3
+        for name, (start, off, level) in cases:
+            if time < start:
+                break
+            level = low.get(name, level)
+            ramp_start, ramp_end = start + 2e-6 + off, start + 12e-6 + off
+            if time < start + 2e-6:
+                supply = vdd + (level - vdd) * (time - start) / 2e-6
+            elif time < ramp_start:
+                supply = level
+            elif time < ramp_end:
+                supply = level + (vdd - level) * (time - ramp_start) / 10e-6
+            else:
+                supply = vdd
+            if start + 2e-6 <= time < ramp_end:
+                vref = 0.3
+            elif time < ramp_end:
+                pass  # VREF holds through the fall
+            elif name in stuck:
+                vref = stuck[name]
+            else:
+                vref = running - (running - 0.3) * math.exp(-(time - ramp_end) / taus.get(name, 5e-6))
         table["v(vdda)"].append(supply)
         table["v(vref)"].append(vref)
     return table
@@ -90,53 +99,53 @@ def restart_table(off, low, tau=5e-6, stuck=None, vdd=3.3, running=1.2):
 
 class Restart(unittest.TestCase):
     def test_exponential(self):
-        # 0.9 V short at the ramp's end, within 12 mV after ln(0.9 / 0.012) * 5 us = 21.6 us
-        value, settled = figures.restart_settle_us(restart_table(20e-6, 0.0), 20e-6, 0.0)
-        self.assertTrue(settled)
-        self.assertAlmostEqual(value, 21.6, delta=0.15)
+        # 0.9 V short at each ramp's end, within 12 mV after ln(0.9 / 0.012) * 5 us = 21.6 us
+        for case, (value, settled) in figures.restart_settle_times(restart_table()).items():
+            self.assertTrue(settled, case)
+            self.assertAlmostEqual(value, 21.6, delta=0.15, msg=case)
 
     def test_slower_recovery_reads_longer(self):
-        value, _ = figures.restart_settle_us(restart_table(5e-6, 0.3, tau=10e-6), 5e-6, 0.3)
-        self.assertAlmostEqual(value, 43.2, delta=0.15)
+        times = figures.restart_settle_times(restart_table(taus={"dip03": 10e-6}))
+        self.assertAlmostEqual(times["dip03"][0], 43.2, delta=0.15)
+        self.assertAlmostEqual(times["dip06"][0], 21.6, delta=0.15)
 
     def test_stuck_reference_reads_the_record(self):
-        value, settled = figures.restart_settle_us(restart_table(100e-6, 0.0, stuck=0.7), 100e-6, 0.0)
-        self.assertFalse(settled)
-        self.assertAlmostEqual(value, 80.0, delta=0.01)
+        # the case after the stuck one starts from the stuck level and still settles against the running one
+        times = figures.restart_settle_times(restart_table(stuck={"off20": 0.7}))
+        self.assertEqual(times["off20"], (80.0, False))
+        self.assertTrue(times["off100"][1])
+        self.assertAlmostEqual(times["off100"][0], 21.6, delta=0.15)
 
-    def test_other_case_of_the_supply_fails(self):
-        for off, low in ((20e-6, 0.3), (5e-6, 0.0)):
+    def test_other_supply_of_a_case_fails(self):
+        for low in ({"dip03": 0.0}, {"off100": 0.3}):
             with self.assertRaises(figures.FigureError):
-                figures.restart_settle_us(restart_table(off, low), 20e-6, 0.0)
+                figures.restart_settle_times(restart_table(low=low))
 
     def test_dead_running_level_fails(self):
         with self.assertRaises(figures.FigureError):
-            figures.restart_settle_us(restart_table(20e-6, 0.0, running=0.7), 20e-6, 0.0)
+            figures.restart_settle_times(restart_table(running=0.7))
 
-    def write_cases(self, folder, slow):
-        for case, (off, low) in figures.RESTART_CASES.items():
-            write_table(folder, f"{case}.txt", restart_table(off, low, tau=10e-6 if case == slow else 5e-6))
+    def test_short_record_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.restart_settle_times(restart_table(end=650e-6))
 
     def test_worst_case_in_both_orders(self):
-        for slow in ("off5", "dip06"):
+        for slow, fast in (("off5", "off100"), ("dip06", "dip03")):
             with tempfile.TemporaryDirectory() as folder:
-                self.write_cases(folder, slow)
+                write_table(folder, "restart.txt", restart_table(taus={slow: 10e-6}))
                 result = post(folder, "restart")
                 self.assertEqual(result.returncode, 0, result.stderr)
                 values = dict(line.split(" = ") for line in result.stdout.splitlines())
                 self.assertAlmostEqual(float(values["settle_us"]), 43.2, delta=0.15)
                 self.assertAlmostEqual(float(values[f"settle_{slow}_us"]), 43.2, delta=0.15)
-                fast = "off100" if slow == "off5" else "dip03"
                 self.assertAlmostEqual(float(values[f"settle_{fast}_us"]), 21.6, delta=0.15)
 
-    def test_missing_or_garbled_case_fails(self):
+    def test_missing_or_garbled_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.write_cases(folder, "off5")
-            os.remove(os.path.join(folder, "off20.txt"))
             result = post(folder, "restart")
             self.assertNotEqual(result.returncode, 0)
             self.assertNotIn("settle_us", result.stdout)
-            write(folder, "off20.txt", "time v(vref) v(vdda)\n0 1.2 3.3\n1e-6 abc 3.3\n")
+            write(folder, "restart.txt", "time v(vref) v(vdda)\n0 1.2 3.3\n1e-6 abc 3.3\n")
             self.assertNotEqual(post(folder, "restart").returncode, 0)
 
 
