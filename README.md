@@ -62,7 +62,7 @@ The project adds rows of its own, in the same run:
 |---|---|---|---|---|
 | Chopper against a known folding-node unbalance, failed checks | 0 | 0 | | chop |
 | vdda ramped with vccd at 0 V, failed checks | 0 | 0 | | startup |
-| Settling after vdda falls to 0 V for 5, 20 or 100 us, or to 0.3 or 0.6 V for 20 us, and comes back on the 10 us ramp | 50 us | 16.6 us | ff_hot | restart |
+| Settling after vdda falls to 0 V for 5, 20 or 100 us, or to 0.3 or 0.6 V for 20 us, and comes back on the 10 us ramp | 50 us | 16.7 us | ff_hot | restart |
 | Model against transistors at the other end of 3.0 to 3.6 V | 2 mV | 0.27 mV | tt | model |
 | Model against transistors with M6 off | 2 mV | 0.16 mV | ss_cold | model |
 | VREF sigma of the two chopper phases' mean, 30 samples | 5 mV | 2.01 mV | tt | mismatch |
@@ -77,7 +77,7 @@ The chop bench drives bgr_analog and unbalances one folding node of the amplifie
 
 Nine planted faults are each caught by the check they aim at: a Q2 unit left open in the schematic and the drawing alike (tc), a dead branch chopper in bgr_ea and a chop line cut inside bgr_analog (chop_function), swapped m6off shifter outputs (model_m6off, the model against the transistors with M6 off), crossed knee trim lines 3 and 4 and crossed slope trim lines 1 and 2 (trim_codes), a register that loads long frames and swapped vbe and vptat selects in the glue to the model (logic_bench), and a Q2 unit drawn off the emitter net (LVS of the core).
 
-`signoff run signoff/bgr_crossings.toml`, in the same `make check` and also on the extracted core, runs the tc (with M6 on), startup, restart, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss: ss and ff at 3.0 V and 105 C with their own resistor corner, ff at 3.6 V and -40 C, and ss at 3.0 V and -40 C with low resistors. The restart bench also runs at ss, 3.6 V and 105 C with high resistors. Every row holds there. PSRR is 61.2 dB at ss, 3.0 V and 105 C, where a project row asks for 60 dB, and 59.1 dB at ff, 3.0 V and 105 C. The DC loop gain is 67.1 dB at least (ff, 3.6 V, -40 C), the lowest vg 0.60 V, the folded cascode's output 1.34 V or more, the longest settling 38.4 us after a fresh ramp and 22.0 us after an outage (ss, 3.0 V, 105 C).
+`signoff run signoff/bgr_crossings.toml`, in the same `make check` and also on the extracted core, runs the tc (with M6 on), startup, restart, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss: ss and ff at 3.0 V and 105 C with their own resistor corner, ff at 3.6 V and -40 C, and ss at 3.0 V and -40 C with low resistors. The restart bench also runs at ss, 3.6 V and 105 C with high resistors. Every row holds there. PSRR is 61.2 dB at ss, 3.0 V and 105 C, where a project row asks for 60 dB, and 59.1 dB at ff, 3.0 V and 105 C. The DC loop gain is 67.1 dB at least (ff, 3.6 V, -40 C), the lowest vg 0.60 V, the folded cascode's output 1.34 V or more, the longest settling 38.4 us after a fresh ramp and 21.6 us after an outage (ss, 3.0 V, 105 C).
 
 `signoff run signoff/bgr_spreads.toml` runs the same benches and the trim bench on the schematic with R1, R2 and R3 stretched alone to the opposite kit limit from R4, and with their ratio 10 % off either way. At code 0 the 10 % cases hold (TC 23.6 and 30.0 ppm/C). The opposite kit limits do not: the TC reaches 108.7 ppm/C at tt and 238.4 ppm/C at ss, 3.0 V with R4 high and R1 low, and 60.2 to 61.0 ppm/C with R4 low and R1 high. With R4 high and R1 low at ss, 3.0 V and 105 C the loop keeps 60.1 dB of gain, but vg falls to 0.16 V and M3 leaves saturation, so PSRR there is 11.8 dB. These untrimmed rows are on the pending list (doc/failures.md, doc/resistor_study.md). After the one-insertion flow the same spreads hold their rows (Trims). The configuration runs the one-insertion flow alone to save CPU time; the trim bench with both flows at the six spreads (the CI run before this change, and `signoff sim signoff/bgr_spreads.toml trim` at ss, 3.0 V, R4 high and R1 low) gave 2.8 to 6.3 ppm/C after the two-insertion flow, with the slope code at an end of its range at the opposite limits.
 

@@ -93,7 +93,7 @@ The figures come from `signoff run` on the extracted core (capacitance only, wit
 | VREF sigma | 30 mismatch samples at tt | | 8.0 | | 15 max | mV | bgr.toml, vref_sigma | extracted core |
 | VREF sigma, mean of both chopper phases | 30 mismatch samples at tt | | 2.01 | | 5 max (project) | mV | bgr.toml, vref_sigma_chopped | extracted core |
 | Settling | 10 us vdda ramp, to within 1 % | 28.7 | 31.9 | 38.3 | 50 max | us | bgr.toml, settling | extracted core |
-| Settling after an outage | vdda from its running level to 0 V in 2 us, off for 5, 20 or 100 us (or at 0.3 or 0.6 V for 20 us), then the 10 us ramp, to within 1 %, worst case | 14.6 | 14.9 | 16.6 | 50 max (project) | us | bgr.toml, restart_settling | extracted core |
+| Settling after an outage | vdda from its running level to 0 V in 2 us, off for 5, 20 or 100 us (or at 0.3 or 0.6 V for 20 us), then the 10 us ramp, one case after the other, to within 1 %, worst case | 14.7 | 14.7 | 16.7 | 50 max (project) | us | bgr.toml, restart_settling | extracted core |
 | VREF after a slow start | 1 ms vdda ramp | 1.2120 | | 1.2127 | 1.14 to 1.28 | V | bgr.toml, startup_slow | extracted core |
 | Test-access sequence | whole circuit with the register in d_cosim, modes that misbehave | | 0 | 0 | 0 | | bgr.toml, function | extracted core |
 | Start-up without vccd | vdda ramped, vccd at 0 V, failed checks | | 0 | 0 | 0 (project) | | bgr.toml, vccd_absent | extracted core |
@@ -112,7 +112,7 @@ The figures come from `signoff run` on the extracted core (capacitance only, wit
 | Box TC after the one-insertion flow, nominal die | procedure at 85 C and 3.3 V, then -40 to 105 C at the corner | 3.1 | 3.1 | 5.9 | 10 max (project) | ppm/C | bgr.toml, trim_tc | extracted core |
 | Box TC after the two-insertion flow, nominal die | procedure at 85 C and 25 C and 3.3 V, then -40 to 105 C at the corner | 2.7 | 3.1 | 4.1 | 8 max (project) | ppm/C | bgr.toml, trim2_tc | extracted core |
 
-The die-to-die rows are the spread of 40 judging dies drawn from the kit's process statistics and its mismatch together, at tt, which set none of the trims' constants (see Spread). A die's drift can lie far from the nominal die's, and the nominal figures are no guarantee for a die. The line regulation is the change of VREF between 3.0 and 3.6 V divided by 0.6 V, computed by scripts/datasheet_plots.py from the line bench. `signoff run signoff/bgr_crossings.toml` runs the tc, startup, restart, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss, also on the extracted core, and the restart bench also at ss, 3.6 V and 105 C with high resistors. Every row holds there. PSRR falls to 61.2 dB at ss, 3.0 V and 105 C with high resistors, and to 59.1 dB at ff, 3.0 V and 105 C with low resistors. The lowest vg there is 0.60 V, the DC loop gain 67.1 dB or more, the longest settling 38.4 us after a fresh ramp and 22.0 us after an outage (ss, 3.0 V, 105 C, high resistors).
+The die-to-die rows are the spread of 40 judging dies drawn from the kit's process statistics and its mismatch together, at tt, which set none of the trims' constants (see Spread). A die's drift can lie far from the nominal die's, and the nominal figures are no guarantee for a die. The line regulation is the change of VREF between 3.0 and 3.6 V divided by 0.6 V, computed by scripts/datasheet_plots.py from the line bench. `signoff run signoff/bgr_crossings.toml` runs the tc, startup, restart, buffer, testpath, psrr and loop benches at the crossings that the locked corners miss, also on the extracted core, and the restart bench also at ss, 3.6 V and 105 C with high resistors. Every row holds there. PSRR falls to 61.2 dB at ss, 3.0 V and 105 C with high resistors, and to 59.1 dB at ff, 3.0 V and 105 C with low resistors. The lowest vg there is 0.60 V, the DC loop gain 67.1 dB or more, the longest settling 38.4 us after a fresh ramp and 21.6 us after an outage (ss, 3.0 V, 105 C, high resistors).
 
 The kit's corners move res_generic_po and res_high_po together. With R1 to R3 stretched alone to the opposite kit limit from R4 (`signoff run signoff/bgr_spreads.toml`, schematic), the box TC at code 0 reaches 108.7 ppm/C at tt and 238.4 ppm/C at ss, 3.0 V with R4 high and R1 low, and 60.2 to 61.0 ppm/C with R4 low and R1 high. At ss, 3.0 V and 105 C with R4 high and R1 low the loop stays closed (60.1 dB of gain, the folded cascode's output at 0.87 V), but vg falls to 0.16 V and M3 leaves saturation, so VREF's supply rejection there is 11.8 dB. These untrimmed rows are not met and stand on the project's pending list. The longer R4 that puts the nominal die's best knee at code 0 makes them worse than before (90.4 to 95.1 ppm/C and vg at 0.27 V). After the one-insertion flow the same spreads give 7.2 to 26.6 ppm/C with vg at 0.59 V or more (see Trim). The two-insertion flow, run at the same spreads by the trim bench outside CI, gives 2.8 to 6.3 ppm/C.
 

@@ -200,7 +200,7 @@ The tap tree and six more shifters made every operating point of bgr_analog dear
 
 ## Bias start-up held off by a charged vbn
 
-The bias start-up sensed vbn alone: while vbn was low, the long pull-up held y high, and xsk, gated by vbn, pulled y down once the bias ran. After vdda fell to 0 V for 5 to 100 us, vbnc had turned off xnc3 and left vbn isolated with several picofarads of sink gates, at 0.78 V (tt) to 0.89 V (ss_cold). When vdda returned, xcp carried vbp up with it, so the bias carried nothing, but xsk held y near vss. In the restart bench VREF stayed near 0.7 V for the whole 80 us record after the ramp at tt and ss_cold, after 5 and 20 us off at ff_hot and at every crossing, and after a 20 us dip to 0.3 V at tt and ss_cold (extracted core, `signoff sim`). The startup bench ramps from discharged nodes only, so it never saw the fault.
+The bias start-up sensed vbn alone: while vbn was low, the long pull-up held y high, and xsk, gated by vbn, pulled y down once the bias ran. After vdda fell to 0 V for 5 to 100 us, vbnc had turned off xnc3 and left vbn isolated with several picofarads of sink gates, at 0.78 V (tt) to 0.89 V (ss_cold). When vdda returned, xcp carried vbp up with it, so the bias carried nothing, but xsk held y near vss. In the restart bench, which then started each case from the operating point, VREF stayed near 0.7 V for the whole 80 us record after the ramp at tt and ss_cold, after 5 and 20 us off at ff_hot and at every crossing, and after a 20 us dip to 0.3 V at tt and ss_cold (extracted core, `signoff sim`). The startup bench ramps from discharged nodes only, so it never saw the fault.
 
 Three cuts failed before the one that went in.
 
@@ -208,6 +208,6 @@ Three cuts failed before the one that went in.
 - The same copy through a cascode on vbpc left the start-up hunting about vbpc of 1.9 V at ss_cold while vbn charged slowly, and VREF was still 0.4 V 120 us after the fresh ramp.
 - xsk, gated by the cascoded copy's diode, in series with xskn on vbn passed every start-up and restart case, but the plain DC sweep of the tc_curves bench (`make datasheet`) did not converge at ss_cold: its first point at -40 C failed true gmin and source stepping under the configurations' cap of 20 iterations a step, and the sweep went on from that state with VREF between 0.1 and 1.6 V. The cap stopped it at 20, 25 and 30 iterations, and at 10, 15, 40 and 50 it converged, so the homotopy sat on an edge. The same sweep of the old start-up converged at every cap from 10 to 50 at the locked corners and crossings. With the pull-up's gates on vss instead of vbn, every one of those 42 cases converges again.
 
-The start-up that went in is the third cut with the pull-up's gates on vss, which raises its running current to 0.22 to 0.30 uA, from 0.06 to 0.16 uA. In the restart bench VREF now settles within 14.6 to 16.6 us at the locked corners, 10.2 to 22.0 us at the crossings and 20.4 us at ss, 3.6 V and 105 C. Outside CI, on the same cells, the opposite spreads gave 12.4 to 17.5 us (schematic), 30 mismatch samples at tt 18.2 us at most, a 5 ns time step moved the 20 us outage and the 0.3 V dip by 0.32 us at most at the three corners, and a 1 ms outage and 20 us dips to 1.0 and 1.5 V settled within 22.9 us. The fresh ramp settles in 28.7 to 38.3 us (37.8 before), the sense branch and the stronger pull-up add 0.7 uA of supply current at tt, and a double-injection probe at xm2's gate gave the bias loop 82.6 to 84.5 degrees of phase margin at the three corners, as before the change. PSRR near 126 kHz rose from 32 to 34 dB to 37 to 38 dB (drive bench), so the old start-up had carried part of the supply into VREF there.
+The start-up that went in is the third cut with the pull-up's gates on vss, which raises its running current to 0.22 to 0.30 uA, from 0.06 to 0.16 uA. In the restart bench, which now runs its cases one after the other after a fresh start, VREF settles within 14.7 to 16.7 us at the locked corners, 10.1 to 21.6 us at the crossings and 20.5 us at ss, 3.6 V and 105 C. Outside CI, on the same cells, the opposite spreads gave 12.3 to 18.1 us (schematic) and 30 mismatch samples at tt 18.5 us at most. With each case started from the operating point, as the bench first ran them, a 5 ns time step moved the 20 us outage and the 0.3 V dip by 0.32 us at most at the three corners, and a 1 ms outage and 20 us dips to 1.0 and 1.5 V settled within 22.9 us. The fresh ramp settles in 28.7 to 38.3 us (37.8 before), the sense branch and the stronger pull-up add 0.7 uA of supply current at tt, and a double-injection probe at xm2's gate gave the bias loop 82.6 to 84.5 degrees of phase margin at the three corners, as before the change. PSRR near 126 kHz rose from 32 to 34 dB to 37 to 38 dB (drive bench), so the old start-up had carried part of the supply into VREF there.
 
-The four new devices shift every later mismatch draw of ngspice, so each fixed seed now draws another die: with four unconnected devices in their place the 30 mismatch samples at tt gave the same 7.97 mV of VREF sigma as the new start-up, against 6.77 mV before. The Monte Carlo figures are those of the new draws. Those dies are dearer to solve: four judging dies took 374 CPU-seconds with the old start-up and the old draws, 445 with the old start-up and the new draws and 463 with the new start-up, and with the restart bench the first clean `.ci/run` took 159.3 CPU-minutes (user), against 150. The solver now keeps its gmin-stepping session open beside its one nodeset session, as the note on the trim bench's memory describes, instead of reading the circuit again at each switch between them, and the same four dies took 406 CPU-seconds with the same figures to the last digit.
+The four new devices shift every later mismatch draw of ngspice, so each fixed seed now draws another die: with four unconnected devices in their place the 30 mismatch samples at tt gave the same 7.97 mV of VREF sigma as the new start-up, against 6.77 mV before. The Monte Carlo figures are those of the new draws. Those dies are dearer to solve: four judging dies took 374 CPU-seconds with the old start-up and the old draws, 445 with the old start-up and the new draws and 463 with the new start-up, and with the restart bench the first clean `.ci/run` took 159.3 CPU-minutes (user), against 150. The solver now keeps its gmin-stepping session open beside its one nodeset session, as the note on the trim bench's memory describes, instead of reading the circuit again at each switch between them, and the same four dies took 406 CPU-seconds with the same figures to the last digit. The next clean run still took 161.8 CPU-minutes, so the solver's sessions now factor with KLU, about twice as fast as Sparse 1.3 on this matrix, with the same figures on every judging die to 1e-4 ppm/C and on every other bench of the solver to the last digit, and the restart bench runs its cases in one record after a fresh start, which saves four gmin-stepped operating points a run.
