@@ -598,7 +598,7 @@ def last_outside(rows, level, band):
 def recovery(table, start, end):
     """Lowest and highest VREF after a change at start, and the times until it stays within 1 % and within
     0.1 mV of its level at end. The bands that VREF leaves in the last SETTLE_HOLD of the window are listed."""
-    rows = [(t, v) for t, v in zip(table["time"], table["v(vref)"]) if start <= t < end]
+    rows = [(t, v) for t, v in zip(table["time"], table["v(vref)"]) if start <= t <= end]
     if len(rows) < 2:
         raise FigureError(f"no record from {start * 1e6:.2f} to {end * 1e6:.2f} us")
     settled = sample(table, "v(vref)", end)
@@ -687,6 +687,7 @@ def restart_settle_times(table):
     first = min(start for start, _, _ in RESTART_CASES.values())
     supply, level = sample(table, "v(vdda)", first), sample(table, "v(vref)", first)
     return {case: restart_settle_us(table, *shape, supply, level) for case, shape in RESTART_CASES.items()}
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
