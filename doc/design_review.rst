@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from two readings of the plan against the specification, both made before the circuits were designed, from a reading of the first circuit (CR rows), made before the core was drawn, from a reading of the trim plan (TR rows), made before the trim was finished, from a reading of the landed macro against the die as drawn (DD rows), whose fixes changed the amplifier's output stage, and a second reading of that change (ER rows). The plan of the slope trim and its two-insertion flow was read against the specification by a reviewer with no part in it before it was built (TP rows), the one-insertion flow's figures were read against the dies that set its constants (ST rows), and the landed macro's start-up was read against outages of vdda (PO rows). Each finding held for the plan. The table gives the failing case, its severity, the fix that went into the design (or the reason there is none) and the test or run that covers it. Runs named here are ``signoff run`` on ``signoff/bgr.toml`` (locked corners), ``signoff/bgr_crossings.toml`` (crossings), ``signoff/bgr_spreads.toml`` (opposite resistor spreads, schematic) and ``signoff/bgr_core.toml`` (the drawn core). The first two simulate the extracted core and the schematic of every other cell.
+The findings below come from two readings of the plan against the specification, both made before the circuits were designed, from a reading of the first circuit (CR rows), made before the core was drawn, from a reading of the trim plan (TR rows), made before the trim was finished, from a reading of the landed macro against the die as drawn (DD rows), whose fixes changed the amplifier's output stage, and a second reading of that change (ER rows). The plan of the slope trim and its two-insertion flow was read against the specification by a reviewer with no part in it before it was built (TP rows), the one-insertion flow's figures were read against the dies that set its constants (ST rows), the landed macro's start-up was read against outages of vdda (PO rows), and the datasheet's settling times against the system bench's time step (DS rows). Each finding held for the plan. The table gives the failing case, its severity, the fix that went into the design (or the reason there is none) and the test or run that covers it. Runs named here are ``signoff run`` on ``signoff/bgr.toml`` (locked corners), ``signoff/bgr_crossings.toml`` (crossings), ``signoff/bgr_spreads.toml`` (opposite resistor spreads, schematic) and ``signoff/bgr_core.toml`` (the drawn core). The first two simulate the extracted core and the schematic of every other cell.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,8 @@ The findings below come from two readings of the plan against the specification,
      - After 5 to 100 us without vdda, charge left on vbn holds the bias start-up off, and VREF stays near 0.7 V.
      - The start-up also senses a cascoded copy of the bias current.
      - restart bench; its settling rows in bgr.toml and bgr_crossings.toml
+   * - DS-1
+     - minor
+     - The datasheet put VREF within 0.1 mV 5 us after a slope-code write; the system bench's 0.5 us step and end-of-window reference read short.
+     - Claims narrowed; the flows keep their 25 us wait.
+     - none: documents only

@@ -332,8 +332,8 @@ def chop_checks(vref):
 
 # SYSTEM SEQUENCE
 # End of each mode's settled window (s): the frames start 2 us after the previous window. The slope
-# frames follow every 15 us, because a tap change kicks nothing and VREF is within 0.1 mV of its new
-# level 5 us after the frame.
+# frames follow every 15 us, because a tap change kicks nothing that the 1 % band sees; each window's
+# last 5 us are judged against VREF's level at the window's end, not against its operating point.
 SYSTEM_WINDOWS = {"normal": 60e-6, "vref": 100e-6, "vbe": 140e-6, "vptat": 180e-6, "m6off": 220e-6,
                   "chop": 260e-6, "dropped": 300e-6, "back": 340e-6, "trim": 380e-6, "untrim": 420e-6,
                   "trim_minus16": 460e-6, "untrim_minus16": 500e-6, "trim_minus1": 540e-6, "untrim_minus1": 580e-6,

@@ -73,7 +73,7 @@ The tc bench runs point by point from a nodeset of a gmin-stepped point (scripts
 
 The loop bench prints the DC loop gain beside the phase margin, because a margin read from a loop without gain means nothing. The error amplifier drives vg through an NMOS follower (doc/datasheet.md), so the folded cascode keeps its gain where the R4 drop leaves vg low.
 
-The chop bench drives bgr_analog and unbalances one folding node of the amplifier by a known current. The two chopper phases must move VREF in opposite directions, and the step must be twice the offset. The system bench also checks the seventeen level-shifted control lines in every window of its frame sequence, and requires the current that the macro drives into the pin load to fall under 10 nA in normal mode. It records how far VREF moves after each mode change and each code written, and how long it takes to stay within 1 % and within 0.1 mV, the resolution at which a tester reads it. A window in which VREF does not stay within either band for its last 5 us is a failure. The longest wait to 0.1 mV is 20.7 us, after leaving the test mode at tt and ff_hot, and a slope code settles to 0.1 mV within 5 us (datasheet, Production test).
+The chop bench drives bgr_analog and unbalances one folding node of the amplifier by a known current. The two chopper phases must move VREF in opposite directions, and the step must be twice the offset. The system bench also checks the seventeen level-shifted control lines in every window of its frame sequence, and requires the current that the macro drives into the pin load to fall under 10 nA in normal mode. It records how far VREF moves after each mode change and each code written, and how long it takes to stay within 1 % and within 0.1 mV, the resolution at which a tester reads it. A window in which VREF does not stay within either band for its last 5 us is a failure. These times, quoted in the datasheet (Test modes), come from the bench's maximum time step of 0.5 us against each window's end level and can read short by a few microseconds.
 
 Nine planted faults are each caught by the check they aim at: a Q2 unit left open in the schematic and the drawing alike (tc), a dead branch chopper in bgr_ea and a chop line cut inside bgr_analog (chop_function), swapped m6off shifter outputs (model_m6off, the model against the transistors with M6 off), crossed knee trim lines 3 and 4 and crossed slope trim lines 1 and 2 (trim_codes), a register that loads long frames and swapped vbe and vptat selects in the glue to the model (logic_bench), and a Q2 unit drawn off the emitter net (LVS of the core).
 

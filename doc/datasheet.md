@@ -179,11 +179,13 @@ VREF moves after each mode change and each code written, and a tester must wait 
 | Slope code -22 | 1.206 / 1.208 / 1.205 V | 1.210 / 1.211 / 1.210 V | 0 us at most | 4.05 us at most |
 | Code 0 after -22 | 1.209 / 1.210 / 1.208 V | 1.212 / 1.213 / 1.212 V | 0 us at most | 3.95 us at most |
 
+The 0.1 mV times come from the system bench's maximum time step of 0.5 us and are taken against VREF's level at the end of each window, so they can read short by a few microseconds.
+
 Knee code -16 switches the 16-unit segment in or out, which kicks VREF by up to 8 % for a few microseconds. Knee code -1 toggles every trim switch at once but moves the knee by one unit, so its kick is small. A slope code moves VREF straight to its new level: the tree's switches carry no current and only move VREF's tap. The dip on leaving the test mode comes from the overlap of the chop lines at the amplifier's branch switches. A non-overlapping chop drive would remove it and is not built.
 
 ### Production test
 
-Two flows set the trims (doc/trim.md gives their design). The one-insertion flow sets the knee code at 85 C. The two-insertion flow reads the first-order slope at 85 C and 25 C against the die's own thermometer and sets both codes, and it holds every judging die under 8 ppm/C (see Trim). Both run at 3.3 V on vdda and 1.8 V on vccd, read the test pin 25 us or more after the frame that set the mode, and screen the amplifier and the correction in the same pass. VREF is within 0.1 mV of its level at most 20.7 us after a frame (after leaving the test mode) and within 5 us after a frame that changes the slope code (system bench, table above), so 25 us leaves about 4 us of margin.
+Two flows set the trims (doc/trim.md gives their design). The one-insertion flow sets the knee code at 85 C. The two-insertion flow reads the first-order slope at 85 C and 25 C against the die's own thermometer and sets both codes, and it holds every judging die under 8 ppm/C (see Trim). Both run at 3.3 V on vdda and 1.8 V on vccd, read the test pin 25 us or more after the frame that set the mode, and screen the amplifier and the correction in the same pass. The Test modes table gives the system bench's time to 0.1 mV after each frame, which can read short by a few microseconds.
 
 The first frame is preceded by one sclk with sen low. A word carries the knee code c in bits 12:8 (c + 32 for a negative code) and the slope code k in bits 7:5 (its low three bits) and 15:13 (its high three bits), so the words below are written with the codes in place. The knee search is the one of the Trim section, with the slope code at 0.
 
@@ -243,7 +245,7 @@ The nominal die's figures at the locked corners are in the electrical table; a d
 
 ## Trim
 
-Both trims are set at production test and are volatile: the system must write both codes after every power-up and every reset of the register, before VREF is used. Reset and a missing vccd give code 0 of both, which is also the nominal die's best pair. A change of the knee code while the macro runs disturbs VREF by up to 9 % for about 10 us (design review TR-3), and a change of the slope code moves VREF straight to its new level within 5 us, so neither code is changed while the receiver relies on VREF.
+Both trims are set at production test and are volatile: the system must write both codes after every power-up and every reset of the register, before VREF is used. Reset and a missing vccd give code 0 of both, which is also the nominal die's best pair. A change of the knee code while the macro runs disturbs VREF by up to 9 % for about 10 us (design review TR-3), and a change of the slope code moves VREF straight to its new level, so neither code is changed while the receiver relies on VREF.
 
 The knee search sets the code whose m6off step at 85 C lies nearest 6.39 mV, the nominal die's step at code 0:
 

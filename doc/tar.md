@@ -210,8 +210,8 @@ The system bench, run as `signoff sim signoff/bgr.toml system --corner CORNER --
 | ss_cold | +6.205 / +6.205 mV | -6.405 / -6.401 mV | -4.403 / -4.401 mV | 1.2063 / 1.2191 V | 4.95 us |
 | ff_hot | +10.114 / +10.115 mV | -10.440 / -10.434 mV | -7.177 / -7.175 mV | 1.2017 / 1.2225 V | 4.25 us |
 
-A slope frame gives no kick that the 1 % band sees. VREF moves to its new level with the time constant of its own output impedance and the 5 pF on it (about 1 us), and is within 0.1 mV of it 4.95 us after the frame at most (ss_cold). The last 5 us of a 15 us window begin 6.35 us after its frame, so the spacing leaves 1.4 us of margin.
+A slope frame gives no kick that the 1 % band sees. VREF moves to its new level with the time constant of its own output impedance and the 5 pF on it (about 1 us), and the bench put it within 0.1 mV 4.95 us after the frame at most (ss_cold). That time comes from the bench's maximum time step of 0.5 us against the window's end level, so it can read short by a few microseconds.
 
 The planted fault tests/faults/slope_lines_swapped.patch crosses the shifter inputs of slope bits 1 and 2 inside bgr_analog. With it applied to a copy of the project, the bench printed failures = 6 at tt: the four lines of bits 1 and 2 in the window of code -22, which read as -20, and both of its VREF checks (0.52 mV from the model and 2 codes off the line).
 
-Switching the knee's segment switches kicks VREF by up to 90 mV down (code 0 after code -16 at ff_hot) and 96 mV up (code -16 at ff_hot) for about 5 us, which a system must wait out after it writes the code. VREF is within 0.1 mV of its level 14.5 us after a knee frame at most.
+Switching the knee's segment switches kicks VREF by up to 90 mV down (code 0 after code -16 at ff_hot) and 96 mV up (code -16 at ff_hot) for about 5 us, which a system must wait out after it writes the code. The bench put VREF within 0.1 mV of its level 14.5 us after a knee frame at most, on the same step and reference.
