@@ -64,6 +64,7 @@ GRID = 0.005
 TAP_W = 0.29
 SD_W = 0.29            # contacted source or drain between gates
 IMPLANT = 0.125
+HVI_ENCLOSURE = 0.18   # thick-oxide marker around diff and tap (hvdifftap.22)
 R4_SPACE = 0.21
 R1_SPACE = 0.48
 TRACK = 0.32
@@ -857,8 +858,9 @@ def slope_trim(d, x_left, y_floor):
         d.box(PSDM, ring[0], y - IMPLANT, ring[2], y + TAP_W + IMPLANT)
         d.box(LI, ring[0] + 0.06, y + 0.06, ring[2] - 0.06, y + TAP_W - 0.06)
         d.licons(ring[0] + 0.4, y + 0.06, ring[2] - 0.4, y + TAP_W - 0.06)
-    # one thick-oxide marker over the whole ring, since a ring partly under it reads as two kinds of tap
-    d.box(HVI, ring[0], ring[1], ring[2], ring[3])
+    # one thick-oxide marker over the whole ring, since a ring partly under it reads as two kinds of tap;
+    # it encloses the ring's outer edge by the kit's 0.18 um for diff and tap under the marker
+    d.box(HVI, ring[0] - HVI_ENCLOSURE, ring[1] - HVI_ENCLOSURE, ring[2] + HVI_ENCLOSURE, ring[3] + HVI_ENCLOSURE)
 
     # LADDER
     taps, top = ladder(d, x0, ladder_y, ring)

@@ -188,6 +188,7 @@ Once the model bench measured R2 and its step at the macro's pins, the planted f
 - The slot count of a res_high_po head came out as zero at w = 0.69. The kit PCell's rule (one slot at 0.69, three at 2) replaced the formula.
 - Magic extracts the 0.69 um ladder strips as sky130_fd_pr__res_high_po_0p69 with their length only. LVS matches it, and the kit's combined models define that subcircuit as res_high_po with w = 0.69, so the extracted core and the schematic give the same VREF (1.2120 V at tt).
 - A met1 feed into the tree's root ran 0.135 um from a via pad (m1.2) and was raised to the row's edge. The vref channel track was a bare via pad under met3's minimum area (met3.6) and now runs 1 um. Two thick-oxide markers left the ladder's tap ring outside the marker, which Magic read as touching low- and medium-voltage taps, so one marker now covers the ring.
+- That marker first ended on the ring's outer edge, so the tap ring had no enclosure where the kit asks for 0.18 um of thick-oxide marker around diff and tap (hvdifftap.22). The sign-off's DRC did not report it. The marker now reaches 0.18 um past the ring on every side, and the extracted netlist is unchanged.
 
 ## Model and system benches after the slope trim
 

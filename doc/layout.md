@@ -10,7 +10,7 @@ R4 fills the top of the cell. Its 235 strips run vertically, and each copy start
 
 The fifteen knee-trim switches share one diffusion of 30 gates, W=10 L=0.5, two fingers a switch. Each copy takes ten gates folded about its r4X31 column (vdda, r4X16, r4X24, r4X28, r4X30, r4X31 and back), and neighbouring copies share their vdda column. The diffusion has one n-well on vdda with an n-tap ring. Sixteen met2 tracks between R4 and the switches carry r4X16 to r4X31 and vdda. The taps at r4X16, r4X24, r4X28 and r4X30 lie on the bottom links of R4 and drop to their tracks on met1, and the r4X31 taps lie on the top links and cross R4 on met3. The gates rise on met2 to five met3 tracks over the diffusion, one for each trim line.
 
-The slope trim sits in one p-tap ring of 44.3 by 43.0 um under a single thick-oxide marker, right of the R1 to R3 array. The ladder lies across the middle of the ring in two rows of 32 elements (w=0.69, l=1), with two shorted dummies at each end of each row. Row A runs from sl0 at its top left to sl32 at its top right, and row B, above it, from sl32 back to top at its bottom left. In each row the even taps link on the side that faces the other row and cross their own row on met2, and the odd taps link on the far side. So the taps of row A (sl0 to sl31) all leave downwards and those of row B (sl32 to sl63) all leave upwards.
+The slope trim sits in one p-tap ring of 44.3 by 43.0 um under a single thick-oxide marker that encloses the ring by 0.18 um, right of the R1 to R3 array. The ladder lies across the middle of the ring in two rows of 32 elements (w=0.69, l=1), with two shorted dummies at each end of each row. Row A runs from sl0 at its top left to sl32 at its top right, and row B, above it, from sl32 back to top at its bottom left. In each row the even taps link on the side that faces the other row and cross their own row on met2, and the odd taps link on the far side. So the taps of row A (sl0 to sl31) all leave downwards and those of row B (sl32 to sl63) all leave upwards.
 
 The switch tree takes one row of strips a level, levels 1 to 5 of sl0 to sl31 below the ladder and of sl32 to sl63 above it, with the root in a sixth row at the top. Each strip holds the two switches of one pair on one diffusion (W=1, L=0.5): the even input at the end near the ladder, the merged node in the middle and the odd input at the far end. The level's two gate lines cross every strip of the row. A strip sits on its even input, so that input and the strip's output share one met2 line, and the odd input comes past the strip on a met2 line at its side and enters the far end on met1. The tree therefore needs no crossings. st5_0 leaves the lowest row on met1, rises on a met2 track right of the gate tracks and enters the root's far end on met1, so the root's gates are swapped (tap5 on the lower line, tap5b on the upper). vref leaves the root straight up to its channel track, 1.5 fF of wiring in all.
 
